@@ -11,7 +11,10 @@ both with AC 0 until altered. The DC point is that of the product circuit.
     vccs        xmcn gate yn -> yns   NMOS regulated-cascode loop of VCCS A
     vccs        xmcp gate yp -> yps   PMOS regulated-cascode loop of VCCS A
     lsfol       xm2, xm2b gates s -> ss   OTA loop of each level-shift follower
+    zservo      xm1 gate sf -> sfs        offset servo loop, at the pair's input behind the prefilter
 Any anchor line that is missing, repeated or different refuses the patch (exit 1).
+The servo is cut inside its own cell, between the prefilter and the pair's gate: the loop has that one
+path, both sides are high impedances, and the cut does not move when VCCS A's output stage changes.
 
 1. Tuning deck: benches/tune.inc finds vctl for 1.000 MHz (rng 0) and 2.000 MHz (rng 1), qsel 0.
 2. Loop deck: six states, each range at its tuned vctl and at 0.3 and 1.5 V. In each state, for each
@@ -22,9 +25,12 @@ Any anchor line that is missing, repeated or different refuses the patch (exit 1
    highest crossing must lie above 20 MHz (ten times the highest f0), and crossings below it are noted
    (the ring bench judges that loop). A loop with a second crossing where only one may lie, with no
    crossing, gain above unity at the sweep's end, or positive feedback at the low end gets margin 0.
+   The servo's integrator has gain far below 100 Hz, so its loop is swept from 0.1 Hz to 100 MHz, and
+   its largest gain at or above 200 kHz (half the lowest f0, which vctl = 0.3 V pulls to about 0.4 of
+   the tuned point) is printed as hf_servo_db: the servo must act far below the resonator.
 Prints the least margin over the states for each loop group, with its unity-gain frequency and
-low-frequency gain (100 Hz; not for the two VCCS groups, whose cut there reads the resonator's loop); a range
-that cannot be tuned gives margin 0 for its tuned state.
+low-frequency gain (at the sweep's first point; not for the two VCCS groups, whose cut there reads the
+resonator's loop); a range that cannot be tuned gives margin 0 for its tuned state.
 
 Exit 1 on a missing netlist or patch anchor, and on any ngspice error or missing record.
 """
@@ -44,7 +50,8 @@ from spicerun import BENCH, Crash, simulate  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 TUNE = ROOT / "benches" / "tune.inc"
 SWEEP = "dec 20 100 1e10"
-A0_AT = 100.0          # Hz, the sweep's first point
+SWEEPS = {"servo": "dec 20 0.1 1e8"}
+HF_SERVO = 200e3       # Hz: half the lowest f0 (vctl 0.3 V, 1 MHz range)
 FIXED = (0.3, 1.5)     # vctl of the untuned states
 F_FLOOR = 20e6        # Hz: 10 times the highest f0; a VCCS follower loop must cross unity above it
 # Cut at a VCCS follower's input, the loop gain also carries the resonator's own loop, so those groups
@@ -60,6 +67,7 @@ CUTS = (
     ("vccs", (("xmcn", ("z", "yn", "dp", "vss")),), 1, "yns", "lgn"),
     ("vccs", (("xmcp", ("z", "yp", "dn", "dn")),), 1, "yps", "lgp"),
     ("lsfol", (("xm2", ("g", "s", "t", "vss")), ("xm2b", ("g", "s", "t", "vss"))), 1, "ss", "lg"),
+    ("zservo", (("xm1", ("d1", "sf", "t", "vss")),), 1, "sfs", "lgs"),
 )
 TOP = "kalma_gyrator"
 
@@ -182,9 +190,13 @@ def loops(text):
             out.append(("rgc_p", "follower", path, "lgp", "yps"))
         elif cell == "lsfol":
             out.append(("lsfol_" + path.split(".")[-1], "lsfol", path, "lg", "ss"))
-    counts = {group: sum(1 for one in out if one[1] == group) for group in ("vccs_a", "vccs_b", "follower", "lsfol")}
-    if counts["vccs_a"] != 1 or counts["vccs_b"] != 1 or counts["follower"] != 2 or counts["lsfol"] < 1:
-        raise Refused(f"loops found {counts}: expected one VCCS A, one VCCS B, two cascode loops, some followers")
+        elif cell == "zservo":
+            out.append(("servo", "servo", path, "lgs", "sfs"))
+    counts = {group: sum(1 for one in out if one[1] == group) for group in GROUPS}
+    if (counts["vccs_a"] != 1 or counts["vccs_b"] != 1 or counts["follower"] != 2 or counts["lsfol"] < 1
+            or counts["servo"] != 1):
+        raise Refused(f"loops found {counts}: expected one VCCS A, one VCCS B, two cascode loops, some followers, "
+                      "one servo")
     if len({one[0] for one in out}) != len(out):
         raise Refused("two loops share a name")
     return out
@@ -233,8 +245,9 @@ def loop_deck(header, netlist, states, loop_list, folder):
                   f"alter vsctl dc = {vctl:.6f}", "op",
                   f'echo "stability_op {state} ' + " ".join(f"$&v({node})" for node in core) + '"',
                   "destroy all", "save " + " ".join(saves)]
-        for name, _, path, stem, gate in loop_list:
-            lines += probe_control(f"{state}_{name}", f"v.{path}.v{stem}", f"i.{path}.i{stem}", f"{path}.{gate}", folder)
+        for name, group, path, stem, gate in loop_list:
+            lines += probe_control(f"{state}_{name}", f"v.{path}.v{stem}", f"i.{path}.i{stem}", f"{path}.{gate}", folder,
+                                   SWEEPS.get(group, SWEEP))
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -258,19 +271,25 @@ def loop_gain(v_gate, i_probe):
     return (t_v * t_i - 1) / (t_v + t_i + 2)
 
 
-def margins(freq, gain, floor=0.0):
+def margins(freq, gain, floor=0.0, held=False):
     """{pm, fu, a0_db, crossings, note} of one loop gain over a rising frequency sweep.
     The margin is read at the highest unity-gain crossing, which must lie above floor (Hz). Lower
     crossings belong to the resonator's own loop, which closes through a VCCS follower's cut near f0
     and is judged by the ring bench: they are counted in the note. Phase at the crossing is wrapped
-    into -360..0 deg, so the margin lies in -180..180 deg whatever the phase did below."""
+    into -360..0 deg, so the margin lies in -180..180 deg whatever the phase did below.
+    A low end in the left half plane (gain above unity, phase beyond 90 deg) fails, unless held is set:
+    then it is taken as one right-half-plane pole of the loop that the loop holds, which is stable only
+    if the phase turns from there up towards -90 deg (one counterclockwise turn about -1). The phase is
+    followed from the low end, placed in -270..-90 deg there, and the margin is 180 deg plus the phase
+    reached at the crossing, so a turn the other way gives a margin below 0."""
     magnitude = np.abs(gain)
     angle = np.degrees(np.angle(gain))
     a0_db = 20 * math.log10(magnitude[0])
     above = magnitude > 1
     where = np.nonzero(above[:-1] != above[1:])[0]
     result = {"pm": 0.0, "fu": 0.0, "a0_db": a0_db, "crossings": len(where), "note": ""}
-    if above[0] and math.cos(math.radians(angle[0])) < 0:
+    inverted = above[0] and math.cos(math.radians(angle[0])) < 0
+    if inverted and not held:
         result["note"] = f"positive feedback at {freq[0]:g} Hz (phase {angle[0]:.0f} deg)"
         return result
     if not len(where):
@@ -290,6 +309,13 @@ def margins(freq, gain, floor=0.0):
     if upper > 1:
         result["note"] = f"{upper} unity-gain crossings" + (f" above {floor / 1e6:g} MHz" if floor else "")
         return result
+    if inverted:
+        turned = np.degrees(np.unwrap(np.angle(gain[:k + 2])))
+        turned -= 360 * math.floor((turned[0] + 270) / 360)
+        result["pm"] = 180 + turned[k] + u * (turned[k + 1] - turned[k])
+        result["note"] = (f"inverted at {freq[0]:g} Hz (phase {angle[0]:.0f} deg): a right-half-plane pole, "
+                          f"held by {a0_db:.1f} dB of loop gain")
+        return result
     step = (angle[k + 1] - angle[k] + 180) % 360 - 180
     phase = angle[k] + u * step
     result["pm"] = 180 + (phase % 360 - 360)
@@ -298,15 +324,28 @@ def margins(freq, gain, floor=0.0):
     return result
 
 
-def measure(folder, tag, floor=0.0):
+def peak_db(freq, gain, above):
+    """Largest loop gain in dB at or above the frequency above (Hz); Crash if the sweep stops below it."""
+    band = freq >= above
+    if not np.any(band):
+        raise Crash(f"the sweep ends at {freq[-1]:g} Hz, below {above:g} Hz")
+    return 20 * math.log10(np.max(np.abs(gain[band])))
+
+
+def measure(folder, tag, floor=0.0, above=None, held=False):
+    """margins() of one loop's two records; with above (Hz), also hf_db, its peak_db() there."""
     freq_v, v_gate = read_record(folder / f"{tag}_v.txt")
     freq_i, i_probe = read_record(folder / f"{tag}_i.txt")
     if len(freq_v) != len(freq_i) or not np.allclose(freq_v, freq_i, rtol=1e-9):
         raise Crash(f"{tag}: the two runs have different sweeps")
-    return margins(freq_v, loop_gain(v_gate, i_probe), floor)
+    gain = loop_gain(v_gate, i_probe)
+    result = margins(freq_v, gain, floor, held)
+    if above is not None:
+        result["hf_db"] = peak_db(freq_v, gain, above)
+    return result
 
 
-GROUPS = ("vccs_a", "vccs_b", "follower", "lsfol")
+GROUPS = ("vccs_a", "vccs_b", "follower", "lsfol", "servo")
 
 
 def least(results, untuned=()):
@@ -323,6 +362,15 @@ def least(results, untuned=()):
             pm, note = 0.0, f"untuned state {', '.join(untuned)}"
         out.append((group, pm, state, name, one, note))
     return out
+
+
+def extreme(results, group, key, pick=max):
+    """(value, state) of the largest (pick=max) or least (pick=min) record[key] of one group over every
+    state; Crash if none has it."""
+    members = [(one[key], state) for (state, _), (kind, one) in results.items() if kind == group and key in one]
+    if not members:
+        raise Crash(f"no loop of group {group} has {key}")
+    return pick(members)
 
 
 # ---------------------------------------------------------------- main
@@ -375,25 +423,43 @@ def main():
         results = {}
         for state, _, _ in states:
             for name, group, _, _, _ in loop_list:
-                results[(state, name)] = (group, measure(records, f"{state}_{name}", FLOORS.get(group, 0.0)))
+                servo = group == "servo"
+                results[(state, name)] = (group, measure(records, f"{state}_{name}", FLOORS.get(group, 0.0),
+                                                         HF_SERVO if servo else None, servo))
         worst = least(results, untuned)
+        hf_db, hf_state = extreme(results, "servo", "hf_db")
+        a0_servo, a0_state = extreme(results, "servo", "a0_db", min)
     except Crash as error:
         print(f"stability.py: {error}", file=sys.stderr)
         return 1
 
     for (state, name), (group, one) in results.items():
-        if group != "lsfol" or one["note"] or one["pm"] < 60:
+        if group == "servo":
+            print(f"stability: {state} servo: margin {one['pm']:.1f} deg at {one['fu'] / 1e3:.2f} kHz, gain "
+                  f"{one['a0_db']:.1f} dB at {SWEEPS['servo'].split()[2]} Hz, {one['hf_db']:.1f} dB at most from "
+                  f"{HF_SERVO / 1e3:g} kHz up" + (f"; {'' if one['pm'] else 'FAILS: '}{one['note']}" if one["note"] else ""))
+        elif group != "lsfol" or one["note"] or one["pm"] < 60:
             print(f"stability: {state} {name}: margin {one['pm']:.1f} deg at {one['fu'] / 1e6:.2f} MHz, "
                   f"low-frequency gain {one['a0_db']:.1f} dB" + (f"; {'' if one['pm'] else 'FAILS: '}{one['note']}" if one["note"] else ""))
     for figure, pm, state, name, one, note in worst:
         print(f"stability: {figure}: least margin in {state}, loop {name}" + (f" ({note})" if note else ""))
         print(f"pm_{figure}_deg = {pm:.2f}")
-        print(f"fu_{figure}_mhz = {one['fu'] / 1e6:.3f}")
+        if figure == "servo":
+            print(f"fu_{figure}_khz = {one['fu'] / 1e3:.3f}")
+        else:
+            print(f"fu_{figure}_mhz = {one['fu'] / 1e6:.3f}")
+        low = SWEEPS.get(figure, SWEEP).split()[2]
         if figure in FLOORS:
             print(f"stability: {figure}: its low-frequency gain is not printed as a figure, since the cut's "
-                  f"return ratio there is the resonator's loop ({one['a0_db']:.1f} dB at {A0_AT:g} Hz)")
+                  f"return ratio there is the resonator's loop ({one['a0_db']:.1f} dB at {low} Hz)")
+        elif figure == "servo":
+            print(f"stability: servo: least loop gain at {low} Hz in {a0_state} (the residual offset's divisor, "
+                  "and the gain to spare where the loop holds a right-half-plane pole)")
+            print(f"a0_servo_db = {a0_servo:.2f}")
         else:
             print(f"a0_{figure}_db = {one['a0_db']:.2f}")
+    print(f"stability: servo: largest loop gain at or above {HF_SERVO / 1e3:g} kHz in {hf_state}")
+    print(f"hf_servo_db = {hf_db:.2f}")
     return 0
 
 

@@ -140,6 +140,77 @@ class Margins(unittest.TestCase):
         self.assertEqual(found["pm"], 0.0)
         self.assertIn("above 20 MHz", found["note"])
 
+def held_pole(a0, pole, f_pf, sign=1.0, freq=FREQ):
+    """-a0/(1 - s/pole) behind a prefilter pole f_pf: a right-half-plane pole that a loop gain above unity
+    holds (sign 1), or, with sign -1, -a0/(1 + s/pole), positive feedback around an ordinary pole."""
+    s = 1j * freq
+    return -a0 / (1 - sign * s / pole) / (1 + s / f_pf)
+
+
+def held_pole_pm(a0, pole, f_pf, sign=1.0):
+    """Closed-form margin of held_pole(): unity crossing by bisection, phase followed from -180 deg."""
+    lo, hi = pole, 1e9
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        if abs(held_pole(a0, pole, f_pf, sign, np.array([mid]))[0]) > 1:
+            lo = mid
+        else:
+            hi = mid
+    fu = math.sqrt(lo * hi)
+    phase = -180 + sign * math.degrees(math.atan(fu / pole)) - math.degrees(math.atan(fu / f_pf))
+    return 180 + phase, fu
+
+
+class HeldPole(unittest.TestCase):
+    def test_refused_unless_held(self):
+        found = stability.margins(FREQ, held_pole(1000, 1e3, 1e7))
+        self.assertEqual(found["pm"], 0.0)
+        self.assertIn("positive feedback", found["note"])
+
+    def test_held_pole_margin(self):
+        for a0, f_pf in ((1000, 1e7), (300, 5e5)):
+            pm, fu = held_pole_pm(a0, 1e3, f_pf)
+            found = stability.margins(FREQ, held_pole(a0, 1e3, f_pf), held=True)
+            self.assertAlmostEqual(found["pm"], pm, delta=0.5)
+            self.assertAlmostEqual(found["fu"] / fu, 1, delta=0.01)
+            self.assertAlmostEqual(found["a0_db"], 20 * math.log10(a0), delta=0.1)
+            self.assertIn("right-half-plane", found["note"])
+
+    def test_turn_the_wrong_way_fails(self):
+        # positive feedback around an ordinary pole: the phase runs from -180 deg down, not up
+        pm, _ = held_pole_pm(1000, 1e3, 1e7, sign=-1.0)
+        found = stability.margins(FREQ, held_pole(1000, 1e3, 1e7, sign=-1.0), held=True)
+        self.assertLess(found["pm"], 0)
+        self.assertAlmostEqual(found["pm"], pm, delta=0.5)
+
+    def test_gain_below_unity_at_the_low_end_fails(self):
+        found = stability.margins(FREQ, held_pole(0.5, 1e3, 1e7), held=True)
+        self.assertEqual(found["pm"], 0.0)
+        self.assertIn("no unity-gain crossing", found["note"])
+
+    def test_ordinary_loop_is_unchanged_when_held(self):
+        gain = two_pole(1000, 1e3, 4e4)
+        self.assertEqual(stability.margins(FREQ, gain, held=True), stability.margins(FREQ, gain))
+
+
+class Peak(unittest.TestCase):
+    def test_peak_above_a_frequency(self):
+        # a falling loop gain peaks at the first point of the band, 100 kHz
+        gain = two_pole(1000, 1e3, 4e4)
+        expected = 20 * math.log10(abs(two_pole(1000, 1e3, 4e4, np.array([1e5]))[0]))
+        self.assertAlmostEqual(stability.peak_db(FREQ, gain, 0.999e5), expected, delta=0.01)
+        self.assertLess(stability.peak_db(FREQ, gain, 1.001e5), expected - 0.5)
+
+    def test_resonant_peak_is_found(self):
+        s = 1j * FREQ
+        gain = 0.01 * (s / 4e5) / (1 + s / (4 * 4e5) + (s / 4e5) ** 2)
+        self.assertAlmostEqual(stability.peak_db(FREQ, gain, 2e5), 20 * math.log10(0.04), delta=0.2)
+
+    def test_sweep_ending_below_fails(self):
+        with self.assertRaises(stability.Crash):
+            stability.peak_db(FREQ[:50], two_pole(1000, 1e3, 4e4, FREQ[:50]), 2e5)
+
+
 class Least(unittest.TestCase):
     def record(self, pm):
         return {"pm": pm, "fu": 1e8, "a0_db": 50.0, "crossings": 1, "note": ""}
@@ -162,6 +233,18 @@ class Least(unittest.TestCase):
         for _, pm, _, _, _, note in stability.least(self.results(50.0, 70.0), ["2m_tuned"]):
             self.assertEqual(pm, 0.0)
             self.assertIn("untuned", note)
+
+    def test_extremes_in_both_orders(self):
+        for first, second, high, low in ((-30.0, -40.0, "1m_tuned", "2m_tuned"), (-40.0, -30.0, "2m_tuned", "1m_tuned")):
+            results = {("1m_tuned", "servo"): ("servo", dict(self.record(70.0), hf_db=first)),
+                       ("2m_tuned", "servo"): ("servo", dict(self.record(70.0), hf_db=second)),
+                       ("1m_tuned", "vccs_a"): ("vccs_a", dict(self.record(70.0), hf_db=0.0))}
+            self.assertEqual(stability.extreme(results, "servo", "hf_db"), (-30.0, high))
+            self.assertEqual(stability.extreme(results, "servo", "hf_db", min), (-40.0, low))
+
+    def test_extreme_without_the_figure_fails(self):
+        with self.assertRaises(stability.Crash):
+            stability.extreme(self.results(50.0, 70.0), "servo", "hf_db")
 
     def test_missing_group_fails(self):
         results = self.results(50.0, 70.0)
@@ -212,6 +295,27 @@ xpair y x o vdd vss nb vccs_pair
 xmcn z yn dp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
 xmcp z yp dn dn sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5
 .ends
+.subckt zservo s r tr vdd vss nb
+xrf s sf vss sky130_fd_pr__res_high_po w=0.35 l=1200
+xm1 d1 sf t vss sky130_fd_pr__nfet_05v0_nvt w=2 l=8
+xm2 tr r t vss sky130_fd_pr__nfet_05v0_nvt w=2 l=8
+.ends
+"""
+
+TREE = """\
+.subckt vccs_gnd y x vdd vss nb pb
+xpair y x o vdd vss nb vccs_pair
+.ends
+.subckt gic p vcm gp en vdd vss nb pb nt
+xa p n6 n4 tr vdd vss nb pb vccs
+xsv n6 vcm tr vdd vss nb zservo
+xb n5 n3 vdd vss nb pb vccs_gnd
+xfp p gp vdd vss nb pb nt lsfol
+.ends
+.subckt kalma_gyrator vin vout vcm vctl rng qsel vdd vss
+xgic vout vcm gout en vdd vss nb pb nt gic
+xfin vin gin vdd vss nb pb nt lsfol
+.ends
 """
 
 
@@ -224,6 +328,28 @@ class Patch(unittest.TestCase):
         self.assertIn("xm2b g ss t vss", text)
         self.assertEqual(text.count("vlg s ss dc 0 ac 0"), 1)
 
+    def test_servo_cut(self):
+        text = stability.patch(NETLIST)
+        self.assertIn("xm1 d1 sfs t vss", text)
+        self.assertIn("vlgs sf sfs dc 0 ac 0", text)
+        self.assertIn("ilgs 0 sf dc 0 ac 0", text)
+        self.assertIn("xm2 tr r t vss", text)
+
+    def test_loops_of_the_tree(self):
+        found = stability.loops(stability.patch(NETLIST + TREE))
+        groups = {name: (group, path, stem, gate) for name, group, path, stem, gate in found}
+        self.assertEqual(groups["servo"], ("servo", "xdut.xgic.xsv", "lgs", "sfs"))
+        self.assertEqual(groups["vccs_a"][1], "xdut.xgic.xa.xpair")
+        self.assertEqual(groups["vccs_b"][1], "xdut.xgic.xb.xpair")
+        self.assertEqual(sorted(name for name in groups if name.startswith("lsfol")), ["lsfol_xfin", "lsfol_xfp"])
+
+    def test_tree_without_a_servo_is_refused(self):
+        with self.assertRaises(stability.Refused):
+            stability.loops(stability.patch(NETLIST + TREE.replace("xsv n6 vcm tr vdd vss nb zservo\n", "")))
+        with self.assertRaises(stability.Refused):
+            stability.loops(stability.patch(NETLIST + TREE.replace("xsv n6 vcm tr vdd vss nb zservo\n",
+                                                                   "xsv n6 vcm tr vdd vss nb zservo\nxsv2 n6 vcm tr vdd vss nb zservo\n")))
+
     def test_moved_anchor_is_refused(self):
         with self.assertRaises(stability.Refused):
             stability.patch(NETLIST.replace("xm2 o x s2", "xm2 o y s2"))
@@ -231,6 +357,8 @@ class Patch(unittest.TestCase):
             stability.patch(NETLIST.replace("xmcp z yp dn dn", "xmcp z yp dn vdd"))
         with self.assertRaises(stability.Refused):
             stability.patch(NETLIST.replace(".subckt lsfol", ".subckt lsfol2"))
+        with self.assertRaises(stability.Refused):
+            stability.patch(NETLIST.replace("xm1 d1 sf t vss", "xm1 d1 s t vss"))
 
 
 if __name__ == "__main__":

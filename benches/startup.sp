@@ -1,5 +1,6 @@
-* kalma_gyrator startup: bias start-up after supply ramps, and the idle supply current
-* Serves the rows startup (startup.ibias_ua, the lesser of two ramps) and supply_current (startup.idd_ma, tt).
+* kalma_gyrator startup: bias start-up after supply ramps, the idle supply current, the offset servo's settling
+* Serves the rows startup (startup.ibias_ua, the lesser of two ramps) and supply_current (startup.idd_ma, tt),
+* and prints settle_us, the offset servo's settling after power-up.
 * Sources as benches/ac.sp (vin at vdd/2 through 100 Ohm, vcm through 100 Ohm, vctl through 10 kOhm, rng and qsel
 * through 1 kOhm at CMOS levels, 0.5 pF on vout), but each follows the supply: vdd = {vdd} times a unit ramp ru
 * from 0; vin, vcm, rng and qsel are fixed fractions of vdd, vctl its value times ru.
@@ -17,8 +18,11 @@
 *    of at most 50 ns; idd is within 0.1% of its 70 us value by 50 us at tt), for vctl 0.3, 0.9 and 1.5 V in
 *    both ranges (qsel 0; qsel only switches half of Rq's units, which carry no bias current). The 2 MHz
 *    range at 0.9 V comes from the start-up runs, which count too. Prints idd_ma = the largest. The offset
-*    servo is still slewing then (it settles about 150 us after power-up); its trim current moves idd by
-*    under 1% at tt.
+*    servo's trim current moves idd by under 1% at tt.
+* 3. Servo settling: 1 MHz range, qsel 0, vctl 0.9 V, a 10 us ramp, then 240 us (steps of at most 50 ns).
+*    settle_us = the time after the ramp's end from which |v(vout) - v(vcm)| stays within 10 mV to the end of
+*    the run, interpolated between steps (0 if it never leaves the band after the ramp). A run still outside
+*    the band within 20 us of its end has not settled in its window, and prints settle_us = 10000.
 * Averages are over the transient's samples in the window.
 * Every per-run value is reset before its transient, and each plot is destroyed after use.
 xdut vin vout vcm vctl rng qsel vdd vss kalma_gyrator
@@ -26,11 +30,13 @@ xdut vin vout vcm vctl rng qsel vdd vss kalma_gyrator
 vdd vdd vdds 0
 evdd vdds 0 ru 0 {vdd}
 vss vss 0 0
-* unit ramp ru: the 1 us ramp r1 or the 100 us ramp r100, chosen by eu1 and eu100's gains (0 or 1)
+* unit ramp ru: the 1 us ramp r1, the 100 us ramp r100 or the 10 us ramp r10, chosen by the gains (0 or 1)
 vr1 r1 0 pwl(0 0 1u 1)
 vr100 r100 0 pwl(0 0 100u 1)
+vr10 r10 0 pwl(0 0 10u 1)
 eu1 ru ru2 r1 0 1
-eu100 ru2 0 r100 0 0
+eu100 ru2 ru3 r100 0 0
+eu10 ru3 0 r10 0 0
 * input at the common-mode level, 100 Ohm source
 ein src 0 vdd 0 0.5
 rsrc src vin 100
@@ -140,5 +146,48 @@ let su_ibmin = su_ibmin*1e6
 let su_iddmax = su_iddmax*1e3
 echo "ibias_ua = $&su_ibmin"
 echo "idd_ma = $&su_iddmax"
+
+* 8: servo settling after a 10 us ramp, 1 MHz range, vctl 0.9 V
+let su_settle = 1e4
+let su_band = 0.01
+let su_ramp = 10e-6
+let su_hold = 20e-6
+alter eu1 gain = 0
+alter eu100 gain = 0
+alter eu10 gain = 1
+alter erng gain = 0
+alter eqsel gain = 0
+alter ectl gain = 0.9
+destroy all
+delete all
+save vout vcm
+tran 50n 250u 0 50n
+let su_e = abs(v(vout) - v(vcm))
+let su_n = length(su_e)
+let su_out = (su_e gt su_band) * (time ge su_ramp)
+* index of the last step outside the band after the ramp
+let su_k = vecmax(su_out * vector(su_n))
+if vecmax(su_out) eq 0
+  let su_settle = 0
+  echo "startup settle: within 10 mV of vcm from the ramp's end on"
+else
+  if su_k < su_n - 1
+    let su_t1 = time[su_k]
+    let su_t2 = time[su_k + 1]
+    let su_e1 = su_e[su_k]
+    let su_e2 = su_e[su_k + 1]
+    let su_enter = su_t1 + (su_t2 - su_t1)*(su_e1 - su_band)/(su_e1 - su_e2)
+    if time[su_n - 1] - su_enter ge su_hold
+      let su_settle = (su_enter - su_ramp)*1e6
+    else
+      echo "startup settle: entered the band only at $&su_enter s, too near the run's end to hold"
+    end
+  else
+    echo "startup settle: still outside the band at the run's end"
+  end
+end
+let su_last = (v(vout)[su_n - 1] - v(vcm)[su_n - 1])*1e3
+echo "startup settle: vout - vcm at the run's end $&su_last mV"
+echo "settle_us = $&su_settle"
 .endc
 .end

@@ -28,6 +28,11 @@ path, both sides are high impedances, and the cut does not move when VCCS A's ou
    The servo's integrator has gain far below 100 Hz, so its loop is swept from 0.1 Hz to 100 MHz, and
    its largest gain at or above 200 kHz (half the lowest f0, which vctl = 0.3 V pulls to about 0.4 of
    the tuned point) is printed as hf_servo_db: the servo must act far below the resonator.
+   At the cold corners the servo's return ratio is inverted at its low end: without the servo the
+   filter's DC point would drift off (a right-half-plane pole of a few Hz), and the servo's gain holds
+   it. For the servo alone that is accepted when the phase turns from -180 deg up towards -90 deg (see
+   margins()); a0_servo_db, the least loop gain at 0.1 Hz over the states, is then also the factor by
+   which that gain may fall.
 Prints the least margin over the states for each loop group, with its unity-gain frequency and
 low-frequency gain (at the sweep's first point; not for the two VCCS groups, whose cut there reads the
 resonator's loop); a range that cannot be tuned gives margin 0 for its tuned state.

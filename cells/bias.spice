@@ -1,5 +1,6 @@
 * bias: constant-gm beta-multiplier reference with start-up, and vctl to tuning-current converter
-* nb: nfet_01v8 W=2 L=2 unit sinks Iref; pb: pfet_01v8_lvt W=8 L=2 unit sources Iref; nt: nfet_01v8 W=2 L=2 unit sinks Itune(vctl)
+* nb: nfet_01v8 W=2 L=2 unit sinks Iref; pb: pfet_01v8_lvt W=8 L=2 unit sources Iref;
+* nt: four nfet_01v8 W=2 L=2 units in parallel sink Itune(vctl), a level-shift follower's sink
 .subckt bias vdd vss vctl nb pb nt
 
 *** beta multiplier, Iref = 5 uA at tt
@@ -21,61 +22,119 @@ xm4 nbc pbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58
 xms1 x nbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * sense, overrides pull-up once nb passes Vth
 xms2 x nbc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* kick: pulls pb low from the zero state
+* kick: pulls pb low from the zero state, the core's node and the filtered line, whose MIM holds it at
+* vdd while vdd ramps
 xms3 pbc x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xms4 pb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-*** low-pass on nb and pb, 100 kOhm and 34 pF: 47 kHz
+*** low-pass on nb and pb
 * The VCCS fold sources copy these lines 16 times; unfiltered, the core's noise sets the filter's noise.
-xrfn nbc nb vss sky130_fd_pr__res_high_po w=0.35 l=92
-xrfp pbc pb vss sky130_fd_pr__res_high_po w=0.35 l=92
-* 34 pF MOS capacitors: four of W = 100 um, L = 10 um on each line
+* Above its pole an RC passes 4kT/(R (2 pi f C)^2) of its resistor's noise.
+* nb: 140 kOhm and 29 pF, 39 kHz (47 kHz with low resistors)
+xrfn nbc nb vss sky130_fd_pr__res_high_po w=0.35 l=140
+* four nfet_01v8 W = 100 um, L = 10 um: nb = 0.77 V, 0.2 V above Vt, 7.1 to 7.4 pF each at every corner
 xcn1 vss nb vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 as=29 ad=29 ps=200.58 pd=200.58
 xcn2 vss nb vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 as=29 ad=29 ps=200.58 pd=200.58
 xcn3 vss nb vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 as=29 ad=29 ps=200.58 pd=200.58
 xcn4 vss nb vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 as=29 ad=29 ps=200.58 pd=200.58
-* pb referred to vdd: the mirrors stay off while vdd ramps
-xcp1 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=10 as=29 ad=29 ps=200.58 pd=200.58
-xcp2 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=10 as=29 ad=29 ps=200.58 pd=200.58
-xcp3 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=10 as=29 ad=29 ps=200.58 pd=200.58
-xcp4 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=10 as=29 ad=29 ps=200.58 pd=200.58
-xct nt vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* pb: 600 kOhm and 10.3 pF of MIM, 26 kHz (36 kHz with low R and C)
+* MIM, not PMOS: pb sits 0.58 to 0.81 V below vdd, near the PMOS threshold, where a PMOS capacitor is
+* depleted (2 pF of a 100 x 10 um pfet_01v8, not 8). Referred to vdd: the mirrors stay off while vdd ramps.
+* A large R at a small C: quieter above the pole than the 100 kOhm it replaces, and the core starts
+* against 10 pF, not 20 (with 20.6 pF and 220 kOhm the core took 60 us to settle at tt).
+xrfp pbc pb vss sky130_fd_pr__res_high_po w=0.35 l=600
+* four m3_1 units under four m3_2 units, 25 x 25 um each: 10.3 pF on 2500 um^2
+xcp1 vdd pb sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcp2 vdd pb sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcp3 vdd pb sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcp4 vdd pb sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcq1 vdd pb sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+xcq2 vdd pb sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+xcq3 vdd pb sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+xcq4 vdd pb sky130_fd_pr__cap_mim_m3_2 w=25 l=25
 
-*** vctl converter
-* divider, 10 units of 50 kOhm: taps at 0.6 and 0.4 vctl, 3 uA at 1.5 V
-xd0 vctl d1 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xd1 d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xd2 d2 d3 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xd3 d3 t6 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xd4 t6 d5 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xd5 d5 t4 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xd6 t4 d7 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xd7 d7 d8 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xd8 d8 d9 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xd9 d9 vss vss sky130_fd_pr__res_high_po w=0.35 l=49
-* main follower, lvt on 0.6 vctl: Vgs = 0.9 V offset referred to vctl, Itune(1.5)/Itune(0.9) near 4 from the
-* converter alone (3.1 with the floor below)
-* (vctl/2 into a native follower gives only 2.2, too little for 15 uA at ss with 7 uA at tt)
-xmf1 pd t6 sl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* Rl 50 kOhm, one divider unit: the converter's share of Itune(0.9) is 5.7 uA at tt
-xrl sl vss vss sky130_fd_pr__res_high_po w=0.35 l=49
-* low-end follower, native on 0.4 vctl: Vgs near 0, keeps a slope down to vctl = 0.3 V
-xmf2 pd t4 sn vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* Rn 1 MOhm: the converter's share of Itune(0.3), 0.4..1.3 uA over corners
-xrn1 sn n1 vss sky130_fd_pr__res_high_po w=0.35 l=250
-xrn2 n1 n2 vss sky130_fd_pr__res_high_po w=0.35 l=250
-xrn3 n2 n3 vss sky130_fd_pr__res_high_po w=0.35 l=250
-xrn4 n3 vss vss sky130_fd_pr__res_high_po w=0.35 l=250
-* floor of the tuning current: 0.45 uA from the nb line into pd. Itune is 3.1, 7.9 and 24.4 uA at vctl = 0.3,
-* 0.9 and 1.5 V (dc_bias, tt), so f0 at vctl = 0.3 V stays at 0.39 of the tuned point or more (ring bench,
-* ss corners), away from the offset servo's band
-xmoff pd nb vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=8 as=0.209 ad=0.209 ps=2.02 pd=2.02
-* PMOS mirror 1:1, Vsd >= 0.45 V at vctl 1.5 V, ss, -20 C
-xm5 pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xm6 nt pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-* nt diode: 4 units in series, a quarter unit: Itune = 4..4.5 * I(pd) (stack body effect)
-* lower three units run in triode by design; the stack is one L = 8 um diode
-xmt1 nt nt t1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt2 t1 nt t2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt3 t2 nt t3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt4 t3 nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+*** vctl to tuning current
+* Itune = 2 I(pd) = 2 [(0.6 vctl - Vgs(xmf))/Rc + I(floor)]. The native follower's Vgs puts the curve's
+* foot near vctl = 0.25 V, which centres the tuned points of all corners in 0.4..1.4 V; the current through
+* Rc sets Itune to about 1 %, since every device that is not a resistor works at a large overdrive or
+* across a large voltage.
+* divider, 10 units of 50 kOhm: tap at 0.6 vctl, 3 uA at 1.5 V; W*L = 154 um^2 a unit for the tap ratio
+xd0 vctl d1 vss sky130_fd_pr__res_high_po w=1 l=154
+xd1 d1 d2 vss sky130_fd_pr__res_high_po w=1 l=154
+xd2 d2 d3 vss sky130_fd_pr__res_high_po w=1 l=154
+xd3 d3 t6 vss sky130_fd_pr__res_high_po w=1 l=154
+xd4 t6 d5 vss sky130_fd_pr__res_high_po w=1 l=154
+xd5 d5 d6 vss sky130_fd_pr__res_high_po w=1 l=154
+xd6 d6 d7 vss sky130_fd_pr__res_high_po w=1 l=154
+xd7 d7 d8 vss sky130_fd_pr__res_high_po w=1 l=154
+xd8 d8 d9 vss sky130_fd_pr__res_high_po w=1 l=154
+xd9 d9 vss vss sky130_fd_pr__res_high_po w=1 l=154
+* follower: 5 V native, four W/L = 10/4 units (160 um^2), weak inversion; Vgs 0.1..0.2 V
+xmf1 pd t6 sf vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmf2 pd t6 sf vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmf3 pd t6 sf vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmf4 pd t6 sf vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* Rc 34 kOhm, W*L = 420 um^2: 0.2..0.3 V across it at the tuned points
+xrc sf vss vss sky130_fd_pr__res_high_po w=2 l=173
+* floor: a fifth follower unit on vfl, sharing sf: the pair passes the larger of the two levels, so
+* Itune = 2 (vfl - Vgs)/Rc, about 0.1 V/Rc, while 0.6 vctl is below vfl (vctl under about 0.45 V), and the
+* floor unit is off by 0.15 V or more at every tuned point, where the reference's mismatch would count
+xmf5 pd vfl sf vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* vfl = Vgs of a follower unit at Iref + Iref x 20 kOhm: 0.1 V above the followers' Vgs, from a pb unit
+xmfp vfl pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xrfl vfl vfd vss sky130_fd_pr__res_high_po w=1 l=60
+xmfd vfd vfd vss vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* PMOS mirror 1:1, pfet_01v8 (half the Vt mismatch of lvt), four W/L = 10/3.6 units a side (144 um^2),
+* each side degenerated by 11 kOhm (0.1 V at the tuned current); gates on pg
+xrd5 vdd s5 vss sky130_fd_pr__res_high_po w=2 l=48
+xm5a pd pg s5 vdd sky130_fd_pr__pfet_01v8 w=20 l=3.6 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm5b pd pg s5 vdd sky130_fd_pr__pfet_01v8 w=20 l=3.6 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm5c pd pg s5 vdd sky130_fd_pr__pfet_01v8 w=20 l=3.6 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm5d pd pg s5 vdd sky130_fd_pr__pfet_01v8 w=20 l=3.6 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xrd6 vdd s6 vss sky130_fd_pr__res_high_po w=2 l=48
+xm6a nt pg s6 vdd sky130_fd_pr__pfet_01v8 w=20 l=3.6 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm6b nt pg s6 vdd sky130_fd_pr__pfet_01v8 w=20 l=3.6 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm6c nt pg s6 vdd sky130_fd_pr__pfet_01v8 w=20 l=3.6 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm6d nt pg s6 vdd sky130_fd_pr__pfet_01v8 w=20 l=3.6 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* level-shifted diode: pg follows pd one NMOS Vgs lower, so pd sits a Vgs above a plain diode's level
+* and the follower keeps its Vds up to vctl = 1.5 V at 1.62 V
+xml vdd pd pg vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmlb pg nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 0.8 pF on pd: dominant pole of that local loop, 55 deg or more
+xcpd pd vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* nt diode: eight strings of four units (W/L = 1/2, 128 um^2): Itune = 2 I(pd), the stacks' body
+* effect adds about 10 %; a string is one L = 8 um diode, its lower units in triode by design
+xmt1a nt nt t1a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt1b t1a nt t1b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt1c t1b nt t1c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt1d t1c nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt2a nt nt t2a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt2b t2a nt t2b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt2c t2b nt t2c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt2d t2c nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt3a nt nt t3a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt3b t3a nt t3b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt3c t3b nt t3c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt3d t3c nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt4a nt nt t4a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt4b t4a nt t4b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt4c t4b nt t4c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt4d t4c nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt5a nt nt t5a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt5b t5a nt t5b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt5c t5b nt t5c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt5d t5c nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt6a nt nt t6a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt6b t6a nt t6b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt6c t6b nt t6c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt6d t6c nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt7a nt nt t7a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt7b t7a nt t7b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt7c t7b nt t7c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt7d t7c nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt8a nt nt t8a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt8b t8a nt t8b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt8c t8b nt t8c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt8d t8c nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xct nt vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends bias

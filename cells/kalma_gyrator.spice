@@ -12,7 +12,7 @@ xrq3 q2 q3 gq2 gq3 enq vdd vss mosres
 xrq4 q3 vout gq3 gout enq vdd vss mosres
 xgic vout vcm gout en vdd vss nb pb nt gic
 
-* Ct = 20.6 pF, 16 units matched to C5
+* Ct = 40.5 pF, 32 units matched to C5
 xct1 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xct2 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xct3 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -29,6 +29,22 @@ xct13 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xct14 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xct15 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xct16 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xct17 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xct18 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xct19 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xct20 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xct21 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xct22 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xct23 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xct24 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xct25 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xct26 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xct27 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xct28 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xct29 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xct30 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xct31 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xct32 vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * followers of the Rq nodes
 xfin vin gin vdd vss nb pb nt lsfol

@@ -47,9 +47,21 @@ class Classification(unittest.TestCase):
         devices, gates = dc_table.walk(text)
         dc_table.classify(devices, text)
         kinds = {kind: sum(1 for device in devices if device.kind == kind) for kind in (SAT, TRIODE, SWITCH, SKIP)}
-        # twelve resistor units of 16 segments and two switches each
+        # twelve resistor units of 16 segments and two gate switches each, and VCCS A's two range switches
         self.assertEqual(kinds[TRIODE], 12 * 16)
-        self.assertEqual(kinds[SWITCH], 12 * 2)
+        self.assertEqual(kinds[SWITCH], 12 * 2 + 2)
+        switches = sorted(device.label for device in devices if device.kind == SWITCH and device.cell == "vccs")
+        self.assertEqual(switches, ["xgic.xa.xsnr", "xgic.xa.xspr"])
+        # both current followers' pairs and buffers, and A's folds and regulated cascodes
+        saturated = {device.label for device in devices if device.kind == SAT}
+        for label in ("xgic.xa.xpair.xm1a", "xgic.xb.xpair.xm2d", "xgic.xa.xbuf.xmdn4", "xgic.xb.xbuf.xmup",
+                      "xgic.xa.xmcp", "xgic.xa.xmcn2", "xgic.xa.xmp18", "xgic.xa.xmn19", "xgic.xa.xmtr",
+                      "xgic.xf5.xr1", "xbias.xm6d", "xbias.xmt8a", "xgic.xsv.xmt1"):
+            self.assertIn(label, saturated)
+        blocks = {device.label: device.block for device in devices}
+        self.assertEqual(blocks["xgic.xb.xbuf.xmls"], "vccs_b")
+        self.assertEqual(blocks["xgic.xa.xbuf.xmls"], "vccs_a")
+        self.assertEqual(sum(1 for device in devices if device.block == "vccs_b" and device.kind == SAT), 57)
         for block in ("vccs_a", "vccs_b", "lsfol", "bias", "servo"):
             self.assertTrue(any(device.block == block and device.kind == SAT for device in devices), block)
         self.assertEqual(sum(1 for device in devices if device.block == "other" and device.kind == SAT), 0)
@@ -71,21 +83,21 @@ class Classification(unittest.TestCase):
             dc_table.classify(devices, text)
 
     def test_one_unit_more_than_listed_is_refused(self):
-        text = insert(cells(), "vccs", "xmbp17 dp nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58")
+        text = insert(cells(), "vccs_pair", "xmt33 t nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58")
         devices, _ = dc_table.walk(text)
-        with self.assertRaisesRegex(dc_table.Refused, "17 devices"):
+        with self.assertRaisesRegex(dc_table.Refused, "33 devices, the table lists 32"):
             dc_table.classify(devices, text)
 
     def test_missing_device_is_refused(self):
-        text = re.sub(r"^xmoff .*\n", "", cells(), flags=re.M)
+        text = re.sub(r"^xmcp .*\n", "", cells(), flags=re.M)
         devices, _ = dc_table.walk(text)
-        with self.assertRaisesRegex(dc_table.Refused, "xmoff: 0 devices"):
+        with self.assertRaisesRegex(dc_table.Refused, "vccs xmcp: 0 devices"):
             dc_table.classify(devices, text)
 
     def test_left_out_row_needs_a_reason(self):
         text = cells()
         devices, _ = dc_table.walk(text)
-        classes = tuple(row if row[1] != "xcg" else row[:4] + ("",) for row in dc_table.CLASSES)
+        classes = tuple(row if row[1] != "xcf[1-8]" else row[:4] + ("",) for row in dc_table.CLASSES)
         with self.assertRaisesRegex(dc_table.Refused, "reason"):
             dc_table.classify(devices, text, classes)
 

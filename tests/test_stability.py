@@ -284,7 +284,10 @@ class Records(unittest.TestCase):
 NETLIST = """\
 .subckt vccs_pair y x o vdd vss nb
 xm1 d1 y s1 vss sky130_fd_pr__nfet_05v0_nvt w=80 l=4
-xm2 o x s2 vss sky130_fd_pr__nfet_05v0_nvt w=80 l=4
+xm2a o x s2 vss sky130_fd_pr__nfet_05v0_nvt w=100 l=2
+xm2b o x s2 vss sky130_fd_pr__nfet_05v0_nvt w=100 l=2
+xm2c o x s2 vss sky130_fd_pr__nfet_05v0_nvt w=100 l=2
+xm2d o x s2 vss sky130_fd_pr__nfet_05v0_nvt w=100 l=2
 .ends
 .subckt lsfol in g vdd vss nb pb nt
 xm2 g s t vss sky130_fd_pr__nfet_05v0_nvt w=10 l=2
@@ -292,7 +295,8 @@ xm2b g s t vss sky130_fd_pr__nfet_05v0_nvt w=10 l=2
 .ends
 .subckt vccs y x z tr vdd vss nb pb
 xpair y x o vdd vss nb vccs_pair
-xmcn z yn dp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
+xmcn1 z yn dp vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5
+xmcn2 z yn dp vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5
 xmcp z yp dn dn sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5
 .ends
 .subckt zservo s r tr vdd vss nb
@@ -322,9 +326,11 @@ xfin vin gin vdd vss nb pb nt lsfol
 class Patch(unittest.TestCase):
     def test_cuts_and_probes(self):
         text = stability.patch(NETLIST)
-        self.assertIn("xm2 o xs s2 vss", text)
+        for unit in "abcd":
+            self.assertIn(f"xm2{unit} o xs s2 vss", text)
         self.assertIn("vlg x xs dc 0 ac 0", text)
-        self.assertIn("xmcn z yns dp vss", text)
+        self.assertIn("xmcn1 z yns dp vss", text)
+        self.assertIn("xmcn2 z yns dp vss", text)
         self.assertIn("xm2b g ss t vss", text)
         self.assertEqual(text.count("vlg s ss dc 0 ac 0"), 1)
 
@@ -352,7 +358,7 @@ class Patch(unittest.TestCase):
 
     def test_moved_anchor_is_refused(self):
         with self.assertRaises(stability.Refused):
-            stability.patch(NETLIST.replace("xm2 o x s2", "xm2 o y s2"))
+            stability.patch(NETLIST.replace("xm2c o x s2", "xm2c o y s2"))
         with self.assertRaises(stability.Refused):
             stability.patch(NETLIST.replace("xmcp z yp dn dn", "xmcp z yp dn vdd"))
         with self.assertRaises(stability.Refused):

@@ -6,7 +6,7 @@ saturated device and 0.15 V of room to the rail for every level-shifted gate, at
 
 ## How the table is made
 
-`benches/dc_table.sp` tunes the whole filter to 2.000 MHz (2 MHz range, Q 4), drives vin with a 2 MHz sine
+`benches/dc_table.py` tunes the whole filter to 2.000 MHz (2 MHz range, Q 4), drives vin with a 2 MHz sine
 of 140 mV peak (the two 70 mV tones of the IM3 test at their peak), lets it settle for 8 us and records
 the following over two whole cycles, in steps of at most 1 ns.
 

@@ -28,7 +28,7 @@ First review
      - Native NMOS resistors driven by level-shift followers, native pairs and pull-up, lvt PMOS pull-down,
        R3, R4, R6 and Rq as series units with mid-node followers. Headroom is the first budget.
      - ``benches/dc_table.py`` through ``signoff/headroom.toml`` at ss_cold, ss_cold_lowr and ff_hot;
-       summary in ``docs/headroom.md``. Open. The locked corners keep 57.8 mV or more beyond Vdsat (ss_cold, ff_hot). At two crossings
+       summary in ``doc/headroom.md``. Open. The locked corners keep 57.8 mV or more beyond Vdsat (ss_cold, ff_hot). At two crossings
        outside the locked set (ff_cold_highr, ff_hot_lowv) VCCS A's cascode amplifier leaves saturation,
        and A's pull-down gate has 101 mV of room at ss_cold. Listed in ``signoff/pending``.
    * - DR-2

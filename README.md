@@ -90,16 +90,16 @@ signoff/kalma_gyrator.toml` on the cells as committed. Nothing is extracted yet.
 | model_f0 | ±2 % | | | model not built, pending |
 
 The project adds its own rows. The level-shift followers' loops have at least 45° (pm_lsfol: 50.7° at
-tt, 48.5° at ff_hot). The DC headroom tables (`signoff/headroom.toml`, described in `docs/headroom.md`)
+tt, 48.5° at ff_hot). The DC headroom tables (`signoff/headroom.toml`, described in `doc/headroom.md`)
 check that every saturated device stays 50 mV beyond Vdsat and every level-shifted gate 150 mV inside the rails at
 the tone peak of the IM3 test. They fail at two crossing corners outside the locked set and on one
 gate at ss_cold, as `signoff/pending` lists.
 
-![Tuned response at tt](docs/response_tt.png)
+![Tuned response at tt](doc/response_tt.png)
 
 The plot is the tuned response in both ranges at tt (schematic). `make` writes it to
 `build/response_tt.png` with `benches/response.sp` and `benches/plot_response.py`, and
-`docs/response_tt.png` is a copy of that output.
+`doc/response_tt.png` is a copy of that output.
 
 At tt the filter draws 0.83 mA, tunes to 1 MHz at vctl = 0.94 V and to 2 MHz at 0.97 V, and passes its
 centre at -0.26 dB. The largest noise sources are the VCCS fold current sources and input pairs.
@@ -121,7 +121,7 @@ verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything tha
 
 ## Documents
 
-- `docs/design-notes.md`: each design failure met so far, its cause and its fix.
-- `docs/headroom.md`: the DC headroom tables at the slow and fast corners.
+- `doc/design-notes.md`: each design failure met so far, its cause and its fix.
+- `doc/headroom.md`: the DC headroom tables at the slow and fast corners.
 - `doc/design_review.rst`: the findings of the plan's reviews and the run or test that covers each.
 - `signoff/pending`: every row not met yet and every part not built yet.

@@ -74,7 +74,7 @@ ss_cold and 71.7 mV at ss_cold_lowr (dc_table from a scratch copy of the cells, 
 The same table gave the class-AB pull-down gate gp of VCCS A 98.4 mV above vss at ss_cold, at the
 negative peak of n6, against the 0.15 V budget; its sink xmls keeps 55 mV beyond Vdsat. The pull-down's
 Vsg at its peak current, about 0.57 V, leaves no more room. Not changed yet: the pull-down needs a lower
-Vsg at that current, or the buffer a smaller peak current (docs/headroom.md).
+Vsg at that current, or the buffer a smaller peak current (doc/headroom.md).
 
 ## 30 degrees of margin in the VCCS follower loops
 The stability bench, which cuts each loop at the pair's inverting gate inside the whole tuned filter, gave

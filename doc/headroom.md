@@ -59,7 +59,7 @@ The first tables, on the earlier cells, put the input device xm1 of both VCCS pa
 ss_cold and 21 mV into triode at ss_cold_lowr, where low resistors raise the pair current from 30 to
 47 uA. The pair's PMOS mirror went from W/L = 32/2 um to 32/1 um, which lowers its Vsg. The MOS resistor
 segments went from W = 7.1 um to 5 um, which raised their triode margin at ff_cold from 28 mV to above
-100 mV and brought IM3 there from -30.6 to -40.4 dBc (see `docs/design-notes.md`).
+100 mV and brought IM3 there from -30.6 to -40.4 dBc (see `doc/design-notes.md`).
 
 ## Block benches
 

@@ -10,7 +10,7 @@ SIM := build/signoff/kalma_gyrator.sim
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all filter test unit signoff clean
+.PHONY: all filter noise test unit signoff clean
 
 all: filter
 
@@ -34,6 +34,16 @@ filter: $(VENV)/ready
 	$(call tt_bench,response)
 	$(PYTHON) benches/plot_response.py build/response_tt.png $(SIM).response/spec/response/tt
 	@echo "response plot: build/response_tt.png"
+
+# noise budget at one corner (make noise CORNER=ff_hot): the ac bench as signed off, then each range's
+# shares of the band noise by block, group and device (benches/noise_shares.py), in build/noise_CORNER.md
+CORNER ?= tt
+noise:
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) ac --corner $(CORNER) --out build/noise_$(CORNER) | tee build/ac_$(CORNER).log
+	@grep -q '^ac $(CORNER): ' build/ac_$(CORNER).log || { echo "make: the ac bench printed no figures" >&2; exit 1; }
+	$(PYTHON) benches/noise_shares.py build/noise_$(CORNER)/spec/ac/$(CORNER) > build/noise_$(CORNER).md
+	@echo "noise budget: build/noise_$(CORNER).md"
 
 test: unit signoff
 

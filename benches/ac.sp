@@ -97,6 +97,11 @@ foreach ac_case 1 2 3
     echo "noise $ac_tag: five largest contributors at f0, output V/rtHz"
     shell sort -k3 -g -r noise_f0_$ac_tag | grep onoise | grep -v -e _thermal -e _1overf -e "__[a-z0-9_]*[.]" | head -6 | tr -d "="
     destroy all
+* every source's output noise integrated over the same band (ngspice's integration, 41 points), for
+* benches/noise_shares.py: the integrated plot is left current
+    noise v(vout) vin lin 41 $&tn_flo $&tn_fhi 1
+    print all > noise_band_$ac_tag
+    destroy all
   end
   if $ac_case eq 1
     if tn_ok

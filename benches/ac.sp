@@ -1,4 +1,4 @@
-* kalma_gyrator ac: tuning, Q, centre gain and band noise in both ranges
+* kalma_gyrator ac: tuning, Q, centre gain, band noise and supply rejection in both ranges
 xdut vin vout vcm vctl rng qsel vdd vss kalma_gyrator
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -26,6 +26,9 @@ let ac_a = 0
 let ac_b = 0
 let ac_sa = 0
 let ac_sb = 0
+let ac_ps = -999
+let ac_hv = 0
+let ac_hs = 0
 op
 let ac_vdd = v(vdd)
 destroy all
@@ -60,7 +63,26 @@ foreach ac_case 1 2 3
   else
     echo "tuned $ac_tag: not bracketed by vctl 0.3 and 1.5 V, phases $&tn_pa and $&tn_pb rad"
   end
+  let ac_ps = -999
   if $ac_case ne 3 and tn_mok
+* supply rejection at f0, same tuned state: gain from vin over gain from a vdd ripple (vcm and vctl clean)
+    destroy all
+    delete all
+    save vin vout vdd
+    alter vin acmag = 0
+    alter vdd acmag = 1
+    ac lin 1 $&tn_f0 $&tn_f0
+    let ac_hs = mag(v(vout)/v(vdd))
+    destroy all
+    alter vdd acmag = 0
+    alter vin acmag = 1
+    ac lin 1 $&tn_f0 $&tn_f0
+    let ac_hv = mag(v(vout)/v(vin))
+    destroy all
+    if ac_hs > 0
+      let ac_ps = 20*log10(ac_hv/ac_hs)
+    end
+    echo "supply $ac_tag: gain from vin $&ac_hv, from vdd $&ac_hs at $&tn_f0 Hz"
 * output noise over the -3 dB band of the same sweep, trapezoids, edges interpolated
 * .noise needs ngspice's default Sparse solver: KLU breaks it
     delete all
@@ -112,6 +134,7 @@ foreach ac_case 1 2 3
     echo "f0_err_1m_pct = $&ac_err"
     echo "q_1m = $&tn_q"
     echo "noise_1m_uv = $&ac_uv"
+    echo "psrr_1m_db = $&ac_ps"
   end
   if $ac_case eq 2
     if tn_ok
@@ -123,6 +146,7 @@ foreach ac_case 1 2 3
     echo "q_2m = $&tn_q"
     echo "gain_2m_db = $&tn_gdb"
     echo "noise_2m_uv = $&ac_uv"
+    echo "psrr_2m_db = $&ac_ps"
   end
   if $ac_case eq 3
     echo "q8_2m = $&tn_q"

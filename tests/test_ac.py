@@ -18,6 +18,7 @@ CT = 100.5e-12                             # the stand-in's 100 pF and the bench
 CG = 100e-12
 RQ = 6266.2
 SOURCE = 100
+GPS = 1e-5                                 # the stand-in's supply coupling, A/V, doubled in the 2 MHz range
 
 
 def run(rng_gain=2):
@@ -68,6 +69,13 @@ class Figures(unittest.TestCase):
             expected = tuned(f0, high=high)[2]
             self.assertAlmostEqual(self.figures[name], expected, delta=0.02 * expected)
 
+    def test_supply_rejection(self):
+        # gain from vin 1 over gain from vdd GPS (Rq + 100 Ohm), 6 dB less in the 2 MHz range
+        for name, gps in (("psrr_1m_db", GPS), ("psrr_2m_db", 2 * GPS)):
+            expected = -20 * math.log10(gps * (RQ + SOURCE))
+            self.assertAlmostEqual(self.figures[name], expected, delta=0.05)
+        self.assertGreater(self.figures["psrr_1m_db"], 20)
+
 
 class OutOfRange(unittest.TestCase):
     def test_unreachable_range_prints_failing_figures(self):
@@ -78,6 +86,7 @@ class OutOfRange(unittest.TestCase):
         self.assertEqual(figures["f0_err_2m_pct"], 100)
         self.assertEqual(figures["q_2m"], 0)
         self.assertGreaterEqual(figures["noise_2m_uv"], 9999)
+        self.assertEqual(figures["psrr_2m_db"], -999)
 
 
 if __name__ == "__main__":

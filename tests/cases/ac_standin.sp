@@ -3,10 +3,13 @@
 * Rq = RQ with qsel low, 2 RQ with it high. Against the vin pin Q = Rq 2 pi f0 Ct, Ct including the bench's
 * 0.5 pF load. The only noise is Rq's and the 100 Ohm source's: 1 uF on vctl shunts the 10 kOhm feed's
 * noise, which would otherwise modulate gm.
+* Supply: a current GPS times the vdd ripple (doubled by rng) enters vout, and no DC; at f0 the tank is open,
+* so vout = that current times (Rq + 100 Ohm) while the gain from vin is 1.
 .param GMK = 6.981317e-4
 .param RNG_GAIN = 2
 .param RQ = 6266.2
 .param C = 100p
+.param GPS = 1e-5
 .subckt kalma_gyrator vin vout vcm vctl rng qsel vdd vss
 rqa vin q {RQ}
 rqb q vout {RQ}
@@ -18,5 +21,7 @@ bgv vss vout i = GMK * v(vctl) * (v(rng) > 0.9 ? RNG_GAIN : 1) * (-v(y))
 bgy vss y i = GMK * v(vctl) * (v(rng) > 0.9 ? RNG_GAIN : 1) * v(vout)
 rl y vss 1e12
 rcmload vcm vss 1meg
+vpsref psr vss {vdd}
+bps vss vout i = GPS * (v(rng) > 0.9 ? 2 : 1) * (v(vdd) - v(psr))
 cctl vctl vss 1u
 .ends kalma_gyrator

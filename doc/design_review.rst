@@ -44,7 +44,8 @@ First review
      - The noise budget left out VCCS A's input noise and undercounted the z devices, so 150 uV fails.
      - high
      - Budget re-derived per source. The ac bench logs the five largest ``.noise`` contributors at f0.
-     - ``noise_1m``, ``noise_2m`` at every corner. Open. 314 and 225 uV at tt, 405 uV at ff_hot. Listed with three attempts.
+     - ``noise_1m``, ``noise_2m`` at every corner. Met. 72.5 and 80.2 uV at tt, 88.4 and 96.8 uV at ff_hot. Every
+       source's share, by block and device, in ``doc/noise-budget.md`` (``benches/noise_shares.py``, ``tests/test_noise_shares.py``).
    * - DR-4
      - VCCS A's current sets both Q (follower lag) and noise. A slow follower loop costs Q at ss_cold.
      - medium

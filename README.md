@@ -21,7 +21,7 @@ of every unit off.
                     Rq = 4 Ru
   vin ──100 Ω──┬───/\/\/\/\───┬────────────────── vout (0.5 pF load)
                │               │
-            lsfol             Ct 20.6 pF ── vss
+            lsfol             Ct 40.5 pF ── vss
           (gate drive)         │
                                p ─── gic: grounded inductor L = X² C5
                                      p ── R2 ── n3 ── R3 ‖ C3 ── n4 ── R4 ── n5
@@ -76,8 +76,8 @@ signoff/kalma_gyrator.toml` on the cells as committed. Nothing is extracted yet.
 | q_2m | 3.6 to 4.4 | 4.04 | 4.26 (ss_cold) | met |
 | q8_2m (stretch) | 7.2 to 8.8 | 7.82 | 6.90 (ff_hot) | missed at ff_hot, gates nothing |
 | centre_gain_2m | ±1 dB | -0.26 dB | -0.80 dB (ff_hot) | met |
-| noise_1m | ≤ 150 uV | 314 uV | 405 uV (ff_hot) | not met, pending |
-| noise_2m | ≤ 150 uV | 225 uV | 280 uV (ff_hot) | not met, pending |
+| noise_1m | ≤ 150 uV | 72.5 uV | 88.4 uV (ff_hot) | met |
+| noise_2m | ≤ 150 uV | 80.2 uV | 96.8 uV (ff_hot) | met |
 | im3 | ≤ -40 dBc | -61.6 dBc | -40.4 dBc (ff_cold) | met |
 | matching | ≥ 28 of 30 | | 24 of 30 (ss_cold) | not met, pending |
 | pm_vccs_a | ≥ 45° | 66.2° | 61.5° (ff_hot) | met |
@@ -90,7 +90,9 @@ signoff/kalma_gyrator.toml` on the cells as committed. Nothing is extracted yet.
 | model_f0 | ±2 % | | | model not built, pending |
 
 The project adds its own rows. The level-shift followers' loops have at least 45° (pm_lsfol: 50.7° at
-tt, 48.5° at ff_hot). The DC headroom tables (`signoff/headroom.toml`, described in `docs/headroom.md`)
+tt, 48.5° at ff_hot). The supply rejection at f0 has no limit in the specification; its rows take the least
+figure of the five corners less 3 dB (psrr_1m ≥ 8 dB: 13.4 dB at tt, 11.1 dB at ff_hot; psrr_2m ≥ 5 dB: 11.3 dB
+at tt, 8.0 dB at ff_hot). The DC headroom tables (`signoff/headroom.toml`, described in `docs/headroom.md`)
 check that every saturated device stays 50 mV beyond Vdsat and every level-shifted gate 150 mV inside the rails at
 the tone peak of the IM3 test. They fail at two crossing corners outside the locked set and on one
 gate at ss_cold, as `signoff/pending` lists.
@@ -102,7 +104,7 @@ The plot is the tuned response in both ranges at tt (schematic). `make` writes i
 `docs/response_tt.png` is a copy of that output.
 
 At tt the filter draws 0.83 mA, tunes to 1 MHz at vctl = 0.94 V and to 2 MHz at 0.97 V, and passes its
-centre at -0.26 dB. The largest noise sources are the VCCS fold current sources and input pairs.
+centre at -0.26 dB. The largest noise sources are VCCS A's fold units and both VCCS input pairs (`doc/noise-budget.md`).
 
 ## Use
 
@@ -114,6 +116,10 @@ its venv module, and `signoff`, the sign-off tool, on `PATH`. Both commands firs
 make        # tunes the filter at tt, prints f0, Q, gain, noise and IM3, writes build/response_tt.png
 make test   # what CI runs: the unit tests, then `signoff run` whole on each configuration in signoff/
 ```
+
+`make noise CORNER=tt` runs the ac bench at one corner and writes `build/noise_tt.md`: in each range, every
+noise source's share of the band noise by block, group and device (`benches/noise_shares.py`).
+`doc/noise-budget.md` holds those tables at the corners run so far.
 
 `.ci/run` installs what it needs and runs `make test`. The last line of each `signoff run` is its
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in

@@ -15,12 +15,22 @@ xb n5 n3 vdd vss nb pb vccs_gnd
 xr2a p n3 gp g3 en vdd vss mosres
 xr2b p n3 gp g3 en vdd vss mosres
 
-* R3 = 2 Ru, mid node m3
-xr3a n3 m3 g3 gm3 en vdd vss mosres
-xr3b m3 n4 gm3 g4 en vdd vss mosres
+* R3 = 2 Ru as four stages of two units in parallel, mid nodes m3a, m3, m3b: each stage sees a quarter
+* of R3's swing, about 35 mV at the IM3 test's peak, against a 144 mV overdrive at ff, -20 C (two series
+* units left 70 mV of triode margin there and read -39.9 dBc)
+xr31a n3 m3a g3 gm3a en vdd vss mosres
+xr31b n3 m3a g3 gm3a en vdd vss mosres
+xr32a m3a m3 gm3a gm3 en vdd vss mosres
+xr32b m3a m3 gm3a gm3 en vdd vss mosres
+xr33a m3 m3b gm3 gm3b en vdd vss mosres
+xr33b m3 m3b gm3 gm3b en vdd vss mosres
+xr34a m3b n4 gm3b g4 en vdd vss mosres
+xr34b m3b n4 gm3b g4 en vdd vss mosres
 * C3 across R3: adds -a C3 / C5 to 1/Q_L, cancelling the followers' loss (mostly VCCS B's gain error,
 * which enters as (a + 1/a) times it); a capacitance ratio, so it holds whatever the tuning and the range
+* 2.5 pF in two plates: the four-stage resistors' gate-channel capacitance adds about 0.034 to 1/Q
 xc3 n3 n4 sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
+xc3c n3 n4 sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 * C3b: the 1 MHz range carries about 0.01 more 1/Q_L than the 2 MHz range, so 0.14 pF more is switched
 * across R3 while en is low
 xc3b n3 c3s sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
@@ -30,13 +40,25 @@ xc3p c3s en n4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
-* R4 = 2 Ru, mid node m4
-xr4a n4 m4 g4 gm4 en vdd vss mosres
-xr4b m4 n5 gm4 g5 en vdd vss mosres
+* R4 = 2 Ru, four stages as R3
+xr41a n4 m4a g4 gm4a en vdd vss mosres
+xr41b n4 m4a g4 gm4a en vdd vss mosres
+xr42a m4a m4 gm4a gm4 en vdd vss mosres
+xr42b m4a m4 gm4a gm4 en vdd vss mosres
+xr43a m4 m4b gm4 gm4b en vdd vss mosres
+xr43b m4 m4b gm4 gm4b en vdd vss mosres
+xr44a m4b n5 gm4b g5 en vdd vss mosres
+xr44b m4b n5 gm4b g5 en vdd vss mosres
 
-* R6 = 2 Ru, mid node m6: each unit sees half of the port swing
-xr6a n6 m6 g6 gm6 en vdd vss mosres
-xr6b m6 vcm gm6 gcm en vdd vss mosres
+* R6 = 2 Ru, four stages as R3: each stage sees a quarter of the port swing
+xr61a n6 m6a g6 gm6a en vdd vss mosres
+xr61b n6 m6a g6 gm6a en vdd vss mosres
+xr62a m6a m6 gm6a gm6 en vdd vss mosres
+xr62b m6a m6 gm6a gm6 en vdd vss mosres
+xr63a m6 m6b gm6 gm6b en vdd vss mosres
+xr63b m6 m6b gm6 gm6b en vdd vss mosres
+xr64a m6b vcm gm6b gcm en vdd vss mosres
+xr64b m6b vcm gm6b gcm en vdd vss mosres
 
 * C5 = 40.5 pF, 16 stacked pairs: n5 on the shared middle plate (metal 4), shielded by the outer plates on
 * n6, which carry the substrate parasitic where buffer A drives it
@@ -76,12 +98,18 @@ xc5b_16 n6 n5 sky130_fd_pr__cap_mim_m3_2 w=25 l=25
 * level-shift followers, one a node
 xfp p gp vdd vss nb pb nt lsfol
 xf3 n3 g3 vdd vss nb pb nt lsfol
+xfm3a m3a gm3a vdd vss nb pb nt lsfol
 xfm3 m3 gm3 vdd vss nb pb nt lsfol
+xfm3b m3b gm3b vdd vss nb pb nt lsfol
 xf4 n4 g4 vdd vss nb pb nt lsfol
+xfm4a m4a gm4a vdd vss nb pb nt lsfol
 xfm4 m4 gm4 vdd vss nb pb nt lsfol
+xfm4b m4b gm4b vdd vss nb pb nt lsfol
 xf5 n5 g5 vdd vss nb pb nt lsfol
 xf6 n6 g6 vdd vss nb pb nt lsfol
+xfm6a m6a gm6a vdd vss nb pb nt lsfol
 xfm6 m6 gm6 vdd vss nb pb nt lsfol
+xfm6b m6b gm6b vdd vss nb pb nt lsfol
 xfcm vcm gcm vdd vss nb pb nt lsfol
 
 * estimated wire loads until drawn

@@ -47,9 +47,10 @@ class Classification(unittest.TestCase):
         devices, gates = dc_table.walk(text)
         dc_table.classify(devices, text)
         kinds = {kind: sum(1 for device in devices if device.kind == kind) for kind in (SAT, TRIODE, SWITCH, SKIP)}
-        # twelve resistor units of 16 segments and two gate switches each, and VCCS A's two range switches
-        self.assertEqual(kinds[TRIODE], 12 * 16)
-        self.assertEqual(kinds[SWITCH], 12 * 2 + 2)
+        # thirty resistor units (Rq 4, R2 2, R3, R4 and R6 8 each) of 16 segments and two gate switches
+        # each, and VCCS A's two range switches
+        self.assertEqual(kinds[TRIODE], 30 * 16)
+        self.assertEqual(kinds[SWITCH], 30 * 2 + 2)
         switches = sorted(device.label for device in devices if device.kind == SWITCH and device.cell == "vccs")
         self.assertEqual(switches, ["xgic.xa.xsnr", "xgic.xa.xspr"])
         # both current followers' pairs and buffers, and A's folds and regulated cascodes
@@ -69,7 +70,9 @@ class Classification(unittest.TestCase):
     def test_gates_are_resolved_to_the_deck_names(self):
         _, gates = dc_table.walk(cells())
         nodes = {node: rail for node, rail, _ in gates}
-        self.assertEqual(len(nodes), 15)
+        # 19 level-shifted gates (4 of Rq's nodes, 15 of the gic's) and both buffers' pull-down gates
+        self.assertEqual(len(nodes), 21)
+        self.assertEqual(nodes["xdut.xgic.gm3b"], "vdd")
         self.assertEqual(nodes["xdut.gout"], "vdd")
         self.assertEqual(nodes["xdut.gin"], "vdd")
         self.assertEqual(nodes["xdut.xgic.g3"], "vdd")

@@ -10,7 +10,7 @@ SIM := build/signoff/kalma_gyrator.sim
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all filter test unit signoff clean
+.PHONY: all filter test unit signoff clean gds
 
 all: filter
 
@@ -34,6 +34,15 @@ filter: $(VENV)/ready
 	$(call tt_bench,response)
 	$(PYTHON) benches/plot_response.py build/response_tt.png $(SIM).response/spec/response/tt
 	@echo "response plot: build/response_tt.png"
+
+# the gic core's layout: layout/gic.tcl run by Magic in build/layout, one GDS a cell
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+gds: build/layout/gic.gds
+build/layout/gic.gds: layout/gic.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gic.tcl > magic.log 2>&1 < /dev/null
+	@grep '^DRC ' build/layout/magic.log
+	@test -f $@ || { echo "make: Magic wrote no $@ (build/layout/magic.log)" >&2; exit 1; }
 
 test: unit signoff
 

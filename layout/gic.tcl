@@ -1,0 +1,198 @@
+# gic core layout: Magic Tcl from the kit's device generators (sky130A.tcl), one Magic cell a schematic
+# subcell, straight tracks per net in fixed channels. Run from an empty folder:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc gic.tcl
+# Writes gic.gds and one .mag a cell; the generators' .mag are rebuilt every run (nothing is committed).
+#
+# Discipline. Devices stand in rows, gates up, fingers vertical. Every finger's source/drain strip
+# (metal1, vertical) runs down into the channel under its row and lands with a via1 on its net's
+# metal2 track (horizontal); gate bars and body rings run up or down the same way. A net that needs two
+# channels takes a metal3 spine (vertical). Metal4/5 belong to the MIM capacitors.
+# Internal units: 200 to the micron (0.005 um grid).
+snap internal
+set U 200
+proc um {v} { expr {round($v * 200)} }
+proc r {layer x0 y0 x1 y1} { box values $x0 $y0 $x1 $y1; paint $layer }
+proc v1 {x y} { r m1 [expr {$x-26}] [expr {$y-32}] [expr {$x+26}] [expr {$y+32}]
+                r m2 [expr {$x-32}] [expr {$y-26}] [expr {$x+32}] [expr {$y+26}]
+                r via1 [expr {$x-26}] [expr {$y-26}] [expr {$x+26}] [expr {$y+26}] }
+proc v2 {x y} { r m2 [expr {$x-41}] [expr {$y-32}] [expr {$x+41}] [expr {$y+32}]
+                r m3 [expr {$x-37}] [expr {$y-37}] [expr {$x+37}] [expr {$y+37}]
+                r via2 [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}] }
+proc v3 {x y} { r m3 [expr {$x-50}] [expr {$y-50}] [expr {$x+50}] [expr {$y+50}]
+                r m4 [expr {$x-50}] [expr {$y-50}] [expr {$x+50}] [expr {$y+50}]
+                r via3 [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}] }
+proc v4 {x y} { r m4 [expr {$x-160}] [expr {$y-160}] [expr {$x+160}] [expr {$y+160}]
+                r m5 [expr {$x-160}] [expr {$y-160}] [expr {$x+160}] [expr {$y+160}]
+                r via4 [expr {$x-118}] [expr {$y-118}] [expr {$x+118}] [expr {$y+118}] }
+# a metal2 track and a metal3 spine, 0.26 um wide
+proc trk {y x0 x1} { r m2 [expr {$x0-32}] [expr {$y-26}] [expr {$x1+32}] [expr {$y+26}] }
+proc spine {x y0 y1} { r m3 [expr {$x-37}] [expr {$y0-37}] [expr {$x+37}] [expr {$y1+37}] }
+# a port label on a metal layer at (x, y)
+proc pin {name layer x y} { box values $x $y $x $y; label $name c $layer; port make }
+
+# Place a kit device, its centre at (x, y), gate contacts on top only, body ring strapped on the left.
+# Records the fingers' strip positions, the gate pad height and the ring's metal1 strap.
+proc mos {name type w l nf x y {guard 1}} {
+    global D G cur
+    set g [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf guard $guard \
+               full_metal 1 botc 0 viagl 100]
+    if {![info exists G($g)]} {
+        load $g
+        select top cell; set cb [box values]
+        select clear; select area nfet,pfet,nfetlvt,pfetlvt,nnfet,mvnfet,mvnnfet
+        set gb [select bbox]
+        box values [lindex $cb 0] [lindex $cb 1] [expr {[lindex $gb 0]-60}] [lindex $cb 3]
+        select clear; select area m1
+        set G($g) [list $gb [select bbox] $cb]
+        select clear
+    }
+    load $cur
+    box values $x $y $x $y
+    getcell $g child 0 0 parent $x $y
+    identify $name
+    lassign $G($g) gb rb cb
+    set D($name) [list $x $y $gb $rb [um $l] $nf [string match p* $type] $cb]
+}
+# strip k of a device (0 = left) down to the metal2 track at y
+proc sd {name k y} {
+    global D
+    lassign $D($name) x0 y0 gb rb l nf
+    set sx [expr {$x0 + [lindex $gb 0] - 29 + $k*($l + 58)}]
+    r m1 [expr {$sx-23}] [expr {$y-32}] [expr {$sx+23}] [expr {$y0 + [lindex $gb 1] + 20}]
+    v1 $sx $y
+}
+# all gate pads strapped, then up to the metal2 track at y
+proc gate {name y} {
+    global D
+    lassign $D($name) x0 y0 gb rb l nf isp
+    set ph [expr {max($l/2 - 4, 29)}]
+    set py [expr {$y0 + [lindex $gb 3] + ($isp ? 41 : 32)}]
+    set c0 [expr {$x0 + [lindex $gb 0] + $l/2}]
+    set c1 [expr {$x0 + [lindex $gb 2] - $l/2}]
+    r m1 [expr {$c0-$ph}] $py [expr {$c1+$ph}] [expr {$py+46}]
+    set xc [expr {($c0+$c1)/2}]
+    r m1 [expr {$xc-23}] $py [expr {$xc+23}] [expr {$y+32}]
+    v1 $xc $y
+}
+# body ring's left strap down to the metal2 track at y
+proc body {name y} {
+    global D
+    lassign $D($name) x0 y0 gb rb
+    set bx [expr {$x0 + ([lindex $rb 0] + [lindex $rb 2])/2}]
+    r m1 [expr {$bx-23}] [expr {$y-32}] [expr {$bx+23}] [expr {$y0 + [lindex $rb 1] + 40}]
+    v1 $bx $y
+}
+# a substrate tap strip (thick-oxide p+ with its contacts) from x0 to x1 centred on y, strapped at
+# x0 by metal1 down to the vss track at yv; metal1 strips may cross it (it stops at local interconnect)
+proc tapstrip {x0 x1 y yv} {
+    r mvpsubdiff $x0 [expr {$y-60}] $x1 [expr {$y+60}]
+    r mvpsc [expr {$x0+24}] [expr {$y-17}] [expr {$x1-24}] [expr {$y+17}]
+    r li [expr {$x0+4}] [expr {$y-17}] [expr {$x1-4}] [expr {$y+17}]
+    r mcon [expr {$x0+24}] [expr {$y-17}] [expr {$x0+58}] [expr {$y+17}]
+    r m1 [expr {$x0+18}] [expr {$yv-32}] [expr {$x0+64}] [expr {$y+32}]
+    v1 [expr {$x0+41}] $yv
+}
+proc sx {name k} { global D; lassign $D($name) x0 y0 gb rb l; expr {$x0 + [lindex $gb 0] - 29 + $k*($l + 58)} }
+
+proc newcell {name} { global cur; set cur $name; load $name; box values 0 0 0 0 }
+
+#################################################################################################
+# mosres: one Tsividis unit, 16 native segments (W/L 10/0.9) and the half-2 gate switches.
+# Matching: each half is its ga chain and gb chain interleaved A B B A A B B A, so the two devices
+# of every Tsividis pair share one centroid (the pair's even-order cancellation rests on their
+# match); half 2 repeats the pattern to the right. Segments k of a chain sit in columns
+# 0 3 4 7 (A) and 1 2 5 6 (B); each chain's inner nodes need one track under the row.
+#################################################################################################
+# lower channel: tracks under the row, counted down from the row
+set MRY(vss) -1360; set MRY(a) -1480; set MRY(b) -1600; set MRY(ca) -1720; set MRY(cb) -1840
+set MRY(vdd) -1960; set MRY(sw) -2080
+# upper channel: gate tracks over the row
+set MRY(ga) 1300; set MRY(gb) 1420; set MRY(ga2) 1540; set MRY(gb2) 1660; set MRY(enb) 1780; set MRY(en) 1900
+# segment pitch: diffusions 0.3 um apart, so that the native (hvntm) marks merge; the segments carry
+# no ring of their own, the switches' rings and the row's taps hold the substrate at vss
+set MRP 356
+proc mosres_cell {cname dummy} {
+    global MRY MRP D
+    newcell $cname
+    set colA {0 3 4 7}; set colB {1 2 5 6}
+    set xe [expr {15*$MRP}]
+    foreach half {h k} off {0 8} ga {ga ga2} gb {gb gb2} {
+        foreach side {a b} cols [list $colA $colB] g [list $ga $gb] {
+            set ny [expr {$side eq "a" ? $MRY(ca) : $MRY(cb)}]
+            for {set k 0} {$k < 4} {incr k} {
+                set c [expr {$off + [lindex $cols $k]}]
+                set n x${half}${side}[expr {$k+1}]
+                mos $n nfet_03v3_nvt 10 0.9 1 [expr {$c*$MRP}] 0 0
+                if {$dummy} { sd $n 0 $MRY(vss); sd $n 1 $MRY(vss); gate $n $MRY(ga); continue }
+                # source strip: a for the first segment, else the chain node; drain: b for the last
+                sd $n 0 [expr {$k == 0 ? $MRY(a) : $ny}]
+                sd $n 1 [expr {$k == 3 ? $MRY(b) : $ny}]
+                gate $n $MRY($g)
+            }
+        }
+    }
+    # taps under the segments (latch-up: every diffusion within 15 um of one)
+    tapstrip [expr {-$MRP}] [expr {$xe + 150}] -1200 $MRY(vss)
+    if {$dummy} {
+        # a dummy unit: every strip, gate and ring on vss (shorted devices, which LVS drops)
+        trk $MRY(vss) -400 [expr {$xe+200}]
+        trk $MRY(ga) -400 [expr {$xe+200}]
+        spine -400 $MRY(vss) $MRY(ga); v2 -400 $MRY(vss); v2 -400 $MRY(ga)
+        pin vss m2 0 $MRY(vss)
+        return
+    }
+    # chain nodes: each node's piece of track runs between the two strips it joins
+    foreach half {h k} off {0 8} {
+        foreach side {a b} cols [list $colA $colB] ty [list $MRY(ca) $MRY(cb)] {
+            for {set k 1} {$k < 4} {incr k} {
+                trk $ty [sx x${half}${side}$k 1] [sx x${half}${side}[expr {$k+1}] 0]
+            }
+        }
+    }
+    # half-2 gate switches right of the segments: pass device (lvt 4/0.35) then pull-down
+    # (0.42/0.5) for ga2, the same for gb2, then the en inverter
+    set xs [expr {$xe + 1400}]
+    mos xsa pfet_01v8_lvt 4 0.35 1 $xs 0
+    mos xpa nfet_01v8 0.42 0.5 1 [expr {$xs+800}] 0
+    mos xsb pfet_01v8_lvt 4 0.35 1 [expr {$xs+1600}] 0
+    mos xpb nfet_01v8 0.42 0.5 1 [expr {$xs+2400}] 0
+    mos xip pfet_01v8 0.84 0.15 1 [expr {$xs+3200}] 0
+    mos xin nfet_01v8 0.42 0.15 1 [expr {$xs+4000}] 0
+    foreach n {xsa xsb xip} { body $n $MRY(vdd) }
+    foreach n {xpa xpb xin} { body $n $MRY(vss) }
+    # one switch track (sw) in pieces: ga | ga2 | gb | gb2 | enb, each lifted by a spine
+    sd xsa 0 $MRY(sw); sd xsa 1 $MRY(sw); sd xpa 0 $MRY(sw); sd xpa 1 $MRY(vss)
+    sd xsb 0 $MRY(sw); sd xsb 1 $MRY(sw); sd xpb 0 $MRY(sw); sd xpb 1 $MRY(vss)
+    sd xip 0 $MRY(sw); sd xip 1 $MRY(vdd); sd xin 0 $MRY(sw); sd xin 1 $MRY(vss)
+    foreach n {xsa xpa xsb xpb} { gate $n $MRY(enb) }
+    foreach n {xip xin} { gate $n $MRY(en) }
+    foreach {net p0 p1} [list ga [expr {[sx xsa 0]-300}] [sx xsa 0] ga2 [sx xsa 1] [sx xpa 0] \
+                             gb [expr {[sx xsb 0]-300}] [sx xsb 0] gb2 [sx xsb 1] [sx xpb 0] \
+                             enb [sx xip 0] [sx xin 0]] {
+        trk $MRY(sw) $p0 $p1
+        set xsp($net) [expr {$net eq "ga" || $net eq "gb" ? $p0 : ($p0+$p1)/2}]
+        spine $xsp($net) $MRY(sw) $MRY($net); v2 $xsp($net) $MRY(sw); v2 $xsp($net) $MRY($net)
+    }
+    # full tracks
+    set x0 -600; set x1 [expr {$xs + 4400}]
+    trk $MRY(vss) $x0 $x1; trk $MRY(a) $x0 [sx xkb1 0]; trk $MRY(b) [sx xhb4 1] [sx xka4 1]
+    trk $MRY(vdd) [expr {$xs-400}] $x1
+    trk $MRY(ga) $x0 $xsp(ga); trk $MRY(gb) $x0 $xsp(gb)
+    trk $MRY(ga2) [expr {8*$MRP}] $xsp(ga2); trk $MRY(gb2) [expr {8*$MRP}] $xsp(gb2)
+    trk $MRY(enb) [expr {$xs-200}] $xsp(enb); trk $MRY(en) [expr {$xs+3000}] [expr {$xs+4200}]
+    pin a m2 $x0 $MRY(a); pin b m2 [sx xka4 1] $MRY(b); pin vss m2 $x0 $MRY(vss); pin vdd m2 $x1 $MRY(vdd)
+    pin ga m2 $x0 $MRY(ga); pin gb m2 $x0 $MRY(gb); pin en m2 [expr {$xs+4200}] $MRY(en)
+}
+
+#################################################################################################
+# build: every cell, its Magic DRC count, and one GDS a cell (signoff reads gic.gds)
+#################################################################################################
+proc finish {cname} {
+    load $cname; select top cell
+    drc check; drc catchup
+    puts "DRC $cname [drc list count total]"
+    gds write $cname.gds
+}
+mosres_cell mosres 0; finish mosres
+writeall force
+quit -noprompt

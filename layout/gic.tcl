@@ -133,12 +133,13 @@ proc mosres_cell {cname dummy} {
     }
     # taps under the segments (latch-up: every diffusion within 15 um of one)
     tapstrip [expr {-$MRP}] [expr {$xe + 150}] -1200 $MRY(vss)
+    # port stubs (metal3, down to the cell's floor, where the row's channel takes them)
+    set x0 -900; set yf -2300
     if {$dummy} {
         # a dummy unit: every strip, gate and ring on vss (shorted devices, which LVS drops)
-        trk $MRY(vss) -400 [expr {$xe+200}]
-        trk $MRY(ga) -400 [expr {$xe+200}]
-        spine -400 $MRY(vss) $MRY(ga); v2 -400 $MRY(vss); v2 -400 $MRY(ga)
-        pin vss m2 0 $MRY(vss)
+        trk $MRY(vss) $x0 [expr {$xe+200}]; trk $MRY(ga) $x0 [expr {$xe+200}]
+        spine -850 $yf $MRY(ga); v2 -850 $MRY(vss); v2 -850 $MRY(ga)
+        pin vss m3 -850 $yf
         return
     }
     # chain nodes: each node's piece of track runs between the two strips it joins
@@ -174,14 +175,63 @@ proc mosres_cell {cname dummy} {
         spine $xsp($net) $MRY(sw) $MRY($net); v2 $xsp($net) $MRY(sw); v2 $xsp($net) $MRY($net)
     }
     # full tracks
-    set x0 -600; set x1 [expr {$xs + 4400}]
-    trk $MRY(vss) $x0 $x1; trk $MRY(a) $x0 [sx xkb1 0]; trk $MRY(b) [sx xhb4 1] [sx xka4 1]
+    set x1 [expr {$xs + 4700}]
+    trk $MRY(vss) $x0 $x1; trk $MRY(a) $x0 [sx xkb1 0]; trk $MRY(b) [sx xhb4 1] [expr {$xe + 500}]
     trk $MRY(vdd) [expr {$xs-400}] $x1
     trk $MRY(ga) $x0 $xsp(ga); trk $MRY(gb) $x0 $xsp(gb)
     trk $MRY(ga2) [expr {8*$MRP}] $xsp(ga2); trk $MRY(gb2) [expr {8*$MRP}] $xsp(gb2)
-    trk $MRY(enb) [expr {$xs-200}] $xsp(enb); trk $MRY(en) [expr {$xs+3000}] [expr {$xs+4200}]
-    pin a m2 $x0 $MRY(a); pin b m2 [sx xka4 1] $MRY(b); pin vss m2 $x0 $MRY(vss); pin vdd m2 $x1 $MRY(vdd)
-    pin ga m2 $x0 $MRY(ga); pin gb m2 $x0 $MRY(gb); pin en m2 [expr {$xs+4200}] $MRY(en)
+    trk $MRY(enb) [expr {$xs-200}] $xsp(enb); trk $MRY(en) [expr {$xs+3000}] [expr {$xs+4300}]
+    foreach {net x} [list a -850 ga -700 gb -550 b [expr {$xe+500}] en [expr {$xs+4300}] \
+                         vdd [expr {$xs+4450}] vss [expr {$xs+4600}]] {
+        spine $x $yf $MRY($net); v2 $x $MRY($net)
+        pin $net m3 $x $yf
+    }
+}
+
+#################################################################################################
+# rrow: R2, R3, R4 and R6, two mosres units each, in one row D 2a 3a 4a 6a 6b 4b 3b 2b D: each
+# resistor's two units stand symmetric about the row's centre (common centroid), and a dummy unit
+# (segments shorted to vss) ends the row on each side so the outer units see neighbours like the rest.
+# Each unit's ports come down as metal3 stubs onto the row's channel of metal2 tracks below.
+#################################################################################################
+set RRW 12600   ;# unit pitch
+# port stub offsets within a unit (see mosres_cell): a ga gb b en vdd vss
+set MRS [list a -850 ga -700 gb -550 b [expr {15*$MRP+500}] en [expr {15*$MRP+5700}] \
+             vdd [expr {15*$MRP+5850}] vss [expr {15*$MRP+6000}]]
+set RROWN {p n3 m3 n4 m4 n5 n6 m6 vcm gp g3 gm3 g4 gm4 g5 g6 gm6 gcm en vdd vss}
+proc rrow_cell {} {
+    global RRW MRS RROWN
+    newcell rrow
+    # instance: {a b ga gb}
+    set units {D {} r2a {p n3 gp g3} r3a {n3 m3 g3 gm3} r4a {n4 m4 g4 gm4} r6a {n6 m6 g6 gm6}
+               r6b {m6 vcm gm6 gcm} r4b {m4 n5 gm4 g5} r3b {m3 n4 gm3 g4} r2b {p n3 gp g3} D {}}
+    set i 0
+    foreach {u nets} $units {
+        set x [expr {$i*$RRW}]
+        box values $x 0 $x 0
+        if {$u eq "D"} {
+            getcell rdum child 0 0 parent $x 0; identify xd$i
+            lappend at(vss) [expr {$x-850}]
+        } else {
+            getcell mosres child 0 0 parent $x 0; identify x$u
+            foreach {port off} $MRS {
+                set n [dict get [dict create a [lindex $nets 0] b [lindex $nets 1] ga [lindex $nets 2] \
+                           gb [lindex $nets 3] en en vdd vdd vss vss] $port]
+                lappend at($n) [expr {$x+$off}]
+            }
+        }
+        incr i
+    }
+    # channel: one track a net, each stub runs down to its net's track
+    set k 0
+    foreach n $RROWN {
+        set y [expr {-2500 - 120*$k}]
+        set xs [lsort -integer $at($n)]
+        trk $y [expr {[lindex $xs 0]-100}] [lindex $xs end]
+        foreach x $xs { spine $x $y -2300; v2 $x $y }
+        pin $n m2 [expr {[lindex $xs 0]-100}] $y
+        incr k
+    }
 }
 
 #################################################################################################
@@ -194,5 +244,7 @@ proc finish {cname} {
     gds write $cname.gds
 }
 mosres_cell mosres 0; finish mosres
+mosres_cell rdum 1; finish rdum
+rrow_cell; finish rrow
 writeall force
 quit -noprompt

@@ -235,6 +235,73 @@ proc rrow_cell {} {
 }
 
 #################################################################################################
+# c5: C5 = 16 stacked MIM pairs, 25 x 25 um (m3_1 under m3_2), in a 4 x 4 array inside a ring of 20
+# dummy pairs. n5 is every pair's shared middle plate (metal4): metal3 below and metal5 above are
+# n6, so n5 sees n6 and nothing else, and the substrate parasitic falls on n6, which buffer A drives.
+# One array of identical units: its centroid is the array's centre, and the ring gives every unit
+# the same neighbours. Each unit's n6 plates meet at an island on its left (via3 and via4); the
+# dummies' three plates are tied there to vss (shorted, dropped by LVS).
+#################################################################################################
+set CP 7100     ;# unit pitch, x and y (35.5 um)
+set XI -3040    ;# a unit's island, left of its plates
+# one stacked unit at (x, y). The m3_1 generator brings its bottom plate up to a metal4 bar on one
+# edge: the m3_1 unit is mirrored to put that bar on the left, at the island, and the m3_2 unit sits
+# 2.3 um to the right, its capacitor 1.34 um clear of the bar and its top contacts clear of the
+# m3_1 unit's (the offset Magic's full rules accept).
+proc c5unit {name x y dummy} {
+    global XI
+    set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25 l 25 nx 1 ny 1]
+    set g2 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_2 w 25 l 25 nx 1 ny 1]
+    load $::cur
+    box values $x $y $x $y
+    getcell $g h child 0 0 parent $x $y; identify ${name}a
+    getcell $g2 child 0 0 parent [expr {$x+460}] $y; identify ${name}b
+    set xi [expr {$x+$XI}]
+    v3 $xi $y; v4 $xi $y
+    r m4 $xi [expr {$y-160}] [expr {$x-2586}] [expr {$y+160}]
+    r m3 $xi [expr {$y-100}] [expr {$x-2600}] [expr {$y+100}]
+    r m5 $xi [expr {$y-160}] [expr {$x-2180}] [expr {$y+160}]
+    if {$dummy} { r m4 $xi [expr {$y-160}] [expr {$x-2280}] [expr {$y+160}] }
+}
+proc c5_cell {} {
+    global CP XI
+    newcell c5
+    for {set i 0} {$i < 6} {incr i} {
+        for {set j 0} {$j < 6} {incr j} {
+            set d [expr {$i == 0 || $i == 5 || $j == 0 || $j == 5}]
+            c5unit [expr {$d ? "xd" : "xc5"}]_${i}_$j [expr {$i*$CP}] [expr {$j*$CP}] $d
+        }
+    }
+    set xi $XI; set w 100
+    # dummies: metal3 round the ring through their islands, out to vss on metal2 at the corner
+    foreach j {0 5} { r m3 [expr {$xi-$w}] [expr {$j*$CP-$w}] [expr {5*$CP+$xi+$w}] [expr {$j*$CP+$w}] }
+    foreach i {0 5} { r m3 [expr {$i*$CP+$xi-$w}] [expr {-$w}] [expr {$i*$CP+$xi+$w}] [expr {5*$CP+$w}] }
+    v2 [expr {$xi-$w}] 0; trk 0 [expr {$xi-1200}] [expr {$xi-$w}]
+    pin vss m2 [expr {$xi-1200}] 0
+    # n6: metal3 along each inner row through the islands, one bar down the first inner column,
+    # out to the left on metal2 under the dummy column
+    for {set j 1} {$j < 5} {incr j} {
+        r m3 [expr {$CP+$xi-$w}] [expr {$j*$CP-$w}] [expr {4*$CP}] [expr {$j*$CP+$w}]
+    }
+    r m3 [expr {$CP+$xi-$w}] [expr {$CP-$w}] [expr {$CP+$xi+$w}] [expr {4*$CP+$w}]
+    set yo [expr {$CP + 1200}]
+    v2 [expr {$CP+$xi}] $yo; trk $yo [expr {$xi-1200}] [expr {$CP+$xi}]
+    pin n6 m2 [expr {$xi-1200}] $yo
+    # n5: metal4 straps from plate to plate down each inner column, lanes in the gaps between the
+    # inner rows; the middle lane runs out to the right between two dummies, towards B's pair,
+    # R4's far end and n5's follower
+    for {set i 1} {$i < 5} {incr i} {
+        r m4 [expr {$i*$CP-200}] [expr {$CP}] [expr {$i*$CP+200}] [expr {4*$CP}]
+    }
+    for {set j 1} {$j < 4} {incr j} {
+        set y [expr {$j*$CP + $CP/2}]
+        set xe [expr {$j == 2 ? 5*$CP + 4000 : 4*$CP}]
+        r m4 [expr {$CP-200}] [expr {$y-200}] $xe [expr {$y+200}]
+    }
+    pin n5 m4 [expr {5*$CP + 4000}] [expr {2*$CP + $CP/2}]
+}
+
+#################################################################################################
 # build: every cell, its Magic DRC count, and one GDS a cell (signoff reads gic.gds)
 #################################################################################################
 proc finish {cname} {
@@ -246,5 +313,6 @@ proc finish {cname} {
 mosres_cell mosres 0; finish mosres
 mosres_cell rdum 1; finish rdum
 rrow_cell; finish rrow
+c5_cell; finish c5
 writeall force
 quit -noprompt

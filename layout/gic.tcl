@@ -302,6 +302,46 @@ proc c5_cell {} {
 }
 
 #################################################################################################
+# c3: C3 (29.6 um square) across R3, and C3b (8.4 um) switched across it in the 1 MHz range by a
+# transmission gate, with its enable inverter. One m3_1 unit each; C3b is mirrored so the two bottom
+# plates' contact bars face away from the metal4 strap that joins the top plates (n3).
+#################################################################################################
+proc c3_cell {} {
+    newcell c3
+    # devices in a row, tracks under them: vss vdd n4 c3s enb n3; gate tracks over them: enb en
+    set T(vss) -700; set T(vdd) -820; set T(n4) -940; set T(c3s) -1060; set T(enb) -1180; set T(n3) -1300
+    set T(genb) 700; set T(gen) 820
+    mos xc3n nfet_01v8 2 0.15 1 0 0
+    mos xc3p pfet_01v8 4 0.15 1 800 0
+    mos xenp pfet_01v8 1 0.15 1 1600 0
+    mos xenn nfet_01v8 0.5 0.15 1 2400 0
+    foreach {n s d g b} {xc3n c3s n4 genb vss  xc3p c3s n4 gen vdd  xenp enb vdd gen vdd  xenn enb vss gen vss} {
+        sd $n 0 $T($s); sd $n 1 $T($d); gate $n $T($g); body $n $T($b)
+    }
+    # capacitors over the gate tracks
+    set cy 4400; set xb 4000; set x3 [expr {$xb + 4772}]
+    set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 29.6 l 29.6 nx 1 ny 1]
+    set gb [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 8.4 l 8.4 nx 1 ny 1]
+    load c3
+    box values $x3 $cy $x3 $cy; getcell $g child 0 0 parent $x3 $cy; identify xc3
+    box values $xb $cy $xb $cy; getcell $gb h child 0 0 parent $xb $cy; identify xc3b
+    # n3: top plates joined on metal4 across the gap, down to metal3 in the gap
+    set xg [expr {$xb + 1326}]
+    r m4 [expr {$xb + 700}] [expr {$cy-100}] [expr {$x3 - 2900}] [expr {$cy+100}]
+    v3 $xg $cy
+    # spines down to the tracks: n3 from the gap, c3s from C3b's bottom plate, n4 from C3's
+    foreach {net x} [list n3 $xg c3s $xb n4 $x3] { spine $x $T($net) $cy; v2 $x $T($net); set X($net) $x }
+    # enb: inverter output up to the transmission gate's nfet gate
+    spine 2700 $T(enb) $T(genb); v2 2700 $T(enb); v2 2700 $T(genb)
+    set x0 -400
+    trk $T(vss) $x0 2700; trk $T(vdd) $x0 2700; trk $T(n4) $x0 $X(n4); trk $T(c3s) [sx xc3n 0] $X(c3s)
+    trk $T(enb) [sx xenp 0] 2700; trk $T(n3) $x0 $X(n3); trk $T(genb) [expr {-100}] 2700
+    trk $T(gen) 700 2500
+    foreach n {vss vdd n4 n3} { pin $n m2 $x0 $T($n) }
+    pin en m2 2500 $T(gen)
+}
+
+#################################################################################################
 # build: every cell, its Magic DRC count, and one GDS a cell (signoff reads gic.gds)
 #################################################################################################
 proc finish {cname} {
@@ -314,5 +354,6 @@ mosres_cell mosres 0; finish mosres
 mosres_cell rdum 1; finish rdum
 rrow_cell; finish rrow
 c5_cell; finish c5
+c3_cell; finish c3
 writeall force
 quit -noprompt

@@ -59,7 +59,7 @@ proc sd {name k y} {
     lassign $D($name) x0 y0 gb rb l nf
     set sx [expr {$x0 + [lindex $gb 0] - 29 + $k*($l + 58)}]
     r m1 [expr {$sx-23}] [expr {$y-32}] [expr {$sx+23}] [expr {$y0 + [lindex $gb 1] + 20}]
-    v1 $sx $y
+    v1 $sx $y; lappend ::TR($y) $sx
 }
 # all gate pads strapped, then up to the metal2 track at y
 proc gate {name y} {
@@ -72,7 +72,7 @@ proc gate {name y} {
     r m1 [expr {$c0-$ph}] $py [expr {$c1+$ph}] [expr {$py+46}]
     set xc [expr {($c0+$c1)/2}]
     r m1 [expr {$xc-23}] $py [expr {$xc+23}] [expr {$y+32}]
-    v1 $xc $y
+    v1 $xc $y; lappend ::TR($y) $xc
 }
 # body ring's left strap down to the metal2 track at y
 proc body {name y} {
@@ -80,21 +80,80 @@ proc body {name y} {
     lassign $D($name) x0 y0 gb rb
     set bx [expr {$x0 + ([lindex $rb 0] + [lindex $rb 2])/2}]
     r m1 [expr {$bx-23}] [expr {$y-32}] [expr {$bx+23}] [expr {$y0 + [lindex $rb 1] + 40}]
-    v1 $bx $y
+    v1 $bx $y; lappend ::TR($y) $bx
 }
 # a substrate tap strip (thick-oxide p+ with its contacts) from x0 to x1 centred on y, strapped at
 # x0 by metal1 down to the vss track at yv; metal1 strips may cross it (it stops at local interconnect)
 proc tapstrip {x0 x1 y yv} {
-    r mvpsubdiff $x0 [expr {$y-60}] $x1 [expr {$y+60}]
-    r mvpsc [expr {$x0+24}] [expr {$y-17}] [expr {$x1-24}] [expr {$y+17}]
-    r li [expr {$x0+4}] [expr {$y-17}] [expr {$x1-4}] [expr {$y+17}]
+    tapbar $x0 $x1 $y
     r mcon [expr {$x0+24}] [expr {$y-17}] [expr {$x0+58}] [expr {$y+17}]
     r m1 [expr {$x0+18}] [expr {$yv-32}] [expr {$x0+64}] [expr {$y+32}]
     v1 [expr {$x0+41}] $yv
 }
+proc tapbar {x0 x1 y} {
+    r mvpsubdiff $x0 [expr {$y-60}] $x1 [expr {$y+60}]
+    r mvpsc [expr {$x0+24}] [expr {$y-17}] [expr {$x1-24}] [expr {$y+17}]
+    r li [expr {$x0+4}] [expr {$y-17}] [expr {$x1-4}] [expr {$y+17}]
+}
 proc sx {name k} { global D; lassign $D($name) x0 y0 gb rb l; expr {$x0 + [lindex $gb 0] - 29 + $k*($l + 58)} }
 
-proc newcell {name} { global cur; set cur $name; load $name; box values 0 0 0 0 }
+proc newcell {name} { global cur TR; set cur $name; array unset TR; load $name; box values 0 0 0 0 }
+# a spine on net tracks at heights ys, at x: the tracks reach it
+proc link {x args} {
+    spine $x [tcl::mathfunc::min {*}$args] [tcl::mathfunc::max {*}$args]
+    foreach y $args { v2 $x $y; lappend ::TR($y) $x }
+}
+# every track recorded in the cell: one metal2 segment a height, from its first via to its last
+proc flush {} {
+    global TR
+    foreach y [array names TR] { set xs [lsort -integer $TR($y)]; trk $y [lindex $xs 0] [lindex $xs end] }
+    array unset TR
+}
+# a kit poly resistor centred at (x, y); its two metal1 end pads, bottom and top, are recorded
+proc res {name type w l x y {nx 1}} {
+    global D G cur
+    set g [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nx $nx guard 1 full_metal 1 \
+               snake [expr {$nx > 1}]]
+    if {![info exists G($g)]} {
+        load $g
+        select top cell; set cb [box values]
+        box values [lindex $cb 0] [lindex $cb 1] [lindex $cb 2] -1; select clear; select area m1
+        set lo [select bbox]
+        box values [lindex $cb 0] 1 [lindex $cb 2] [lindex $cb 3]; select clear; select area m1
+        set G($g) [list $lo [select bbox] $cb]
+        select clear
+    }
+    load $cur
+    box values $x $y $x $y
+    getcell $g child 0 0 parent $x $y
+    identify $name
+    set D($name) [list $x $y {*}$G($g)]
+}
+# a resistor's end pad (lo or hi) to the track at height y, straight down or up
+proc rend {name end y} {
+    global D
+    lassign $D($name) x0 y0 lo hi
+    set p [expr {$end eq "lo" ? $lo : $hi}]
+    set xc [expr {$x0 + ([lindex $p 0] + [lindex $p 2])/2}]
+    if {$end eq "lo"} { r m1 [expr {$xc-23}] [expr {$y-32}] [expr {$xc+23}] [expr {$y0 + [lindex $p 1] + 40}]
+    } else { r m1 [expr {$xc-23}] [expr {$y0 + [lindex $p 3] - 40}] [expr {$xc+23}] [expr {$y+32}] }
+    v1 $xc $y; lappend ::TR($y) $xc
+}
+# a substrate tap ring (thick-oxide p+) round x0 y0 x1 y1 (its centre lines), strapped to metal2 at
+# its lower left corner (the strap's height: y0)
+proc tapring {x0 y0 x1 y1} {
+    foreach {a b c d} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1  $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
+        r mvpsubdiff [expr {$a-60}] [expr {$b-60}] [expr {$c+60}] [expr {$d+60}]
+        r li [expr {$a-17}] [expr {$b-17}] [expr {$c+17}] [expr {$d+17}]
+    }
+    foreach {a b c d} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1] {
+        r mvpsc [expr {$a+60}] [expr {$b-17}] [expr {$c-60}] [expr {$d+17}] }
+    foreach {a b c d} [list $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
+        r mvpsc [expr {$a-17}] [expr {$b+60}] [expr {$c+17}] [expr {$d-60}] }
+    r mcon [expr {$x0-17}] [expr {$y0+100}] [expr {$x0+17}] [expr {$y0+134}]
+    r m1 [expr {$x0-23}] [expr {$y0+60}] [expr {$x0+23}] [expr {$y0+174}]
+    v1 $x0 [expr {$y0+117}]
+}
 
 #################################################################################################
 # mosres: one Tsividis unit, 16 native segments (W/L 10/0.9) and the half-2 gate switches.
@@ -342,6 +401,76 @@ proc c3_cell {} {
 }
 
 #################################################################################################
+# vccs_pair: the degenerated native input pair, its tail, mirror load and compensation.
+# The pair is a cross-coupled common-centroid quad: 4 units a side (each a 100/2 um device drawn as
+# four 25 um fingers), bottom row B A A B, top row A B B A (A = xm1 on y, B = xm2 on x), so both sides
+# share one centroid in x and in y, with one guard ring round the eight. The mirror's four units
+# stand A B B A too. Channels bottom to top: C0 under the tail row, C1 under the quad, C2 inside it,
+# C3 over it, C4 over the mirror row; the nets cross between channels on spines right of the ring.
+#################################################################################################
+proc vccs_pair_cell {} {
+    newcell vccs_pair
+    set QP 1950; set QY 6100; set R1 -4200; set R3 11800
+    # tracks: channel heights a net
+    array set C0 {vss -5000 t -5120 o -5240}
+    array set C1 {s1 -2900 s2 -3020 d1 -3140 o -3260 nb -3400 oz -3520}
+    array set C2 {y 2750 x 2870 s1 2990 s2 3110 d1 3230 o 3350}
+    array set C3 {y 9000 x 9120 m3 9240 m4 9360 d1 9480 o 9600 vdd 9720}
+    array set C4 {d1 13800 vdd 13920}
+    # the quad: {unit x row side}
+    foreach {n i row} {xm2a 0 0  xm1a 1 0  xm1b 2 0  xm2b 3 0  xm1c 0 1  xm2c 1 1  xm2d 2 1  xm1d 3 1} {
+        set A [string match xm1* $n]
+        mos $n nfet_05v0_nvt 25 2 4 [expr {$i*$QP}] [expr {$row*$QY}] 0
+        set dn [expr {$row ? "C2" : "C1"}]; set up [expr {$row ? "C3" : "C2"}]
+        set sn [expr {$A ? "s1" : "s2"}]; set dr [expr {$A ? "d1" : "o"}]; set gn [expr {$A ? "y" : "x"}]
+        foreach k {0 2 4} { sd $n $k [set ${dn}($sn)] }
+        foreach k {1 3} { sd $n $k [set ${dn}($dr)] }
+        gate $n [set ${up}($gn)]
+    }
+    # the ring, and a tap bar across its middle (latch-up: 15 um to a tap from every diffusion)
+    tapring -1250 -2700 [expr {3*$QP + 1250}] 8800
+    tapbar -1190 [expr {3*$QP + 1190}] 3200
+    link -1250 -2583 $C0(vss)
+    # tail row: 32 units of 2/2 on nb as two 16-finger devices, degeneration and lead-zero resistors,
+    # the compensation capacitor
+    foreach n {xmt1 xmt2} x {2800 10800} {
+        mos $n nfet_01v8 2 2 16 $x $R1
+        for {set k 0} {$k <= 16} {incr k} { sd $n $k [expr {$k % 2 ? $C0(t) : $C0(vss)}] }
+        gate $n $C1(nb); body $n $C0(vss)
+    }
+    res xrs1 res_high_po_5p73 5.73 1 15500 $R1; rend xrs1 lo $C0(t); rend xrs1 hi $C1(s1)
+    res xrs2 res_high_po_5p73 5.73 1 17500 $R1; rend xrs2 lo $C0(t); rend xrs2 hi $C1(s2)
+    res xrz res_high_po_0p35 0.35 0.8 19300 $R1; rend xrz lo $C0(o); rend xrz hi $C1(oz)
+    # xco 20 x 20 um: bottom plate (metal3) to vss by a via2 in its margin right of the capacitor,
+    # top plate (metal4) out to its left onto metal3
+    set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 20 l 20 nx 1 ny 1]
+    load vccs_pair
+    box values 23500 $R1 23500 $R1; getcell $g child 0 0 parent 23500 $R1; identify xco
+    link 25600 $C0(vss)
+    r m4 21000 [expr {$R1-100}] 22000 [expr {$R1+100}]; v3 21000 $R1
+    link 21000 $R1 $C1(oz)
+    # mirror row: lvt 32/1 units as 2 x 16 um fingers, A B B A, each with its 1 x 1 um source resistor
+    # (the kit's 1.41 um resistor generator, drawn at the schematic's 1 um width)
+    foreach {n x sn dr} {xm3a 0 m3 d1  xm4a 1400 m4 o  xm4b 2800 m4 o  xm3b 4200 m3 d1} {
+        mos $n pfet_01v8_lvt 16 1 2 $x $R3
+        sd $n 0 $C3($sn); sd $n 2 $C3($sn); sd $n 1 $C3($dr); gate $n $C4(d1); body $n $C3(vdd)
+    }
+    res xrm3 res_high_po_1p41 1 1 5800 $R3; rend xrm3 lo $C3(m3); rend xrm3 hi $C4(vdd)
+    res xrm4 res_high_po_1p41 1 1 7000 $R3; rend xrm4 lo $C3(m4); rend xrm4 hi $C4(vdd)
+    # spines right of the ring
+    link 7800 $C1(s1) $C2(s1)
+    link 8000 $C1(s2) $C2(s2)
+    link 8200 $C2(y) $C3(y)
+    link 8400 $C2(x) $C3(x)
+    link 8600 $C1(d1) $C2(d1) $C3(d1) $C4(d1)
+    link 8800 $C0(o) $C1(o) $C2(o) $C3(o)
+    link 9000 $C3(vdd) $C4(vdd)
+    flush
+    pin y m3 8200 $C3(y); pin x m3 8400 $C3(x); pin o m3 8800 $C3(o); pin vdd m3 9000 $C4(vdd)
+    pin vss m3 25600 $C0(vss); pin nb m2 2800 $C1(nb)
+}
+
+#################################################################################################
 # build: every cell, its Magic DRC count, and one GDS a cell (signoff reads gic.gds)
 #################################################################################################
 proc finish {cname} {
@@ -355,5 +484,6 @@ mosres_cell rdum 1; finish rdum
 rrow_cell; finish rrow
 c5_cell; finish c5
 c3_cell; finish c3
+vccs_pair_cell; finish vccs_pair
 writeall force
 quit -noprompt

@@ -103,11 +103,25 @@ proc link {x args} {
     spine $x [tcl::mathfunc::min {*}$args] [tcl::mathfunc::max {*}$args]
     foreach y $args { v2 $x $y; lappend ::TR($y) $x }
 }
+# a spine from a capacitor plate (height y0, no track there) to a track at y
+proc drop {x y0 y} { spine $x [expr {min($y0,$y)}] [expr {max($y0,$y)}]; v2 $x $y0; v2 $x $y; lappend ::TR($y) $x }
 # every track recorded in the cell: one metal2 segment a height, from its first via to its last
 proc flush {} {
     global TR
     foreach y [array names TR] { set xs [lsort -integer $TR($y)]; trk $y [lindex $xs 0] [lindex $xs end] }
     array unset TR
+}
+# port stubs: metal3 from each net's track (height y) down to the cell's floor, stepping left from x0;
+# the parent's channel takes them there
+proc stubs {cell floor x0 args} {
+    global PORT FLOOR
+    set PORT($cell) {}; set FLOOR($cell) $floor
+    foreach {net y} $args {
+        if {$y ne ""} { spine $x0 $floor $y; v2 $x0 $y; lappend ::TR($y) $x0 } else { spine $x0 $floor [expr {$floor+200}] }
+        pin $net m3 $x0 $floor
+        lappend PORT($cell) $net $x0
+        incr x0 -150
+    }
 }
 # a kit poly resistor centred at (x, y); its two metal1 end pads, bottom and top, are recorded
 proc res {name type w l x y {nx 1}} {
@@ -448,7 +462,7 @@ proc vccs_pair_cell {} {
     box values 23500 $R1 23500 $R1; getcell $g child 0 0 parent 23500 $R1; identify xco
     link 25600 $C0(vss)
     r m4 21000 [expr {$R1-100}] 22000 [expr {$R1+100}]; v3 21000 $R1
-    link 21000 $R1 $C1(oz)
+    drop 21000 $R1 $C1(oz)
     # mirror row: lvt 32/1 units as 2 x 16 um fingers, A B B A, each with its 1 x 1 um source resistor
     # (the kit's 1.41 um resistor generator, drawn at the schematic's 1 um width)
     foreach {n x sn dr} {xm3a 0 m3 d1  xm4a 1400 m4 o  xm4b 2800 m4 o  xm3b 4200 m3 d1} {
@@ -471,6 +485,56 @@ proc vccs_pair_cell {} {
 }
 
 #################################################################################################
+# lsfol: level-shift follower. Replica chain of four native segments (the Tsividis device's twin),
+# its tuning sinks, a symmetric OTA: native pair as units A B B A, lvt mirror A B B A A B B A.
+#################################################################################################
+proc lsfol_cell {} {
+    newcell lsfol
+    array set C0 {vss -1360 vdd -1480 ch -1600 s -1720 t -1840 d1 -1960 g -2080}
+    array set C1 {g 1300 in 1420 s 1540 nt 1660 nb 1780 d1 2020 gm 2140 vdd 2260}
+    set R2 3400; set C2d1 4500
+    # replica chain vdd - r1 - r2 - r3 - s, gates on g; inner nodes in pieces on one track
+    foreach n {xr1 xr2 xr3 xr4} k {0 1 2 3} a {vdd ch ch ch} b {ch ch ch s} {
+        mos $n nfet_03v3_nvt 10 0.9 1 [expr {$k*356}] 0 0
+        sd $n 0 $C0($a); sd $n 1 $C0($b); gate $n $C1(g)
+    }
+    foreach k {1 2 3} { trk $C0(ch) [sx xr$k 1] [sx xr[expr {$k+1}] 0] }
+    unset ::TR($C0(ch))
+    # input pair, W/L 10/4 units: xm1 xm2 xm2b xm1b
+    foreach n {xm1 xm2 xm2b xm1b} k {0 1 2 3} {
+        set A [string match xm1* $n]
+        mos $n nfet_05v0_nvt 10 4 1 [expr {2000 + $k*976}] 0 0
+        sd $n 0 $C0(t); sd $n 1 $C0([expr {$A ? "d1" : "g"}]); gate $n $C1([expr {$A ? "in" : "s"}])
+    }
+    tapstrip -400 [expr {2000 + 3*976 + 600}] -1200 $C0(vss)
+    # tail (2 nb units) and tuning sinks (4 nt units), 2/2 fingers
+    mos xmb nfet_01v8 2 2 2 6500 0
+    sd xmb 0 $C0(vss); sd xmb 1 $C0(t); sd xmb 2 $C0(vss); gate xmb $C1(nb); body xmb $C0(vss)
+    mos xmt nfet_01v8 2 2 4 8400 0
+    foreach k {0 2 4} { sd xmt $k $C0(vss) }; foreach k {1 3} { sd xmt $k $C0(s) }
+    gate xmt $C1(nt); body xmt $C0(vss)
+    # xcf 10 x 10 um, g (top) to s (bottom plate, via2 in its margin)
+    set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 10 l 10 nx 1 ny 1]
+    load lsfol
+    box values 11200 0 11200 0; getcell $g child 0 0 parent 11200 0; identify xcf
+    drop 12300 0 $C1(s)
+    r m4 9550 -100 10200 100; v3 9600 0; drop 9600 0 $C1(g)
+    # mirror, lvt 8/2 units sharing their rings' sides: xm3 on d1 (diode), xm4 on g
+    foreach n {xm3 xm4 xm4b xm3b xm3c xm4c xm4d xm3d} k {0 1 2 3 4 5 6 7} {
+        set A [string match xm3* $n]
+        mos $n pfet_01v8_lvt 8 2 1 [expr {$k*686}] $R2
+        sd $n 0 $C1([expr {$A ? "d1" : "gm"}]); sd $n 1 $C1(vdd); gate $n $C2d1; body $n $C1(vdd)
+    }
+    # spines, right of the rows
+    link 13000 $C0(d1) $C1(d1) $C2d1
+    link 13200 $C0(g) $C1(g) $C1(gm)
+    link 13400 $C0(s) $C1(s)
+    link 13600 $C0(vdd) $C1(vdd)
+    stubs lsfol -2300 -900 in $C1(in) g $C1(g) vdd $C0(vdd) vss $C0(vss) nb $C1(nb) nt $C1(nt) pb ""
+    flush
+}
+
+#################################################################################################
 # build: every cell, its Magic DRC count, and one GDS a cell (signoff reads gic.gds)
 #################################################################################################
 proc finish {cname} {
@@ -485,5 +549,6 @@ rrow_cell; finish rrow
 c5_cell; finish c5
 c3_cell; finish c3
 vccs_pair_cell; finish vccs_pair
+lsfol_cell; finish lsfol
 writeall force
 quit -noprompt

@@ -535,6 +535,36 @@ proc lsfol_cell {} {
 }
 
 #################################################################################################
+# cabuf: class-AB source follower. Parallel schematic units are drawn as fingers of one device
+# (LVS merges them): xcf1-8 (8 x 100/0.9) as 40 fingers of 20 um, xmdn1-4 (4 x 100/0.35) as 16 of
+# 25 um in one well on x, xmlb1-4 (4 x 8/2) as 4 fingers; xmup 80/0.9 as 8 fingers of 10 um.
+#################################################################################################
+# strips: even fingers' strips (0, 2, ...) on net e, odd ones on net o
+proc strips {name nf e o} { for {set k 0} {$k <= $nf} {incr k} { sd $name $k [expr {$k % 2 ? $o : $e}] } }
+proc cabuf_cell {} {
+    newcell cabuf
+    array set C0 {x -2400 dn -2520 s1 -2640 vdd -2760 gp -2880 nlv -3000 vss -3120}
+    array set C1 {in 2400 nlv 2520 x 2760 dp 2880 s1 3000 gp 3120 nlv2 3240 vdd 3360}
+    array set C2 {gp 9100 pb 9220}
+    set R2 6200
+    mos xcf nfet_03v3_nvt 20 0.9 40 5000 0;   strips xcf 40 $C0(gp) $C0(gp); gate xcf $C1(in); body xcf $C0(vss)
+    mos xmup nfet_03v3_nvt 10 0.9 8 11500 0;  strips xmup 8 $C0(x) $C0(dn);  gate xmup $C1(in); body xmup $C0(vss)
+    mos xmr1 nfet_03v3_nvt 10 0.9 2 13400 0;  strips xmr1 2 $C0(s1) $C0(vdd); gate xmr1 $C1(in); body xmr1 $C0(vss)
+    mos xmld nfet_01v8 10 1 4 14800 0;        strips xmld 4 $C0(vss) $C0(nlv); gate xmld $C1(nlv); body xmld $C0(vss)
+    mos xmls nfet_01v8 10 1 4 16300 0;        strips xmls 4 $C0(vss) $C0(gp);  gate xmls $C1(nlv); body xmls $C0(vss)
+    mos xmdn pfet_01v8_lvt 25 0.35 16 2000 $R2; strips xmdn 16 $C1(x) $C1(dp); gate xmdn $C2(gp); body xmdn $C1(x)
+    mos xmr2 pfet_01v8_lvt 25 0.35 4 4500 $R2;  strips xmr2 4 $C1(s1) $C1(gp); gate xmr2 $C2(gp); body xmr2 $C1(s1)
+    mos xmlb pfet_01v8_lvt 8 2 4 7000 $R2;      strips xmlb 4 $C1(nlv2) $C1(vdd); gate xmlb $C2(pb); body xmlb $C1(vdd)
+    link 17600 $C0(x) $C1(x)
+    link 17800 $C0(s1) $C1(s1)
+    link 18000 $C0(gp) $C1(gp) $C2(gp)
+    link 18200 $C0(nlv) $C1(nlv) $C1(nlv2)
+    link 18400 $C0(vdd) $C1(vdd)
+    stubs cabuf -3400 -600 in $C1(in) x $C0(x) dn $C0(dn) dp $C1(dp) vdd $C0(vdd) vss $C0(vss) nb "" pb $C2(pb)
+    flush
+}
+
+#################################################################################################
 # build: every cell, its Magic DRC count, and one GDS a cell (signoff reads gic.gds)
 #################################################################################################
 proc finish {cname} {
@@ -550,5 +580,6 @@ c5_cell; finish c5
 c3_cell; finish c3
 vccs_pair_cell; finish vccs_pair
 lsfol_cell; finish lsfol
+cabuf_cell; finish cabuf
 writeall force
 quit -noprompt

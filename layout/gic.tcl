@@ -123,6 +123,21 @@ proc stubs {cell floor x0 args} {
         incr x0 -150
     }
 }
+# an instance of a drawn cell, origin at (x, y); its port stubs run on down from its floor to the
+# tracks of the channel under it (chan: net -> height), through map (port -> net)
+proc place {cell inst x y chan map} {
+    global PORT FLOOR
+    box values $x $y $x $y; getcell $cell child 0 0 parent $x $y; identify $inst
+    foreach {port px} $PORT($cell) {
+        if {![dict exists $map $port]} { set net $port } else { set net [dict get $map $port] }
+        if {$net eq ""} continue
+        set ty [dict get $chan $net]
+        spine [expr {$x+$px}] $ty [expr {$y + $FLOOR($cell)}]; v2 [expr {$x+$px}] $ty
+        lappend ::TR($ty) [expr {$x+$px}]
+    }
+}
+# a channel: nets' tracks from height y0 down, 0.6 um apart
+proc channel {y0 nets} { set c {}; set k 0; foreach n $nets { dict set c $n [expr {$y0 - 120*$k}]; incr k }; return $c }
 # a kit poly resistor centred at (x, y); its two metal1 end pads, bottom and top, are recorded
 proc res {name type w l x y {nx 1}} {
     global D G cur
@@ -479,9 +494,8 @@ proc vccs_pair_cell {} {
     link 8600 $C1(d1) $C2(d1) $C3(d1) $C4(d1)
     link 8800 $C0(o) $C1(o) $C2(o) $C3(o)
     link 9000 $C3(vdd) $C4(vdd)
+    stubs vccs_pair -5500 -1700 y $C3(y) x $C3(x) o $C1(o) vdd $C4(vdd) vss $C0(vss) nb $C1(nb)
     flush
-    pin y m3 8200 $C3(y); pin x m3 8400 $C3(x); pin o m3 8800 $C3(o); pin vdd m3 9000 $C4(vdd)
-    pin vss m3 25600 $C0(vss); pin nb m2 2800 $C1(nb)
 }
 
 #################################################################################################
@@ -565,6 +579,19 @@ proc cabuf_cell {} {
 }
 
 #################################################################################################
+# vccs_gnd: VCCS B, the pair and its buffer with the buffer's drains on the rails
+#################################################################################################
+proc vccs_gnd_cell {} {
+    newcell vccs_gnd
+    set ch [channel -5700 {y x o vdd vss nb pb}]
+    place vccs_pair xpair 0 0 $ch {}
+    place cabuf xbuf 30000 -2100 $ch {in o dn vdd dp vss nb nb}
+    stubs vccs_gnd -6800 -3000 y [dict get $ch y] x [dict get $ch x] vdd [dict get $ch vdd] \
+        vss [dict get $ch vss] nb [dict get $ch nb] pb [dict get $ch pb]
+    flush
+}
+
+#################################################################################################
 # build: every cell, its Magic DRC count, and one GDS a cell (signoff reads gic.gds)
 #################################################################################################
 proc finish {cname} {
@@ -581,5 +608,6 @@ c3_cell; finish c3
 vccs_pair_cell; finish vccs_pair
 lsfol_cell; finish lsfol
 cabuf_cell; finish cabuf
+vccs_gnd_cell; finish vccs_gnd
 writeall force
 quit -noprompt

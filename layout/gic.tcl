@@ -47,10 +47,13 @@ proc mos {name type w l nf x y {guard 1}} {
         select clear
     }
     load $cur
+    lassign $G($g) gb rb cb
+    # x = "+": the next slot of the row, 0.5 um after the previous device placed so
+    if {$x eq "+"} { set x [expr {$::RX - [lindex $cb 0]}] }
+    set ::RX [expr {$x + [lindex $cb 2] + 100}]
     box values $x $y $x $y
     getcell $g child 0 0 parent $x $y
     identify $name
-    lassign $G($g) gb rb cb
     set D($name) [list $x $y $gb $rb [um $l] $nf [string match p* $type] $cb]
 }
 # strip k of a device (0 = left) down to the metal2 track at y
@@ -138,7 +141,9 @@ proc place {cell inst x y chan map} {
 }
 # a channel: nets' tracks from height y0 down, 0.6 um apart
 proc channel {y0 nets} { set c {}; set k 0; foreach n $nets { dict set c $n [expr {$y0 - 120*$k}]; incr k }; return $c }
-# a kit poly resistor centred at (x, y); its two metal1 end pads, bottom and top, are recorded
+# a kit poly resistor centred at (x, y); its two end pads (lo, hi) are recorded: bottom and top for
+# a straight one, bottom left and bottom right for a snake of nx (even) segments, whose local
+# interconnect ends get a contact and a metal1 pad here
 proc res {name type w l x y {nx 1}} {
     global D G cur
     set g [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nx $nx guard 1 full_metal 1 \
@@ -146,28 +151,50 @@ proc res {name type w l x y {nx 1}} {
     if {![info exists G($g)]} {
         load $g
         select top cell; set cb [box values]
-        box values [lindex $cb 0] [lindex $cb 1] [lindex $cb 2] -1; select clear; select area m1
-        set lo [select bbox]
-        box values [lindex $cb 0] 1 [lindex $cb 2] [lindex $cb 3]; select clear; select area m1
-        set G($g) [list $lo [select bbox] $cb]
+        if {$nx > 1} {
+            box values [expr {[lindex $cb 0]+100}] [expr {[lindex $cb 1]+150}] \
+                [expr {[lindex $cb 2]-100}] [expr {[lindex $cb 1]+700}]
+            select clear; select area xpc; lassign [select bbox] a b c d
+            set lo [list $a $b [expr {$a+70}] [expr {$b+100}]]
+            set hi [list [expr {$c-70}] $b $c [expr {$b+100}]]
+        } else {
+            box values [lindex $cb 0] [lindex $cb 1] [lindex $cb 2] -1; select clear; select area m1
+            set lo [select bbox]
+            box values [lindex $cb 0] 1 [lindex $cb 2] [lindex $cb 3]; select clear; select area m1
+            set hi [select bbox]
+        }
+        set G($g) [list $lo $hi $cb]
         select clear
     }
     load $cur
+    set cb [lindex $G($g) 2]
+    if {$x eq "+"} { set x [expr {$::RX - [lindex $cb 0]}] }
+    set ::RX [expr {$x + [lindex $cb 2] + 100}]
     box values $x $y $x $y
     getcell $g child 0 0 parent $x $y
     identify $name
-    set D($name) [list $x $y {*}$G($g)]
+    set D($name) [list $x $y {*}$G($g) [expr {$nx > 1}]]
+    if {$nx > 1} {
+        foreach p [lrange $G($g) 0 1] {
+            set xc [expr {$x + ([lindex $p 0] + [lindex $p 2])/2}]; set yc [expr {$y + [lindex $p 1] + 50}]
+            r mcon [expr {$xc-17}] [expr {$yc-17}] [expr {$xc+17}] [expr {$yc+17}]
+            r m1 [expr {$xc-23}] [expr {$yc-40}] [expr {$xc+23}] [expr {$yc+40}]
+        }
+    }
 }
-# a resistor's end pad (lo or hi) to the track at height y, straight down or up
+# a resistor's end pad (lo or hi) to the track at height y: down from a bottom pad, up from a top one
 proc rend {name end y} {
     global D
-    lassign $D($name) x0 y0 lo hi
+    lassign $D($name) x0 y0 lo hi cb snake
     set p [expr {$end eq "lo" ? $lo : $hi}]
     set xc [expr {$x0 + ([lindex $p 0] + [lindex $p 2])/2}]
-    if {$end eq "lo"} { r m1 [expr {$xc-23}] [expr {$y-32}] [expr {$xc+23}] [expr {$y0 + [lindex $p 1] + 40}]
+    if {$end eq "lo" || $snake} { r m1 [expr {$xc-23}] [expr {$y-32}] [expr {$xc+23}] [expr {$y0 + [lindex $p 1] + 40}]
     } else { r m1 [expr {$xc-23}] [expr {$y0 + [lindex $p 3] - 40}] [expr {$xc+23}] [expr {$y+32}] }
     v1 $xc $y; lappend ::TR($y) $xc
 }
+# a snake's segment length for a total length l over nx segments, as Magic extracts it: the ends
+# take 4.16 um off, each bend adds 0.131 um (measured on 4 and 48 segments)
+proc seg {l nx} { expr {round(200*($l + 4.16 - ($nx-1)*0.131)/$nx)/200.0} }
 # a substrate tap ring (thick-oxide p+) round x0 y0 x1 y1 (its centre lines), strapped to metal2 at
 # its lower left corner (the strap's height: y0)
 proc tapring {x0 y0 x1 y1} {
@@ -592,6 +619,62 @@ proc vccs_gnd_cell {} {
 }
 
 #################################################################################################
+# zservo: the offset servo. Prefilter (1.19 MOhm snake, 60/8 gate capacitor), weak-inversion pair,
+# ten-device tail stack, start-up diode with its 1.1 MOhm filter, and the two 44 um MIMs.
+#################################################################################################
+proc zservo_cell {} {
+    newcell zservo
+    array set C0 {vss -1400 ch -1520 t -1640 tn -1760 d1 -1880 tr -2000 s -2120 sf -2240 tnf -2360}
+    array set C1 {nb 5800 sf 5920 r 6040 d1 6280 tr 6400 tn 6520 vdd 6640}
+    array set C2 {d1 8600 tn 8720}
+    set R2 7600
+    # tail stack xmt1..10 (0.42/8 on nb), t - t1 - ... - t9 - vss, inner nodes in pieces on one track
+    mos xmt1 nfet_01v8 0.42 8 1 0 0
+    set P [expr {[lindex $::D(xmt1) 7 2] - [lindex $::D(xmt1) 7 0] + 80}]
+    for {set k 1} {$k <= 10} {incr k} {
+        if {$k > 1} { mos xmt$k nfet_01v8 0.42 8 1 [expr {($k-1)*$P}] 0 }
+        sd xmt$k 0 [expr {$k == 1 ? $C0(t) : $C0(ch)}]; sd xmt$k 1 [expr {$k == 10 ? $C0(vss) : $C0(ch)}]
+        gate xmt$k $C1(nb); body xmt$k $C0(vss)
+        if {$k > 1} { trk $C0(ch) [sx xmt[expr {$k-1}] 1] [sx xmt$k 0] }
+    }
+    unset ::TR($C0(ch))
+    set ::RX [expr {9*$P + [lindex $::D(xmt1) 7 2] + 300}]
+    mos xms nfet_01v8 2 2 1 + 0;            sd xms 0 $C0(vss); sd xms 1 $C0(tn); gate xms $C1(nb); body xms $C0(vss)
+    mos xcf nfet_01v8 10 8 6 + 0; strips xcf 6 $C0(vss) $C0(vss); gate xcf $C1(sf); body xcf $C0(vss)
+    set ::RX [expr {$::RX + 200}]
+    mos xm1 nfet_05v0_nvt 2 8 1 + 0; sd xm1 0 $C0(t); sd xm1 1 $C0(d1); gate xm1 $C1(sf); body xm1 $C0(vss)
+    mos xm2 nfet_05v0_nvt 2 8 1 + 0; sd xm2 0 $C0(t); sd xm2 1 $C0(tr); gate xm2 $C1(r); body xm2 $C0(vss)
+    # snakes, 0.35 um wide: xrf 1200 um (s - sf) and xrr 1100 um (tn - tnf), 48 and 44 segments
+    set ::RX [expr {$::RX + 400}]
+    res xrf res_high_po_0p35 0.35 [seg 1200 48] + 2600 48; rend xrf lo $C0(s); rend xrf hi $C0(sf)
+    res xrr res_high_po_0p35 0.35 [seg 1100 44] + 2600 44; rend xrr lo $C0(tn); rend xrr hi $C0(tnf)
+    set x $::RX
+    # pmos row: mirror xm3 (diode) and xm4 (lvt 1/4), start-up diode xmd (lvt 5/1)
+    mos xm3 pfet_01v8_lvt 1 4 1 0 $R2;    sd xm3 0 $C1(d1); sd xm3 1 $C1(vdd); gate xm3 $C2(d1); body xm3 $C1(vdd)
+    mos xm4 pfet_01v8_lvt 1 4 1 1600 $R2; sd xm4 0 $C1(tr); sd xm4 1 $C1(vdd); gate xm4 $C2(d1); body xm4 $C1(vdd)
+    mos xmd pfet_01v8_lvt 5 1 1 3400 $R2; sd xmd 0 $C1(tn); sd xmd 1 $C1(vdd); gate xmd $C2(tn); body xmd $C1(vdd)
+    # MIMs, 44 x 44 um, right of the snakes: xcr tnf (top) to vdd, xci tr (top) to tnf
+    set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 44 l 44 nx 1 ny 1]
+    load zservo
+    set xm [expr {$x + 5500}]; set xn [expr {$xm + 10200}]; set ym 2800
+    foreach {n xc top bot} [list xcr $xm $C0(tnf) $C1(vdd) xci $xn $C1(tr) $C0(tnf)] {
+        box values $xc $ym $xc $ym; getcell $g child 0 0 parent $xc $ym; identify $n
+        # bottom plate: via2 in its margin right of the capacitor; top plate: metal4 out to its left
+        drop [expr {$xc + 4500}] $ym $bot
+        r m4 [expr {$xc-4900}] [expr {$ym-100}] [expr {$xc-4300}] [expr {$ym+100}]; v3 [expr {$xc-4900}] $ym
+        drop [expr {$xc-4900}] $ym $top
+    }
+    # spines right of everything
+    set xs [expr {$xn + 5200}]
+    link $xs $C0(d1) $C1(d1) $C2(d1)
+    link [expr {$xs+200}] $C0(tr) $C1(tr)
+    link [expr {$xs+400}] $C0(tn) $C1(tn) $C2(tn)
+    link [expr {$xs+600}] $C0(sf) $C1(sf)
+    stubs zservo -2600 -800 s $C0(s) r $C1(r) tr $C1(tr) vdd $C1(vdd) vss $C0(vss) nb $C1(nb)
+    flush
+}
+
+#################################################################################################
 # build: every cell, its Magic DRC count, and one GDS a cell (signoff reads gic.gds)
 #################################################################################################
 proc finish {cname} {
@@ -609,5 +692,6 @@ vccs_pair_cell; finish vccs_pair
 lsfol_cell; finish lsfol
 cabuf_cell; finish cabuf
 vccs_gnd_cell; finish vccs_gnd
+zservo_cell; finish zservo
 writeall force
 quit -noprompt

@@ -10,6 +10,7 @@
 # Internal units: 200 to the micron (0.005 um grid).
 snap internal
 set U 200
+set GAP 100   ;# between devices placed left to right (0.5 um)
 proc um {v} { expr {round($v * 200)} }
 proc r {layer x0 y0 x1 y1} { box values $x0 $y0 $x1 $y1; paint $layer }
 proc v1 {x y} { r m1 [expr {$x-26}] [expr {$y-32}] [expr {$x+26}] [expr {$y+32}]
@@ -48,9 +49,9 @@ proc mos {name type w l nf x y {guard 1}} {
     }
     load $cur
     lassign $G($g) gb rb cb
-    # x = "+": the next slot of the row, 0.5 um after the previous device placed so
+    # x = "+": the next slot of the row, GAP after the previous device placed so
     if {$x eq "+"} { set x [expr {$::RX - [lindex $cb 0]}] }
-    set ::RX [expr {$x + [lindex $cb 2] + 100}]
+    set ::RX [expr {$x + [lindex $cb 2] + $::GAP}]
     box values $x $y $x $y
     getcell $g child 0 0 parent $x $y
     identify $name
@@ -675,6 +676,134 @@ proc zservo_cell {} {
 }
 
 #################################################################################################
+# vccs: VCCS A. The pair and buffer instances stand on the cell's bottom channel (CI); above them,
+# device rows, each between a channel under it (its strips, its body, a resistor's low pad) and one
+# over it (its gates, a resistor's high pad):
+#   RN  the NMOS fold's source resistors     N  the NMOS fold units (8/2), each over its resistor
+#   RP  the PMOS fold's source resistors     P  the PMOS fold units (lvt 16/2), each over its resistor
+#   M   NMOS misc: gate capacitors, cascode amplifier, NMOS cascode, range switch
+#   Q   PMOS misc: gate capacitors, PMOS cascode, amplifiers, range switch
+#   SN  the 1 MOhm filter snakes and the cascode references' resistors
+# A net that spans channels has one spine at the cell's left; the fold units' source nodes are
+# short pieces of one track between a unit and the resistor under it.
+#################################################################################################
+# a channel's part: nets' tracks from height y0 up, 0.6 um apart; returns net -> height
+proc part {y0 nets} { set c {}; set k 0; foreach n $nets { dict set c $n [expr {$y0 + 120*$k}]; incr k }; return $c }
+# a device in a row: even strips on s, odd on d, gate on g (channel over), body on b (channel under)
+proc dev {name type w l nf x y dn up s d g b} {
+    mos $name $type $w $l $nf $x $y
+    for {set k 0} {$k <= $nf} {incr k} { sd $name $k [dict get $dn [expr {$k % 2 ? $d : $s}]] }
+    gate $name [dict get $up $g]; body $name [dict get $dn $b]
+}
+proc vccs_cell {} {
+    global NETY
+    newcell vccs
+    set CI [channel -5700 {y x o vdd vss nb pb dn dp z tr en}]
+    place vccs_pair xpair 0 0 $CI {}
+    place cabuf xbuf 30000 -2100 $CI {in o}
+    # rows: centre heights and channel parts (see the header)
+    set chA [part 14500 {vss}]
+    set yRN 17200
+    set chB [part 19900 {sn dp dph nfr vss}]
+    set yN 21680
+    set chCl [part 22980 {nf nfr}]; set chCu [part 23220 {vdd}]
+    set yRP 25720
+    set chD [part 28220 {sp dn dnh pfr nfr vdd}]
+    set yP 30920
+    set chEl [part 33020 {pf pfr tr}]
+    set chEu [part 33380 {vss rf rnf pfr r yp tpa ypa yna yn enb dph dp z}]
+    set yM 38040
+    set chFl [part 41140 {nf vdd yn nb dn rf yna en}]
+    set chFu [part 42100 {vdd z dn ypa yp rn yn tna yna enb dnh}]
+    set yQ 46400
+    set chGl [part 49500 {pf yp ypa pb dp rnf en enb}]
+    set chGu [part 50460 {pfr pf nfr nf r rf rn rnf vdd vss}]
+    set ySN 54640
+    # NMOS fold: units xmn1-10 on dp, xmn11-19 on dph (the range half), xmnd the reference diode;
+    # each over its 19.5 um source resistor, at the units' pitch; sources on one track in pieces
+    set P 686
+    for {set k 1} {$k <= 20} {incr k} {
+        set x [expr {($k-1)*$P}]
+        set n [expr {$k == 20 ? "xmnd" : "xmn$k"}]; set rn [expr {$k == 20 ? "xrnd" : "xrn$k"}]
+        res $rn res_high_po_0p35 0.35 19.5 $x $yRN; rend $rn lo [dict get $chA vss]; rend $rn hi [dict get $chB sn]
+        set dr [expr {$k == 20 ? "nfr" : ($k <= 10 ? "dp" : "dph")}]
+        dev $n nfet_01v8 8 2 1 $x $yN $chB $chCl sn $dr [expr {$k == 20 ? "nfr" : "nf"}] vss
+        trk [dict get $chB sn] [sx $n 0] [lindex $::TR([dict get $chB sn]) end-1]
+    }
+    unset ::TR([dict get $chB sn])
+    # PMOS fold: xmp1-9 on dn, xmp10-18 on dnh, xmpd the reference diode, xmpc the NMOS fold's
+    # reference copy, xmtr the trim source; each over its 17.3 um source resistor
+    set units {}
+    for {set k 1} {$k <= 18} {incr k} { lappend units xmp$k xrp$k [expr {$k <= 9 ? "dn" : "dnh"}] pf }
+    lappend units xmpd xrpd pfr pfr xmpc xrpc nfr pf xmtr xrtr dn tr
+    set k 0
+    foreach {n rn dr g} $units {
+        set x [expr {$k*$P}]
+        res $rn res_high_po_0p35 0.35 17.3 $x $yRP; rend $rn lo [dict get $chCu vdd]; rend $rn hi [dict get $chD sp]
+        dev $n pfet_01v8_lvt 16 2 1 $x $yP $chD $chEl sp $dr $g vdd
+        trk [dict get $chD sp] [sx $n 0] [lindex $::TR([dict get $chD sp]) end-1]
+        incr k
+    }
+    unset ::TR([dict get $chD sp])
+    # M row
+    set ::RX 0
+    dev xcnf nfet_01v8 20 10 8 + $yM $chEu $chFl vss vss nf vss
+    dev xcn nfet_01v8 10 8 8 + $yM $chEu $chFl vss vss yn vss
+    dev xmcn nfet_01v8_lvt 20 0.5 8 + $yM $chEu $chFl dp z yn vss
+    dev xsnr nfet_01v8 10 0.15 1 + $yM $chEu $chFl dp dph en vss
+    dev xienn nfet_01v8 0.5 0.15 1 + $yM $chEu $chFl vss enb en vss
+    dev xmpr nfet_01v8 2 2 2 + $yM $chEu $chFl vss pfr nb vss
+    dev xmrs nfet_01v8 2 2 1 + $yM $chEu $chFl vss r nb vss
+    dev xmpt nfet_01v8 2 2 1 + $yM $chEu $chFl vss tpa nb vss
+    dev xmpa nfet_01v8 1 4 1 + $yM $chEu $chFl tpa yp dn vss
+    dev xmpb nfet_01v8 1 4 1 + $yM $chEu $chFl tpa ypa rf vss
+    dev xmnl1 nfet_01v8 2 2 1 + $yM $chEu $chFl vss yna yna vss
+    dev xmnl2 nfet_01v8 2 2 1 + $yM $chEu $chFl vss yn yna vss
+    set ::RX [expr {$::RX + 400}]
+    dev xcrf nfet_03v3_nvt 25 0.9 28 + $yM $chEu $chFl rf rf vdd vss
+    set ::RX [expr {$::RX + 400}]
+    dev xcrnf nfet_03v3_nvt 25 0.9 28 + $yM $chEu $chFl rnf rnf vdd vss
+    # Q row: separate wells 1.4 um apart
+    set ::RX 0; set ::GAP 280
+    dev xcpf pfet_01v8_lvt 20 10 8 + $yQ $chFu $chGl vdd vdd pf vdd
+    set ::RX [expr {$::RX + 200}]
+    dev xcp pfet_01v8_lvt 10 8 8 + $yQ $chFu $chGl vdd vdd yp vdd
+    set ::RX [expr {$::RX + 300}]
+    dev xmcp pfet_01v8_lvt 25 0.5 4 + $yQ $chFu $chGl dn z yp dn
+    set ::RX [expr {$::RX + 300}]
+    dev xmpl1 pfet_01v8_lvt 4 1 1 + $yQ $chFu $chGl vdd ypa ypa vdd
+    dev xmpl2 pfet_01v8_lvt 4 1 1 + $yQ $chFu $chGl vdd yp ypa vdd
+    dev xmrn pfet_01v8_lvt 8 2 1 + $yQ $chFu $chGl vdd rn pb vdd
+    dev xmnt pfet_01v8_lvt 8 2 1 + $yQ $chFu $chGl vdd tna pb vdd
+    dev xmna pfet_01v8_lvt 4 1 1 + $yQ $chFu $chGl tna yn dp vdd
+    dev xmnb pfet_01v8_lvt 4 1 1 + $yQ $chFu $chGl tna yna rnf vdd
+    dev xienp pfet_01v8 1 0.15 1 + $yQ $chFu $chGl vdd enb en vdd
+    dev xspr pfet_01v8 20 0.15 1 + $yQ $chFu $chGl dn dnh enb vdd
+    set ::GAP 100
+    # SN row: 1000 um snakes (40 segments), the references' 95 and 90 um resistors (4 segments)
+    set ::RX 0
+    foreach {n l nx a b} {xrpf 1000 40 pfr pf  xrnf 1000 40 nfr nf  xrrf 1000 40 r rf  xrrnf 1000 40 rn rnf
+                          xrr 95 4 vdd r  xrrn 90 4 rn vss} {
+        res $n res_high_po_0p35 0.35 [seg $l $nx] + $ySN $nx
+        rend $n lo [dict get $chGu $a]; rend $n hi [dict get $chGu $b]
+    }
+    # spines at the left: every net with tracks in two channels or more
+    array unset NETY
+    foreach c [list $CI $chA $chB $chCl $chCu $chD $chEl $chEu $chFl $chFu $chGl $chGu] {
+        dict for {n y} $c { if {[info exists ::TR($y)] || $c eq $CI} { lappend NETY($n) $y } }
+    }
+    set x -4000
+    foreach n [lsort [array names NETY]] {
+        if {[llength $NETY($n)] > 1} { link $x {*}$NETY($n); incr x -200 }
+    }
+    set x [expr {$x - 400}]
+    set ports {}
+    foreach n {y x z tr en vdd vss nb pb} { lappend ports $n [dict get $CI $n] }
+    stubs vccs -7400 $x {*}$ports
+    flush
+}
+
+#################################################################################################
 # build: every cell, its Magic DRC count, and one GDS a cell (signoff reads gic.gds)
 #################################################################################################
 proc finish {cname} {
@@ -693,5 +822,6 @@ lsfol_cell; finish lsfol
 cabuf_cell; finish cabuf
 vccs_gnd_cell; finish vccs_gnd
 zservo_cell; finish zservo
+vccs_cell; finish vccs
 writeall force
 quit -noprompt

@@ -316,7 +316,8 @@ set MRS [list a -850 ga -700 gb -550 b [expr {15*$MRP+500}] en [expr {15*$MRP+57
              vdd [expr {15*$MRP+5850}] vss [expr {15*$MRP+6000}]]
 set RROWN {p n3 m3 n4 m4 n5 n6 m6 vcm gp g3 gm3 g4 gm4 g5 g6 gm6 gcm en vdd vss}
 proc rrow_cell {} {
-    global RRW MRS RROWN
+    global RRW MRS RROWN PORT FLOOR MRP
+    set PORT(mosres) $MRS; set FLOOR(mosres) -2300
     newcell rrow
     # instance: {a b ga gb}
     set units {D {} r2a {p n3 gp g3} r3a {n3 m3 g3 gm3} r4a {n4 m4 g4 gm4} r6a {n6 m6 g6 gm6}
@@ -342,12 +343,18 @@ proc rrow_cell {} {
     set k 0
     foreach n $RROWN {
         set y [expr {-2500 - 120*$k}]
-        set xs [lsort -integer $at($n)]
-        trk $y [expr {[lindex $xs 0]-100}] [lindex $xs end]
-        foreach x $xs { spine $x $y -2300; v2 $x $y }
-        pin $n m2 [expr {[lindex $xs 0]-100}] $y
+        foreach x $at($n) { spine $x $y -2300; v2 $x $y; lappend ::TR($y) $x }
+        set Y($n) $y
         incr k
     }
+    # the row's own stubs at its left, n5 at its right end (next to C5: n5 stays short)
+    set ports {}
+    foreach n $RROWN { if {$n ne "n5"} { lappend ports $n $Y($n) } }
+    stubs rrow -5200 -1200 {*}$ports
+    set xr [expr {9*$RRW + 15*$MRP + 6300}]
+    spine $xr -5200 $Y(n5); v2 $xr $Y(n5); lappend ::TR($Y(n5)) $xr
+    pin n5 m3 $xr -5200; lappend PORT(rrow) n5 $xr
+    flush
 }
 
 #################################################################################################
@@ -411,10 +418,17 @@ proc c5_cell {} {
     }
     for {set j 1} {$j < 4} {incr j} {
         set y [expr {$j*$CP + $CP/2}]
-        set xe [expr {$j == 2 ? 5*$CP + 4000 : 4*$CP}]
+        set xe [expr {$j == 1 ? 5*$CP + 4000 : 4*$CP}]
         r m4 [expr {$CP-200}] [expr {$y-200}] $xe [expr {$y+200}]
     }
-    pin n5 m4 [expr {5*$CP + 4000}] [expr {2*$CP + $CP/2}]
+    # stubs down to the floor: n5 from its lane's end, n6 and vss from their metal2 ends
+    set yf -3400; set xn [expr {5*$CP + 3900}]
+    v3 $xn [expr {$CP + $CP/2}]; spine $xn $yf [expr {$CP + $CP/2}]; pin n5 m3 $xn $yf
+    spine -4300 $yf $yo; v2 -4300 $yo; r m2 -4340 [expr {$yo-26}] [expr {$xi-1200}] [expr {$yo+26}]
+    pin n6 m3 -4300 $yf
+    spine -4450 $yf 0; v2 -4450 0; r m2 -4490 -26 [expr {$xi-1200}] 26
+    pin vss m3 -4450 $yf
+    set ::PORT(c5) [list n5 $xn n6 -4300 vss -4450]; set ::FLOOR(c5) $yf
 }
 
 #################################################################################################
@@ -449,12 +463,12 @@ proc c3_cell {} {
     foreach {net x} [list n3 $xg c3s $xb n4 $x3] { spine $x $T($net) $cy; v2 $x $T($net); set X($net) $x }
     # enb: inverter output up to the transmission gate's nfet gate
     spine 2700 $T(enb) $T(genb); v2 2700 $T(enb); v2 2700 $T(genb)
-    set x0 -400
+    set x0 -1300
     trk $T(vss) $x0 2700; trk $T(vdd) $x0 2700; trk $T(n4) $x0 $X(n4); trk $T(c3s) [sx xc3n 0] $X(c3s)
     trk $T(enb) [sx xenp 0] 2700; trk $T(n3) $x0 $X(n3); trk $T(genb) [expr {-100}] 2700
-    trk $T(gen) 700 2500
-    foreach n {vss vdd n4 n3} { pin $n m2 $x0 $T($n) }
-    pin en m2 2500 $T(gen)
+    lappend ::TR($T(gen)) 700 2500
+    stubs c3 -1600 -600 n3 $T(n3) n4 $T(n4) en $T(gen) vdd $T(vdd) vss $T(vss)
+    flush
 }
 
 #################################################################################################
@@ -804,6 +818,46 @@ proc vccs_cell {} {
 }
 
 #################################################################################################
+# gic: the core. Every block stands on one floor over the core's channel, one track a net; the
+# order keeps n5 short (R4's far end at the row's right end, C5, n5's follower, VCCS B) and puts
+# VCCS A and the servo next to each other on n6.
+#################################################################################################
+proc cellbox {cell} { global cur; load $cell; select top cell; set b [box values]; load $cur; return $b }
+proc gic_cell {} {
+    global FLOOR
+    newcell gic
+    set CH [channel -300 {p n3 m3 n4 m4 n5 n6 m6 vcm gp g3 gm3 g4 gm4 g5 g6 gm6 gcm en vdd vss nb pb nt tr}]
+    set blocks {
+        zservo xsv {s n6 r vcm}
+        vccs xa {y p x n6 z n4}
+        c3 xc3 {}
+        rrow xr {}
+        c5 xc5 {}
+        lsfol xf5 {in n5 g g5}
+        vccs_gnd xb {y n5 x n3}
+        lsfol xfp {in p g gp}
+        lsfol xf3 {in n3 g g3}
+        lsfol xfm3 {in m3 g gm3}
+        lsfol xf4 {in n4 g g4}
+        lsfol xfm4 {in m4 g gm4}
+        lsfol xf6 {in n6 g g6}
+        lsfol xfm6 {in m6 g gm6}
+        lsfol xfcm {in vcm g gcm}
+    }
+    set x 0
+    foreach {cell inst map} $blocks {
+        set b [cellbox $cell]
+        set xi [expr {$x - [lindex $b 0]}]
+        place $cell $inst $xi [expr {-$FLOOR($cell)}] $CH $map
+        set x [expr {$xi + [lindex $b 2] + 1000}]
+    }
+    set ports {}
+    foreach n {p vcm gp en vdd vss nb pb nt} { lappend ports $n [dict get $CH $n] }
+    stubs gic -3800 -1000 {*}$ports
+    flush
+}
+
+#################################################################################################
 # build: every cell, its Magic DRC count, and one GDS a cell (signoff reads gic.gds)
 #################################################################################################
 proc finish {cname} {
@@ -823,5 +877,6 @@ cabuf_cell; finish cabuf
 vccs_gnd_cell; finish vccs_gnd
 zservo_cell; finish zservo
 vccs_cell; finish vccs
+gic_cell; finish gic
 writeall force
 quit -noprompt

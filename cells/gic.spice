@@ -84,10 +84,4 @@ xf6 n6 g6 vdd vss nb pb nt lsfol
 xfm6 m6 gm6 vdd vss nb pb nt lsfol
 xfcm vcm gcm vdd vss nb pb nt lsfol
 
-* estimated wire loads until drawn
-cw_p p vss 50f
-cw_n3 n3 vss 50f
-cw_n4 n4 vss 50f
-cw_n5 n5 vss 30f
-cw_n6 n6 vss 400f
 .ends gic

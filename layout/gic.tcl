@@ -110,10 +110,22 @@ proc link {x args} {
 # a spine from a capacitor plate (height y0, no track there) to a track at y
 proc drop {x y0 y} { spine $x [expr {min($y0,$y)}] [expr {max($y0,$y)}]; v2 $x $y0; v2 $x $y; lappend ::TR($y) $x }
 # every track recorded in the cell: one metal2 segment a height, from its first via to its last
+# (a track is cut where SPLIT($y) holds an x between two of its vias)
 proc flush {} {
-    global TR
-    foreach y [array names TR] { set xs [lsort -integer $TR($y)]; trk $y [lindex $xs 0] [lindex $xs end] }
-    array unset TR
+    global TR SPLIT
+    foreach y [array names TR] {
+        set xs [lsort -integer $TR($y)]
+        set cuts [expr {[info exists SPLIT($y)] ? $SPLIT($y) : {}}]
+        set a [lindex $xs 0]; set b $a
+        foreach x [lrange $xs 1 end] {
+            set cut 0
+            foreach c $cuts { if {$c > $b && $c < $x} { set cut 1 } }
+            if {$cut} { trk $y $a $b; set a $x }
+            set b $x
+        }
+        trk $y $a $b
+    }
+    array unset TR; array unset SPLIT
 }
 # port stubs: metal3 from each net's track (height y) down to the cell's floor, stepping left from x0;
 # the parent's channel takes them there
@@ -129,15 +141,17 @@ proc stubs {cell floor x0 args} {
 }
 # an instance of a drawn cell, origin at (x, y); its port stubs run on down from its floor to the
 # tracks of the channel under it (chan: net -> height), through map (port -> net)
-proc place {cell inst x y chan map} {
+# (flip 1: mirrored left to right, its stubs then on its right)
+proc place {cell inst x y chan map {flip 0}} {
     global PORT FLOOR
-    box values $x $y $x $y; getcell $cell child 0 0 parent $x $y; identify $inst
+    box values $x $y $x $y; getcell $cell {*}[expr {$flip ? "h" : ""}] child 0 0 parent $x $y; identify $inst
     foreach {port px} $PORT($cell) {
         if {![dict exists $map $port]} { set net $port } else { set net [dict get $map $port] }
         if {$net eq ""} continue
         set ty [dict get $chan $net]
-        spine [expr {$x+$px}] $ty [expr {$y + $FLOOR($cell)}]; v2 [expr {$x+$px}] $ty
-        lappend ::TR($ty) [expr {$x+$px}]
+        set xp [expr {$flip ? $x - $px : $x + $px}]
+        spine $xp $ty [expr {$y + $FLOOR($cell)}]; v2 $xp $ty
+        lappend ::TR($ty) $xp
     }
 }
 # a channel: nets' tracks from height y0 down, 0.6 um apart
@@ -305,9 +319,11 @@ proc mosres_cell {cname dummy} {
 }
 
 #################################################################################################
-# rrow: R2, R3, R4 and R6, two mosres units each, in one row D 2a 3a 4a 6a 6b 4b 3b 2b D: each
+# rrow: R2, R3, R4 and R6, two mosres units each, in one row D 4b 6a 2a 3a 3b 2b 6b 4a D: each
 # resistor's two units stand symmetric about the row's centre (common centroid), and a dummy unit
 # (segments shorted to vss) ends the row on each side so the outer units see neighbours like the rest.
+# R4's far end (n5) and R6's end on n6 are the row's first units, next to C5 in the core. A unit is
+# symmetric end for end, so 4b is drawn with its n5 end on the unit's left port.
 # Each unit's ports come down as metal3 stubs onto the row's channel of metal2 tracks below.
 #################################################################################################
 set RRW 12600   ;# unit pitch
@@ -320,8 +336,8 @@ proc rrow_cell {} {
     set PORT(mosres) $MRS; set FLOOR(mosres) -2300
     newcell rrow
     # instance: {a b ga gb}
-    set units {D {} r2a {p n3 gp g3} r3a {n3 m3 g3 gm3} r4a {n4 m4 g4 gm4} r6a {n6 m6 g6 gm6}
-               r6b {m6 vcm gm6 gcm} r4b {m4 n5 gm4 g5} r3b {m3 n4 gm3 g4} r2b {p n3 gp g3} D {}}
+    set units {D {} r4b {n5 m4 g5 gm4} r6a {n6 m6 g6 gm6} r2a {p n3 gp g3} r3a {n3 m3 g3 gm3}
+               r3b {m3 n4 gm3 g4} r2b {p n3 gp g3} r6b {m6 vcm gm6 gcm} r4a {n4 m4 g4 gm4} D {}}
     set i 0
     foreach {u nets} $units {
         set x [expr {$i*$RRW}]
@@ -347,13 +363,10 @@ proc rrow_cell {} {
         set Y($n) $y
         incr k
     }
-    # the row's own stubs at its left, n5 at its right end (next to C5: n5 stays short)
+    # the row's own stubs, at its left end
     set ports {}
-    foreach n $RROWN { if {$n ne "n5"} { lappend ports $n $Y($n) } }
+    foreach n $RROWN { lappend ports $n $Y($n) }
     stubs rrow -5200 -1200 {*}$ports
-    set xr [expr {9*$RRW + 15*$MRP + 6300}]
-    spine $xr -5200 $Y(n5); v2 $xr $Y(n5); lappend ::TR($Y(n5)) $xr
-    pin n5 m3 $xr -5200; lappend PORT(rrow) n5 $xr
     flush
 }
 
@@ -384,6 +397,9 @@ proc c5unit {name x y dummy} {
     r m4 $xi [expr {$y-160}] [expr {$x-2586}] [expr {$y+160}]
     r m3 $xi [expr {$y-100}] [expr {$x-2600}] [expr {$y+100}]
     r m5 $xi [expr {$y-160}] [expr {$x-2180}] [expr {$y+160}]
+    # the m3_2 unit's metal4 plate overhangs the m3_1 unit's metal3 plate on the right: metal3 (n6)
+    # under the overhang keeps n5 off the substrate there
+    r m3 [expr {$x+2600}] [expr {$y-2540}] [expr {$x+3350}] [expr {$y+2540}]
     if {$dummy} { r m4 $xi [expr {$y-160}] [expr {$x-2280}] [expr {$y+160}] }
 }
 proc c5_cell {} {
@@ -410,25 +426,32 @@ proc c5_cell {} {
     set yo [expr {$CP + 1200}]
     v2 [expr {$CP+$xi}] $yo; trk $yo [expr {$xi-1200}] [expr {$CP+$xi}]
     pin n6 m2 [expr {$xi-1200}] $yo
-    # n5: metal4 straps from plate to plate down each inner column, lanes in the gaps between the
-    # inner rows; the middle lane runs out to the right between two dummies, towards B's pair,
-    # R4's far end and n5's follower
+    # n5: metal4 straps from plate to plate down each inner column, and one lane across them in the
+    # gap over the first inner row, which runs out on both sides between two dummies: B's pair on the
+    # left, n5's follower and R4's far end on the right. Metal3 on n6 lies under the straps and the
+    # lane inside the array, so n5 sees n6 there and not the substrate.
+    set yl [expr {$CP + $CP/2}]
     for {set i 1} {$i < 5} {incr i} {
         r m4 [expr {$i*$CP-200}] [expr {$CP}] [expr {$i*$CP+200}] [expr {4*$CP}]
+        r m3 [expr {$i*$CP-300}] [expr {$CP}] [expr {$i*$CP+300}] [expr {4*$CP}]
     }
-    for {set j 1} {$j < 4} {incr j} {
-        set y [expr {$j*$CP + $CP/2}]
-        set xe [expr {$j == 1 ? 5*$CP + 4000 : 4*$CP}]
-        r m4 [expr {$CP-200}] [expr {$y-200}] $xe [expr {$y+200}]
-    }
-    # stubs down to the floor: n5 from its lane's end, n6 and vss from their metal2 ends
+    r m4 -4000 [expr {$yl-200}] [expr {5*$CP + 4000}] [expr {$yl+200}]
+    r m3 [expr {$CP+$xi}] [expr {$yl-300}] [expr {4*$CP + 3350}] [expr {$yl+300}]
+    # n6 out on the right too: the first inner row's strap on into the gap right of the array's
+    # inner columns, down to metal2 there, under the dummy column
+    set xg [expr {4*$CP + 2950}]; set xr [expr {5*$CP + 4300}]
+    r m3 [expr {4*$CP}] [expr {$CP-$w}] $xg [expr {$CP+$w}]; v2 $xg $CP
+    r m2 $xg [expr {$CP-26}] $xr [expr {$CP+26}]
+    # stubs down to the floor: n5 from its lane's ends, n6 and vss from their metal2 ends
     set yf -3400; set xn [expr {5*$CP + 3900}]
-    v3 $xn [expr {$CP + $CP/2}]; spine $xn $yf [expr {$CP + $CP/2}]; pin n5 m3 $xn $yf
+    v3 $xn $yl; spine $xn $yf $yl; pin n5 m3 $xn $yf
+    v3 -3900 $yl; spine -3900 $yf $yl
     spine -4300 $yf $yo; v2 -4300 $yo; r m2 -4340 [expr {$yo-26}] [expr {$xi-1200}] [expr {$yo+26}]
     pin n6 m3 -4300 $yf
+    spine $xr $yf $CP; v2 $xr $CP
     spine -4450 $yf 0; v2 -4450 0; r m2 -4490 -26 [expr {$xi-1200}] 26
     pin vss m3 -4450 $yf
-    set ::PORT(c5) [list n5 $xn n6 -4300 vss -4450]; set ::FLOOR(c5) $yf
+    set ::PORT(c5) [list n5 -3900 n5 $xn n6 -4300 n6 $xr vss -4450]; set ::FLOOR(c5) $yf
 }
 
 #################################################################################################
@@ -818,9 +841,10 @@ proc vccs_cell {} {
 }
 
 #################################################################################################
-# gic: the core. Every block stands on one floor over the core's channel, one track a net; the
-# order keeps n5 short (R4's far end at the row's right end, C5, n5's follower, VCCS B) and puts
-# VCCS A and the servo next to each other on n6.
+# gic: the core. Every block stands on one floor over the core's channel, one track a net. C5 sits
+# between VCCS B (mirrored, its y input on its right) and n5's follower, then the resistor row with
+# R4's far end first: n5's tracks run from C5's two sides to their neighbours only, and n6's are cut
+# under C5 the same way (C5's own plates join the two pieces).
 #################################################################################################
 proc cellbox {cell} { global cur; load $cell; select top cell; set b [box values]; load $cur; return $b }
 proc gic_cell {} {
@@ -828,29 +852,32 @@ proc gic_cell {} {
     newcell gic
     set CH [channel -300 {p n3 m3 n4 m4 n5 n6 m6 vcm gp g3 gm3 g4 gm4 g5 g6 gm6 gcm en vdd vss nb pb nt tr}]
     set blocks {
-        zservo xsv {s n6 r vcm}
-        vccs xa {y p x n6 z n4}
-        c3 xc3 {}
-        rrow xr {}
-        c5 xc5 {}
-        lsfol xf5 {in n5 g g5}
-        vccs_gnd xb {y n5 x n3}
-        lsfol xfp {in p g gp}
-        lsfol xf3 {in n3 g g3}
-        lsfol xfm3 {in m3 g gm3}
-        lsfol xf4 {in n4 g g4}
-        lsfol xfm4 {in m4 g gm4}
-        lsfol xf6 {in n6 g g6}
-        lsfol xfm6 {in m6 g gm6}
-        lsfol xfcm {in vcm g gcm}
+        zservo xsv {s n6 r vcm} 0
+        vccs xa {y p x n6 z n4} 0
+        c3 xc3 {} 0
+        lsfol xf6 {in n6 g g6} 0
+        vccs_gnd xb {y n5 x n3} 1
+        c5 xc5 {} 0
+        lsfol xf5 {in n5 g g5} 0
+        rrow xr {} 0
+        lsfol xfp {in p g gp} 0
+        lsfol xf3 {in n3 g g3} 0
+        lsfol xfm3 {in m3 g gm3} 0
+        lsfol xf4 {in n4 g g4} 0
+        lsfol xfm4 {in m4 g gm4} 0
+        lsfol xfm6 {in m6 g gm6} 0
+        lsfol xfcm {in vcm g gcm} 0
     }
     set x 0
-    foreach {cell inst map} $blocks {
+    foreach {cell inst map flip} $blocks {
         set b [cellbox $cell]
-        set xi [expr {$x - [lindex $b 0]}]
-        place $cell $inst $xi [expr {-$FLOOR($cell)}] $CH $map
-        set x [expr {$xi + [lindex $b 2] + 1000}]
+        set xi [expr {$flip ? $x + [lindex $b 2] : $x - [lindex $b 0]}]
+        place $cell $inst $xi [expr {-$FLOOR($cell)}] $CH $map $flip
+        if {$inst eq "xc5"} { set xc5 [expr {$xi + ([lindex $b 0] + [lindex $b 2])/2}] }
+        set x [expr {$flip ? $xi - [lindex $b 0] + 1000 : $xi + [lindex $b 2] + 1000}]
     }
+    # n5 and n6 cut under C5
+    foreach n {n5 n6} { lappend ::SPLIT([dict get $CH $n]) $xc5 }
     set ports {}
     foreach n {p vcm gp en vdd vss nb pb nt} { lappend ports $n [dict get $CH $n] }
     stubs gic -3800 -1000 {*}$ports

@@ -49,8 +49,8 @@ test: unit signoff
 unit: $(VENV)/ready
 	$(PYTHON) -m unittest discover -s tests -v
 
-# every configuration runs; the target fails if any of them fails
-signoff: $(VENV)/ready
+# every configuration runs; the target fails if any of them fails (signoff/gic.toml reads the core's GDS)
+signoff: $(VENV)/ready gds
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:

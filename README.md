@@ -63,8 +63,9 @@ of every unit off.
 
 Every locked row of the specification, with its limit, the figure at tt and the worst figure over the
 five corners (tt; ss_cold and ss_hot at 1.62 V; ff_cold and ff_hot at 1.98 V; -20 and 85 C). All figures
-come from the schematic, with estimated wire loads, in the whole run `signoff run
-signoff/kalma_gyrator.toml` on the cells as committed. Nothing is extracted yet.
+come from the schematic, with the gic's estimated wire loads, in the whole run `signoff run
+signoff/kalma_gyrator.toml`. The gic core is now drawn and extracted (see Layout); its wire loads are gone
+from `cells/gic.spice`, and the whole filter's configuration does not use the extracted core yet.
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
@@ -104,6 +105,31 @@ The plot is the tuned response in both ranges at tt (schematic). `make` writes i
 At tt the filter draws 0.83 mA, tunes to 1 MHz at vctl = 0.94 V and to 2 MHz at 0.97 V, and passes its
 centre at -0.26 dB. The largest noise sources are the VCCS fold current sources and input pairs.
 
+## Layout
+
+`layout/gic.tcl` draws the gic core in Magic from the kit's device generators, one Magic cell a
+schematic cell (mosres, lsfol, cabuf, vccs_pair, vccs, vccs_gnd, zservo), with straight tracks per net in
+fixed channels: source and drain strips down on metal1 to metal2 tracks under each row, gates up to the
+tracks over it, metal3 spines between channels and as port stubs, metal4 and metal5 for the capacitors.
+`make gds` runs it and writes `build/layout/*.gds`. The matching:
+
+- C5: 16 stacked m3_1/m3_2 pairs, 25 x 25 um, in a 4 x 4 array inside a ring of 20 dummy pairs on vss;
+  n5 is the shared metal4 plate, n6 the metal3 and metal5 plates round it.
+- R2, R3, R4, R6: two mosres units each, in one common-centroid row D 4b 6a 2a 3a 3b 2b 6b 4a D with a
+  dummy unit (shorted to vss) at each end; in each unit the ga and gb chains interleave A B B A.
+- Each VCCS pair: 4 units a side as a cross-coupled quad (B A A B over A B B A) in one guard ring.
+- C5 stands between VCCS B and n5's follower, with R4's far end next, so n5's tracks stay short.
+
+`signoff run signoff/gic.toml` checks the core and its leaf cells: DRC (Magic's full rules and the kit's
+KLayout deck on one thread), LVS against `cells/gic.spice` with its cells, C-only extraction, the block
+row gic_inv_q and a planted layout fault. The core is 2.68 x 0.34 mm (0.91 mm² with its gaps). Extracted
+to vss: n5 105 fF (4 Cp/C5 = 0.010 of 1/Q), n6 428 fF (2 Cp/C5 = 0.021); the wiring also adds 1.9 pF
+from n5 to n6, 4.7 % of C5, which the tuning absorbs. The core's own 1/Q at its resonance with Ct
+(block bench `benches/gic_f0.sp`, vctl 0.965 V, 2 MHz range) reads +0.0025 at tt, -0.0068 at ss_cold and
++0.0148 at ff_hot extracted, against -0.0045 at tt on the schematic with the estimated loads.
+
+![gic core layout](doc/gic_layout.png)
+
 ## Use
 
 Two commands do all the set-up. The machine needs ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with
@@ -112,6 +138,7 @@ its venv module, and `signoff`, the sign-off tool, on `PATH`. Both commands firs
 
 ```
 make        # tunes the filter at tt, prints f0, Q, gain, noise and IM3, writes build/response_tt.png
+make gds    # draws the gic core: build/layout/*.gds (Magic, layout/gic.tcl)
 make test   # what CI runs: the unit tests, then `signoff run` whole on each configuration in signoff/
 ```
 

@@ -114,3 +114,35 @@ conductance with the least overdrive. The earlier cells (before the follower and
 -29.1 dBc there, so it was not new. The Tsividis segments are now W = 5 um instead of 7.1 um (the
 lsfol replica with them), which raises the overdrive by about 1.4 at every corner. ff_cold reads
 -40.4 dBc and the triode margin at ss_cold is 124 mV (scratch runs, schematic).
+
+## Layout: C5's stacked pairs shorted n5 to n6
+The first C5 array stacked each m3_2 unit concentric on its m3_1 unit; LVS of the array found n5 and n6
+shorted. The m3_1 generator brings its bottom plate (n6) up to a metal4 bar along one edge, and the m3_2
+unit's metal4 bottom plate (n5) covered it. The m3_1 unit is now mirrored, its bar on the side of the
+unit's n6 island, and the m3_2 unit sits 2.3 um the other way: its capacitor 1.34 um clear of the bar
+(cap2m.11), its top contacts clear of the m3_1 unit's (cap2m.8 in Magic's full rules, met at 2.3 um,
+not at 2.55 um).
+
+## Layout: native segments 0.02 um short of the native-implant spacing
+Tsividis segments in guard rings of their own, the rings sharing a side (2.53 um pitch), left the native
+implant marks (hvntm) 0.68 um apart against 0.7 um. The segments now stand 0.3 um apart with no ring of
+their own (1.78 um pitch), so the marks merge; a tap strip under each row holds every diffusion within
+15 um of a tap (LU.2).
+
+## Layout: two capacitor plates shorted by a track
+LVS of the first lsfol merged s and g: the spines from the lead capacitor's two plates both started at
+the plates' height, and the track pass drew one metal2 track through every via at one height. A spine
+from a plate now takes no track there.
+
+## Layout: 1.2 MOhm snake drawn 4 % long
+The servo's prefilter resistor, 48 segments of l/48 + 0.94 um, extracted 1247 um against 1200 um (LVS
+allows 1 %). Magic takes 4.16 um off a snake's ends and adds 0.131 um a bend (measured on 4 and 48
+segments); the segment length now follows that, and the snakes extract within 0.1 %.
+
+## Layout: n5 at 129 fF to vss
+The first floor plan put n5's tracks under C5 and along the resistor row (R4's far end at the row's far
+side): 129 fF to vss extracted, against the 30 fF estimate, and the core's own 1/Q at tt read +0.0070
+(block bench, extracted) against -0.0045 on the schematic with the estimated loads. VCCS B is now
+mirrored (its input on its right) next to C5, C5's n5 comes out on both sides, n5's follower and R4's far
+end stand on the other side, and C5's n5 straps and overhangs have n6 metal3 under them: 105 fF, and
++0.0025 at tt. Most of what is left is C5's own plate edges (64 fF in the array alone).

@@ -137,7 +137,7 @@ from a plate now takes no track there.
 ## Layout: 1.2 MOhm snake drawn 4 % long
 The servo's prefilter resistor, 48 segments of l/48 + 0.94 um, extracted 1247 um against 1200 um (LVS
 allows 1 %). Magic takes 4.16 um off a snake's ends and adds 0.131 um a bend (measured on 4 and 48
-segments); the segment length now follows that, and the snakes extract within 0.1 %.
+segments); the segment length now follows that, and the snakes extract within 0.4 %.
 
 ## Layout: n5 at 129 fF to vss
 The first floor plan put n5's tracks under C5 and along the resistor row (R4's far end at the row's far

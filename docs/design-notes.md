@@ -146,3 +146,9 @@ side): 129 fF to vss extracted, against the 30 fF estimate, and the core's own 1
 mirrored (its input on its right) next to C5, C5's n5 comes out on both sides, n5's follower and R4's far
 end stand on the other side, and C5's n5 straps and overhangs have n6 metal3 under them: 105 fF, and
 +0.0025 at tt. Most of what is left is C5's own plate edges (64 fF in the array alone).
+With the extracted core in the whole filter (ac bench at tt, the filter's configuration pointed at the
+core's layout in a scratch copy; not a sign-off), Q reads 3.73 in the 1 MHz range and 3.75 in the 2 MHz
+range, against 3.97 and 3.94 with the estimated loads, and the Q 8 mode 7.19; vctl tunes 1 MHz at 0.836 V.
+C3 was trimmed against the estimated loads: the extracted core's extra 1/Q of about 0.016 wants about
+0.3 pF more C3 (a C3 / C5 = 0.016). Not changed yet: the trim needs the whole run over the corners on
+the extracted core.

@@ -9,7 +9,6 @@
 # channels takes a metal3 spine (vertical). Metal4/5 belong to the MIM capacitors.
 # Internal units: 200 to the micron (0.005 um grid).
 snap internal
-set U 200
 set GAP 100   ;# between devices placed left to right (0.5 um)
 proc um {v} { expr {round($v * 200)} }
 proc r {layer x0 y0 x1 y1} { box values $x0 $y0 $x1 $y1; paint $layer }

@@ -10,7 +10,7 @@ SIM := build/signoff/kalma_gyrator.sim
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all filter noise test unit signoff clean
+.PHONY: all filter noise test unit signoff clean gds
 
 all: filter
 
@@ -45,13 +45,22 @@ noise:
 	$(PYTHON) benches/noise_shares.py build/noise_$(CORNER)/spec/ac/$(CORNER) > build/noise_$(CORNER).md
 	@echo "noise budget: build/noise_$(CORNER).md"
 
+# the gic core's layout: layout/gic.tcl run by Magic in build/layout, one GDS a cell
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+gds: build/layout/gic.gds
+build/layout/gic.gds: layout/gic.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gic.tcl > magic.log 2>&1 < /dev/null
+	@grep '^DRC ' build/layout/magic.log
+	@test -f $@ || { echo "make: Magic wrote no $@ (build/layout/magic.log)" >&2; exit 1; }
+
 test: unit signoff
 
 unit: $(VENV)/ready
 	$(PYTHON) -m unittest discover -s tests -v
 
-# every configuration runs; the target fails if any of them fails
-signoff: $(VENV)/ready
+# every configuration runs; the target fails if any of them fails (signoff/gic.toml reads the core's GDS)
+signoff: $(VENV)/ready gds
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:

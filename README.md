@@ -12,8 +12,10 @@ the reactance of Ct at f0. Less signal current then flows through the current fo
 linearity and noise. The technique follows the thesis on
 high-dynamic-range RC-active filters built from VCCS-based GICs (chapter 2, sections 2.1 and 2.5).
 
-Every resistor of the filter, Rq included, is a unit of matched native MOS resistors in Tsividis's
-nonlinearity-cancelling connection, biased in triode by level-shift followers. One control voltage
+Every resistor of the filter, Rq included, is built of matched native MOS resistor units in Tsividis's
+nonlinearity-cancelling connection, biased in triode by level-shift followers. R3, R4 and R6 are four
+stages of two units in parallel, with a follower at every stage node, so that each stage carries a quarter
+of the swing at the overdrive that the tuning sets. One control voltage
 (vctl) sets their conductance, so Q tracks the tuning. A static pin selects the range by switching half
 of every unit off.
 
@@ -25,6 +27,7 @@ of every unit off.
           (gate drive)         │
                                p ─── gic: grounded inductor L = X² C5
                                      p ── R2 ── n3 ── R3 ‖ C3 ── n4 ── R4 ── n5
+                                     (R2: one stage; R3, R4, R6: four stages)
                                      VCCS A: y = p, x = n6, z → n4 (floating)
                                      VCCS B: y = n5, x = n3 (grounded)
                                      C5 from n5 to n6, R6 from n6 to vcm

@@ -152,3 +152,53 @@ range, against 3.97 and 3.94 with the estimated loads, and the Q 8 mode 7.19; vc
 C3 was trimmed against the estimated loads: the extracted core's extra 1/Q of about 0.016 wants about
 0.3 pF more C3 (a C3 / C5 = 0.016). Not changed yet: the trim needs the whole run over the corners on
 the extracted core.
+
+## Noise of 314 uV: the class-A fold at n4
+The earlier cut read 314 uV (1 MHz range) and 225 uV (2 MHz range) at tt, 405 uV at ff_hot. About 80 % of
+the output noise power was current injected at n4, VCCS A's z, by its fold sinks, its cascode amplifier's
+mirror and its fold sources: a current at n4 reaches the port as a Q X, so at Ct = 20.6 pF every
+pA/rtHz there cost 27.5 uV in the 1 MHz band. Trimming the fold did not close it (three attempts). The
+impedance level was halved (Ct = C5 = 40.5 pF, every unit twice as wide with twice the tuning current), the
+folds became resistor-degenerated unit arrays (0.18 V and 0.2 V across each unit's resistor) with local
+filtered references, scaled with the range (half of each fold is switched off at 1 MHz), and the class-AB
+buffer's pull-down gate is driven through a capacitor from the buffer's input. The ac bench at the same
+vctl search now reads 72.5 / 80.2 uV at tt, 60.8 / 68.0 uV at ss_cold and 88.4 / 96.8 uV at ff_hot
+(1 MHz / 2 MHz; schematic, `signoff sim ... ac` on commit 946e3c1). `doc/noise-budget.md` has the shares.
+
+## The NMOS regulated cascode had no loop gain at ff, 85 C
+The stability bench read pm_follower = 0 at ff_hot: in the 2 MHz range the loop of VCCS A's NMOS regulated
+cascode had -2.5 dB at low frequency (4.3 dB in the 1 MHz range), where 25 dB or more was expected
+(`signoff sim ... stability --corner ff_hot` on the cells of commit 946e3c1). An operating point there showed the
+amplifier's input device xmna at Vds = 113 mV against Vdsat = 257 mV: the lvt cascode, with its source
+0.45 V above ground, needed Vgs = 0.56 V (Vth 0.535 V with the body effect), and the PMOS pair's drain can
+rise only to about dp + |Vtp| before it leaves saturation. The cascode is now a native device of the same
+size: Vgs is -0.24 V at ff_hot and -0.06 V at ss_cold, the mirror keeps 0.2 V beyond Vdsat, and the loop
+has 91 degrees and 29.4 dB at ff_hot (scratch stability run of the same netlist).
+
+## IM3 of -39.9 dBc at ff, -20 C
+With the new impedance level the im3 bench read -39.9 dBc at ff_cold against the -40 dBc limit (-63.8 at tt,
+-48.3 at ss_cold, -42.2 at ss_hot, -55.7 at ff_hot; `signoff sim ... im3` on the cells of commit 946e3c1). Substitutions in
+the ff_cold deck located it: ideal VCCS A, -38.1 dBc; every MOS resistor unit replaced by its small-signal
+resistance (1976 Ohm at the tuned vctl, 0.5817 V), -60.4 dBc. The resistors' overdrive there is 144 mV
+(fast devices, cold: the most mobility, so the least overdrive for the tuned conductance), and each of the two
+series units of R3, R4 and R6 carried about 70 mV at the test's peak, leaving 69 mV of triode margin
+(headroom table at ff_cold). Halving the amplitude gained only 7 dB, the mark of a device near the edge of
+triode rather than of a weak cubic. A higher overdrive would lift the level-shifted gates, which keep only
+158 mV from vdd at ss_hot, so the overdrive cannot rise. R3, R4 and R6 are now four stages of two
+units in parallel each, with a follower at every stage node: each stage sees a quarter of the swing at
+the same overdrive and tuning current. ff_cold reads -43.9 dBc. The resistors' gate-channel capacitance then
+added about 0.034 to 1/Q in both ranges (Q 3.50 / 3.47 at tt), which 0.77 pF more across R3 (xc3c)
+cancels (scratch runs of commit c79d091's netlist: ac at all five corners, im3 at ff_cold).
+
+## Q 8 mode: 6.79 at ff_hot
+q8_2m, the stretch row, reads 8.72 at ss_cold and 6.79 at ff_hot (commit 946e3c1). In 1/Q the 2 MHz range's
+excess loss spans -0.012 (ss_cold) to +0.023 (ff_hot), while the Q 8 window allows a span of 0.025 at
+most. Substitutions in scratch ac runs gave the parts: an ideal VCCS A moves 1/Q by +0.018 at ss_cold and
+by 0 at ff_hot (its follower lags, 0.026 rad at ss_cold against 0.015 rad at ff_hot at 2 MHz, enhance Q);
+an ideal VCCS B removes 0.049 at ss_cold and 0.062 at ff_hot, of which 4 Cp/C5 with B's 0.41 pF input
+capacitance is 0.037 and 0.045, since C5, a MIM array, is 12 % high at ss and 12 % low at ff. The followers'
+crossover is set by a constant-gm bias (gm ~ 1/R_poly) against a MIM compensation capacitor, so their lag at
+a tuned f0 goes as R_poly C_MIM, which is largest at ss_cold: the spread is structural. Half of B's pair
+width (two 100 um devices a side) cut the span from 0.033 to 0.029 (scratch runs, not kept); C3 alone only
+moves the span. A follower biased from the tuning current, whose gm tracks the resistors' conductance,
+would make the lag a capacitance ratio; it was not tried. The row gates nothing and stays listed.

@@ -118,3 +118,133 @@ Second review
        range, and neither does C3's -a C3/C5, which cancels it with the lag terms, so q_1m and q_2m are met
        at every corner. Its spread over the corners, about 0.03, is a large part of the Q spread. A
        regulated-cascode output on the pair is the way to shrink it and has not been tried.
+
+Review of the first cut
+-----------------------
+
+The landed cells were read and simulated block by block (schematic; tt, and ss_cold where stated) by one
+fresh reviewer. Each finding names the run that now covers it. Figures are from the schematic, from
+``signoff sim`` runs of the benches named, on the cells of the commit named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - FC-1
+     - Noise is current injected at n4 by VCCS A's class-A fold: 314 uV at tt (1 MHz range), 80 % of the
+       output noise power from n4; a fold of 80 to 100 uA has about 4 pA/rtHz, 110 uV in the band.
+     - high
+     - Half the impedance level (Ct = C5 = 40.5 pF), resistor-degenerated fold units with local filtered
+       references, scaled with the range, a class-AB buffer whose pull-down gate follows through a
+       capacitor, bias-line capacitors that keep their value. The new plan went before one fresh reviewer
+       first (PR-1 to PR-6 below).
+     - ``noise_1m``, ``noise_2m`` (ac bench) at every corner. Met: @NOISE@.
+       Shares in ``doc/noise-budget.md``.
+   * - FC-2
+     - The tuning current has a 3.5 % sigma over 40 bias cells at ss_cold (the lvt vctl mirror 3.1 %);
+       it moves every resistor together, 1.9 % of f0.
+     - high
+     - A degenerated PMOS mirror and native followers on vctl into a 34 kOhm converter resistor; the
+       tuning current's sigma is near 1 %.
+     - ``benches/dc_bias.sp`` (own block bench, its tests in ``tests/test_dc_bias.py``), and the
+       ``matching`` row with the own sigma rows ``f0_sigma_1m``, ``f0_sigma_2m`` at ss_cold. @MATCH@
+   * - FC-3
+     - A level-shift follower's shift has a 4.6 mV sigma against 168 mV of overdrive; the nine followers
+       give 1.1 to 1.5 % of f0.
+     - high
+     - A symmetric follower: two native 10/4 units a side, a 1:1 lvt mirror of four 8/2 units a side.
+     - ``benches/dc_lsfol.sp`` (own block bench, ``tests/test_dc_lsfol.py``) and the same matching rows.
+       @MATCH@
+   * - FC-4
+     - VCCS A's PMOS fold is nearly used up at the test level: 9.2 uA of 83 uA left at 140 mV peak, cut
+       off at 196 mV; dc_vccs loaded x with half the real current.
+     - high
+     - Folds of 18 and 19 units of 10 uA in the 2 MHz range (half switched off in the 1 MHz range, which
+       carries half the current), a class-AB output stage; dc_vccs loads A as the circuit does.
+     - @OVERLOAD@
+   * - FC-5
+     - MOS capacitors biased below threshold: the servo's integrator was 0.88 pF instead of 4 pF, its loop
+       had 37.6 to 39.6 degrees and no bench measured it; the pb line's pole sat near 200 kHz.
+     - high
+     - MIM integrator started from a replica of the trim source; every MOS capacitor now sits in
+       inversion (its gate 0.5 V or more from its channel), stated beside it.
+     - Own row ``pm_servo`` from the stability bench (servo group, both ranges, tuned and at vctl 0.3 and
+       1.5 V). Met: @SERVO@ The startup bench prints ``settle_us``: @SETTLE@
+   * - FC-6
+     - Q depends on n5's and n6's shunt capacitance once drawn: 4 Cp/C5 and 2 Cp/C5 in 1/Q.
+     - medium
+     - Placement at C5's top plate, C3 retrimmed from the extraction, n5 and n6 reported.
+     - @LAYOUT@
+   * - FC-7
+     - Supply rejection at f0 about 12 dB (tt, 2 MHz range), printed nowhere.
+     - medium
+     - Printed by the ac bench in both ranges as own rows ``psrr_1m`` and ``psrr_2m``.
+     - @PSRR@
+   * - FC-8
+     - IM3 margin 0.4 dB at ff_cold; extraction adds loss and swing.
+     - high
+     - -43 dBc at every corner on the schematic as the project's aim. The new impedance level first read
+       -39.9 dBc at ff_cold: the MOS resistors near the edge of triode (``doc/design-notes.md``). R3, R4 and
+       R6 are now four stages each.
+     - ``im3`` at every corner. @IM3@
+
+Review of the plan for the new current followers
+------------------------------------------------
+
+The change of impedance level and of VCCS A's output stage (FC-1) was put before one fresh reviewer, who
+had only the specification and the plan. Findings and where they stand:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - PR-1
+     - At ss_cold the class-AB pull-down needs its largest Vsg at its peak sink current while x is at its
+       lowest: its gate would reach the floor and the buffer would clip.
+     - high
+     - Pull-down of four 100/0.35 um lvt devices (0.505 V at 90 uA, ss, -20 C); its gate follows the buffer's
+       input through 2.2 pF, so the battery sets only its DC.
+     - ``gate_room`` of the headroom table at every locked extreme corner and the crossings. @GATEROOM@
+   * - PR-2
+     - Fold headroom: vdd - dn near 0.45 V at 1.62 V must hold the degenerated PMOS fold and leave the
+       pull-up and the cascode their Vdsat.
+     - high
+     - Degeneration drop 0.18 V, lvt units, dn's reference r made of the same resistor and line so that it
+       tracks the drops.
+     - ``sat_margin`` of the headroom table. @SATMARGIN@
+   * - PR-3
+     - The paper budget's noise factors are textbook ones; the kit's models give more thermal and flicker
+       noise, so the 75 uV estimate is optimistic.
+     - medium
+     - The budget is read from ``.noise`` of the transistor circuit, not from the paper one.
+     - ``noise_1m``, ``noise_2m`` at every corner, ``doc/noise-budget.md``. Met (see FC-1).
+   * - PR-4
+     - The constant-gm bias raises the fold current to about 135 uA at ss_cold with low resistors: noise and
+       the fold's headroom are set there, not at tt.
+     - medium
+     - Headroom checked at ss_cold_lowr; noise at every corner.
+     - ``sat_margin`` at ss_cold_lowr, noise rows. @LOWR@
+   * - PR-5
+     - VCCS B carries 1.118 v(p)/X (|1 + j/2| at a = 2), more than A's v(p)/X: its buffer must be sized for
+       it, not for A's current.
+     - medium
+     - B's buffer is the same class-AB cell with its drains on the rails.
+     - ``im3`` at every corner; B's devices in the headroom table (``margin_vccs_b_mv``). @IM3B@
+   * - PR-6
+     - Smaller items: the pull-down's gate capacitance hangs on n6 through the coupling capacitor; the
+       battery current must charge it; the 40.5 pF array's area; the f0 sigma budget of 1.3 % leaves little
+       for the followers.
+     - low
+     - Coupling capacitor sized against the gate; battery 10 uA; C5 as stacked m3_1/m3_2 pairs (half the
+       area); followers matched (FC-3).
+     - ``pm_vccs_a`` (stability), the sigma rows of the matching run. @PR6@

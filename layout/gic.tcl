@@ -717,7 +717,7 @@ proc zservo_cell {} {
 # over it (its gates, a resistor's high pad):
 #   RN  the NMOS fold's source resistors     N  the NMOS fold units (8/2), each over its resistor
 #   RP  the PMOS fold's source resistors     P  the PMOS fold units (lvt 16/2), each over its resistor
-#   M   NMOS misc: gate capacitors, cascode amplifier, NMOS cascode, range switch
+#   M   NMOS misc: gate capacitors, cascode amplifier, native NMOS cascode, range switch
 #   Q   PMOS misc: gate capacitors, PMOS cascode, amplifiers, range switch
 #   SN  the 1 MOhm filter snakes and the cascode references' resistors
 # A net that spans channels has one spine at the cell's left; the fold units' source nodes are
@@ -785,7 +785,10 @@ proc vccs_cell {} {
     set ::RX 0
     dev xcnf nfet_01v8 20 10 8 + $yM $chEu $chFl vss vss nf vss
     dev xcn nfet_01v8 10 8 8 + $yM $chEu $chFl vss vss yn vss
-    dev xmcn nfet_01v8_lvt 20 0.5 8 + $yM $chEu $chFl dp z yn vss
+    # the native cascode 2 um clear of its thin-oxide neighbours on both sides, as xcrf and xcrnf
+    set ::RX [expr {$::RX + 400}]
+    dev xmcn nfet_03v3_nvt 20 0.5 8 + $yM $chEu $chFl dp z yn vss
+    set ::RX [expr {$::RX + 400}]
     dev xsnr nfet_01v8 10 0.15 1 + $yM $chEu $chFl dp dph en vss
     dev xienn nfet_01v8 0.5 0.15 1 + $yM $chEu $chFl vss enb en vss
     dev xmpr nfet_01v8 2 2 2 + $yM $chEu $chFl vss pfr nb vss

@@ -454,9 +454,11 @@ proc c5_cell {} {
 }
 
 #################################################################################################
-# c3: C3 (29.6 um square) across R3, and C3b (8.4 um) switched across it in the 1 MHz range by a
-# transmission gate, with its enable inverter. One m3_1 unit each; C3b is mirrored so the two bottom
-# plates' contact bars face away from the metal4 strap that joins the top plates (n3).
+# c3: C3 across R3 as two plates (29.6 and 19.4 um squares, C3 and C3c), and C3b (8.4 um) switched
+# across it in the 1 MHz range by a transmission gate, with its enable inverter. One m3_1 unit each;
+# C3b is mirrored so the two bottom plates' contact bars face away from the metal4 strap that joins
+# the top plates of C3b and C3 (n3). C3c, right of C3, is mirrored too: its bar faces C3's (both n4),
+# and its top plate (n3) leaves on its right.
 #################################################################################################
 proc c3_cell {} {
     newcell c3
@@ -474,15 +476,23 @@ proc c3_cell {} {
     set cy 4400; set xb 4000; set x3 [expr {$xb + 4772}]
     set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 29.6 l 29.6 nx 1 ny 1]
     set gb [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 8.4 l 8.4 nx 1 ny 1]
+    set gc [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 19.4 l 19.4 nx 1 ny 1]
     load c3
     box values $x3 $cy $x3 $cy; getcell $g child 0 0 parent $x3 $cy; identify xc3
+    # C3c: its metal3 plate 5 um clear of C3's
+    set xc [expr {$x3 + 3146 + 1000 + 2126}]
+    box values $xc $cy $xc $cy; getcell $gc h child 0 0 parent $xc $cy; identify xc3c
+    # n3 from C3c's top plate: metal4 out to its right, down to metal3 clear of its plate
+    set xn [expr {$xc + 2726}]
+    r m4 [expr {$xc + 1500}] [expr {$cy-100}] $xn [expr {$cy+100}]; v3 $xn $cy
     box values $xb $cy $xb $cy; getcell $gb h child 0 0 parent $xb $cy; identify xc3b
     # n3: top plates joined on metal4 across the gap, down to metal3 in the gap
     set xg [expr {$xb + 1326}]
     r m4 [expr {$xb + 700}] [expr {$cy-100}] [expr {$x3 - 2900}] [expr {$cy+100}]
     v3 $xg $cy
-    # spines down to the tracks: n3 from the gap, c3s from C3b's bottom plate, n4 from C3's
-    foreach {net x} [list n3 $xg c3s $xb n4 $x3] { spine $x $T($net) $cy; v2 $x $T($net); set X($net) $x }
+    # spines down to the tracks: n3 from the gap and from right of C3c, c3s from C3b's bottom plate,
+    # n4 from C3's and C3c's
+    foreach {net x} [list n3 $xg c3s $xb n4 $x3 n4 $xc n3 $xn] { spine $x $T($net) $cy; v2 $x $T($net); set X($net) $x }
     # enb: inverter output up to the transmission gate's nfet gate
     spine 2700 $T(enb) $T(genb); v2 2700 $T(enb); v2 2700 $T(genb)
     set x0 -1300

@@ -318,25 +318,41 @@ proc mosres_cell {cname dummy} {
 }
 
 #################################################################################################
-# rrow: R2, R3, R4 and R6, two mosres units each, in one row D 4b 6a 2a 3a 3b 2b 6b 4a D: each
-# resistor's two units stand symmetric about the row's centre (common centroid), and a dummy unit
-# (segments shorted to vss) ends the row on each side so the outer units see neighbours like the rest.
-# R4's far end (n5) and R6's end on n6 are the row's first units, next to C5 in the core. A unit is
-# symmetric end for end, so 4b is drawn with its n5 end on the unit's left port.
-# Each unit's ports come down as metal3 stubs onto the row's channel of metal2 tracks below.
+# rrow: R2 (two mosres units in parallel) and R3, R4, R6 (four stages of two units each), 26 units in
+# one common-centroid row, a dummy unit (segments shorted to vss) at each end so the outer units see
+# neighbours like the rest. Slots of two units, left to right:
+#   D | 44 61 31 43 62 32 2 33 63 42 34 64 41 | D      (stage k of R3, R4, R6 as 3k, 4k, 6k; R2 as 2)
+# The resistors interleave 4 6 3 4 6 3 2 3 6 4 3 6 4, and stage k of each stands mirrored about the
+# centre with stage 5-k: each resistor's centroid is the row's centre, and its centre tap (m3, m4, m6)
+# divides it in two equal halves under a linear gradient. A stage's two units are in parallel, so they
+# stand side by side (their sum is what counts), which keeps every mid node to one short span; mirroring
+# them instead would have run every mid node across the row. R4's far end (n5) and R6's end on n6 are
+# the first slots, next to C5 and n5's follower in the core.
+# Each unit's ports come down as metal3 stubs onto the row's channel of metal2 tracks below; the row's
+# own stubs stand at its left end for the nets of the blocks on its left, and at its right end for the
+# followers on its right (p, n3, n4 and vcm at both: the row's track carries them across).
 #################################################################################################
 set RRW 12600   ;# unit pitch
 # port stub offsets within a unit (see mosres_cell): a ga gb b en vdd vss
 set MRS [list a -850 ga -700 gb -550 b [expr {15*$MRP+500}] en [expr {15*$MRP+5700}] \
              vdd [expr {15*$MRP+5850}] vss [expr {15*$MRP+6000}]]
-set RROWN {p n3 m3 n4 m4 n5 n6 m6 vcm gp g3 gm3 g4 gm4 g5 g6 gm6 gcm en vdd vss}
+set RROWN {p n3 n4 n5 n6 vcm m3a m3 m3b m4a m4 m4b m6a m6 m6b gp g3 g4 g5 g6 gcm
+           gm3a gm3 gm3b gm4a gm4 gm4b gm6a gm6 gm6b en vdd vss}
+set RROWL {p n3 n4 n5 n6 vcm g5 g6 en vdd vss}
+set RROWR {p n3 n4 vcm gp g3 g4 gcm m3a m3 m3b m4a m4 m4b m6a m6 m6b gm3a gm3 gm3b gm4a gm4 gm4b
+           gm6a gm6 gm6b}
 proc rrow_cell {} {
-    global RRW MRS RROWN PORT FLOOR MRP
+    global RRW MRS RROWN RROWL RROWR PORT FLOOR MRP
     set PORT(mosres) $MRS; set FLOOR(mosres) -2300
     newcell rrow
-    # instance: {a b ga gb}
-    set units {D {} r4b {n5 m4 g5 gm4} r6a {n6 m6 g6 gm6} r2a {p n3 gp g3} r3a {n3 m3 g3 gm3}
-               r3b {m3 n4 gm3 g4} r2b {p n3 gp g3} r6b {m6 vcm gm6 gcm} r4a {n4 m4 g4 gm4} D {}}
+    # slot: two units {a b ga gb}
+    set slots {r44 {m4b n5 gm4b g5} r61 {n6 m6a g6 gm6a} r31 {n3 m3a g3 gm3a} r43 {m4 m4b gm4 gm4b}
+               r62 {m6a m6 gm6a gm6} r32 {m3a m3 gm3a gm3} r2 {p n3 gp g3} r33 {m3 m3b gm3 gm3b}
+               r63 {m6 m6b gm6 gm6b} r42 {m4a m4 gm4a gm4} r34 {m3b n4 gm3b g4} r64 {m6b vcm gm6b gcm}
+               r41 {n4 m4a g4 gm4a}}
+    set units {D {}}
+    foreach {s nets} $slots { lappend units ${s}a $nets ${s}b $nets }
+    lappend units D {}
     set i 0
     foreach {u nets} $units {
         set x [expr {$i*$RRW}]
@@ -362,10 +378,17 @@ proc rrow_cell {} {
         set Y($n) $y
         incr k
     }
-    # the row's own stubs, at its left end
+    # the row's own stubs down to its floor under the channel: left end, then right end
+    set yf [expr {-2500 - 120*$k - 200}]
     set ports {}
-    foreach n $RROWN { lappend ports $n $Y($n) }
-    stubs rrow -5200 -1200 {*}$ports
+    foreach n $RROWL { lappend ports $n $Y($n) }
+    stubs rrow $yf -1200 {*}$ports
+    set x [expr {($i-1)*$RRW + 6500}]
+    foreach n $RROWR {
+        spine $x $yf $Y($n); v2 $x $Y($n); lappend ::TR($Y($n)) $x
+        pin $n m3 $x $yf; lappend PORT(rrow) $n $x
+        incr x 150
+    }
     flush
 }
 
@@ -856,13 +879,15 @@ proc vccs_cell {} {
 # gic: the core. Every block stands on one floor over the core's channel, one track a net. C5 sits
 # between VCCS B (mirrored, its y input on its right) and n5's follower, then the resistor row with
 # R4's far end first: n5's tracks run from C5's two sides to their neighbours only, and n6's are cut
-# under C5 the same way (C5's own plates join the two pieces).
+# under C5 the same way (C5's own plates join the two pieces). The other followers stand right of the
+# row in the order of their nodes; p, n3, n4 and vcm are cut under the row, whose own track joins them.
 #################################################################################################
 proc cellbox {cell} { global cur; load $cell; select top cell; set b [box values]; load $cur; return $b }
 proc gic_cell {} {
     global FLOOR
     newcell gic
-    set CH [channel -300 {p n3 m3 n4 m4 n5 n6 m6 vcm gp g3 gm3 g4 gm4 g5 g6 gm6 gcm en vdd vss nb pb nt tr}]
+    set CH [channel -300 {p n3 n4 n5 n6 vcm m3a m3 m3b m4a m4 m4b m6a m6 m6b gp g3 g4 g5 g6 gcm
+                          gm3a gm3 gm3b gm4a gm4 gm4b gm6a gm6 gm6b en vdd vss nb pb nt tr}]
     set blocks {
         zservo xsv {s n6 r vcm} 0
         vccs xa {y p x n6 z n4} 0
@@ -874,10 +899,16 @@ proc gic_cell {} {
         rrow xr {} 0
         lsfol xfp {in p g gp} 0
         lsfol xf3 {in n3 g g3} 0
+        lsfol xfm3a {in m3a g gm3a} 0
         lsfol xfm3 {in m3 g gm3} 0
+        lsfol xfm3b {in m3b g gm3b} 0
         lsfol xf4 {in n4 g g4} 0
+        lsfol xfm4a {in m4a g gm4a} 0
         lsfol xfm4 {in m4 g gm4} 0
+        lsfol xfm4b {in m4b g gm4b} 0
+        lsfol xfm6a {in m6a g gm6a} 0
         lsfol xfm6 {in m6 g gm6} 0
+        lsfol xfm6b {in m6b g gm6b} 0
         lsfol xfcm {in vcm g gcm} 0
     }
     set x 0
@@ -885,14 +916,15 @@ proc gic_cell {} {
         set b [cellbox $cell]
         set xi [expr {$flip ? $x + [lindex $b 2] : $x - [lindex $b 0]}]
         place $cell $inst $xi [expr {-$FLOOR($cell)}] $CH $map $flip
-        if {$inst eq "xc5"} { set xc5 [expr {$xi + ([lindex $b 0] + [lindex $b 2])/2}] }
+        if {$inst in {xc5 xr}} { set xm($inst) [expr {$xi + ([lindex $b 0] + [lindex $b 2])/2}] }
         set x [expr {$flip ? $xi - [lindex $b 0] + 1000 : $xi + [lindex $b 2] + 1000}]
     }
-    # n5 and n6 cut under C5
-    foreach n {n5 n6} { lappend ::SPLIT([dict get $CH $n]) $xc5 }
+    # n5 and n6 cut under C5; p, n3, n4 and vcm under the resistor row
+    foreach n {n5 n6} { lappend ::SPLIT([dict get $CH $n]) $xm(xc5) }
+    foreach n {p n3 n4 vcm} { lappend ::SPLIT([dict get $CH $n]) $xm(xr) }
     set ports {}
     foreach n {p vcm gp en vdd vss nb pb nt} { lappend ports $n [dict get $CH $n] }
-    stubs gic -3800 -1000 {*}$ports
+    stubs gic -5200 -1000 {*}$ports
     flush
 }
 

@@ -117,18 +117,23 @@ tracks over it, metal3 spines between channels and as port stubs, metal4 and met
 
 - C5: 16 stacked m3_1/m3_2 pairs, 25 x 25 um, in a 4 x 4 array inside a ring of 20 dummy pairs on vss;
   n5 is the shared metal4 plate, n6 the metal3 and metal5 plates round it.
-- R2, R3, R4, R6: two mosres units each, in one common-centroid row D 4b 6a 2a 3a 3b 2b 6b 4a D with a
-  dummy unit (shorted to vss) at each end; in each unit the ga and gb chains interleave A B B A.
+- R2 (two mosres units in parallel) and R3, R4, R6 (four stages of two parallel units each): 26 units in
+  one common-centroid row with a dummy unit (shorted to vss) at each end. In slots of two units the
+  resistors interleave 4 6 3 4 6 3 2 3 6 4 3 6 4, stage k of each mirrored about the centre with stage
+  5-k, so every resistor and its centre tap share the row's centre; a stage's two units stand side by
+  side. In each unit the ga and gb chains interleave A B B A.
 - Each VCCS pair: 4 units a side as a cross-coupled quad (B A A B over A B B A) in one guard ring.
 - C5 stands between VCCS B and n5's follower, with R4's far end next, so n5's tracks stay short.
 
 `signoff run signoff/gic.toml` checks the core and its leaf cells: DRC (Magic's full rules and the kit's
 KLayout deck on one thread), LVS against `cells/gic.spice` with its cells, C-only extraction, the block
-row gic_inv_q and a planted layout fault. The core is 2.68 x 0.34 mm (0.91 mm² with its gaps). Extracted
-to vss: n5 105 fF (4 Cp/C5 = 0.010 of 1/Q), n6 428 fF (2 Cp/C5 = 0.021); the wiring also adds 1.9 pF
-from n5 to n6, 4.7 % of C5, which the tuning absorbs. The core's own 1/Q at its resonance with Ct
-(block bench `benches/gic_f0.sp`, vctl 0.965 V, 2 MHz range) reads +0.0025 at tt, -0.0068 at ss_cold and
-+0.0148 at ff_hot extracted, against -0.0045 at tt on the schematic with the estimated loads.
+row gic_inv_q and a planted layout fault. The core is 4.33 x 0.35 mm (1.51 mm² with its gaps), most of
+its length the 28-unit resistor row (1.77 mm) and the 13 followers right of it. Extracted to vss: n5
+107 fF (4 Cp/C5 = 0.011 of 1/Q), n6 423 fF (2 Cp/C5 = 0.021), p 144 fF, n3 185 fF, n4 151 fF; the
+wiring also adds 1.9 pF from n5 to n6, 4.7 % of C5, which the tuning absorbs. The core's own 1/Q at its
+resonance with Ct (block bench `benches/gic_f0.sp`, vctl 0.965 V, 2 MHz range) reads +0.0076 at tt,
++0.0024 at ss_cold and +0.0152 at ff_hot extracted, against -0.0285, -0.0342 and -0.0205 on the
+schematic, which carries no wire loads.
 
 ![gic core layout](doc/gic_layout.png)
 

@@ -28,19 +28,20 @@ define tt_bench
 	@grep -q '^$(1) tt: ' build/$(1)_tt.log || { echo "make: the $(1) bench printed no figures" >&2; exit 1; }
 endef
 
-filter: $(VENV)/ready
+filter: $(VENV)/ready gds
 	$(call tt_bench,ac)
 	$(call tt_bench,im3)
 	$(call tt_bench,response)
 	$(PYTHON) benches/plot_response.py build/response_tt.png $(SIM).response/spec/response/tt
 	@echo "response plot: build/response_tt.png"
 
-# noise budget at one corner (make noise CORNER=ff_hot): the ac bench as signed off, then each range's
-# shares of the band noise by block, group and device (benches/noise_shares.py), in build/noise_CORNER.md
+# noise budget at one corner (make noise CORNER=ff_hot): the ac bench on the schematic (the extracted
+# core renumbers its devices, and the shares are read by device name), then each range's shares of the
+# band noise by block, group and device (benches/noise_shares.py), in build/noise_CORNER.md
 CORNER ?= tt
-noise:
+noise: $(VENV)/ready
 	@mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) ac --corner $(CORNER) --out build/noise_$(CORNER) | tee build/ac_$(CORNER).log
+	$(SIGNOFF) sim $(CONFIG) ac --corner $(CORNER) --schematic --out build/noise_$(CORNER) | tee build/ac_$(CORNER).log
 	@grep -q '^ac $(CORNER): ' build/ac_$(CORNER).log || { echo "make: the ac bench printed no figures" >&2; exit 1; }
 	$(PYTHON) benches/noise_shares.py build/noise_$(CORNER)/spec/ac/$(CORNER) > build/noise_$(CORNER).md
 	@echo "noise budget: build/noise_$(CORNER).md"

@@ -1,4 +1,6 @@
 * kalma_gyrator ac: tuning, Q, centre gain, band noise and supply rejection in both ranges
+* the top cell from its schematic; signoff supplies the cells below it, the gic as drawn and extracted
+.include $ROOT/cells/kalma_gyrator.spice
 xdut vin vout vcm vctl rng qsel vdd vss kalma_gyrator
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -16,6 +16,8 @@
 * 60 dB under the tones, 40 dB under the 3 f0 output (itself 20 dB under), and the figure is the
 * linear response's (a 1% error at most). Smaller tones would sink 3 f0 towards the integration's
 * error; 20 mV leaves about 2 mV peak there.
+* the top cell from its schematic; signoff supplies the cells below it, the gic as drawn and extracted
+.include $ROOT/cells/kalma_gyrator.spice
 xdut vin vout vcm vctl rng qsel vdd vss kalma_gyrator
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vss vss 0 0

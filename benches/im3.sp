@@ -1,4 +1,6 @@
 * kalma_gyrator im3: two 70 mV tones at 1.95 and 2.05 MHz, tuned to 2.000 MHz, Q 4
+* the top cell from its schematic; signoff supplies the cells below it, the gic as drawn and extracted
+.include $ROOT/cells/kalma_gyrator.spice
 xdut vin vout vcm vctl rng qsel vdd vss kalma_gyrator
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -25,6 +25,7 @@ from spicerun import BENCH, Crash  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TUNE = ROOT / "benches" / "tune.inc"
+TOP = ROOT / "cells" / "kalma_gyrator.spice"    # the top cell; SIGNOFF_NETLIST holds the cells below it
 F0_WINDOW_PCT = 3.0
 Q_WINDOW_PCT = 10.0
 RANGES = (("1MHz", 1e6, 0), ("2MHz", 2e6, 1))    # name, target, rng high
@@ -37,7 +38,7 @@ def deck(title, header, nominal, vfix):
     lines = [f"* kalma_gyrator match: {title}", f'.include "{header}"']
     if nominal:
         lines.append(".param MC_MM_SWITCH=0")
-    lines += [f'.include "{os.environ["SIGNOFF_NETLIST"]}"', BENCH, ".control", "let m_vdd = 0", "op", "let m_vdd = v(vdd)", "destroy all"]
+    lines += [f'.include "{os.environ["SIGNOFF_NETLIST"]}"', f'.include "{TOP}"', BENCH, ".control", "let m_vdd = 0", "op", "let m_vdd = v(vdd)", "destroy all"]
     for name, target, high in RANGES:
         lines += [f"set tn_target = {target:g}", "alter vrng dc = " + ("$&m_vdd" if high else "0"), "alter vqsel dc = 0"]
         lines += [f"set tn_vfix = {vfix[name]:.6f}"] if vfix else ["unset tn_vfix"]

@@ -1,5 +1,7 @@
 * kalma_gyrator response: tuned AC response in both ranges, written for the datasheet plots
 * Serves no row; prints the tuned Q of each range and writes response_1m.txt, response_2m.txt.
+* the top cell from its schematic; signoff supplies the cells below it, the gic as drawn and extracted
+.include $ROOT/cells/kalma_gyrator.spice
 xdut vin vout vcm vctl rng qsel vdd vss kalma_gyrator
 vdd vdd 0 {vdd}
 vss vss 0 0

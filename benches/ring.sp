@@ -27,6 +27,8 @@
 *    decay = 0 if vout or xgic's n3, n4, n5, n6 strays more than 0.2 V from vcm over a0's window.
 * Every per-state value is reset before its analyses, and each plot is destroyed after use.
 * Run time: about 3.6 minutes at tt and ss_cold, 3.1 at ff_hot, most of it in the two states near 3.5 MHz.
+* the top cell from its schematic; signoff supplies the cells below it, the gic as drawn and extracted
+.include $ROOT/cells/kalma_gyrator.spice
 xdut vin vout vcm vctl rng qsel vdd vss kalma_gyrator
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vss vss 0 0

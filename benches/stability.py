@@ -54,6 +54,7 @@ from spicerun import BENCH, Crash, simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TUNE = ROOT / "benches" / "tune.inc"
+TOP_CELL = ROOT / "cells" / "kalma_gyrator.spice"
 SWEEP = "dec 20 100 1e10"
 SWEEPS = {"servo": "dec 20 0.1 1e8"}
 HF_SERVO = 200e3       # Hz: half the lowest f0 (vctl 0.3 V, 1 MHz range)
@@ -106,6 +107,29 @@ def subckts(lines):
     if open_name:
         raise Refused(f"subckt {open_name} has no .ends")
     return found
+
+
+def drop_repeats(text):
+    """The netlist with later copies of a subckt removed where they equal the first copy line for line (a
+    cell listed for a command bench and reached again below another one); Refused where they differ."""
+    lines, out, seen, index = text.split("\n"), [], {}, 0
+    while index < len(lines):
+        words = lines[index].split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            end = index
+            while end < len(lines) and not (lines[end].split()[:1] and lines[end].split()[0].lower() == ".ends"):
+                end += 1
+            block = [line.strip() for line in lines[index:end + 1] if line.strip() and not line.lstrip().startswith("*")]
+            name = words[1].lower()
+            if name in seen:
+                if seen[name] != block:
+                    raise Refused(f"subckt {words[1]} is defined twice, differently")
+                index = end + 1
+                continue
+            seen[name] = block
+        out.append(lines[index])
+        index += 1
+    return "\n".join(out)
 
 
 def body(lines, span):
@@ -387,12 +411,13 @@ def main():
     header, folder = os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_DIR"])
     source = Path(os.environ["SIGNOFF_NETLIST"])
     try:
-        text = source.read_text()
+        # the cells below the top as signoff gives them, then the top cell from its schematic
+        text = source.read_text() + "\n" + TOP_CELL.read_text()
     except OSError as error:
-        print(f"stability.py: cannot read the netlist {source}: {error.strerror}", file=sys.stderr)
+        print(f"stability.py: cannot read the netlist: {error.strerror}: {error.filename}", file=sys.stderr)
         return 1
     try:
-        patched = patch(text)
+        patched = patch(drop_repeats(text))
         loop_list = loops(patched)
     except Refused as error:
         print(f"stability.py: patch refused: {error}", file=sys.stderr)

@@ -25,6 +25,8 @@
 *    the band within 20 us of its end has not settled in its window, and prints settle_us = 10000.
 * Averages are over the transient's samples in the window.
 * Every per-run value is reset before its transient, and each plot is destroyed after use.
+* the top cell from its schematic; signoff supplies the cells below it, the gic as drawn and extracted
+.include $ROOT/cells/kalma_gyrator.spice
 xdut vin vout vcm vctl rng qsel vdd vss kalma_gyrator
 * supply through a 0 V source, for its current
 vdd vdd vdds 0

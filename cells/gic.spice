@@ -28,12 +28,13 @@ xr34a m3b n4 gm3b g4 en vdd vss mosres
 xr34b m3b n4 gm3b g4 en vdd vss mosres
 * C3 across R3: adds -a C3 / C5 to 1/Q_L, cancelling the followers' loss (mostly VCCS B's gain error,
 * which enters as (a + 1/a) times it); a capacitance ratio, so it holds whatever the tuning and the range
-* 2.5 pF in two plates: the four-stage resistors' gate-channel capacitance adds about 0.034 to 1/Q
+* 3.1 pF in two plates: the four-stage resistors' gate-channel capacitance adds about 0.034 to 1/Q, and
+* the drawn core's wiring about 0.02 (2 MHz) to 0.03 (1 MHz range), both cancelled here (extracted core)
 xc3 n3 n4 sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
-xc3c n3 n4 sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-* C3b: the 1 MHz range carries about 0.01 more 1/Q_L than the 2 MHz range, so 0.14 pF more is switched
+xc3c n3 n4 sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
+* C3b: the 1 MHz range carries about 0.01 more 1/Q_L than the 2 MHz range (0.017 with the drawn core), so 0.3 pF more is switched
 * across R3 while en is low
-xc3b n3 c3s sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
+xc3b n3 c3s sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 * transmission gate: a few kOhm against 0.33 pF is a pole near 100 MHz
 xc3n c3s enb n4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xc3p c3s en n4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58

@@ -2,17 +2,22 @@
 .subckt lsfol in g vdd vss nb pb nt
 * pb is not used; the port keeps the bias bus the same on every cell that sits on a node
 
-* replica of one Tsividis device: same W, L and segments, source forced to in
-xr1 vdd g r1 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xr2 r1 g r2 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xr3 r2 g r3 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xr4 r3 g s vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 as=2.9 ad=2.9 ps=20.58 pd=20.58
-* tuning sink, Itune: four units of the nt line (W/L = 4, a quarter of a unit's Vov^2 per uA)
-* Vdsat about 0.3 V at the tuned current, s >= vcm - 0.16 V
-xmt s nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt2 s nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt3 s nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt4 s nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* replica of one Tsividis device: the same segment (L = 0.9 um), half as wide and twice as many in series,
+* so a quarter of the segments' W/L: the same overdrive from a quarter of the tuning current, over the
+* same gate area (36 um^2) as one device of the unit
+xr1 vdd g r1 vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xr2 r1 g r2 vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xr3 r2 g r3 vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xr4 r3 g r4 vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xr5 r4 g r5 vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xr6 r5 g r6 vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xr7 r6 g r7 vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xr8 r7 g s vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* tuning sink: one nt unit's current, as two legs of two units in series (four units' area for matching)
+xmt s nt st1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt2 st1 nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt3 s nt st2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt4 st2 nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * OTA: in (non-inverting) against the replica source s (inverting), output g
 * Symmetric: equal halves and a 1:1 mirror, so the gate-bus current (about 2 uA peak into 0.7 pF at

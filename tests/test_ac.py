@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ac.sp"
+TOP = ".include $ROOT/cells/kalma_gyrator.spice\n"    # the bench's top cell; the stand-in replaces it
 STANDIN = ROOT / "tests" / "cases" / "ac_standin.sp"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 FOUR_KT = 4 * 1.380649e-23 * 300.15       # the bench runs at 27 C
@@ -23,7 +24,7 @@ GPS = 1e-5                                 # the stand-in's supply coupling, A/V
 
 def run(rng_gain=2):
     netlist = STANDIN.read_text().replace(".param RNG_GAIN = 2", f".param RNG_GAIN = {rng_gain:g}")
-    deck = "* ac bench on a stand-in\n.param vdd = 1.8\n" + netlist + BENCH.read_text()
+    deck = "* ac bench on a stand-in\n.param vdd = 1.8\n" + netlist + BENCH.read_text().replace(TOP, "")
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / "run.sp").write_text(deck)
         for name in ("tune.inc",):

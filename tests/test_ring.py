@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ring.sp"
+TOP = ".include $ROOT/cells/kalma_gyrator.spice\n"    # the bench's top cell; the stand-in replaces it
 STANDIN = ROOT / "tests" / "cases" / "ring_standin.sp"
 FIGURE = re.compile(r"^decay_db = (\S+)\s*$", re.M)
 STATE = re.compile(r"^ring (\S+): .*decay (\S+) dB", re.M)
@@ -35,7 +36,7 @@ def run(q_low, q_high=None, offset=0.0, growing=False):
     netlist = netlist.replace(".param G_LO = 0", f".param G_LO = {extra[q_low]:.6g}")
     netlist = netlist.replace(".param G_HI = 0", f".param G_HI = {extra[q_high]:.6g}")
     netlist = netlist.replace(".param NODE_OFFSET = 0", f".param NODE_OFFSET = {offset:g}")
-    deck = "* ring bench on a stand-in\n.param vdd = 1.8\n" + netlist + BENCH.read_text()
+    deck = "* ring bench on a stand-in\n.param vdd = 1.8\n" + netlist + BENCH.read_text().replace(TOP, "")
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / "run.sp").write_text(deck)
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)

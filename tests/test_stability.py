@@ -323,6 +323,18 @@ xfin vin gin vdd vss nb pb nt lsfol
 """
 
 
+class Repeats(unittest.TestCase):
+    def test_equal_copy_is_dropped(self):
+        twice = NETLIST + "* again\n" + NETLIST.split(".subckt lsfol")[0]
+        self.assertEqual(stability.drop_repeats(twice).count(".subckt vccs_pair"), 1)
+        self.assertIn("xm2d o x s2", stability.drop_repeats(twice))
+
+    def test_different_copy_is_refused(self):
+        other = NETLIST.split(".subckt lsfol")[0].replace("w=100 l=2", "w=90 l=2", 1)
+        with self.assertRaisesRegex(stability.Refused, "differently"):
+            stability.drop_repeats(NETLIST + other)
+
+
 class Patch(unittest.TestCase):
     def test_cuts_and_probes(self):
         text = stability.patch(NETLIST)

@@ -13,6 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "startup.sp"
+TOP = ".include $ROOT/cells/kalma_gyrator.spice\n"    # the bench's top cell; the stand-in replaces it
 STANDIN = ROOT / "tests" / "cases" / "startup_standin.sp"
 FIGURE = re.compile(r"^(ibias_ua|idd_ma|settle_us) = (\S+)\s*$", re.M)
 VDD = 1.8
@@ -25,7 +26,7 @@ def run(**params):
     for name, value in params.items():
         netlist, count = re.subn(rf"^\.param {name} = \S+$", f".param {name} = {value:g}", netlist, flags=re.M)
         assert count == 1, name
-    deck = f"* startup bench on a stand-in\n.param vdd = {VDD}\n" + netlist + BENCH.read_text()
+    deck = f"* startup bench on a stand-in\n.param vdd = {VDD}\n" + netlist + BENCH.read_text().replace(TOP, "")
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / "run.sp").write_text(deck)
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)

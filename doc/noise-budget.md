@@ -9,7 +9,7 @@ The tables below were made on the cells of commit 946e3c1, with R3, R4 and R6 as
 stages each (commit c79d091) the ac bench reads 72.9 / 85.8 uV at tt, 61.0 / 71.7 uV at ss_cold, 74.3 /
 88.5 uV at ss_hot, 75.3 / 86.1 uV at ff_cold and 89.8 / 104.9 uV at ff_hot (1 MHz / 2 MHz; schematic
 with estimated wire loads, one `signoff sim ... ac` run a corner). The six more followers add their own
-share; `make noise` regenerates the tables on the cells as they stand.
+share; `make noise` regenerates the tables on the schematic cells as they stand (without wiring: the shares are read by device name, which the extracted core renumbers).
 
 ## Method
 

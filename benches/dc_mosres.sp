@@ -1,221 +1,239 @@
-* dc_mosres: MOS resistor unit with its two level-shift followers
+* dc_mosres: MOS resistor unit with its two level-shift followers: resistance and distortion
+* Tuning: Itune (ibt into a copy of a follower's sink, four nfet_01v8 W = 2 um, L = 2 um units, so each
+* follower's sink carries ibt) is bisected with mismatch off until the unit, 10 mV across it at vcm and
+* both halves on, reads X = 1/(2 pi 2 MHz Ct), Ct being 32 MIM units of 25 x 25 um at this corner.
+* Distortion: node a carries 140 mV peak (one tone at 2 MHz, or two of 70 mV at 1.95 and 2.05 MHz, the IM3
+* test's peak), node b stays at vcm. Two copies of the unit run side by side: one with its two real
+* followers, each gate also loaded by 0.7 pF (two more units' gate buses), and one whose gates are
+* ideal followers, g = node + the real follower's shift low-passed at 0.16 Hz, so the same DC shift
+* with no signal in it. The unit's current is read in the source of node b.
+* Prints:
+*   itune_ua                   tuned Itune
+*   r_unit_kohm                the unit's resistance there (= X)
+*   r_half_ratio               its resistance with half 2 off (en low) over r_unit
+*   r_lo_kohm, r_hi_kohm       its resistance at Itune x 0.3 and x 2
+*   hd3_real_dbc, hd3_ideal_dbc   third harmonic of the current, one 140 mV tone, DFT over 4 periods
+*   hd2_real_dbc               second harmonic of the same, real followers
+*   im3_real_dbc, im3_ideal_dbc   larger third-order product (1.85 or 2.15 MHz) over the smaller tone,
+*                              DFT over one 20 us period of the pair (after 2 us)
+* A unit that cannot reach X with Itune in 0.3 .. 100 uA prints itune_ua = 0 and 0 for every dBc figure.
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* bias lines: ideal references into diode-connected unit devices (bench only)
+* bias lines: ideal references into the lines' unit devices (bench only)
 ibn vdd nb 5u
 xdn nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 ibp pb vss 5u
 xdp pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-ibt vdd nt 6u
-xdt nt nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+ibt vdd nt 16u
+xdt1 nt nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdt2 nt nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdt3 nt nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdt4 nt nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* unit between vcm and vcm + dv, one follower per terminal
-va a 0 {vdd/2}
-vb b 0 dc {vdd/2+0.01} sin({vdd/2} 0.08 2meg)
+* capacitance of one Ct unit
+vc cx 0 dc 0 ac 0
+xc1 cx 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* real followers; tone sources off for the DC and tuning runs (alter sets their amplitudes)
+va a1 0 dc {vdd/2} sin({vdd/2} 0 1.95meg)
+va2 a a1 dc 0 sin(0 0 2.05meg)
+vb b 0 dc {vdd/2}
 ven en 0 {vdd}
 xu a b ga gb en vdd vss mosres
 xla a ga vdd vss nb pb nt lsfol
 xlb b gb vdd vss nb pb nt lsfol
-cga ga 0 0.5p
-cgb gb 0 0.5p
+cga ga 0 0.7p
+cgb gb 0 0.7p
 
-* lone follower: shift, headroom, margins, bandwidth
-vti inl 0 dc {vdd/2} ac 0
-xlt inl gl vdd vss nb pb nt lsfol
-clt gl 0 1p
-
-* loop-gain copy: lsfol with a 0 V probe vlp between the replica source s and the OTA's
-* inverting gates (sfb). No ideal source may sit in the cell, so the probe lives in this
-* bench-only copy; keep its devices equal to cells/lsfol.spice.
-.subckt lsfol_lg in g vdd vss nb pb nt
-xr1 vdd g r1 vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xr2 r1 g r2 vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xr3 r2 g r3 vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xr4 r3 g s vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xmt s nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-vlp s sfb dc 0 ac 0
-xm1 d1 in t vss sky130_fd_pr__nfet_05v0_nvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xm2 g sfb t vss sky130_fd_pr__nfet_05v0_nvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xm2b g sfb t vss sky130_fd_pr__nfet_05v0_nvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xm4 g d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xm4b g d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xcf g s sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmb t nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-.ends lsfol_lg
-vtl inm 0 dc {vdd/2}
-xlg inm gm vdd vss nb pb nt lsfol_lg
-clg gm 0 1p
-* current injection at the OTA's inverting input; ngspice names the flattened node xlg.sfb
-iinj 0 xlg.sfb dc 0 ac 0
+* ideal followers: the node plus the real shift, low-passed (1 MOhm, 1 uF)
+vi ai1 0 dc {vdd/2} sin({vdd/2} 0 1.95meg)
+vi2 ai ai1 dc 0 sin(0 0 2.05meg)
+vib bi 0 dc {vdd/2}
+xui ai bi gai gbi en vdd vss mosres
+bsa sa 0 v = v(ga) - v(a)
+rsa sa sal 1meg
+csa sal 0 1u
+bsb sb 0 v = v(gb) - v(b)
+rsb sb sbl 1meg
+csb sbl 0 1u
+bga gai 0 v = v(ai) + v(sal)
+bgb gbi 0 v = v(bi) + v(sbl)
 
 .control
-* figures are kept in variables: each analysis opens a new plot
-op
-let vcm = v(vdd)/2
-set vcm = "$&vcm"
-set vsp = "$&v(vdd)"
-* the probed copy must sit where the cell does
-let cpy = 1000*(v(gm)-v(gl))
-echo "info probed copy: g differs from the cell's by $&cpy mV"
+* const-plot vectors, made before any analysis so that they outlive every plot
+let dm_vcm = 0
+let dm_vdd = 0
+let dm_x = 0
+let dm_lo = 0.3e-6
+let dm_hi = 100e-6
+let dm_mid = 0
+let dm_r = 0
+let dm_k = 0
+let dm_ok = 0
+let dm_it = 0
+let dm_ru = 0
+let dm_rr = 0
+let dm_rl = 0
+let dm_rh = 0
+let dm_v = 0
+let dm_h3r = 0
+let dm_h3i = 0
+let dm_h2r = 0
+let dm_m3r = 0
+let dm_m3i = 0
+let dm_c = 0
+let dm_s = 0
+let dm_f1 = 0
+let dm_f2 = 0
+let dm_f3 = 0
+let dm_f4 = 0
+let dm_p = 0
 
-* resistance, dv = 10 mV
-alter ibt dc = 6u
+* tuning with mismatch off
+alterparam MC_MM_SWITCH = 0
+reset
 op
-let r = 0.01/i(va)/1000
-set r_unit = "$&r"
-let sh = v(ga)-v(a)
-set shift = "$&sh"
-let il = (@m.xlt.xmb.msky130_fd_pr__nfet_01v8[id]+@m.xlt.xmt.msky130_fd_pr__nfet_01v8[id])*1e6
-set i_lsfol = "$&il"
-alter ven dc = 0
+let dm_vcm = v(vdd)/2
+let dm_vdd = v(vdd)
+destroy all
+alter @vc[acmag] = 1
+ac lin 1 2meg 2meg
+let dm_x = 1/(2*pi*2e6*32*abs(imag(i(vc)))/(2*pi*2e6))
+destroy all
+alter @vc[acmag] = 0
+let dm_v = dm_vcm + 0.01
+alter vb dc = $&dm_v
+alter ibt dc = $&dm_lo
 op
-let r = 0.01/i(va)/1000/$r_unit
-set r_ratio = "$&r"
-alter ven dc = $vsp
-alter ibt dc = 1.5u
+let dm_ok = 0.01/abs(i(vb)) gt dm_x
+destroy all
+alter ibt dc = $&dm_hi
 op
-let r = 0.01/i(va)/1000
-set r_15 = "$&r"
-alter ibt dc = 20u
-op
-let r = 0.01/i(va)/1000
-set r_20u = "$&r"
-echo "r_unit_kohm = $r_unit"
-echo "r_half_ratio = $r_ratio"
-echo "r_15_kohm = $r_15"
-echo "r_20u_kohm = $r_20u"
-echo "shift_v = $shift"
-echo "i_lsfol_ua = $i_lsfol"
-
-* headroom at Itune 20 uA, in = vcm + 0.16
-let vin = $vcm + 0.16
-alter vti dc = $&vin
-alter ibt dc = 20u
-op
-let hr = 1000*v(gl)
-let hr = 1000*$vsp - hr
-echo "g_headroom_mv = $&hr"
-
-* margins of the saturated devices (xr1: drain segment of the replica)
-set margin = 1
-foreach itv 1.5u 20u
-  alter ibt dc = $itv
-  foreach dvi -0.16 0.16
-    let vin = $vcm + $dvi
-    alter vti dc = $&vin
+let dm_ok = dm_ok and (0.01/abs(i(vb)) lt dm_x)
+destroy all
+if dm_ok
+  while dm_k < 24
+    let dm_mid = sqrt(dm_lo*dm_hi)
+    alter ibt dc = $&dm_mid
     op
-    let m1 = @m.xlt.xm1.msky130_fd_pr__nfet_05v0_nvt[vds]-@m.xlt.xm1.msky130_fd_pr__nfet_05v0_nvt[vdsat]
-    let m2 = @m.xlt.xm2.msky130_fd_pr__nfet_05v0_nvt[vds]-@m.xlt.xm2.msky130_fd_pr__nfet_05v0_nvt[vdsat]
-    let m4 = abs(@m.xlt.xm4.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xlt.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let mb = @m.xlt.xmb.msky130_fd_pr__nfet_01v8[vds]-@m.xlt.xmb.msky130_fd_pr__nfet_01v8[vdsat]
-    let mt = @m.xlt.xmt.msky130_fd_pr__nfet_01v8[vds]-@m.xlt.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-    let mr = @m.xlt.xr1.msky130_fd_pr__nfet_03v3_nvt[vds]-@m.xlt.xr1.msky130_fd_pr__nfet_03v3_nvt[vdsat]
-    let os = 1000*(v(xlt.s)-v(inl))
-    echo "info margin it=$itv dv=$dvi os_mv=$&os m1=$&m1 m2=$&m2 m4=$&m4 mb=$&mb mt=$&mt mr=$&mr g=$&v(gl)"
-    let mm = min(min(min(m1, m2), min(m4, mb)), min(min(mt, mr), $margin))
-    set margin = "$&mm"
+    let dm_r = 0.01/abs(i(vb))
+    if dm_r > dm_x
+      let dm_lo = dm_mid
+    else
+      let dm_hi = dm_mid
+    end
+    destroy all
+    let dm_k = dm_k + 1
   end
-end
-let mm = $margin*1000
-echo "margin_mv = $&mm"
+  let dm_it = dm_mid*1e6
+  alter ibt dc = $&dm_mid
+  op
+  let dm_ru = 0.01/abs(i(vb))/1000
+  destroy all
+  alter ven dc = 0
+  op
+  let dm_rr = 0.01/abs(i(vb))/1000/dm_ru
+  destroy all
+  alter ven dc = $&dm_vdd
+  let dm_v = 0.3*dm_mid
+  alter ibt dc = $&dm_v
+  op
+  let dm_rl = 0.01/abs(i(vb))/1000
+  destroy all
+  let dm_v = 2*dm_mid
+  alter ibt dc = $&dm_v
+  op
+  let dm_rh = 0.01/abs(i(vb))/1000
+  destroy all
+  alter ibt dc = $&dm_mid
+  alter vb dc = $&dm_vcm
+  alter vib dc = $&dm_vcm
 
-* third harmonic: 80 mV peak at 2 MHz across the unit, DFT over 4 whole periods
-alter ibt dc = 6u
-alter vti dc = $vcm
-option reltol=1e-5 abstol=1e-13 vntol=1e-8
-save va#branch
-tran 0.25n 4u 2u 0.25n
-linearize va#branch
-let t = time
-* drop the last sample so the window holds whole periods only
-let w = t lt 3.99985e-6
-let ph1 = 2*pi*2e6*t
-let a1 = mean(w*va#branch*cos(ph1))
-let b1 = mean(w*va#branch*sin(ph1))
-let a2 = mean(w*va#branch*cos(2*ph1))
-let b2 = mean(w*va#branch*sin(2*ph1))
-let a3 = mean(w*va#branch*cos(3*ph1))
-let b3 = mean(w*va#branch*sin(3*ph1))
-let h3 = 10*log10((a3^2+b3^2)/(a1^2+b1^2))
-let h2 = 10*log10((a2^2+b2^2)/(a1^2+b1^2))
-echo "hd3_dbc = $&h3"
-echo "hd2_dbc = $&h2"
-option reltol=1e-3 abstol=1e-12 vntol=1e-6
-
-* loop gain of the probed copy: Middlebrook double injection at the OTA's inverting input
-* Tv = -v(s)/v(sfb) with the cell's 0 V probe driven; Ti = i(into s side)/i(into OTA gate)
-* T = (Tv*Ti-1)/(Tv+Ti+2); swept over Itune, load and input level
-delete all
-save gl inl gm inm xlg.s xlg.sfb v.xlg.vlp#branch
-set pm_min = 180
-set fu_max = 0
-foreach itv 6u 1.5u 20u
-  alter ibt dc = $itv
-  foreach dvi 0 -0.16 0.16
-    let vin = $vcm + $dvi
-    alter vtl dc = $&vin
-    foreach cl 1p 0.2p 1.5p
-      alter clg $cl
-      alter @v.xlg.vlp[acmag] = 1
-      alter @iinj[acmag] = 0
-      ac dec 40 10k 300meg
-      let tv = -v(xlg.s)/v(xlg.sfb)
-      set pv = "$curplot"
-      alter @v.xlg.vlp[acmag] = 0
-      alter @iinj[acmag] = 1
-      ac dec 40 10k 300meg
-      let iy = -v.xlg.vlp#branch
-      let ti = iy/(1-iy)
-      let tv = {$pv}.tv
-      let tl = (tv*ti-1)/(tv+ti+2)
-      let tdb = db(tl)
-      let tph = 180/pi*cph(tl)
-      * unity crossing by interpolation (meas would print lines of its own)
-      let nup = mean(tdb gt 0)*length(tdb)
-      let k0 = nup-1
-      let fr = tdb[k0]/(tdb[k0]-tdb[nup])
-      let fu = real(frequency[k0]*exp(ln(frequency[nup]/frequency[k0])*fr))
-      let pm = 180+tph[k0]+(tph[nup]-tph[k0])*fr
-      let t0 = tdb[0]
-      echo "info loop it=$itv dv=$dvi cl=$cl t0_db=$&t0 fu=$&fu pm=$&pm"
-      let pmm = min(pm, $pm_min)
-      set pm_min = "$&pmm"
-      if t0 < 20
-        set pm_min = 0
-      end
-      if $itv = 6u
-        if $dvi = 0
-          if $cl = 1p
-            set pm_1p = "$&pm"
-          end
-        end
-      end
+  option reltol=1e-5 abstol=1e-13 vntol=1e-8
+* one tone, 140 mV peak at 2 MHz: after 2 us, DFT over the next 4 periods
+  alter @va[sin] = [ $&dm_vcm 0.14 2meg ]
+  alter @vi[sin] = [ $&dm_vcm 0.14 2meg ]
+  save vb#branch vib#branch
+  tran 0.25n 4u 2u 0.25n
+  linearize vb#branch vib#branch
+  let t = time
+  let w = t lt 3.99985e-6
+  let ph = 2*pi*2e6*t
+  let y1 = vb#branch
+  let y2 = vib#branch
+  foreach dm_q 1 2
+    let y = y$dm_q
+    let dm_c = mean(w*y*cos(ph))
+    let dm_s = mean(w*y*sin(ph))
+    let dm_f1 = dm_c^2 + dm_s^2
+    let dm_c = mean(w*y*cos(2*ph))
+    let dm_s = mean(w*y*sin(2*ph))
+    let dm_f2 = dm_c^2 + dm_s^2
+    let dm_c = mean(w*y*cos(3*ph))
+    let dm_s = mean(w*y*sin(3*ph))
+    let dm_f3 = dm_c^2 + dm_s^2
+    if $dm_q = 1
+      let dm_h3r = 10*log10(dm_f3/dm_f1)
+      let dm_h2r = 10*log10(dm_f2/dm_f1)
+    else
+      let dm_h3i = 10*log10(dm_f3/dm_f1)
     end
   end
-end
-echo "pm_deg = $pm_1p"
-echo "pm_min_deg = $pm_min"
+  destroy all
 
-* bandwidth from in to g of the cell itself, 1 pF, Itune 6 uA
-alter @v.xlg.vlp[acmag] = 0
-alter @iinj[acmag] = 0
-alter @vti[acmag] = 1
-alter vti dc = $vcm
-alter clt 1p
-alter ibt dc = 6u
-ac dec 40 10k 300meg
-let h = v(gl)/v(inl)
-let hdb = db(h)
-let hlim = hdb[0]-3
-let nup = mean(hdb gt hlim)*length(hdb)
-let k0 = nup-1
-let fr = (hdb[k0]-hlim)/(hdb[k0]-hdb[nup])
-let f3 = real(frequency[k0]*exp(ln(frequency[nup]/frequency[k0])*fr))/1e6
-let h0 = mag(h[0])
-let pk = vecmax(hdb)-hdb[0]
-echo "bw_mhz = $&f3"
-echo "info in-to-g gain at dc = $&h0, peaking $&pk dB"
+* two tones of 70 mV at 1.95 and 2.05 MHz: after 2 us, DFT over 20 us
+  alter @va[sin] = [ $&dm_vcm 0.07 1.95meg ]
+  alter @va2[sin] = [ 0 0.07 2.05meg ]
+  alter @vi[sin] = [ $&dm_vcm 0.07 1.95meg ]
+  alter @vi2[sin] = [ 0 0.07 2.05meg ]
+  save vb#branch vib#branch
+  tran 0.5n 22u 2u 0.5n
+  linearize vb#branch vib#branch
+  let t = time - 2e-6
+  let w = t lt 19.9999e-6
+  let y1 = vb#branch
+  let y2 = vib#branch
+  foreach dm_q 1 2
+    let y = y$dm_q
+    let ph = 2*pi*1.95e6*t
+    let dm_c = mean(w*y*cos(ph))
+    let dm_s = mean(w*y*sin(ph))
+    let dm_f1 = dm_c^2 + dm_s^2
+    let ph = 2*pi*2.05e6*t
+    let dm_c = mean(w*y*cos(ph))
+    let dm_s = mean(w*y*sin(ph))
+    let dm_f2 = dm_c^2 + dm_s^2
+    let ph = 2*pi*1.85e6*t
+    let dm_c = mean(w*y*cos(ph))
+    let dm_s = mean(w*y*sin(ph))
+    let dm_f3 = dm_c^2 + dm_s^2
+    let ph = 2*pi*2.15e6*t
+    let dm_c = mean(w*y*cos(ph))
+    let dm_s = mean(w*y*sin(ph))
+    let dm_f4 = dm_c^2 + dm_s^2
+    let dm_p = 10*log10(0.5*(dm_f3 + dm_f4 + abs(dm_f3 - dm_f4))/(0.5*(dm_f1 + dm_f2 - abs(dm_f1 - dm_f2))))
+    if $dm_q = 1
+      let dm_m3r = dm_p
+    else
+      let dm_m3i = dm_p
+    end
+  end
+  destroy all
+  option reltol=1e-3 abstol=1e-12 vntol=1e-6
+  echo "info tuned: X = $&dm_x Ohm"
+else
+  echo "info tuned: X = $&dm_x Ohm not reached with Itune in 0.3 .. 100 uA"
+end
+echo "itune_ua = $&dm_it"
+echo "r_unit_kohm = $&dm_ru"
+echo "r_half_ratio = $&dm_rr"
+echo "r_lo_kohm = $&dm_rl"
+echo "r_hi_kohm = $&dm_rh"
+echo "hd3_real_dbc = $&dm_h3r"
+echo "hd3_ideal_dbc = $&dm_h3i"
+echo "hd2_real_dbc = $&dm_h2r"
+echo "im3_real_dbc = $&dm_m3r"
+echo "im3_ideal_dbc = $&dm_m3i"
 .endc
 .end

@@ -8,7 +8,10 @@ run), SIGNOFF_NETLIST (the cells) and SIGNOFF_DIR (this run's folder) set.
    tuned with benches/tune.inc to 1.000 MHz (1 MHz range) and 2.000 MHz (2 MHz range), Q 4.
 2. Sample deck: the header as given, the same vctl in each range, f0 and Q by the same sweep.
 3. Prints in_window = 1 if in both ranges |f0 deviation| <= 3 % and |Q deviation| <= 10 %, else 0;
-   f0_dev_pct and q_dev_pct, the larger absolute deviations of the two ranges.
+   f0_dev_pct and q_dev_pct, the larger absolute deviations of the two ranges; and each range's signed
+   deviations, f0_dev_1m_pct, q_dev_1m_pct, f0_dev_2m_pct, q_dev_2m_pct (percent of the nominal), whose
+   sigma over the samples the project's own rows judge. A range that cannot be measured prints neither
+   of its two, so those rows fail.
 
 Exit 0 with in_window = 0 for a sample it cannot measure; exit 1 for a nominal circuit it cannot
 tune or measure, and for any ngspice error or missing result.
@@ -28,6 +31,7 @@ TUNE = ROOT / "benches" / "tune.inc"
 F0_WINDOW_PCT = 3.0
 Q_WINDOW_PCT = 10.0
 RANGES = (("1MHz", 1e6, 0), ("2MHz", 2e6, 1))    # name, target, rng high
+SUFFIX = {"1MHz": "1m", "2MHz": "2m"}              # the ranges in figure names
 
 RESULT = re.compile(r"^match_result (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 
@@ -67,24 +71,46 @@ def parse(log, source):
     return found
 
 
+def deviations(nominal, sample):
+    """{range: (f0_dev_pct, q_dev_pct) or None}: the sample's signed deviations from the nominal circuit,
+    None for a range without a peak and both -3 dB points."""
+    out = {}
+    for name, _, _ in RANGES:
+        ok, mok, vc, f0, q = sample[name]
+        out[name] = (100 * (f0 / nominal[name][3] - 1), 100 * (q / nominal[name][4] - 1)) if mok and f0 > 0 and q > 0 else None
+    return out
+
+
 def judge(nominal, sample):
     """(inside, f0_dev_pct, q_dev_pct, lines): the sample against the nominal circuit, range by range.
     inside needs both ranges measured and within the windows; the deviations are the larger absolute
     ones of the two ranges (None if a range could not be measured)."""
-    f0_dev, q_dev, lines, measured = [], [], [], True
+    devs, lines = deviations(nominal, sample), []
     for name, _, _ in RANGES:
         ok, mok, vc, f0, q = sample[name]
-        if not (mok and f0 > 0 and q > 0):
+        if devs[name] is None:
             lines.append(f"match: sample {name}: no peak or no -3 dB band at vctl {vc:.6f} V")
-            measured = False
-            continue
-        f0_dev.append(100 * (f0 / nominal[name][3] - 1))
-        q_dev.append(100 * (q / nominal[name][4] - 1))
-        lines.append(f"match: sample {name}: f0 {f0:.1f} Hz ({f0_dev[-1]:+.3f} %), Q {q:.4f} ({q_dev[-1]:+.3f} %)")
-    if not measured:
+        else:
+            lines.append(f"match: sample {name}: f0 {f0:.1f} Hz ({devs[name][0]:+.3f} %), Q {q:.4f} ({devs[name][1]:+.3f} %)")
+    if None in devs.values():
         return False, None, None, lines
+    f0_dev = [one[0] for one in devs.values()]
+    q_dev = [one[1] for one in devs.values()]
     inside = all(abs(one) <= F0_WINDOW_PCT for one in f0_dev) and all(abs(one) <= Q_WINDOW_PCT for one in q_dev)
     return inside, max(map(abs, f0_dev)), max(map(abs, q_dev)), lines
+
+
+def figures(nominal, sample):
+    """The figure lines of one sample: in_window, the larger absolute deviations, and the signed
+    deviations of each range that could be measured."""
+    inside, f0_dev, q_dev, _ = judge(nominal, sample)
+    out = [f"in_window = {int(inside)}"]
+    if f0_dev is not None:
+        out += [f"f0_dev_pct = {f0_dev:.4f}", f"q_dev_pct = {q_dev:.4f}"]
+    for name, dev in deviations(nominal, sample).items():
+        if dev is not None:
+            out += [f"f0_dev_{SUFFIX[name]}_pct = {dev[0]:.4f}", f"q_dev_{SUFFIX[name]}_pct = {dev[1]:.4f}"]
+    return out
 
 
 def main():
@@ -103,12 +129,7 @@ def main():
     except Crash as error:
         print(f"match.py: {error}", file=sys.stderr)
         return 1
-    inside, f0_dev, q_dev, lines = judge(nominal, sample)
-    print("\n".join(lines))
-    print(f"in_window = {int(inside)}")
-    if f0_dev is not None:
-        print(f"f0_dev_pct = {f0_dev:.4f}")
-        print(f"q_dev_pct = {q_dev:.4f}")
+    print("\n".join(judge(nominal, sample)[3] + figures(nominal, sample)))
     return 0
 
 

@@ -1,5 +1,6 @@
 """Tests of the matching judgement in benches/match.py: the windows, the larger deviation of the two ranges
-in both orders, an unmeasurable sample, and the result lines read from a deck's log."""
+in both orders, each range's signed deviations, an unmeasurable sample, and the result lines read from a
+deck's log."""
 
 import importlib.util
 import unittest
@@ -49,6 +50,37 @@ class Judge(unittest.TestCase):
             self.assertFalse(inside)
             self.assertIsNone(f0_dev)
             self.assertTrue(any("no peak" in line for line in lines))
+
+
+class Figures(unittest.TestCase):
+    @staticmethod
+    def read(lines):
+        return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+
+    def test_signed_deviations_per_range(self):
+        found = self.read(match.figures(NOMINAL, sample(1.5, -6.0, -0.5, 2.0)))
+        self.assertAlmostEqual(found["f0_dev_1m_pct"], 1.5, places=6)
+        self.assertAlmostEqual(found["q_dev_1m_pct"], -6.0, places=6)
+        self.assertAlmostEqual(found["f0_dev_2m_pct"], -0.5, places=6)
+        self.assertAlmostEqual(found["q_dev_2m_pct"], 2.0, places=6)
+        self.assertEqual(found["in_window"], 1)
+        self.assertAlmostEqual(found["f0_dev_pct"], 1.5, places=6)
+        self.assertAlmostEqual(found["q_dev_pct"], 6.0, places=6)
+
+    def test_ranges_are_not_swapped(self):
+        found = self.read(match.figures(NOMINAL, sample(f0_2m=-2.5, q_1m=7.0)))
+        self.assertAlmostEqual(found["f0_dev_1m_pct"], 0.0, places=6)
+        self.assertAlmostEqual(found["f0_dev_2m_pct"], -2.5, places=6)
+        self.assertAlmostEqual(found["q_dev_1m_pct"], 7.0, places=6)
+        self.assertAlmostEqual(found["q_dev_2m_pct"], 0.0, places=6)
+
+    def test_unmeasurable_range_prints_none_of_its_figures(self):
+        found = self.read(match.figures(NOMINAL, sample(1.0, 2.0, measured=(1, 0))))
+        self.assertEqual(found["in_window"], 0)
+        self.assertAlmostEqual(found["f0_dev_1m_pct"], 1.0, places=6)
+        self.assertAlmostEqual(found["q_dev_1m_pct"], 2.0, places=6)
+        for name in ("f0_dev_2m_pct", "q_dev_2m_pct", "f0_dev_pct", "q_dev_pct"):
+            self.assertNotIn(name, found)
 
 
 class Parse(unittest.TestCase):

@@ -79,7 +79,7 @@ signoff/kalma_gyrator.toml` on the cells as committed. Nothing is extracted yet.
 | noise_1m | ≤ 150 uV | 314 uV | 405 uV (ff_hot) | not met, pending |
 | noise_2m | ≤ 150 uV | 225 uV | 280 uV (ff_hot) | not met, pending |
 | im3 | ≤ -40 dBc | -61.6 dBc | -40.4 dBc (ff_cold) | met |
-| matching | ≥ 28 of 30 | | 24 of 30 (ss_cold) | not met, pending |
+| matching | ≥ 28 of 30 | | 29 of 30 (ss_cold) | met |
 | pm_vccs_a | ≥ 45° | 66.2° | 61.5° (ff_hot) | met |
 | pm_vccs_b | ≥ 45° | 74.9° | 69.8° (ff_hot) | met |
 | pm_follower | ≥ 45° | 73.3° | 73.2° (ff_cold) | met |

@@ -117,3 +117,16 @@ Second review
        range, and neither does C3's -a C3/C5, which cancels it with the lag terms, so q_1m and q_2m are met
        at every corner. Its spread over the corners, about 0.03, is a large part of the Q spread. A
        regulated-cascode output on the pair is the way to shrink it and has not been tried.
+   * - SR-4
+     - VCCS A's output stage at the IM3 test's peak. In the gic at f0, n5 moves as p (1 + j/2), so R6 and C5
+       each carry vp / (2 X) and x sources vp / X, about 80 uA at 140 mV and the slow corners' X; the block
+       bench loaded x with 8 kOhm and 0.5 pF, a quarter of that at X = 1.97 kOhm. The class-AB buffer, the
+       folds and the regulated cascodes must carry it with room.
+     - medium
+     - The block bench loads x and z as the gic does and bisects the tone level at which z's current reaches
+       1 % THD; the project's row asks for 1.5 times the test level at every corner.
+     - ``benches/dc_vccs.sp`` (``overload_ratio``, tests in ``tests/test_dc_vccs.py``), row ``overload_ratio``.
+       Open: 1.82 at tt, 2.50 and 2.22 at ff_cold and ff_hot, 1.16 at ss_cold and 1.01 at ss_hot. The limit
+       is the native pull-up's drain room: the PMOS regulated cascode holds dn 0.53 V below vdd, and at
+       ss_hot the pull-up is 67 mV into triode at x's positive peak while both cascodes still carry 50 uA
+       or more. Listed in ``signoff/pending``.

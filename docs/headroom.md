@@ -63,11 +63,26 @@ segments went from W = 7.1 um to 5 um, which raised their triode margin at ff_co
 
 ## Block benches
 
-`benches/dc_mosres.sp` (a resistor unit with its followers), `benches/dc_vccs.sp` (VCCS A and B alone, with
-x loaded by 8 kOhm and 0.5 pF) and `benches/dc_bias.sp` run by hand through a scratch configuration with
-`signoff sim`. The first two use ideal bias references. On the cells as committed, dc_vccs gives a
-follower DC loop gain of 31.9 to 35.1 dB and margins of 68 to 81 degrees over the five locked corners, a
-z output resistance of 9.5 MOhm and THD of -63 dBc at 140 mV peak (tt). dc_mosres and dc_bias were rerun
-at tt only (unit resistance 4.56 kOhm at 6 uA of tuning current, bias reference 5.14 uA, tuning current
-3.1, 7.9 and 24.4 uA at vctl = 0.3, 0.9 and 1.5 V). The block benches have not been run at the crossing
-corners.
+`benches/dc_bias.sp` (the bias cell), `benches/dc_lsfol.sp` (a level-shift follower), `benches/dc_mosres.sp` (a
+resistor unit with its followers) and `benches/dc_vccs.sp` (VCCS A loaded as the gic loads it at 2 MHz, with
+probed copies of both followers' loops) are benches of `signoff/kalma_gyrator.toml`, run with `signoff sim`;
+the follower and resistor benches use ideal bias references. dc_vccs serves the row overload_ratio at the five
+locked corners, and dc_bias serves bias_sat_margin in `signoff/headroom.toml`, which checks the bias cell's
+saturated devices over the whole control range (vctl 0.3, 0.9 and 1.5 V).
+
+At the crossing corners (schematic, dc_mosres and dc_vccs through a scratch configuration):
+
+| Figure | ss_cold_lowr | ff_hot_lowv | ff_cold_highr |
+|---|---|---|---|
+| bias: least saturation margin | 16.9 mV (xmfd) | -30.3 mV (xmlb, vctl 1.5 V) | 105.2 mV |
+| bias: reference, Itune at vctl 0.3 / 0.9 / 1.5 V | 5.85 uA; 9.8 / 20.2 / 43.8 uA | 6.96 uA; 12.9 / 27.5 / 49.6 uA | 3.70 uA; 6.2 / 18.0 / 36.3 uA |
+| bias: start-up copy 20 us after a 1 us ramp; settling | 3.11 uA; 45.7 us | 5.68 uA; 39.4 us | 2.57 uA; 48.3 us |
+| resistor unit: Itune at X; half ratio | 15.8 uA; 2.000 | 14.5 uA; 2.000 | 15.1 uA; 2.000 |
+| resistor unit: HD3 / IM3 at 140 mV (real followers) | -51.2 / -53.5 dBc | -55.2 / -56.2 dBc | -48.2 / -50.6 dBc |
+| resistor unit: HD2 at 140 mV, one terminal at vcm | -32.8 dBc | -31.8 dBc | -32.9 dBc |
+| VCCS A: overload_ratio | 1.32 | 1.58 | 1.86 |
+| VCCS A: follower loop DC gain, margin (A; B) | 41.9 dB, 73.8 deg; 40.2 dB, 70.6 deg | 40.2 dB, 68.1 deg; 39.0 dB, 66.1 deg | 43.8 dB, 74.4 deg; 42.5 dB, 70.8 deg |
+
+The bias margin misses at ff_hot (-31.6 mV) and ff_hot_lowv, where the converter's level-shift sink leaves
+saturation at the top of the control range, and at ss_cold_lowr on the tuning floor's diode; both are listed
+in `signoff/pending`, as is VCCS A's overload margin at the slow corners.

@@ -20,8 +20,8 @@
 * output resistance at z and at x, z current transfer, supply current, x distortion at 140 mV, the follower
 * loops' DC gain, unity-gain frequency and phase margin (Middlebrook, probed copies), and:
 *   overload_ratio    tone level at which the THD of Ao's z current reaches 1 % (-40 dB, harmonics 2 to 7),
-*                     over 140 mV; bisected in log between 1/4 and 4 times 140 mV to 1 %; 4 if z stays
-*                     under 1 % at 4 times, 0.25 if it is over 1 % at a quarter
+*                     over 140 mV; bisected in log between 1/4 and 4 times 140 mV, 8 steps, to 1 %; the
+*                     bracket's end (3.98 or 0.251) if z stays under, or over, 1 % throughout
 *   thd_z_dbc         that THD at 140 mV
 *   ix_pk_ua          peak x current of Ao at 140 mV
 *   clip_up_ratio     the PMOS fold's DC current into dn (its units and the trim source), the most the

@@ -33,12 +33,11 @@ vgnd vss 0 0
 vref vcm 0 {vdd/2}
 ven en 0 {vdd}
 
-* bias lines: ideal references into diode-connected unit devices, supplied apart from the cell
+* bias lines from the bias cell, as in the filter (its reference moves with the corner: 3.7 uA at ss_cold,
+* 7.4 uA at ff_hot), supplied apart from the VCCS; vctl 0.9 V, its tuning line unused
 vsupb vddb 0 {vdd}
-ibn vddb nb 5u
-xdn nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-ibp pb vss 5u
-xdp pb pb vddb vddb sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+vctlb vctlb 0 0.9
+xbias vddb vss vctlb nb pb ntb bias
 
 * capacitance of one Ct unit
 vc cx 0 dc 0 ac 0
@@ -176,10 +175,7 @@ xrz o oz vss sky130_fd_pr__res_high_po w=0.35 l=0.8
 
 * copies fed apart, with bias lines of their own, so that they leave the cell's figures alone
 vsupc vddc 0 {vdd}
-ibnc vddb nbc 5u
-xdnc nbc nbc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-ibpc pbc vss 5u
-xdpc pbc pbc vddb vddb sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xbiasc vddb vss vctlb nbc pbc ntc bias
 * copy B: as vccs_gnd, the buffer's drains on the rails; x = n3 loaded as in the gic with n5 and p quiet:
 * R2 (X / a) to p and R3 (a X) to n4, 0.4 X in all, and C3
 vyb yb 0 dc {vdd/2}

@@ -126,7 +126,8 @@ Second review
      - The block bench loads x and z as the gic does and bisects the tone level at which z's current reaches
        1 % THD; the project's row asks for 1.5 times the test level at every corner.
      - ``benches/dc_vccs.sp`` (``overload_ratio``, tests in ``tests/test_dc_vccs.py``), row ``overload_ratio``.
-       Open: 1.82 at tt, 2.50 and 2.22 at ff_cold and ff_hot, 1.16 at ss_cold and 1.01 at ss_hot. The limit
-       is the native pull-up's drain room: the PMOS regulated cascode holds dn 0.53 V below vdd, and at
-       ss_hot the pull-up is 67 mV into triode at x's positive peak while both cascodes still carry 50 uA
-       or more. Listed in ``signoff/pending``.
+       Open: 1.79 at tt, 2.52 at ff_cold and 1.71 at ff_hot, 1.33 at ss_cold and 1.01 at ss_hot (0.84 at the
+       crossing ff_hot_lowv). At the slow corners and the low supply the limit is the native pull-up's drain
+       room: the PMOS regulated cascode holds dn 0.53 V below vdd at ss_hot, where the pull-up is 67 mV into
+       triode at x's positive peak while both cascodes still carry 50 uA or more. With high resistors the
+       PMOS fold's current runs out instead. Listed in ``signoff/pending``.

@@ -1,5 +1,6 @@
 """Tests of the VCCS block bench's overload figures, in ngspice: benches/dc_vccs.sp runs as it is on stand-ins for
-the kit's devices (tests/cases/kit_standin.sp) and for vccs and cabuf (tests/cases/vccs_standin.sp). The
+the kit's devices (tests/cases/kit_standin.sp), for the bias cell (tests/cases/bias_standin.sp) and for vccs
+and cabuf (tests/cases/vccs_standin.sp). The
 stand-in's x follows y exactly and its z sinks ix - K3 ix^3, so the x current, the z current's distortion and
 the tone level of 1 % THD have closed forms; its folds and buffer devices carry currents set by their gates.
 Any ngspice error voids a run."""
@@ -19,6 +20,7 @@ from spicerun import FAILED  # noqa: E402
 BENCH = ROOT / "benches" / "dc_vccs.sp"
 KIT = ROOT / "tests" / "cases" / "kit_standin.sp"
 CELLS = ROOT / "tests" / "cases" / "vccs_standin.sp"
+BIAS = ROOT / "tests" / "cases" / "bias_standin.sp"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 NAMES = ("thd_z_dbc", "ix_pk_ua", "clip_up_ratio", "clip_dn_ratio", "overload_ratio", "vtr_v", "iz_resid_ua",
          "rout_z_kohm", "gm_us")
@@ -38,7 +40,8 @@ def run(cells=None, **params):
     for name, value in params.items():
         cells, count = re.subn(rf"^\.param {name} = \S+$", f".param {name} = {value:g}", cells, flags=re.M)
         assert count == 1, name
-    deck = f"* dc_vccs bench on stand-ins\n.param vdd = {VDD}\n" + KIT.read_text() + cells + BENCH.read_text()
+    deck = (f"* dc_vccs bench on stand-ins\n.param vdd = {VDD}\n" + KIT.read_text() + BIAS.read_text() + cells
+            + BENCH.read_text())
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / "run.sp").write_text(deck)
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=900)

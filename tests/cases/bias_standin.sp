@@ -1,4 +1,4 @@
-* Stand-in for bias in tests of benches/dc_bias.sp (with tests/cases/kit_standin.sp).
+* Stand-in for bias in tests of benches/dc_bias.sp and benches/dc_vccs.sp (with tests/cases/kit_standin.sp).
 * Core nodes: nbc = VNB (1 - exp(-t/TAU)) after t = 0, VNB before (so VNB at an operating point), pbc = vdd - VSP,
 * each through a noiseless 10 kOhm. Lines: nb = nbc through RF (noisy) onto CF to vss; pb = pbc through RFP
 * onto CFP to vdd. nt = (VTN + S vctl + S2 vctl^2) (1 - exp(-t/TAUT)) + MC_MM_SWITCH DNT, ideal. vctl sees RV

@@ -1,4 +1,5 @@
-* Stand-ins for vccs and cabuf in tests of benches/dc_vccs.sp (with tests/cases/kit_standin.sp).
+* Stand-ins for vccs and cabuf in tests of benches/dc_vccs.sp (with tests/cases/kit_standin.sp and
+* tests/cases/bias_standin.sp).
 * vccs: x follows y exactly (an ideal source, its current ix read by a 0 V source); z sinks
 * ix - K3 ix^3 + GTR (vdd - tr - 0.5 V), in parallel with RZ to vss, so the trim nulls z at vcm with tr =
 * vdd - 0.5 V + vcm / (RZ GTR), z's output resistance is RZ and the z current's third harmonic has a closed

@@ -91,7 +91,7 @@ signoff/kalma_gyrator.toml` on the cells as committed. Nothing is extracted yet.
 
 The project adds its own rows. The level-shift followers' loops have at least 45° (pm_lsfol: 50.7° at
 tt, 48.5° at ff_hot). VCCS A, loaded as the gic loads it at 2 MHz, must reach 1 % THD in its output current only at
-1.5 times the IM3 test's level (overload_ratio: 1.82 at tt, 1.01 at ss_hot, where the pull-up runs out of
+1.5 times the IM3 test's level (overload_ratio: 1.79 at tt, 1.01 at ss_hot, where the pull-up runs out of
 drain room). The matching run's f0 and Q spreads in each range have sigma rows (f0 1.45 % and 1.27 %, Q
 5.6 % and 3.1 % at ss_cold, one outlying sample of 30 setting the misses). The DC headroom tables (`signoff/headroom.toml`, described in `docs/headroom.md`)
 check that every saturated device stays 50 mV beyond Vdsat and every level-shifted gate 150 mV inside the rails at

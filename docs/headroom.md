@@ -65,10 +65,10 @@ segments went from W = 7.1 um to 5 um, which raised their triode margin at ff_co
 
 `benches/dc_bias.sp` (the bias cell), `benches/dc_lsfol.sp` (a level-shift follower), `benches/dc_mosres.sp` (a
 resistor unit with its followers) and `benches/dc_vccs.sp` (VCCS A loaded as the gic loads it at 2 MHz, with
-probed copies of both followers' loops) are benches of `signoff/kalma_gyrator.toml`, run with `signoff sim`;
-the follower and resistor benches use ideal bias references. dc_vccs serves the row overload_ratio at the five
-locked corners, and dc_bias serves bias_sat_margin in `signoff/headroom.toml`, which checks the bias cell's
-saturated devices over the whole control range (vctl 0.3, 0.9 and 1.5 V).
+probed copies of both followers' loops) are benches of `signoff/kalma_gyrator.toml`, run with `signoff sim`.
+The follower and resistor benches use ideal bias references, dc_vccs the bias cell itself. dc_vccs serves the
+row overload_ratio at the five locked corners, and dc_bias serves bias_sat_margin in `signoff/headroom.toml`,
+which checks the bias cell's saturated devices over the whole control range (vctl 0.3, 0.9 and 1.5 V).
 
 At the crossing corners (schematic, dc_mosres and dc_vccs through a scratch configuration):
 
@@ -80,9 +80,10 @@ At the crossing corners (schematic, dc_mosres and dc_vccs through a scratch conf
 | resistor unit: Itune at X; half ratio | 15.8 uA; 2.000 | 14.5 uA; 2.000 | 15.1 uA; 2.000 |
 | resistor unit: HD3 / IM3 at 140 mV (real followers) | -51.2 / -53.5 dBc | -55.2 / -56.2 dBc | -48.2 / -50.6 dBc |
 | resistor unit: HD2 at 140 mV, one terminal at vcm | -32.8 dBc | -31.8 dBc | -32.9 dBc |
-| VCCS A: overload_ratio | 1.32 | 1.58 | 1.86 |
-| VCCS A: follower loop DC gain, margin (A; B) | 41.9 dB, 73.8 deg; 40.2 dB, 70.6 deg | 40.2 dB, 68.1 deg; 39.0 dB, 66.1 deg | 43.8 dB, 74.4 deg; 42.5 dB, 70.8 deg |
+| VCCS A: overload_ratio | 1.11 | 0.84 | 1.41 |
+| VCCS A: fold current over the pull-up's, pull-down's peak at 140 mV | 1.70, 2.09 | 1.95, 2.03 | 1.14, 1.35 |
+| VCCS A: follower loop DC gain, margin (A; B) | 41.8 dB, 73.1 deg; 40.3 dB, 69.7 deg | 39.5 dB, 67.5 deg; 38.7 dB, 64.9 deg | 43.5 dB, 75.9 deg; 41.8 dB, 72.8 deg |
 
 The bias margin misses at ff_hot (-31.6 mV) and ff_hot_lowv, where the converter's level-shift sink leaves
 saturation at the top of the control range, and at ss_cold_lowr on the tuning floor's diode; both are listed
-in `signoff/pending`, as is VCCS A's overload margin at the slow corners.
+in `signoff/pending`, as is VCCS A's overload margin at the slow corners and at these three.

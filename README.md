@@ -83,7 +83,7 @@ from `cells/gic.spice`, and the whole filter's configuration does not use the ex
 | noise_1m | ≤ 150 uV | 72.5 uV | 88.4 uV (ff_hot) | met |
 | noise_2m | ≤ 150 uV | 80.2 uV | 96.8 uV (ff_hot) | met |
 | im3 | ≤ -40 dBc | -61.6 dBc | -40.4 dBc (ff_cold) | met |
-| matching | ≥ 28 of 30 | | 24 of 30 (ss_cold) | not met, pending |
+| matching | ≥ 28 of 30 | | 29 of 30 (ss_cold) | met |
 | pm_vccs_a | ≥ 45° | 66.2° | 61.5° (ff_hot) | met |
 | pm_vccs_b | ≥ 45° | 74.9° | 69.8° (ff_hot) | met |
 | pm_follower | ≥ 45° | 73.3° | 73.2° (ff_cold) | met |
@@ -97,6 +97,10 @@ The project adds its own rows. The level-shift followers' loops have at least 45
 tt, 48.5° at ff_hot). The supply rejection at f0 has no limit in the specification; its rows take the least
 figure of the five corners less 3 dB (psrr_1m ≥ 8 dB: 13.4 dB at tt, 11.1 dB at ff_hot; psrr_2m ≥ 5 dB: 11.3 dB
 at tt, 8.0 dB at ff_hot). The DC headroom tables (`signoff/headroom.toml`, described in `doc/headroom.md`)
+tt, 48.5° at ff_hot). VCCS A, loaded as the gic loads it at 2 MHz, must reach 1 % THD in its output current only at
+1.5 times the IM3 test's level (overload_ratio: 1.79 at tt, 1.01 at ss_hot, where the pull-up runs out of
+drain room). The matching run's f0 and Q spreads in each range have sigma rows (f0 1.45 % and 1.27 %, Q
+5.6 % and 3.1 % at ss_cold, one outlying sample of 30 setting the misses). The DC headroom tables (`signoff/headroom.toml`, described in `doc/headroom.md`)
 check that every saturated device stays 50 mV beyond Vdsat and every level-shifted gate 150 mV inside the rails at
 the tone peak of the IM3 test. They fail at two crossing corners outside the locked set and on one
 gate at ss_cold, as `signoff/pending` lists.

@@ -53,14 +53,18 @@ cg g 0 0.7p
 * filter. No probe may sit in the cell, so it lives in this bench-only copy: keep its devices equal
 * to cells/lsfol.spice (copy_err_mv checks the DC point).
 .subckt lsfol_lg in g vdd vss nb pb nt
-xr1 vdd g r1 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xr2 r1 g r2 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xr3 r2 g r3 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xr4 r3 g s vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xmt s nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt2 s nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt3 s nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt4 s nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xr1 vdd g r1 vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xr2 r1 g r2 vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xr3 r2 g r3 vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xr4 r3 g r4 vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xr5 r4 g r5 vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xr6 r5 g r6 vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xr7 r6 g r7 vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xr8 r7 g s vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmt s nt st1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt2 st1 nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt3 s nt st2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt4 st2 nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xm1 d1 in t vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xm1b d1 in t vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xm2 g ss t vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
@@ -168,7 +172,7 @@ if dl_ok
   end
   alter vnt dc = $&dl_mid
   op
-  let dl_it = (@m.xf.xmt.msky130_fd_pr__nfet_01v8[id] + @m.xf.xmt2.msky130_fd_pr__nfet_01v8[id] + @m.xf.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xf.xmt4.msky130_fd_pr__nfet_01v8[id])*1e6
+  let dl_it = (@m.xf.xmt.msky130_fd_pr__nfet_01v8[id] + @m.xf.xmt3.msky130_fd_pr__nfet_01v8[id])*1e6
   let dl_sh = 1000*(v(g) - v(in))
   let dl_il = (@m.xf.xmb.msky130_fd_pr__nfet_01v8[id] + @m.xf.xmb2.msky130_fd_pr__nfet_01v8[id])*1e6
   let dl_cp = 1000*(v(gm) - v(g))
@@ -196,7 +200,7 @@ if dl_ok
         let dl_nt = (dl_a + dl_b)/2
         alter vnt dc = $&dl_nt
         op
-        let dl_itw = (@m.xf.xmt.msky130_fd_pr__nfet_01v8[id] + @m.xf.xmt2.msky130_fd_pr__nfet_01v8[id] + @m.xf.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xf.xmt4.msky130_fd_pr__nfet_01v8[id])*1e6
+        let dl_itw = (@m.xf.xmt.msky130_fd_pr__nfet_01v8[id] + @m.xf.xmt3.msky130_fd_pr__nfet_01v8[id])*1e6
         if dl_itw < $dl_f*dl_it
           let dl_a = dl_nt
         else

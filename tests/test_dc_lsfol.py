@@ -49,12 +49,28 @@ def tuned_overdrive(ku=1e-3, a=1.0):
     return 1 / (ku * a * X)
 
 
+def stacked_leg(vov, vdd, lam=0.01):
+    """Current of two level-1 stand-in units (W/L = 1) in series with one gate at overdrive vov: the node
+    v1 between them where the lower unit's triode current equals the upper unit's saturated current."""
+    def lower(v1):
+        return KP_N * (vov * v1 - v1 * v1 / 2) * (1 + lam * v1)
+
+    def upper(v1):
+        return KP_N / 2 * (vov - v1) ** 2 * (1 + lam * (vdd - v1))
+    lo, hi = 0.0, vov
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if lower(mid) < upper(mid) else (lo, mid)
+    return lower((lo + hi) / 2)
+
+
 class Tuning(unittest.TestCase):
     def test_shift_and_sink_current(self):
         figures = run()
         vov = tuned_overdrive()
         self.assertAlmostEqual(figures["shift_mv"], 1000 * vov, delta=0.5)
-        itune = 4 * KP_N / 2 * vov ** 2 * (1 + 0.01 * VDD) * 1e6
+        # two legs of two units in series: the lower unit in triode at v1, the upper saturated above it
+        itune = 2 * stacked_leg(vov, VDD) * 1e6
         self.assertAlmostEqual(figures["itune_ua"], itune, delta=0.005 * itune)
         self.assertEqual(figures["shift_err_mv"], 0)
 

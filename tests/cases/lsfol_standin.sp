@@ -3,7 +3,7 @@
 * mosres: a conductance KU times the mean of its two gate shifts, halved with en low, plus a cubic term
 * K3 v(a, b)^3.
 * lsfol: g = in + SH through RG, SH = A (v(nt) - VTN) + E1 (v(in) - vdd/2) + E2 (v(in) - vdd/2)^2
-* + MC_MM_SWITCH DSH. Its sink units xmt..xmt4
+* + MC_MM_SWITCH DSH. Its sink units xmt..xmt4 (two legs of two in series, as the cell's)
 * and tail units xmb, xmb2 carry the kit stand-in's current with their drains on vdd; xm1 and xm2 sit at
 * Vds - Vdsat = M1 and M2; the other named devices (xr1, xm3, xm4) have volts of margin.
 .param KU = 1m
@@ -23,10 +23,10 @@ bu a b i = KU * 0.5 * (v(ga, a) + v(gb, b)) * v(a, b) * (v(en) > 0.9 ? 1 : 0.5) 
 bg gi vss v = v(in) + A * (v(nt) - VTN) + E1 * (v(in) - 0.5 * v(vdd)) + E2 * (v(in) - 0.5 * v(vdd)) * (v(in) - 0.5 * v(vdd))
 + + MC_MM_SWITCH * DSH
 rg gi g {RG}
-xmt vdd nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
-xmt2 vdd nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
-xmt3 vdd nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
-xmt4 vdd nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
+xmt vdd nt st1 vss sky130_fd_pr__nfet_01v8 w=2 l=2
+xmt2 st1 nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
+xmt3 vdd nt st2 vss sky130_fd_pr__nfet_01v8 w=2 l=2
+xmt4 st2 nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 xmb vdd nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 xmb2 vdd nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 * xm1, xm2: gate 0.5 V, Vdsat 0.4 V (stand-in native, threshold 0.1 V), drain 0.4 V + M1 or M2

@@ -13,6 +13,16 @@ both with AC 0 until altered. The DC point is that of the product circuit.
     lsfol       xm2, xm2b gates s -> ss   OTA loop of each level-shift follower
     zservo      xm1 gate sf -> sfs        offset servo loop, at the pair's input behind the prefilter
 Any anchor line that is missing, repeated or different refuses the patch (exit 1).
+Where the gic's subckt is its flat extraction (no instance of vccs, vccs_gnd, zservo or lsfol in it),
+each cut is made there: the schematic (cells/*.spice) is walked from gic down to every instance of a cut's
+cell, its devices' nets are renamed as the extractor names them (the net o of the pair in VCCS A is
+xa_o, its inner s2 is xa_xpair_s2, a gic net keeps its name), and every device line (each finger, drain
+and source either way round) with those nets and the same model is cut. Its new gate net and probe get the
+instance's name: xa_xpair_xs, vlg_xa_xpair, ilg_xa_xpair. A cut that finds no finger, a finger of another
+length, or fingers whose total W differs from the schematic's by more than 1 % refuses the patch; so does a
+renamed instance, whose nets the extraction no longer has. A schematic gic behind the flat one is not
+simulated (ngspice keeps the first definition) and is left alone; the cells outside the gic (the top's
+followers) are still cut in their subckts.
 The servo is cut inside its own cell, between the prefilter and the pair's gate: the loop has that one
 path, both sides are high impedances, and the cut does not move when VCCS A's output stage changes.
 
@@ -76,6 +86,12 @@ CUTS = (
 )
 TOP = "kalma_gyrator"
 
+# The cells the flat gic holds: in schematic form the loops are cut inside these subckts.
+FLATTENED = ("vccs", "vccs_gnd", "zservo", "lsfol")
+CORE = "gic"
+CELLS = ROOT / "cells"
+W_TOLERANCE = 0.01     # fingers' total W against the schematic's, relative
+
 TUNED = re.compile(r"^stability_tuned (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 OPLINE = re.compile(r"^stability_op (\S+) (.*)$", re.M)
 
@@ -86,8 +102,10 @@ class Refused(Exception):
 
 # ---------------------------------------------------------------- netlist patch
 
-def subckts(lines):
-    """{name: (first line index, .ends index)} of every subckt; Refused on a repeat or an open one."""
+def subckts(lines, repeats=None):
+    """{name: (first line index, .ends index)} of every subckt; Refused on an open one, and on a repeat
+    unless repeats (a list) is given: then the first definition is kept, as ngspice does, and the name of
+    each later one is appended to repeats."""
     found, open_name, start = {}, None, 0
     for index, line in enumerate(lines):
         words = line.split()
@@ -100,8 +118,11 @@ def subckts(lines):
             open_name, start = words[1].lower(), index
         elif head == ".ends" and open_name:
             if open_name in found:
-                raise Refused(f"subckt {open_name} is defined twice")
-            found[open_name] = (start, index)
+                if repeats is None:
+                    raise Refused(f"subckt {open_name} is defined twice")
+                repeats.append(open_name)
+            else:
+                found[open_name] = (start, index)
             open_name = None
     if open_name:
         raise Refused(f"subckt {open_name} has no .ends")
@@ -122,39 +143,209 @@ def body(lines, span):
     return out
 
 
-def patch(text):
-    """The netlist with every cut made and its probe added; Refused unless every anchor is exactly as expected."""
-    lines = text.split("\n")
-    spans = subckts(lines)
-    inserts = {}
-    for cell, devices, pin, new_net, stem in CUTS:
-        if cell not in spans:
-            raise Refused(f"no subckt {cell} in the netlist")
-        elements = body(lines, spans[cell])
-        nets = {word for _, words in elements for word in words[1:] if "=" not in word}
-        names = {words[0] for _, words in elements}
-        ports = lines[spans[cell][0]].lower().split()[2:]
-        if new_net in nets or new_net in ports:
-            raise Refused(f"net {new_net} already exists in {cell}")
-        for name in (f"v{stem}", f"i{stem}"):
-            if name in names:
-                raise Refused(f"element {name} already exists in {cell}")
-        driver = None
-        for device, expected in devices:
-            hits = [(index, words) for index, words in elements if words[0] == device]
-            if len(hits) != 1:
-                raise Refused(f"{len(hits)} lines of {device} in {cell}, expected 1")
-            index, words = hits[0]
-            if tuple(words[1:1 + len(expected)]) != expected:
-                raise Refused(f"{device} in {cell} has nets {' '.join(words[1:1 + len(expected)])}, expected {' '.join(expected)}")
-            old = lines[index].split()
-            old[1 + pin] = new_net
-            lines[index] = " ".join(old)
-            driver = expected[pin]
-        inserts.setdefault(spans[cell][1], []).extend([
-            f"* loop probe {stem}: 0 V in series, current into the driving net; AC 0 unless altered",
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def size(word):
+    """A SPICE number with its scale suffix; Refused if it is none."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.lower())
+    if not match:
+        raise Refused(f"cannot read the size {word}")
+    return float(match[1]) * SUFFIX.get(match[2], 1)
+
+
+def plain_and_params(words):
+    """(words without '=', {key: value} of the rest) of one element line."""
+    return [word for word in words if "=" not in word], dict(word.split("=", 1) for word in words if "=" in word)
+
+
+def is_flat(lines, spans, cell=CORE):
+    """Whether cell's subckt is there and holds no instance of the cells that its extraction flattens."""
+    if cell not in spans:
+        return False
+    for _, words in body(lines, spans[cell]):
+        plain = plain_and_params(words)[0]
+        if words[0].startswith("x") and plain[-1] in FLATTENED:
+            return False
+    return True
+
+
+def definitions(lines):
+    """subckts() as ngspice reads the netlist: the first definition holds. Only the gic may come again, a
+    schematic behind its flat extraction; any other repeat is Refused."""
+    repeats = []
+    spans = subckts(lines, repeats)
+    for name in repeats:
+        if name != CORE or not is_flat(lines, spans):
+            raise Refused(f"subckt {name} is defined twice")
+    return spans
+
+
+def cut_subckt(lines, spans, inserts, cut):
+    """One cut of CUTS made inside its cell's subckt: the gate renamed, the probe put before .ends."""
+    cell, devices, pin, new_net, stem = cut
+    if cell not in spans:
+        raise Refused(f"no subckt {cell} in the netlist")
+    elements = body(lines, spans[cell])
+    nets = {word for _, words in elements for word in words[1:] if "=" not in word}
+    names = {words[0] for _, words in elements}
+    ports = lines[spans[cell][0]].lower().split()[2:]
+    if new_net in nets or new_net in ports:
+        raise Refused(f"net {new_net} already exists in {cell}")
+    for name in (f"v{stem}", f"i{stem}"):
+        if name in names:
+            raise Refused(f"element {name} already exists in {cell}")
+    driver = None
+    for device, expected in devices:
+        hits = [(index, words) for index, words in elements if words[0] == device]
+        if len(hits) != 1:
+            raise Refused(f"{len(hits)} lines of {device} in {cell}, expected 1")
+        index, words = hits[0]
+        if tuple(words[1:1 + len(expected)]) != expected:
+            raise Refused(f"{device} in {cell} has nets {' '.join(words[1:1 + len(expected)])}, expected {' '.join(expected)}")
+        old = lines[index].split()
+        old[1 + pin] = new_net
+        lines[index] = " ".join(old)
+        driver = expected[pin]
+    inserts.setdefault(spans[cell][1], []).extend(probe_lines(stem, driver, new_net))
+
+
+def probe_lines(stem, driver, new_net):
+    return [f"* loop probe {stem}: 0 V in series, current into the driving net; AC 0 unless altered",
             f"v{stem} {driver} {new_net} dc 0 ac 0",
-            f"i{stem} 0 {driver} dc 0 ac 0"])
+            f"i{stem} 0 {driver} dc 0 ac 0"]
+
+
+def read_cells():
+    """The schematic cells' text, from cells/*.spice; Refused if there is none."""
+    files = sorted(CELLS.glob("*.spice"))
+    if not files:
+        raise Refused(f"no schematic cells in {CELLS}")
+    return "\n".join(path.read_text() for path in files)
+
+
+def flat_sites(schematic):
+    """The cuts as they lie in the flat gic, from the schematic's hierarchy under gic: one dict a cut and
+    instance, with the instance's name and cell, its parent cell, the cut's stem, the flat names of the
+    driving net, the new gate net and the probe's stem, and roles: {((drain, gate, source, bulk) as
+    flattened, model, L): total W} of the cut's devices."""
+    lines = schematic.split("\n")
+    spans = subckts(lines)
+    if CORE not in spans:
+        raise Refused(f"no subckt {CORE} in the schematic cells")
+    sites = []
+
+    def walk(cell, path, mapping):
+        def flat(net):
+            return mapping.get(net, "_".join(path + [net])) if path else net
+
+        for _, words in body(lines, spans[cell]):
+            plain = plain_and_params(words)[0]
+            if not words[0].startswith("x") or plain[-1] not in spans:
+                continue
+            child, inner = plain[-1], path + [words[0]]
+            ports = lines[spans[child][0]].lower().split()[2:]
+            if len(ports) != len(plain) - 2:
+                raise Refused(f"{words[0]} in {cell} has {len(plain) - 2} nets, {child} has {len(ports)} ports")
+            child_map = {port: flat(net) for port, net in zip(ports, plain[1:-1])}
+            for cut in CUTS:
+                if cut[0] == child:
+                    sites.append(site(lines, spans, cut, inner, child_map, cell))
+            walk(child, inner, child_map)
+
+    walk(CORE, [], {})
+    return sites
+
+
+def site(lines, spans, cut, path, mapping, parent):
+    """flat_sites()'s record of one cut in the instance at path (names from the gic down)."""
+    cell, devices, pin, new_net, stem = cut
+    tag = "_".join(path)
+
+    def flat(net):
+        return mapping.get(net, f"{tag}_{net}")
+
+    if pin != 1:
+        raise Refused(f"cut {stem} of {cell} is not at a gate")
+    elements = body(lines, spans[cell])
+    roles = {}
+    for device, expected in devices:
+        hits = [words for _, words in elements if words[0] == device]
+        if len(hits) != 1:
+            raise Refused(f"{len(hits)} lines of {device} in the schematic {cell}, expected 1")
+        plain, params = plain_and_params(hits[0])
+        if tuple(plain[1:5]) != expected or len(plain) != 6:
+            raise Refused(f"{device} in the schematic {cell} has nets {' '.join(plain[1:-1])}, expected {' '.join(expected)}")
+        if any(size(params.get(key, "1")) != 1 for key in ("m", "nf")) or "w" not in params or "l" not in params:
+            raise Refused(f"{device} in the schematic {cell}: W and L, with no m or nf, are expected")
+        key = (tuple(flat(net) for net in expected), plain[5], size(params["l"]))
+        roles[key] = roles.get(key, 0.0) + size(params["w"])
+    return {"name": path[-1], "path": ".".join(path), "cell": cell, "parent": parent, "stem": stem,
+            "driver": flat(devices[0][1][pin]), "new_net": f"{tag}_{new_net}", "probe": f"{stem}_{tag}", "roles": roles}
+
+
+def cut_flat(lines, spans, inserts, one, taken):
+    """One flat_sites() cut made in the flat gic: every finger of its roles gets the new gate net, and the
+    probe goes before .ends. taken: line indices already cut, which no second cut may take."""
+    span = spans[CORE]
+    elements = body(lines, span)
+    nets = {word for _, words in elements for word in plain_and_params(words)[0][1:]}
+    names = {words[0] for _, words in elements}
+    where = f"{one['cell']} {one['path']}"
+    if one["new_net"] in nets or one["new_net"] in lines[span[0]].lower().split()[2:]:
+        raise Refused(f"net {one['new_net']} already exists in the flat {CORE}")
+    for name in (f"v{one['probe']}", f"i{one['probe']}"):
+        if name in names:
+            raise Refused(f"element {name} already exists in the flat {CORE}")
+    for (nets4, model, length), width in one["roles"].items():
+        drain, gate, source, bulk = nets4
+        hits, total = [], 0.0
+        for index, words in elements:
+            plain, params = plain_and_params(words)
+            if (words[0][0] not in "xm" or len(plain) < 6 or plain[5] != model or plain[2] != gate or plain[4] != bulk
+                    or (plain[1], plain[3]) not in ((drain, source), (source, drain))):
+                continue
+            if index in taken:
+                raise Refused(f"{words[0]} in the flat {CORE} belongs to two cuts")
+            if "w" not in params or "l" not in params or any(size(params.get(key, "1")) != 1 for key in ("m", "nf")):
+                raise Refused(f"{words[0]} in the flat {CORE}: W and L, with no m or nf, are expected")
+            if abs(size(params["l"]) - length) > 1e-6 * length:
+                raise Refused(f"{words[0]} in the flat {CORE} ({where}, {' '.join(nets4)}) has L {params['l']}, "
+                              f"the schematic {length:g}")
+            hits.append(index)
+            total += size(params["w"])
+        if not hits:
+            raise Refused(f"no device {' '.join(nets4)} {model} of {where} in the flat {CORE}")
+        if abs(total - width) > W_TOLERANCE * width:
+            raise Refused(f"{where}: {len(hits)} fingers {' '.join(nets4)} of total W {total:g} in the flat {CORE}, "
+                          f"the schematic has {width:g}")
+        for index in hits:
+            old = lines[index].split()
+            if len(old) < 3 or old[2].lower() != gate:
+                raise Refused(f"{old[0]} in the flat {CORE}: its gate is not the line's third word")
+            old[2] = one["new_net"]
+            lines[index] = " ".join(old)
+            taken.add(index)
+    inserts.setdefault(span[1], []).extend(probe_lines(one["probe"], one["driver"], one["new_net"]))
+
+
+def patch(text, schematic=None):
+    """The netlist with every cut made and its probe added; Refused unless every anchor is exactly as expected.
+    With a flat gic, the cuts inside it come from the schematic (schematic: its text; default cells/*.spice)."""
+    lines = text.split("\n")
+    spans = definitions(lines)
+    inserts = {}
+    if is_flat(lines, spans):
+        reached = {cell for _, cell, _ in instances(text)}
+        for cut in CUTS:
+            if cut[0] in reached:
+                cut_subckt(lines, spans, inserts, cut)
+        taken = set()
+        for one in flat_sites(read_cells() if schematic is None else schematic):
+            cut_flat(lines, spans, inserts, one, taken)
+    else:
+        for cut in CUTS:
+            cut_subckt(lines, spans, inserts, cut)
     for index in sorted(inserts, reverse=True):
         lines[index:index] = inserts[index]
     return "\n".join(lines)
@@ -163,7 +354,7 @@ def patch(text):
 def instances(text, top=TOP, prefix="xdut"):
     """[(path, cell, parent cell)] of every subckt instance under top, depth first."""
     lines = text.split("\n")
-    spans = subckts(lines)
+    spans = definitions(lines)
     if top not in spans:
         raise Refused(f"no subckt {top} in the netlist")
     found = []
@@ -182,21 +373,34 @@ def instances(text, top=TOP, prefix="xdut"):
     return found
 
 
-def loops(text):
-    """[(loop name, group, probe path, probe stem, gate net)] of the patched netlist's loops."""
+def classify(cell, parent, name, stem):
+    """(loop name, group) of the cut stem of cell, in an instance called name of parent; None if not a loop."""
+    if cell == "vccs_pair":
+        return {"vccs": ("vccs_a", "vccs_a"), "vccs_gnd": ("vccs_b", "vccs_b")}.get(parent)
+    if cell == "vccs":
+        return {"lgn": ("rgc_n", "follower"), "lgp": ("rgc_p", "follower")}[stem]
+    if cell == "lsfol":
+        return ("lsfol_" + name, "lsfol")
+    if cell == "zservo":
+        return ("servo", "servo")
+    return None
+
+
+def loops(text, schematic=None):
+    """[(loop name, group, probe path, probe stem, gate net)] of the patched netlist's loops. The probe is
+    v.PATH.vSTEM and i.PATH.iSTEM, the gate net PATH.NET; in a flat gic, PATH is the gic's instance."""
     out = []
     tree = instances(text)
+    lines = text.split("\n")
+    flat = is_flat(lines, definitions(lines))
     for path, cell, parent in tree:
-        if cell == "vccs_pair" and parent in ("vccs", "vccs_gnd"):
-            name = "vccs_a" if parent == "vccs" else "vccs_b"
-            out.append((name, name, path, "lg", "xs"))
-        elif cell == "vccs":
-            out.append(("rgc_n", "follower", path, "lgn", "yns"))
-            out.append(("rgc_p", "follower", path, "lgp", "yps"))
-        elif cell == "lsfol":
-            out.append(("lsfol_" + path.split(".")[-1], "lsfol", path, "lg", "ss"))
-        elif cell == "zservo":
-            out.append(("servo", "servo", path, "lgs", "sfs"))
+        for cut in CUTS:
+            if cut[0] == cell and (found := classify(cell, parent, path.split(".")[-1], cut[4])):
+                out.append((*found, path, cut[4], cut[3]))
+        if flat and cell == CORE:
+            for one in flat_sites(read_cells() if schematic is None else schematic):
+                if found := classify(one["cell"], one["parent"], one["name"], one["stem"]):
+                    out.append((*found, path, one["probe"], one["new_net"]))
     counts = {group: sum(1 for one in out if one[1] == group) for group in GROUPS}
     if (counts["vccs_a"] != 1 or counts["vccs_b"] != 1 or counts["follower"] != 2 or counts["lsfol"] < 1
             or counts["servo"] != 1):

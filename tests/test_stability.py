@@ -367,5 +367,152 @@ class Patch(unittest.TestCase):
             stability.patch(NETLIST.replace("xm1 d1 sf t vss", "xm1 d1 s t vss"))
 
 
+CASES = Path(__file__).resolve().parent / "cases" / "stability_flat"
+FLAT_GIC = (CASES / "gic_flat.spice").read_text()
+SCHEMATIC = (CASES / "cells.spice").read_text()
+
+
+def segment(text, name="gic"):
+    """Lines of the first .subckt name of a netlist."""
+    lines = text.split("\n")
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {name} "))
+    end = next(index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends"))
+    return lines[start:end + 1]
+
+
+def line_of(lines, name):
+    hits = [line for line in lines if line.split() and line.split()[0] == name]
+    assert len(hits) == 1, name
+    return hits[0]
+
+
+def without(text, *names):
+    """text less the element lines named."""
+    return "\n".join(line for line in text.split("\n") if not (line.split() and line.split()[0] in names))
+
+
+class FlatGic(unittest.TestCase):
+    """The cuts inside a flat gic, on the stand-in of tests/cases/stability_flat: the flat gic first, then
+    the schematic cells behind it, as the bench's netlist has them."""
+
+    netlist = FLAT_GIC + SCHEMATIC
+    gates = {"xa_xpair_xs": ("X1", "X2", "X3", "X4"), "xb_xpair_xs": ("X7", "X8"),
+             "xa_yns": ("X9", "X10", "X11", "X12"), "xa_yps": ("X13", "X14"), "xsv_sfs": ("X17", "X18"),
+             "xf3_ss": ("X22", "X23", "X24", "X25"), "xf6_ss": ("X29", "X30")}
+    untouched = {"X0": "p", "X5": "nb", "X6": "n5", "X15": "xa_dn", "X19": "vcm", "X20": "n3", "X21": "n3",
+                 "X27": "n6", "X28": "n6", "X26": "nt", "X31": "nt"}
+    probes = (("lg_xa_xpair", "n6", "xa_xpair_xs"), ("lg_xb_xpair", "n3", "xb_xpair_xs"), ("lgn_xa", "xa_yn", "xa_yns"),
+              ("lgp_xa", "xa_yp", "xa_yps"), ("lgs_xsv", "xsv_sf", "xsv_sfs"), ("lg_xf3", "xf3_s", "xf3_ss"),
+              ("lg_xf6", "xf6_s", "xf6_ss"))
+
+    def patched(self, netlist=None, schematic=SCHEMATIC):
+        return stability.patch(self.netlist if netlist is None else netlist, schematic)
+
+    def test_cuts_land_on_every_finger_of_each_role(self):
+        flat = segment(self.patched())
+        for gate, names in self.gates.items():
+            for name in names:
+                self.assertEqual(line_of(flat, name).split()[2], gate, name)
+        before = segment(FLAT_GIC)
+        changed = [new for old, new in zip(before[:-1], flat) if old != new]      # up to the probes before .ends
+        self.assertEqual(len(changed), sum(len(names) for names in self.gates.values()))
+
+    def test_other_roles_are_not_cut(self):
+        # X27, X28: the n6 follower's input pair, on the gate net of VCCS A's cut; X20, X21 likewise on n3
+        flat = segment(self.patched())
+        for name, gate in self.untouched.items():
+            self.assertEqual(line_of(flat, name).split()[2], gate, name)
+        self.assertIn("Cw0 n6 vss 1.2e-15", flat)
+        self.assertIn("Cw2 xf3_s g3 2.4e-16", flat)
+
+    def test_probes_in_the_flat_gic(self):
+        text = self.patched()
+        flat = segment(text)
+        for stem, driver, gate in self.probes:
+            self.assertEqual(flat.count(f"v{stem} {driver} {gate} dc 0 ac 0"), 1, stem)
+            self.assertEqual(flat.count(f"i{stem} 0 {driver} dc 0 ac 0"), 1, stem)
+            self.assertEqual(text.count(f"v{stem} "), 1, stem)
+        self.assertEqual(flat[-1].lower(), ".ends gic")
+
+    def test_cells_outside_the_gic_are_cut_in_their_subckt(self):
+        text = self.patched()
+        lsfol = segment(text, "lsfol")
+        self.assertIn("xm2 g ss t vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4", lsfol)
+        self.assertIn("vlg s ss dc 0 ac 0", lsfol)
+        # the pair's subckt is reached by no instance now, and is left as it is
+        self.assertEqual(segment(text, "vccs_pair"), segment(SCHEMATIC, "vccs_pair"))
+
+    def test_same_cuts_when_the_flattened_cells_are_gone(self):
+        outside = "\n".join(segment(SCHEMATIC, "lsfol") + segment(SCHEMATIC, "kalma_gyrator")) + "\n"
+        self.assertEqual(segment(self.patched(FLAT_GIC + outside)), segment(self.patched()))
+
+    def test_loops_address_the_probes(self):
+        found = stability.loops(self.patched(), SCHEMATIC)
+        loops = {name: (group, path, stem, gate) for name, group, path, stem, gate in found}
+        self.assertEqual(loops["vccs_a"], ("vccs_a", "xdut.xgic", "lg_xa_xpair", "xa_xpair_xs"))
+        self.assertEqual(loops["vccs_b"], ("vccs_b", "xdut.xgic", "lg_xb_xpair", "xb_xpair_xs"))
+        self.assertEqual(loops["rgc_n"], ("follower", "xdut.xgic", "lgn_xa", "xa_yns"))
+        self.assertEqual(loops["rgc_p"], ("follower", "xdut.xgic", "lgp_xa", "xa_yps"))
+        self.assertEqual(loops["servo"], ("servo", "xdut.xgic", "lgs_xsv", "xsv_sfs"))
+        self.assertEqual(loops["lsfol_xf6"], ("lsfol", "xdut.xgic", "lg_xf6", "xf6_ss"))
+        self.assertEqual(loops["lsfol_xfin"], ("lsfol", "xdut.xfin", "lg", "ss"))
+        self.assertEqual(sorted(name for name in loops if name.startswith("lsfol")), ["lsfol_xf3", "lsfol_xf6", "lsfol_xfin"])
+        deck = stability.loop_deck("h.spice", "n.spice", [("1m_tuned", 0, 0.8)], found, "loops")
+        self.assertIn("alter v.xdut.xgic.vlg_xa_xpair acmag = 1", deck)
+        self.assertIn("alter i.xdut.xgic.ilg_xa_xpair acmag = 1", deck)
+        self.assertIn("real(v(xdut.xgic.xa_xpair_xs))", deck)
+        self.assertIn("real(v.xdut.xgic.vlgs_xsv#branch)", deck)
+
+    def test_missing_device_is_refused(self):
+        for names in (("X17", "X18"), ("X22", "X23", "X24", "X25"), ("X13", "X14")):
+            with self.assertRaises(stability.Refused, msg=names):
+                self.patched(without(FLAT_GIC, *names) + SCHEMATIC)
+
+    def test_renamed_instance_is_refused(self):
+        for old, new in (("xsv n6 vcm", "xsz n6 vcm"), ("xf3 n3 g3", "xf33 n3 g3"), ("vss nb pb\nxpair y x o", "vss nb pb\nxp y x o")):
+            schematic = SCHEMATIC.replace(old, new)
+            self.assertNotEqual(schematic, SCHEMATIC)
+            with self.assertRaises(stability.Refused, msg=new):
+                self.patched(FLAT_GIC + SCHEMATIC, schematic)
+
+    def test_width_off_by_more_than_one_percent_is_refused(self):
+        line = "X4 xa_xpair_s2 n6 xa_o vss sky130_fd_pr__nfet_05v0_nvt ad=7.25 pd=50.58 as=7.25 ps=50.58 w=50 l=2"
+        self.assertIn(line, FLAT_GIC)
+        close = FLAT_GIC.replace(line, line.replace("w=50", "w=49.5"))        # 0.25 % of the total
+        self.assertEqual(line_of(segment(self.patched(close + SCHEMATIC)), "X4").split()[2], "xa_xpair_xs")
+        for width in ("w=47", "w=53", "w=100"):                                 # 1.5 % low, high, a finger twice
+            with self.assertRaises(stability.Refused, msg=width):
+                self.patched(FLAT_GIC.replace(line, line.replace("w=50", width)) + SCHEMATIC)
+        with self.assertRaises(stability.Refused):                              # one of four fingers gone
+            self.patched(without(FLAT_GIC, "X4") + SCHEMATIC)
+
+    def test_finger_of_another_length_is_refused(self):
+        line = "X24 g3 xf3_s xf3_t vss sky130_fd_pr__nfet_05v0_nvt ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=4"
+        self.assertIn(line, FLAT_GIC)
+        with self.assertRaises(stability.Refused):
+            self.patched(FLAT_GIC.replace(line, line.replace("l=4", "l=2")) + SCHEMATIC)
+
+    def test_finger_of_another_model_is_not_counted(self):
+        line = "X29 g6 xf6_s xf6_t vss sky130_fd_pr__nfet_05v0_nvt"
+        self.assertIn(line, FLAT_GIC)
+        with self.assertRaises(stability.Refused):
+            self.patched(FLAT_GIC.replace(line, line.replace("nfet_05v0_nvt", "nfet_01v8")) + SCHEMATIC)
+
+    def test_repeated_definitions_are_refused(self):
+        # ngspice keeps the first definition: a schematic gic before the flat one, or any other cell twice
+        with self.assertRaises(stability.Refused):
+            self.patched(SCHEMATIC + FLAT_GIC)
+        with self.assertRaises(stability.Refused):
+            self.patched(self.netlist + "\n".join(segment(SCHEMATIC, "lsfol")) + "\n")
+
+    def test_flat_names_from_the_project_cells(self):
+        roles = {one["path"]: list(one["roles"]) for one in stability.flat_sites(stability.read_cells())}
+        self.assertEqual(roles["xa.xpair"][0][0], ("xa_o", "n6", "xa_xpair_s2", "vss"))
+        self.assertEqual(roles["xb.xpair"][0][0], ("xb_o", "n3", "xb_xpair_s2", "vss"))
+        self.assertEqual(roles["xf3"][0][0], ("g3", "xf3_s", "xf3_t", "vss"))
+        self.assertEqual(roles["xfm3a"][0][0], ("gm3a", "xfm3a_s", "xfm3a_t", "vss"))
+        self.assertEqual(roles["xsv"][0][0], ("xsv_d1", "xsv_sf", "xsv_t", "vss"))
+
+
 if __name__ == "__main__":
     unittest.main()

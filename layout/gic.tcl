@@ -477,7 +477,7 @@ proc c5_cell {} {
 }
 
 #################################################################################################
-# c3: C3 across R3 as two plates (29.6 and 19.4 um squares, C3 and C3c), and C3b (8.4 um) switched
+# c3: C3 across R3 as two plates (29.6 and 26.2 um squares, C3 and C3c), and C3b (12.2 um) switched
 # across it in the 1 MHz range by a transmission gate, with its enable inverter. One m3_1 unit each;
 # C3b is mirrored so the two bottom plates' contact bars face away from the metal4 strap that joins
 # the top plates of C3b and C3 (n3). C3c, right of C3, is mirrored too: its bar faces C3's (both n4),
@@ -496,21 +496,25 @@ proc c3_cell {} {
         sd $n 0 $T($s); sd $n 1 $T($d); gate $n $T($g); body $n $T($b)
     }
     # capacitors over the gate tracks
-    set cy 4400; set xb 4000; set x3 [expr {$xb + 4772}]
-    set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 29.6 l 29.6 nx 1 ny 1]
-    set gb [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 8.4 l 8.4 nx 1 ny 1]
-    set gc [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 19.4 l 19.4 nx 1 ny 1]
+    # a unit's metal3 plate reaches w/2 + 0.93 um from its centre (h: half that, internal units)
+    set w3 29.6; set wb 12.2; set wc 26.2
+    foreach v {w3 wb wc} { set h($v) [expr {round([set $v]*100) + 186}] }
+    # C3b, then C3 with 3 um between their metal3 plates
+    set cy 4400; set xb 4000; set x3 [expr {$xb + $h(wb) + 600 + $h(w3)}]
+    set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w3 l $w3 nx 1 ny 1]
+    set gb [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $wb l $wb nx 1 ny 1]
+    set gc [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $wc l $wc nx 1 ny 1]
     load c3
     box values $x3 $cy $x3 $cy; getcell $g child 0 0 parent $x3 $cy; identify xc3
     # C3c: its metal3 plate 5 um clear of C3's
-    set xc [expr {$x3 + 3146 + 1000 + 2126}]
+    set xc [expr {$x3 + $h(w3) + 1000 + $h(wc)}]
     box values $xc $cy $xc $cy; getcell $gc h child 0 0 parent $xc $cy; identify xc3c
     # n3 from C3c's top plate: metal4 out to its right, down to metal3 clear of its plate
-    set xn [expr {$xc + 2726}]
+    set xn [expr {$xc + $h(wc) + 600}]
     r m4 [expr {$xc + 1500}] [expr {$cy-100}] $xn [expr {$cy+100}]; v3 $xn $cy
     box values $xb $cy $xb $cy; getcell $gb h child 0 0 parent $xb $cy; identify xc3b
     # n3: top plates joined on metal4 across the gap, down to metal3 in the gap
-    set xg [expr {$xb + 1326}]
+    set xg [expr {$xb + $h(wb) + 300}]
     r m4 [expr {$xb + 700}] [expr {$cy-100}] [expr {$x3 - 2900}] [expr {$cy+100}]
     v3 $xg $cy
     # spines down to the tracks: n3 from the gap and from right of C3c, c3s from C3b's bottom plate,
@@ -596,40 +600,48 @@ proc vccs_pair_cell {} {
 }
 
 #################################################################################################
-# lsfol: level-shift follower. Replica chain of four native segments (the Tsividis device's twin),
-# its tuning sinks, a symmetric OTA: native pair as units A B B A, lvt mirror A B B A A B B A.
+# lsfol: level-shift follower. Replica chain of eight native segments (the Tsividis segment's L and
+# orientation, half its width), its tuning sink, a symmetric OTA: native pair as units A B B A, lvt
+# mirror A B B A A B B A.
 #################################################################################################
 proc lsfol_cell {} {
     newcell lsfol
     array set C0 {vss -1360 vdd -1480 ch -1600 s -1720 t -1840 d1 -1960 g -2080}
     array set C1 {g 1300 in 1420 s 1540 nt 1660 nb 1780 d1 2020 gm 2140 vdd 2260}
     set R2 3400; set C2d1 4500
-    # replica chain vdd - r1 - r2 - r3 - s, gates on g; inner nodes in pieces on one track
-    foreach n {xr1 xr2 xr3 xr4} k {0 1 2 3} a {vdd ch ch ch} b {ch ch ch s} {
-        mos $n nfet_03v3_nvt 10 0.9 1 [expr {$k*356}] 0 0
-        sd $n 0 $C0($a); sd $n 1 $C0($b); gate $n $C1(g)
+    # replica chain vdd - r1 - ... - r7 - s at the resistor units' segment pitch, gates on g; inner
+    # nodes in pieces on one track
+    for {set k 1} {$k <= 8} {incr k} {
+        mos xr$k nfet_03v3_nvt 5 0.9 1 [expr {($k-1)*356}] 0 0
+        sd xr$k 0 $C0([expr {$k == 1 ? "vdd" : "ch"}]); sd xr$k 1 $C0([expr {$k == 8 ? "s" : "ch"}])
+        gate xr$k $C1(g)
+        if {$k > 1} { trk $C0(ch) [sx xr[expr {$k-1}] 1] [sx xr$k 0] }
     }
-    foreach k {1 2 3} { trk $C0(ch) [sx xr$k 1] [sx xr[expr {$k+1}] 0] }
     unset ::TR($C0(ch))
+    # the rest of the row stands dx right of where it stood beside four segments
+    set dx [expr {4*356}]
     # input pair, W/L 10/4 units: xm1 xm2 xm2b xm1b
     foreach n {xm1 xm2 xm2b xm1b} k {0 1 2 3} {
         set A [string match xm1* $n]
-        mos $n nfet_05v0_nvt 10 4 1 [expr {2000 + $k*976}] 0 0
+        mos $n nfet_05v0_nvt 10 4 1 [expr {$dx + 2000 + $k*976}] 0 0
         sd $n 0 $C0(t); sd $n 1 $C0([expr {$A ? "d1" : "g"}]); gate $n $C1([expr {$A ? "in" : "s"}])
     }
-    tapstrip -400 [expr {2000 + 3*976 + 600}] -1200 $C0(vss)
-    # tail (2 nb units) and tuning sinks (4 nt units), 2/2 fingers
-    mos xmb nfet_01v8 2 2 2 6500 0
+    tapstrip -400 [expr {$dx + 2000 + 3*976 + 600}] -1200 $C0(vss)
+    # tail (2 nb units), 2/2 fingers
+    mos xmb nfet_01v8 2 2 2 [expr {$dx + 6500}] 0
     sd xmb 0 $C0(vss); sd xmb 1 $C0(t); sd xmb 2 $C0(vss); gate xmb $C1(nb); body xmb $C0(vss)
-    mos xmt nfet_01v8 2 2 4 8400 0
-    foreach k {0 2 4} { sd xmt $k $C0(vss) }; foreach k {1 3} { sd xmt $k $C0(s) }
+    # tuning sink: four nt units as fingers vss | st1 | s | st2 | vss, the two series legs mirrored
+    # about s (st1 and st2 are the strips between the fingers of a leg, no track)
+    mos xmt nfet_01v8 2 2 4 [expr {$dx + 8400}] 0
+    sd xmt 0 $C0(vss); sd xmt 2 $C0(s); sd xmt 4 $C0(vss)
     gate xmt $C1(nt); body xmt $C0(vss)
     # xcf 10 x 10 um, g (top) to s (bottom plate, via2 in its margin)
     set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 10 l 10 nx 1 ny 1]
     load lsfol
-    box values 11200 0 11200 0; getcell $g child 0 0 parent 11200 0; identify xcf
-    drop 12300 0 $C1(s)
-    r m4 9550 -100 10200 100; v3 9600 0; drop 9600 0 $C1(g)
+    set xc [expr {$dx + 11200}]
+    box values $xc 0 $xc 0; getcell $g child 0 0 parent $xc 0; identify xcf
+    drop [expr {$xc + 1100}] 0 $C1(s)
+    r m4 [expr {$xc - 1650}] -100 [expr {$xc - 1000}] 100; v3 [expr {$xc - 1600}] 0; drop [expr {$xc - 1600}] 0 $C1(g)
     # mirror, lvt 8/2 units sharing their rings' sides: xm3 on d1 (diode), xm4 on g
     foreach n {xm3 xm4 xm4b xm3b xm3c xm4c xm4d xm3d} k {0 1 2 3 4 5 6 7} {
         set A [string match xm3* $n]
@@ -637,10 +649,11 @@ proc lsfol_cell {} {
         sd $n 0 $C1([expr {$A ? "d1" : "gm"}]); sd $n 1 $C1(vdd); gate $n $C2d1; body $n $C1(vdd)
     }
     # spines, right of the rows
-    link 13000 $C0(d1) $C1(d1) $C2d1
-    link 13200 $C0(g) $C1(g) $C1(gm)
-    link 13400 $C0(s) $C1(s)
-    link 13600 $C0(vdd) $C1(vdd)
+    set xs [expr {$dx + 13000}]
+    link $xs $C0(d1) $C1(d1) $C2d1
+    link [expr {$xs + 200}] $C0(g) $C1(g) $C1(gm)
+    link [expr {$xs + 400}] $C0(s) $C1(s)
+    link [expr {$xs + 600}] $C0(vdd) $C1(vdd)
     stubs lsfol -2300 -900 in $C1(in) g $C1(g) vdd $C0(vdd) vss $C0(vss) nb $C1(nb) nt $C1(nt) pb ""
     flush
 }

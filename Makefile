@@ -10,7 +10,7 @@ SIM := build/signoff/kalma_gyrator.sim
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all filter noise test unit signoff clean gds
+.PHONY: all filter noise stability-sweep test unit signoff clean gds
 
 all: filter
 
@@ -45,6 +45,13 @@ noise: $(VENV)/ready
 	@grep -q '^ac $(CORNER): ' build/ac_$(CORNER).log || { echo "make: the ac bench printed no figures" >&2; exit 1; }
 	$(PYTHON) benches/noise_shares.py build/noise_$(CORNER)/spec/ac/$(CORNER) > build/noise_$(CORNER).md
 	@echo "noise budget: build/noise_$(CORNER).md"
+
+# every level-shift follower's loop at vctl 0.3 and 1.5 V too (the stability bench otherwise takes the least
+# margin's follower of each range there), at one corner: make stability-sweep CORNER=ss_cold
+stability-sweep: $(VENV)/ready gds
+	@mkdir -p build
+	STABILITY_FOLLOWERS=all $(SIGNOFF) sim $(CONFIG) stability --corner $(CORNER) --out build/stability_$(CORNER) | tee build/stability_$(CORNER).log
+	@grep -q '^stability $(CORNER): ' build/stability_$(CORNER).log || { echo "make: the stability bench printed no figures" >&2; exit 1; }
 
 # the gic core's layout: layout/gic.tcl run by Magic in build/layout, one GDS a cell
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

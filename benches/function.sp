@@ -36,6 +36,8 @@ vqsel qsel0 0 dc 0
 rqsel qsel0 qsel 1k
 cload vout 0 0.5p
 
+* KLU: as the default solver, about twice as fast on the extracted core (no .noise here)
+.options klu
 .control
 * function.py reads function_vout.txt, or finds function_untuned.txt and leaves the failing figure
 shell rm -f function_vout.txt function_untuned.txt

@@ -17,6 +17,9 @@ rrng rng0 rng 1k
 vqsel qsel0 0 dc 0
 rqsel qsel0 qsel 1k
 cload vout 0 0.5p
+* KLU: the same solution as the default solver (relative 4e-8 on the loop records of the stability
+* bench), about twice as fast on the extracted core; no .noise here (KLU breaks .noise)
+.options klu
 
 .control
 * im3.py reads im3_vout.txt, or finds im3_untuned.txt and leaves the failing figure

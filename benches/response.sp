@@ -17,6 +17,8 @@ vqsel qsel0 0 dc 0
 rqsel qsel0 qsel 1k
 cload vout 0 0.5p
 
+* KLU: as the default solver, about twice as fast on the extracted core (no .noise here)
+.options klu
 .control
 let rs_vdd = 0
 op

@@ -54,6 +54,8 @@ ehp hpi 0 vout vcm 1
 chp hpi hp 1n
 rhp hp 0 1k
 
+* KLU: as the default solver, about twice as fast on the extracted core (no .noise here)
+.options klu
 .control
 * const-plot vectors, made before any analysis so that they outlive every plot
 let rg_least = 1000

@@ -5,6 +5,8 @@ import subprocess
 
 # Sources as every bench has them: vin and vcm at the common-mode level through 100 Ohm, vctl through
 # 10 kOhm, rng and qsel through 1 kOhm, 0.5 pF on vout. vsctl, vrng and vqsel are altered by the decks.
+# KLU solves the extracted core about twice as fast as the default solver, to the same answer (4e-8 relative on
+# a loop record); these decks run no .noise, which KLU breaks.
 BENCH = """\
 xdut vin vout vcm vctl rng qsel vdd vss kalma_gyrator
 vdd vdd 0 {vdd}
@@ -20,6 +22,7 @@ rrng rng0 rng 1k
 vqsel qsel0 0 dc 0
 rqsel qsel0 qsel 1k
 cload vout 0 0.5p
+.options klu
 """
 
 # ngspice's own failures, as signoff reads them from a log

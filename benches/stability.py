@@ -27,9 +27,15 @@ The servo is cut inside its own cell, between the prefilter and the pair's gate:
 path, both sides are high impedances, and the cut does not move when VCCS A's output stage changes.
 
 1. Tuning deck: benches/tune.inc finds vctl for 1.000 MHz (rng 0) and 2.000 MHz (rng 1), qsel 0.
-2. Loop deck: six states, each range at its tuned vctl and at 0.3 and 1.5 V. In each state, for each
+2. Loop decks: six states, each range at its tuned vctl and at 0.3 and 1.5 V. In each state, for each
    loop, two AC runs: voltage injection (Tv = -v(a)/v(b)) and current injection (Ti = -i_return/i_forward);
    T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook). The records go to SIGNOFF_DIR/loops/.
+   The first deck runs every loop in the two tuned states. The second runs the states at 0.3 and 1.5 V
+   with every loop but the level-shift followers, of which it takes the one with the least margin in
+   the same range's tuned state (all of them for a range that did not tune). The followers are one
+   cell, and their loops differ only by the wiring at their nodes; all 19 of them at every state take
+   about 40 minutes on the extracted core, beyond a run's 30. STABILITY_FOLLOWERS=all in the
+   environment takes every follower in every state (`make stability-sweep`).
 3. Phase margin = 180 deg + phase of T at its highest unity crossing. Cut at a VCCS follower's input,
    T also carries the resonator's own loop, which can cross unity near f0: for those two groups the
    highest crossing must lie above 20 MHz (ten times the highest f0), and crossings below it are noted
@@ -465,20 +471,23 @@ def tune_deck(header, netlist):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def loop_deck(header, netlist, states, loop_list, folder):
+def loop_deck(header, netlist, states, loop_list, folder, per_state=None):
+    """The loop deck of states [(state, rng high, vctl)]: every loop of loop_list in each state, or the
+    loops of per_state[state] where per_state names the state."""
     lines = ["* kalma_gyrator stability: loop gains by double injection", f'.include "{header}"', f'.include "{netlist}"',
              BENCH, ".control", "set wr_singlescale", "alter vin acmag = 0",
              "let st_vdd = 0", "op", "let st_vdd = v(vdd)", "destroy all"]
-    saves = []
-    for _, _, path, stem, gate in loop_list:
-        saves += [f"{path}.{gate}", f"v.{path}.v{stem}#branch"]
     core = ["vout", "vcm"] + [f"xdut.xgic.{node}" for node in ("n3", "n4", "n5", "n6")]
     for state, high, vctl in states:
+        chosen = (per_state or {}).get(state, loop_list)
+        saves = []
+        for _, _, path, stem, gate in chosen:
+            saves += [f"{path}.{gate}", f"v.{path}.v{stem}#branch"]
         lines += ["delete all", "alter vrng dc = " + ("$&st_vdd" if high else "0"), "alter vqsel dc = 0",
                   f"alter vsctl dc = {vctl:.6f}", "op",
                   f'echo "stability_op {state} ' + " ".join(f"$&v({node})" for node in core) + '"',
                   "destroy all", "save " + " ".join(saves)]
-        for name, group, path, stem, gate in loop_list:
+        for name, group, path, stem, gate in chosen:
             lines += probe_control(f"{state}_{name}", f"v.{path}.v{stem}", f"i.{path}.i{stem}", f"{path}.{gate}", folder,
                                    SWEEPS.get(group, SWEEP))
     return "\n".join(lines + [".endc", ".end", ""])
@@ -597,6 +606,14 @@ def least(results, untuned=()):
     return out
 
 
+def worst_follower(results, state):
+    """Name of the level-shift follower loop with the least margin in state; Crash if none was measured."""
+    members = [(one["pm"], name) for (where, name), (group, one) in results.items() if where == state and group == "lsfol"]
+    if not members:
+        raise Crash(f"no level-shift follower was measured in {state}")
+    return min(members)[1]
+
+
 def extreme(results, group, key, pick=max):
     """(value, state) of the largest (pick=max) or least (pick=min) record[key] of one group over every
     state; Crash if none has it."""
@@ -638,28 +655,44 @@ def main():
         tuned = {match[1]: (float(match[2]), float(match[3]), float(match[4])) for match in TUNED.finditer(log)}
         if set(tuned) != {name for name, _, _ in RANGES}:
             raise Crash(f"tuning results for {sorted(tuned)} only")
-        states, untuned = [], []
+        tuned_states, fixed_states, untuned = [], [], []
         for name, target, high in RANGES:
             ok, vc, f0 = tuned[name]
             if ok:
                 print(f"stability: {name} range tuned at vctl {vc:.4f} V, f0 {f0:.0f} Hz")
-                states.append((f"{name}_tuned", high, vc))
+                tuned_states.append((f"{name}_tuned", high, vc))
             else:
                 print(f"stability: {name} range not bracketed by vctl 0.3 and 1.5 V: its tuned state fails every loop")
                 untuned.append(f"{name}_tuned")
-            states += [(f"{name}_" + f"{vctl:.1f}".replace(".", "v"), high, vctl) for vctl in FIXED]
-        log = simulate(folder, "stability_loops", loop_deck(header, netlist, states, loop_list, records.name))
-        for match in OPLINE.finditer(log):
-            values = [float(word) for word in match[2].split()]
-            spread = max(abs(value - values[1]) for value in values[:1] + values[2:])
-            print(f"stability: {match[1]} DC: vout {values[0]:.4f} V, vcm {values[1]:.4f} V, "
-                  f"core nodes within {spread * 1e3:.1f} mV of vcm")
+            fixed_states += [(f"{name}_" + f"{vctl:.1f}".replace(".", "v"), high, vctl) for vctl in FIXED]
+
         results = {}
-        for state, _, _ in states:
-            for name, group, _, _, _ in loop_list:
-                servo = group == "servo"
-                results[(state, name)] = (group, measure(records, f"{state}_{name}", FLOORS.get(group, 0.0),
-                                                         HF_SERVO if servo else None, servo))
+
+        def run(stem, states, per_state=None):
+            log = simulate(folder, stem, loop_deck(header, netlist, states, loop_list, records.name, per_state))
+            for match in OPLINE.finditer(log):
+                values = [float(word) for word in match[2].split()]
+                spread = max(abs(value - values[1]) for value in values[:1] + values[2:])
+                print(f"stability: {match[1]} DC: vout {values[0]:.4f} V, vcm {values[1]:.4f} V, "
+                      f"core nodes within {spread * 1e3:.1f} mV of vcm")
+            for state, _, _ in states:
+                for name, group, _, _, _ in (per_state or {}).get(state, loop_list):
+                    servo = group == "servo"
+                    results[(state, name)] = (group, measure(records, f"{state}_{name}", FLOORS.get(group, 0.0),
+                                                             HF_SERVO if servo else None, servo))
+
+        if tuned_states:
+            run("stability_loops", tuned_states)
+        per_state = {}
+        if os.environ.get("STABILITY_FOLLOWERS", "") != "all":
+            others = [one for one in loop_list if one[1] != "lsfol"]
+            for state, _, _ in tuned_states:
+                worst = worst_follower(results, state)
+                print(f"stability: {state[:2]} range: follower {worst} has the least margin tuned, and stands "
+                      "for the followers at 0.3 and 1.5 V")
+                chosen = others + [one for one in loop_list if one[0] == worst]
+                per_state.update({fixed: chosen for fixed, _, _ in fixed_states if fixed[:2] == state[:2]})
+        run("stability_fixed", fixed_states, per_state)
         worst = least(results, untuned)
         hf_db, hf_state = extreme(results, "servo", "hf_db")
         a0_servo, a0_state = extreme(results, "servo", "a0_db", min)

@@ -246,6 +246,18 @@ class Least(unittest.TestCase):
         with self.assertRaises(stability.Crash):
             stability.extreme(self.results(50.0, 70.0), "servo", "hf_db")
 
+    def test_worst_follower_in_both_orders(self):
+        for first, second, worst in ((48.0, 61.0, "lsfol_xf3"), (61.0, 48.0, "lsfol_xf6")):
+            results = {("1m_tuned", "lsfol_xf3"): ("lsfol", self.record(first)),
+                       ("1m_tuned", "lsfol_xf6"): ("lsfol", self.record(second)),
+                       ("1m_tuned", "vccs_a"): ("vccs_a", self.record(30.0)),
+                       ("2m_tuned", "lsfol_xf3"): ("lsfol", self.record(20.0))}
+            self.assertEqual(stability.worst_follower(results, "1m_tuned"), worst)
+
+    def test_worst_follower_of_an_unmeasured_state_fails(self):
+        with self.assertRaises(stability.Crash):
+            stability.worst_follower(self.results(50.0, 70.0), "1m_0v3")
+
     def test_missing_group_fails(self):
         results = self.results(50.0, 70.0)
         results = {key: value for key, value in results.items() if value[0] != "lsfol"}
@@ -474,6 +486,15 @@ class FlatGic(unittest.TestCase):
         self.assertIn("alter i.xdut.xgic.ilg_xa_xpair acmag = 1", deck)
         self.assertIn("real(v(xdut.xgic.xa_xpair_xs))", deck)
         self.assertIn("real(v.xdut.xgic.vlgs_xsv#branch)", deck)
+        # a state of per_state runs only its own loops
+        one = [loop for loop in found if loop[0] in ("servo", "lsfol_xf6")]
+        deck = stability.loop_deck("h.spice", "n.spice", [("1m_tuned", 0, 0.8), ("1m_0v3", 0, 0.3)], found, "loops",
+                                   {"1m_0v3": one})
+        self.assertIn("loops/1m_tuned_lsfol_xf3_v.txt", deck)
+        self.assertIn("loops/1m_0v3_lsfol_xf6_v.txt", deck)
+        self.assertIn("loops/1m_0v3_servo_i.txt", deck)
+        self.assertNotIn("loops/1m_0v3_lsfol_xf3_v.txt", deck)
+        self.assertNotIn("loops/1m_0v3_vccs_a_v.txt", deck)
 
     def test_missing_device_is_refused(self):
         for names in (("X17", "X18"), ("X22", "X23", "X24", "X25"), ("X13", "X14")):

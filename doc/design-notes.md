@@ -202,3 +202,28 @@ a tuned f0 goes as R_poly C_MIM, which is largest at ss_cold: the spread is stru
 width (two 100 um devices a side) cut the span from 0.033 to 0.029 (scratch runs, not kept); C3 alone only
 moves the span. A follower biased from the tuning current, whose gm tracks the resistors' conductance,
 would make the lag a capacitance ratio; it was not tried. The row gates nothing and stays listed.
+
+## Supply current of 1.82 mA at tt
+After the impedance level was halved (every unit twice as wide, twice the tuning current), the startup
+bench read idd 1.82 mA at tt against the locked 1.5 mA (1.38 mA at ss_cold, 2.48 mA at ff_hot; commit
+c79d091). Each of the fifteen level-shift followers sank one full tuning unit through a replica of one
+Tsividis device, so the followers alone carried about 0.7 mA at vctl = 1.5 V. The replica now keeps the
+segment's length and half its width with twice the segments in series: a quarter of the device's W/L,
+so the same overdrive from a quarter of the current. The sink is one unit's current drawn as two legs
+of two units in series, for the matching of four units' area. The startup bench now reads 1.22 mA at
+most at tt (vctl 1.5 V; 1.11 mA at 0.9 V; schematic, scratch run of commit 4c70275), and dc_lsfol
+reads the shift on the same replica.
+
+## Layout: Q of 3.41 at ff_hot on the extracted core
+With the drawn core in the whole filter (commit c79d091's layout) the ac bench read q_1m / q_2m 3.56 /
+3.65 at tt and 3.42 / 3.41 at ff_hot, below the locked 3.6: the extracted core's 1/Q was 0.016 to 0.034
+above the schematic's (n5 107 fF and n6 423 fF to vss, 4 Cp/C5 and 2 Cp/C5 of 0.011 and 0.021, and the
+resistor row's wiring). C3 across R3 cancels the core's loss as a C3/C5 term: C3c went from 19.4 to
+26.2 um square and the 1 MHz range's switched C3b from 8.4 to 12.2 um. On the extracted core the ac bench
+now reads q_1m / q_2m 4.12 / 4.22 at ss_cold and 3.80 / 3.66 at ff_hot (`signoff sim
+signoff/kalma_gyrator.toml ac --corner ss_cold` and `--corner ff_hot`, commit df5894a). The gic's own
+row gic_inv_q (signoff/gic.toml) then reads -0.0248 at ss_cold against its -0.022 bound: that row takes
+Rq exact and the rest of the filter lossless, while the rest of the filter adds between about +0.005
+(ss_cold) and +0.028 (ff_hot) to 1/Q. A C3 that met the gic row would leave q_2m near 3.61 at ff_hot
+(estimated from the slope of the two trims, not run); the locked rows keep this trim, and the gic row
+stays listed in signoff/pending.

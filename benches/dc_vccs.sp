@@ -445,7 +445,7 @@ delete all
 * distortion and overload: Ao's z current and x at tone level A = ratio x 140 mV; 1 us raise, 3 us to
 * settle, DFT over the next 4 periods (4 to 6 us), harmonics 2 to 7. The ratio is bisected in log between
 * 1/4 and 4; the first step is the test level itself, whose figures are kept.
-save x xo6 vzo#branch @m.xo.xbuf.xmup.msky130_fd_pr__nfet_03v3_nvt[id] @m.xo.xbuf.xmdn1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xbuf.xmdn2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xbuf.xmdn3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xbuf.xmdn4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xmcp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xmcn1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xo.xmcn2.msky130_fd_pr__nfet_01v8_lvt[id] vlx#branch
+save x xo6 vzo#branch @m.xo.xbuf.xmup.msky130_fd_pr__nfet_03v3_nvt[id] @m.xo.xbuf.xmdn1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xbuf.xmdn2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xbuf.xmdn3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xbuf.xmdn4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xmcp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xmcn1.msky130_fd_pr__nfet_03v3_nvt[id] @m.xo.xmcn2.msky130_fd_pr__nfet_03v3_nvt[id] vlx#branch
 let ov_lo = ln(0.25)
 let ov_hi = ln(4)
 let ov_k = 0
@@ -482,7 +482,7 @@ while ov_k < 8
   let iup = @m.xo.xbuf.xmup.msky130_fd_pr__nfet_03v3_nvt[id]
   let idn = abs(@m.xo.xbuf.xmdn1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xo.xbuf.xmdn2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xo.xbuf.xmdn3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xo.xbuf.xmdn4.msky130_fd_pr__pfet_01v8_lvt[id])
   let icp = abs(@m.xo.xmcp.msky130_fd_pr__pfet_01v8_lvt[id])
-  let icn = abs(@m.xo.xmcn1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xo.xmcn2.msky130_fd_pr__nfet_01v8_lvt[id])
+  let icn = abs(@m.xo.xmcn1.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xo.xmcn2.msky130_fd_pr__nfet_03v3_nvt[id])
   let ov_cp = vecmin(w*icp + (1 - w)*1)*1e6
   let ov_cn = vecmin(w*icn + (1 - w)*1)*1e6
   let ov_up = vecmax(w*iup)*1e6

@@ -202,3 +202,52 @@ a tuned f0 goes as R_poly C_MIM, which is largest at ss_cold: the spread is stru
 width (two 100 um devices a side) cut the span from 0.033 to 0.029 (scratch runs, not kept); C3 alone only
 moves the span. A follower biased from the tuning current, whose gm tracks the resistors' conductance,
 would make the lag a capacitance ratio; it was not tried. The row gates nothing and stays listed.
+
+## VCCS A's overload ratio short of 1.5 at ss (three attempts, none kept)
+overload_ratio (dc_vccs: the tone level of 1 % THD in VCCS A's z current, over the IM3 test's 140 mV) reads
+0.995 at ss_hot and 1.318 at ss_cold on the cells of commit 332d3e4 (limit 1.5). At that commit the bench
+still names the NMOS cascode as the lvt pair it was (`xmcn1`, `xmcn2`, `nfet_01v8_lvt`) in its save line and
+its least-cascode-current line; ngspice stops on the names after printing its figures, so the row reads as
+not measured. The figures below come from the bench with those two names set to `nfet_03v3_nvt`, which
+touches nothing but that print.
+
+Cause. Operating points of the bench's copy Ao, in a copy of the deck: at ss_hot (1.62 V) dn sits 0.533 V
+below vdd and swings 83 mV peak to peak at 140 mV, 123 mV at 1.5 x. At x's positive peak it falls by up to
+73 mV, because the PMOS cascode's current falls from 122 uA by the pull-up's extra current. At 1.5 x (x from
+0.605 to 1.003 V) the native pull-up is 237 mV into triode, the pull-down 107 mV and the PMOS cascode 40 mV.
+The PMOS fold units keep 51 mV, with a Vdsat of 0.23 V at W = 16 um. At ss_cold dn sits 0.389 V below vdd,
+and every device stays saturated at the 1 % level. There the PMOS fold gives 148 uA with the trim, against a
+pull-up peak of 130 uA, so the PMOS cascode's current falls to about 12 uA and dn swings 148 mV peak to peak.
+At both corners z's harmonics are those of x's current, not a z-path error. At ss_cold (attempt 3b, 1.34 x)
+z carries 0.90 and 0.41 uA of second and third harmonic on 106.7 uA. Only 0.29 and 0.14 uA of that is not
+in x's current. x's voltage distortion (-49.8 dB) is weighted up by C5, whose admittance is two and three
+times higher at those harmonics. So the limit is the follower loop's linearity at 2 MHz. It breaks when the
+pull-up loses drain room (ss_hot) or when dn collapses because the PMOS side runs out of current (ss_cold).
+
+Attempts, each on scratch copies of the cells, `signoff sim signoff/kalma_gyrator.toml dc_vccs --corner C
+--schematic` at ss_hot and ss_cold (thd_z: z's THD at 140 mV):
+
+| Attempt | Change in `vccs` (VCCS A) | ss_hot | ss_cold | thd_z ss_hot / ss_cold |
+|---|---|---|---|---|
+| none | commit 332d3e4 | 0.995 | 1.318 | -39.8 / -45.3 dB |
+| 1 | dn raised: xrr l = 85 um (dn 54 mV nearer vdd at ss_hot) | 1.145 | 1.290 | -44.3 / -44.1 dB |
+| 2 | PMOS fold units, their reference, the NMOS fold's reference copy and the trim source W = 32 um; a second W = 80 um pull-up beside the buffer's (gate o, drain dn, source x) | 1.016 | 1.222 | -40.8 / -45.7 dB |
+| 3a | attempt 2's W = 32 um PMOS fold and xrr l = 85 um; PMOS cascode three W = 100 um devices; NMOS fold units and reference W = 16 um, xrrn l = 80 um (dp 53 mV lower); NMOS cascode four W = 80 um devices; one more unit in each fold's switched half | 1.209 | 1.347 | -45.3 / -45.5 dB |
+| 3b | 3a with xrr l = 80 um and a second unit in each switched half; in `cabuf`, pull-up and its replica both doubled (2 x 80 um, 2 x 20 um), so the quiescent current stays | 1.347 | 1.347 | -46.7 / -44.8 dB |
+
+Attempt 1 gains room above x but takes it from the PMOS fold units (z transfer at 2 MHz 0.979 against
+0.991). Attempt 2's second pull-up has no replica, so it raises the quiescent current: the PMOS cascode keeps
+less current (47 against 70 uA at ss_hot at 140 mV, 16 against 32 uA at ss_cold), and that costs more than
+the lower Vdsat brings. Attempt 3a's wider cascodes cut dn's swing only from 123 to 96 mV peak to peak at
+1.5 x, because near weak inversion the cascode's Vsg follows the log of its current. At 3a's 1 % level at
+ss_hot (1.19 x) the pull-up is 46 mV into triode and every other device is saturated; its triode depth grows
+by about 27 mV per 0.1 of ratio. In scratch operating points at 1.41 x, doubling the pull-up at the same
+quiescent current and raising dn by 28 mV each gave it about 35 mV; 3b takes both. With 3b, im3 at ss_hot
+reads -38.7 dBc, tuned at vctl 1.371 V and Q 4.81. Commit 332d3e4 reads -37.6 dBc, tuned at 1.354 V and
+Q 4.75 (`signoff sim ... im3 --corner ss_hot --schematic`; the schematic carries no wiring, and C3 is trimmed
+for the drawn core). 3b also changes `cabuf`, which VCCS B shares.
+
+Outcome: nothing kept; the cells are as at commit 332d3e4. To reach 1.5 at ss_hot, the pull-up needs about
+40 mV more room above x than 3b gives. To reach it at ss_cold, the PMOS side needs more current at the peak,
+or the follower loop needs more gain at 2 MHz. More fold current costs noise at f0, where the fold is a third
+to a half of the power. A faster dn loop lets the cascode amplifier's noise through. Neither was tried.

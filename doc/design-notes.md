@@ -234,7 +234,7 @@ overload_ratio (dc_vccs: the tone level of 1 % THD in VCCS A's z current, over t
 still names the NMOS cascode as the lvt pair it was (`xmcn1`, `xmcn2`, `nfet_01v8_lvt`) in its save line and
 its least-cascode-current line; ngspice stops on the names after printing its figures, so the row reads as
 not measured. The figures below come from the bench with those two names set to `nfet_03v3_nvt`, which
-touches nothing but that print.
+touches nothing but that print. The bench now has those names (commit 916a3ec).
 
 Cause. Operating points of the bench's copy Ao, in a copy of the deck: at ss_hot (1.62 V) dn sits 0.533 V
 below vdd and swings 83 mV peak to peak at 140 mV, 123 mV at 1.5 x. At x's positive peak it falls by up to

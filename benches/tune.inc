@@ -52,20 +52,42 @@ else
   destroy all
   if tn_pa * tn_pb < 0
     let tn_ok = 1
-* 12 halvings of 1.2 V: 0.29 mV
-    while tn_hi - tn_lo > 0.5e-3
-      let tn_mid = (tn_lo + tn_hi)/2
+* false position on the phase (Illinois: an end kept twice has its phase halved), until the phase at the
+* target is within 1e-4 rad (f0 within 1e-5 at Q 4) or the bracket is under 0.5 mV; 30 steps at most.
+* It takes 5 to 7 steps where halving took 12.
+    let tn_ya = tn_pa
+    let tn_yb = tn_pb
+    let tn_side = 0
+    let tn_n = 0
+    let tn_pm = 1
+    while tn_hi - tn_lo > 0.5e-3 and abs(tn_pm) > 1e-4 and tn_n < 30
+      let tn_mid = (tn_lo*tn_yb - tn_hi*tn_ya)/(tn_yb - tn_ya)
       alter vsctl dc = $&tn_mid
       ac lin 1 $&tn_f $&tn_f
       let tn_pm = ph(v(vout)/v(vin))
       destroy all
+      let tn_n = tn_n + 1
       if tn_pm * tn_pa > 0
         let tn_lo = tn_mid
+        let tn_ya = tn_pm
+        if tn_side eq -1
+          let tn_yb = tn_yb/2
+        end
+        let tn_side = -1
       else
         let tn_hi = tn_mid
+        let tn_yb = tn_pm
+        if tn_side eq 1
+          let tn_ya = tn_ya/2
+        end
+        let tn_side = 1
       end
     end
-    let tn_vc = (tn_lo + tn_hi)/2
+    if abs(tn_pm) > 1e-4
+      let tn_vc = (tn_lo + tn_hi)/2
+    else
+      let tn_vc = tn_mid
+    end
   end
 end
 if tn_ok

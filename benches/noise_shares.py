@@ -54,7 +54,7 @@ GROUPS = [
     # offset servo
     (r"xdut\.xgic\.xsv\.(xrf|xcf)", "servo", "prefilter"),
     (r"xdut\.xgic\.xsv\.(xm[1-4]|xmt\d+)", "servo", "transconductor"),
-    (r"xdut\.xgic\.xsv\.(xmd|xms|xrr)", "servo", "start point"),
+    (r"xdut\.xgic\.xsv\.(xmd|xms\d|xrd|xrr)", "servo", "start point"),
 ]
 # both VCCS: pair and class-AB buffer
 for _side in ("a", "b"):

@@ -1,6 +1,6 @@
 * kalma_gyrator startup: bias start-up after supply ramps, the idle supply current, the offset servo's settling
 * Serves the rows startup (startup.ibias_ua, the lesser of two ramps) and supply_current (startup.idd_ma, tt),
-* and prints settle_us, the offset servo's settling after power-up.
+* and prints vos_mv, the output offset, and settle_us, the offset servo's settling after power-up.
 * Sources as benches/ac.sp (vin at vdd/2 through 100 Ohm, vcm through 100 Ohm, vctl through 10 kOhm, rng and qsel
 * through 1 kOhm at CMOS levels, 0.5 pF on vout), but each follows the supply: vdd = {vdd} times a unit ramp ru
 * from 0; vin, vcm, rng and qsel are fixed fractions of vdd, vctl its value times ru.
@@ -18,11 +18,25 @@
 *    of at most 50 ns; idd is within 0.1% of its 70 us value by 50 us at tt), for vctl 0.3, 0.9 and 1.5 V in
 *    both ranges (qsel 0; qsel only switches half of Rq's units, which carry no bias current). The 2 MHz
 *    range at 0.9 V comes from the start-up runs, which count too. Prints idd_ma = the largest. The offset
-*    servo's trim current moves idd by under 1% at tt.
-* 3. Servo settling: 1 MHz range, qsel 0, vctl 0.9 V, a 10 us ramp, then 240 us (steps of at most 50 ns).
-*    settle_us = the time after the ramp's end from which |v(vout) - v(vcm)| stays within 10 mV to the end of
-*    the run, interpolated between steps (0 if it never leaves the band after the ramp). A run still outside
-*    the band within 20 us of its end has not settled in its window, and prints settle_us = 10000.
+*    servo's start replica (three nb units) and its trim, still settling in the window, add about 22 uA (1.8 %)
+*    at tt against the earlier one-unit start diode.
+* 3. Servo settling and output offset: 1 MHz range, qsel 0, vctl 0.9 V, a 10 us ramp, then 500 us (steps of
+*    at most 100 ns, ten a cycle of the resonator's ringing). n6 runs 0.2 to 0.37 V above vcm while the folds'
+*    filtered references come up, 20 to 40 us after the ramp, and the servo, whose small-signal tail has a time
+*    constant near 60 us, then brings vout within 2 mV of its final value 272 us after the ramp at tt, 300 us at
+*    ss_cold and 227 us at ff_hot (schematic). What is left is a static offset, mostly the servo's own (its
+*    weak-inversion pair's output tr sits 0.4 to 0.7 V from its mirror's diode d1): -2.27 mV at tt, -1.46 mV at
+*    ss_cold (0.2 mV of it still the tail), -4.33 mV at ff_hot.
+*    vos_mv = v(vout) - v(vcm) averaged over the run's last 10 us.
+*    settle_us = the time after the ramp's end from which |v(vout) - v(vcm) - vos| stays within 2 mV to the end
+*    of the run, interpolated between steps (0 if it never leaves the band after the ramp). The band is around
+*    the final value, not around vcm, so that the figure is the servo's settling and not its offset; 2 mV is
+*    about the static offset's size and 1.3 % of the 150 mV input range, so a settled output has lost all
+*    but that much of its start-up error. A run whose last entry into the band falls within 100 us of its end
+*    (about 1.7 of the tail's time constants, over which a tail still outside the band would move the last
+*    10 us' mean) has not settled in its window, and prints settle_us = 10000.
+*    The window, 500 us: ss_cold, the slowest corner, settles at 300 us and must then hold 100 us, which leaves
+*    100 us for mismatch and the drawn core (8.7 min for the whole bench at tt on one thread, 9.3 at ss_cold).
 * Averages are over the transient's samples in the window.
 * Every per-run value is reset before its transient, and each plot is destroyed after use.
 * the top cell from its schematic; signoff supplies the cells below it, the gic as drawn and extracted
@@ -151,9 +165,11 @@ echo "idd_ma = $&su_iddmax"
 
 * 8: servo settling after a 10 us ramp, 1 MHz range, vctl 0.9 V
 let su_settle = 1e4
-let su_band = 0.01
+let su_vos = 0
+let su_band = 2e-3
 let su_ramp = 10e-6
-let su_hold = 20e-6
+let su_hold = 100e-6
+let su_tend = 510e-6
 alter eu1 gain = 0
 alter eu100 gain = 0
 alter eu10 gain = 1
@@ -163,15 +179,19 @@ alter ectl gain = 0.9
 destroy all
 delete all
 save vout vcm
-tran 50n 250u 0 50n
-let su_e = abs(v(vout) - v(vcm))
-let su_n = length(su_e)
+tran 100n $&su_tend 0 100n
+let su_v = v(vout) - v(vcm)
+let su_n = length(su_v)
+* the final value: the mean over the last 10 us
+let su_w = (time ge time[su_n - 1] - 10e-6)
+let su_vos = mean(su_v*su_w)/mean(su_w)
+let su_e = abs(su_v - su_vos)
 let su_out = (su_e gt su_band) * (time ge su_ramp)
 * index of the last step outside the band after the ramp
 let su_k = vecmax(su_out * vector(su_n))
 if vecmax(su_out) eq 0
   let su_settle = 0
-  echo "startup settle: within 10 mV of vcm from the ramp's end on"
+  echo "startup settle: within 2 mV of the final value from the ramp's end on"
 else
   if su_k < su_n - 1
     let su_t1 = time[su_k]
@@ -188,8 +208,9 @@ else
     echo "startup settle: still outside the band at the run's end"
   end
 end
-let su_last = (v(vout)[su_n - 1] - v(vcm)[su_n - 1])*1e3
-echo "startup settle: vout - vcm at the run's end $&su_last mV"
+let su_vos = su_vos*1e3
+echo "startup settle: vout - vcm over the last 10 us $&su_vos mV"
+echo "vos_mv = $&su_vos"
 echo "settle_us = $&su_settle"
 .endc
 .end

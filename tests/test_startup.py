@@ -1,7 +1,7 @@
 """Tests of the startup bench's figures, in ngspice: benches/startup.sp runs as it is on a stand-in for
 kalma_gyrator and for the kit's nfet_01v8 (tests/cases/startup_standin.sp), whose bias line, supply
 current and output have closed forms: the lesser core copy of the two ramps, the largest idle current of
-the states, and the servo's settling time."""
+the states, the output offset and the servo's settling time to within 2 mV of it."""
 
 import math
 
@@ -15,14 +15,15 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "startup.sp"
 TOP = ".include $ROOT/cells/kalma_gyrator.spice\n"    # the bench's top cell; the stand-in replaces it
 STANDIN = ROOT / "tests" / "cases" / "startup_standin.sp"
-FIGURE = re.compile(r"^(ibias_ua|idd_ma|settle_us) = (\S+)\s*$", re.M)
+FIGURE = re.compile(r"^(ibias_ua|idd_ma|vos_mv|settle_us) = (\S+)\s*$", re.M)
+NAMES = {"ibias_ua", "idd_ma", "vos_mv", "settle_us"}
 VDD = 1.8
 K, VT = 50e-6, 0.4
 STATES = [(vctl, high) for vctl in (0.3, 0.9, 1.5) for high in (True, False)]
 
 
-def run(**params):
-    netlist = STANDIN.read_text()
+def run(standin=None, **params):
+    netlist = STANDIN.read_text() if standin is None else standin
     for name, value in params.items():
         netlist, count = re.subn(rf"^\.param {name} = \S+$", f".param {name} = {value:g}", netlist, flags=re.M)
         assert count == 1, name
@@ -31,7 +32,7 @@ def run(**params):
         (Path(folder) / "run.sp").write_text(deck)
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
-    if done.returncode or len(figures) != 3:
+    if done.returncode or set(figures) != NAMES:
         raise RuntimeError(f"ngspice exited {done.returncode}:\n{done.stdout[-3000:]}")
     return figures
 
@@ -44,12 +45,18 @@ def idd_ma(g0, g1, g2):
     return 1e3 * max(VDD * (g0 + g1 * vctl + g2 * high) for vctl, high in STATES)
 
 
-RAMP_US, BAND, NEVER = 10.0, 0.01, 10000.0
+RAMP_US, END_US, BAND, NEVER = 10.0, 510.0, 0.002, 10000.0
 
 
-def settle_us(amplitude, tau_us, t0_us=10.0, offset=0.0):
-    """Time after the ramp at which vcm + offset + amplitude exp(-(t - t0)/tau) enters the 10 mV band."""
-    return t0_us + tau_us * math.log(abs(amplitude) / (BAND - offset * math.copysign(1, amplitude))) - RAMP_US
+def tail_mean(amplitude, tau_us, t0_us=10.0):
+    """Mean of amplitude exp(-(t - t0)/tau) over the run's last 10 us."""
+    return amplitude * tau_us / 10.0 * (math.exp(-(END_US - 10.0 - t0_us) / tau_us) - math.exp(-(END_US - t0_us) / tau_us))
+
+
+def settle_us(amplitude, tau_us, t0_us=10.0):
+    """Time after the ramp at which vcm + OFS + amplitude exp(-(t - t0)/tau) enters the 2 mV band around its mean
+    over the last 10 us (OFS drops out)."""
+    return t0_us + tau_us * math.log(abs(amplitude) / (BAND + abs(tail_mean(amplitude, tau_us, t0_us)))) - RAMP_US
 
 
 class Startup(unittest.TestCase):
@@ -75,37 +82,56 @@ class Startup(unittest.TestCase):
 
 class Settling(unittest.TestCase):
     def test_settling_time(self):
+        # 10 + 20 ln 50 and 10 + 40 ln 50 us after the ramp: 78.2 and 156.5 us
         for tau in (20, 40):
             figures = run(A=0.1, TAU=tau * 1e-6)
-            self.assertAlmostEqual(figures["settle_us"], settle_us(0.1, tau), delta=0.1)
+            self.assertAlmostEqual(figures["settle_us"], settle_us(0.1, tau), delta=0.2)
+            self.assertAlmostEqual(figures["vos_mv"], 0.0, delta=0.01)
 
     def test_either_sign(self):
         figures = run(A=-0.1, TAU=20e-6)
-        self.assertAlmostEqual(figures["settle_us"], settle_us(-0.1, 20), delta=0.1)
+        self.assertAlmostEqual(figures["settle_us"], settle_us(-0.1, 20), delta=0.2)
 
-    def test_offset_inside_the_band_in_both_signs(self):
-        # 5 mV left over narrows the band on its own side: 10 + 20 ln 20 us, or 10 + 20 ln(100/15) us
-        for offset in (0.005, -0.005):
+    def test_offset_in_both_signs(self):
+        # a static offset is printed as vos_mv and leaves the settling, measured around it, unchanged
+        for offset in (0.008, -0.008):
             figures = run(A=0.1, TAU=20e-6, OFS=offset)
-            self.assertAlmostEqual(figures["settle_us"], settle_us(0.1, 20, offset=offset), delta=0.1)
+            self.assertAlmostEqual(figures["vos_mv"], offset * 1e3, delta=0.02)
+            self.assertAlmostEqual(figures["settle_us"], settle_us(0.1, 20), delta=0.2)
+
+    def test_tail_left_at_the_end(self):
+        # tau 100 us: 0.68 mV of the tail is left in the last 10 us; vos_mv carries it and the band moves with it
+        tau = 100
+        figures = run(A=0.1, TAU=tau * 1e-6, OFS=-0.003)
+        self.assertAlmostEqual(figures["vos_mv"], -3 + 1e3 * tail_mean(0.1, tau), delta=0.02)
+        self.assertAlmostEqual(figures["settle_us"], settle_us(0.1, tau), delta=0.5)
 
     def test_the_last_exit_counts(self):
-        # a 1 us excursion at 150 us, long after the decay has entered the band
-        for bump in (0.02, -0.02):
-            figures = run(A=0.1, TAU=20e-6, BUMP=bump, TB=150e-6)
-            self.assertAlmostEqual(figures["settle_us"], 151 - RAMP_US, delta=0.1)
+        # a 1 us excursion of 5 mV at 300 us, long after the decay has entered the band
+        for bump in (0.005, -0.005):
+            figures = run(A=0.1, TAU=20e-6, BUMP=bump, TB=300e-6)
+            self.assertAlmostEqual(figures["settle_us"], 301 - RAMP_US, delta=0.2)
 
     def test_inside_the_band_from_the_ramp_on(self):
-        self.assertEqual(run(A=0.005)["settle_us"], 0.0)
+        figures = run(A=0.001, OFS=0.01)
+        self.assertEqual(figures["settle_us"], 0.0)
+        self.assertAlmostEqual(figures["vos_mv"], 10.0, delta=0.02)
 
     def test_never_settles(self):
-        self.assertEqual(run(OFS=0.02)["settle_us"], NEVER)
-        self.assertEqual(run(SINE=0.02)["settle_us"], NEVER)
+        self.assertEqual(run(SINE=0.005)["settle_us"], NEVER)
 
-    def test_entering_the_band_at_the_window_end_fails(self):
-        # enters at 240 us, 10 us before the run ends: too late to show that it stays
-        figures = run(A=0.1, TAU=230e-6 / math.log(10))
+    def test_entering_the_band_near_the_window_end_fails(self):
+        # tau 150 us: enters the band around the last 10 us' mean 70 us before the run's end, within the 100 us
+        # it must hold for
+        self.assertAlmostEqual(settle_us(0.1, 150) + RAMP_US, 440.0, delta=0.5)
+        figures = run(A=0.1, TAU=150e-6)
         self.assertEqual(figures["settle_us"], NEVER)
+
+    def test_garbled_stand_in_fails(self):
+        # a stand-in cut off before its output: ngspice stops and no figure may be read
+        netlist = STANDIN.read_text()
+        with self.assertRaises(RuntimeError):
+            run(standin=netlist[:netlist.index("bout vout")])
 
 
 if __name__ == "__main__":

@@ -202,3 +202,21 @@ a tuned f0 goes as R_poly C_MIM, which is largest at ss_cold: the spread is stru
 width (two 100 um devices a side) cut the span from 0.033 to 0.029 (scratch runs, not kept); C3 alone only
 moves the span. A follower biased from the tuning current, whose gm tracks the resistors' conductance,
 would make the lag a capacitance ratio; it was not tried. The row gates nothing and stays listed.
+
+## Servo settling: vout not within 10 mV of vcm in 240 us after power-up
+The startup bench printed settle_us = 10000 at every corner, vout 14.7 mV below vcm at the run's end at tt
+(`signoff sim ... startup --schematic`, commit 332d3e4). A 2 ms transient of the same state (tt, 1 MHz range,
+vctl 0.9 V, schematic) settles to -2.23 mV, the operating point's value: n6 swings to +0.2 V above vcm 35 us
+after the 10 us ramp while the folds' filtered references come up (+0.3 V even with the trim at its final
+value), to -60 mV at 115 us, then decays with a time constant near 60 us, within 10 mV of vcm 268 us after
+the ramp and within 2 mV of its final value 347 us after it. Neither tr nor the integrator rails (tr 0.87 to
+1.42 V, trim 0 to 12 uA of its 0 to 20 uA). Two causes. The start diode, a bare lvt W/L 5/1 um on one nb
+unit, had been sized for the bare 8/1 um trim source; since the folds became degenerated units the trim
+source is one of them, which the diode's gate voltage opens to about 3 uA instead of 1.6 units, so the servo
+first had to wind tr down by 0.28 V. And the degenerated trim source has about 45 uS against about 150 uS,
+so the servo's loop gain, and its settling, are about 3.5 times slower than when the bench read 19 to 39 us.
+The start diode is now a copy of the trim source (16/2 um on 17.3 um of high_po) on three nb units, which
+starts the trim at 1.5 units; the loop is left as the stability bench's servo margins set it. The residual is
+a static offset, mostly the servo's own (its pair's output tr sits 0.4 to 0.7 V from its mirror's diode), so
+the bench now prints it as vos_mv and measures settle_us within 2 mV of it: -2.27 mV and 272 us at tt,
+-1.46 mV and 300 us at ss_cold, -4.33 mV and 227 us at ff_hot (schematic).

@@ -41,9 +41,9 @@ GROUPS = [
     # MOS resistors, each unit with its half-2 switches
     (r"xdut\.xrq\d\..+", "MOS resistors", "Rq"),
     (r"xdut\.xgic\.xr2[ab]\..+", "MOS resistors", "R2"),
-    (r"xdut\.xgic\.xr3[ab]\..+", "MOS resistors", "R3"),
-    (r"xdut\.xgic\.xr4[ab]\..+", "MOS resistors", "R4"),
-    (r"xdut\.xgic\.xr6[ab]\..+", "MOS resistors", "R6"),
+    (r"xdut\.xgic\.xr3\d[ab]\..+", "MOS resistors", "R3"),
+    (r"xdut\.xgic\.xr4\d[ab]\..+", "MOS resistors", "R4"),
+    (r"xdut\.xgic\.xr6\d[ab]\..+", "MOS resistors", "R6"),
     # level-shift followers, one a node
     (r"xdut\.(xfin|xfq\d)\..+", "level-shift followers", r"follower \1"),
     (r"xdut\.xgic\.(xf\w+)\..+", "level-shift followers", r"follower \1"),

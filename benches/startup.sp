@@ -72,6 +72,8 @@ erep drv 0 vdd 0 0.5
 vrep drv drep 0
 xrep drep xdut.nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
+* KLU: as the default solver, about twice as fast on the extracted core (no .noise here)
+.options klu
 .control
 * const-plot vectors, made before any analysis so that they outlive every plot
 let su_ib = 0

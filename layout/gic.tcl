@@ -703,14 +703,19 @@ proc vccs_gnd_cell {} {
 
 #################################################################################################
 # zservo: the offset servo. Prefilter (1.19 MOhm snake, 60/8 gate capacitor), weak-inversion pair,
-# ten-device tail stack, start-up diode with its 1.1 MOhm filter, and the two 44 um MIMs.
+# ten-device tail stack, start point with its 1.1 MOhm filter, and the two 44 um MIMs. The start point
+# is a copy of VCCS A's trim source: the same lvt 16/2 unit and 17.3 um high_po source resistor from the
+# same generators, both upright, the resistor beside the unit in the pmos row (as vccs_pair's mirror
+# resistors stand); its three nb units (xms1-3) are fingers of one device.
 #################################################################################################
 proc zservo_cell {} {
     newcell zservo
     array set C0 {vss -1400 ch -1520 t -1640 tn -1760 d1 -1880 tr -2000 s -2120 sf -2240 tnf -2360}
-    array set C1 {nb 5800 sf 5920 r 6040 d1 6280 tr 6400 tn 6520 vdd 6640}
-    array set C2 {d1 8600 tn 8720}
-    set R2 7600
+    array set C1 {nb 5800 sf 5920 r 6040 d1 6280 tr 6400 tn 6520 vdd 6640 sd 6760}
+    # the pmos row stands 2.5 um over the channel under it and 2.5 um under the one over it, as
+    # xrd's 23 um ring needs (its pads 10.7 um from its centre)
+    set R2 9260
+    array set C2 {d1 11760 tn 11880 vdd 12000}
     # tail stack xmt1..10 (0.42/8 on nb), t - t1 - ... - t9 - vss, inner nodes in pieces on one track
     mos xmt1 nfet_01v8 0.42 8 1 0 0
     set P [expr {[lindex $::D(xmt1) 7 2] - [lindex $::D(xmt1) 7 0] + 80}]
@@ -722,7 +727,7 @@ proc zservo_cell {} {
     }
     unset ::TR($C0(ch))
     set ::RX [expr {9*$P + [lindex $::D(xmt1) 7 2] + 300}]
-    mos xms nfet_01v8 2 2 1 + 0;            sd xms 0 $C0(vss); sd xms 1 $C0(tn); gate xms $C1(nb); body xms $C0(vss)
+    mos xms nfet_01v8 2 2 3 + 0;  strips xms 3 $C0(vss) $C0(tn); gate xms $C1(nb); body xms $C0(vss)
     mos xcf nfet_01v8 10 8 6 + 0; strips xcf 6 $C0(vss) $C0(vss); gate xcf $C1(sf); body xcf $C0(vss)
     set ::RX [expr {$::RX + 200}]
     mos xm1 nfet_05v0_nvt 2 8 1 + 0; sd xm1 0 $C0(t); sd xm1 1 $C0(d1); gate xm1 $C1(sf); body xm1 $C0(vss)
@@ -732,10 +737,13 @@ proc zservo_cell {} {
     res xrf res_high_po_0p35 0.35 [seg 1200 48] + 2600 48; rend xrf lo $C0(s); rend xrf hi $C0(sf)
     res xrr res_high_po_0p35 0.35 [seg 1100 44] + 2600 44; rend xrr lo $C0(tn); rend xrr hi $C0(tnf)
     set x $::RX
-    # pmos row: mirror xm3 (diode) and xm4 (lvt 1/4), start-up diode xmd (lvt 5/1)
+    # pmos row: mirror xm3 (diode) and xm4 (lvt 1/4), start point xmd (lvt 16/2, diode) on its source
+    # resistor xrd (low pad on sd under the row, high pad on vdd over it), clear of xmd's well
     mos xm3 pfet_01v8_lvt 1 4 1 0 $R2;    sd xm3 0 $C1(d1); sd xm3 1 $C1(vdd); gate xm3 $C2(d1); body xm3 $C1(vdd)
     mos xm4 pfet_01v8_lvt 1 4 1 1600 $R2; sd xm4 0 $C1(tr); sd xm4 1 $C1(vdd); gate xm4 $C2(d1); body xm4 $C1(vdd)
-    mos xmd pfet_01v8_lvt 5 1 1 3400 $R2; sd xmd 0 $C1(tn); sd xmd 1 $C1(vdd); gate xmd $C2(tn); body xmd $C1(vdd)
+    mos xmd pfet_01v8_lvt 16 2 1 3400 $R2; sd xmd 0 $C1(sd); sd xmd 1 $C1(tn); gate xmd $C2(tn); body xmd $C1(vdd)
+    set ::RX [expr {$::RX + 300}]
+    res xrd res_high_po_0p35 0.35 17.3 + $R2; rend xrd lo $C1(sd); rend xrd hi $C2(vdd)
     # MIMs, 44 x 44 um, right of the snakes: xcr tnf (top) to vdd, xci tr (top) to tnf
     set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 44 l 44 nx 1 ny 1]
     load zservo
@@ -753,6 +761,7 @@ proc zservo_cell {} {
     link [expr {$xs+200}] $C0(tr) $C1(tr)
     link [expr {$xs+400}] $C0(tn) $C1(tn) $C2(tn)
     link [expr {$xs+600}] $C0(sf) $C1(sf)
+    link [expr {$xs+800}] $C1(vdd) $C2(vdd)
     stubs zservo -2600 -800 s $C0(s) r $C1(r) tr $C1(tr) vdd $C1(vdd) vss $C0(vss) nb $C1(nb)
     flush
 }

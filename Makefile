@@ -68,8 +68,20 @@ unit: $(VENV)/ready
 	$(PYTHON) -m unittest discover -s tests -v
 
 # every configuration runs; the target fails if any of them fails (signoff/gic.toml reads the core's GDS)
+# They run side by side (the whole filter on six cores, the others on one each, so that the core's and the
+# headroom tables' short runs fill the whole filter's tail), each into its own log, printed in turn.
 signoff: $(VENV)/ready gds
-	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cores=1; [ $$config = $(CONFIG) ] && cores=6; \
+	    ( $(SIGNOFF) run $$config -j $$cores > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat build/signoff_$$name.log; \
+	    [ "$$(cat build/signoff_$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build spec

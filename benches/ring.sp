@@ -1,42 +1,41 @@
-* kalma_gyrator ring: decay of the whole resonator's ringing after a step at vin, from power-up
+* kalma_gyrator ring: decay of the whole resonator's ringing after a step at vin
 * Serves the row no_oscillation (ring.decay_db, the least over the states; 0 or less fails it).
-* Six states, each its own transient from a supply ramp:
+* Six states, each its own transient from the operating point:
 *   1 MHz range, vctl 0.3 and 1.5 V; 2 MHz range, Q 4 and Q 8 (qsel), vctl 0.3 and 1.5 V.
 *   In the 1 MHz range qsel is not run: the decode sets Rq's enable to rng and not qsel, so with rng = 0 both
 *   qsel levels give the same circuit (qsel drives one gate of the NOR and nothing else).
 * Sources as benches/ac.sp (vin at vdd/2 through 100 Ohm, vcm through 100 Ohm, vctl through 10 kOhm, rng and qsel
-* through 1 kOhm at CMOS levels, 0.5 pF on vout), but each follows the supply: vdd ramps from 0 V in 10 us; vin,
-* vcm, rng and qsel are fixed fractions of vdd; vctl is its state's value times a unit ramp on the same edge.
+* through 1 kOhm at CMOS levels, 0.5 pF on vout), written as fractions of vdd (vin, vcm, rng, qsel) and vctl as its
+* state's value times a unit source. Power-up is the startup bench's: this one starts each state from its DC
+* operating point, which the ac bench's tuning also starts from.
 * Per state:
-* 1. AC at the state's operating point (its DC values are the ramps' ends): f0 = the peak of |vout/vin| over
+* 1. AC at the state's operating point: f0 = the peak of |vout/vin| over
 *    20 kHz..50 MHz, 50 points a decade, which only sizes the transient (f0 runs 0.14..4.1 MHz over the states
 *    at tt, ss_cold and ff_hot). A peak at either end of the sweep gives f0 = 1 MHz and a note.
-* 2. Transient, ramp 0..10 us, step of 20 mV at vin at 100 us (10 ns edge), on to 100 us + 26 periods; steps of
-*    at most a 40th of a period (between 1 and 40 ns). 90 us after the ramp the bias (start-up and its 47 kHz
-*    filter) has settled, by 40 us at tt, and the offset servo has pulled the core to vcm: its integrator
-*    starts at vdd and slews at its 26 nA tail into 4 pF (6.5 mV/us), so in the 1 MHz range at vctl 0.3 the
-*    core sits 0.2 V off vcm until about 55 us at tt and 95 us at ss_cold; elsewhere the core is within 35 mV
-*    of vcm by 40 us. The servo settles fully 150..250 us after power-up, which this bench does not wait for.
+* 2. Transient from the operating point, a step of 20 mV at vin at 25 us (10 ns edge), on to 25 us + 26 periods;
+*    steps of at most a 40th of a period (between 1 and 40 ns). 25 us holds the window before the step (two
+*    periods, 14 us at the lowest f0, 0.14 MHz) with room. It started 100 us after a supply ramp until the
+*    core was drawn: most of each run was then the power-up at the ringing's step size.
 * 3. Measure hp = v(vout) - v(vcm) through an ideal first-order high-pass at f0/8 (a bench probe, no load): a
 *    linear drift becomes a constant, the ringing passes within 1%. Amplitude = half the peak-to-peak of hp
 *    over two periods: a0 just before the step, a1 just after it, a2 24 periods after a1's start.
-*    decay = 20 log10(a1/a2), 8.7 pi 24/Q dB for a ringing of pole Q: 20 dB holds up to Q = 33. Power-up
-*    ringing left at the step is the same mode and decays at the same rate, so it does not bias the ratio.
+*    decay = 20 log10(a1/a2), 8.7 pi 24/Q dB for a ringing of pole Q: 20 dB holds up to Q = 33.
 *    decay = min(decay, 0) if a2 >= a1/2: a ringing that loses less than 6 dB cannot be told from a standing
 *    oscillation that the step disturbs; a growing one is negative anyway.
 *    decay = 0 if vout or xgic's n3, n4, n5, n6 strays more than 0.2 V from vcm over a0's window.
 * Every per-state value is reset before its analyses, and each plot is destroyed after use.
-* Run time: about 3.6 minutes at tt and ss_cold, 3.1 at ff_hot, most of it in the two states near 3.5 MHz.
+* Run time: 6.5 minutes at tt on the extracted core, against about 20 from a supply ramp, whose slow servo
+* tail also set a floor under a2 (31.9 dB at tt where the operating point gives 68.9 dB).
 * the top cell from its schematic; signoff supplies the cells below it, the gic as drawn and extracted
 .include $ROOT/cells/kalma_gyrator.spice
 xdut vin vout vcm vctl rng qsel vdd vss kalma_gyrator
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vdd vdd 0 dc {vdd}
 vss vss 0 0
-* unit ramp for vctl, on the supply's edge
-vramp ru 0 dc 1 pwl(0 0 10u 1)
-* input at the common-mode level, 100 Ohm source; the 20 mV step at 100 us, 10 ns edge; ac 1 for the f0 search
+* unit source for vctl
+vramp ru 0 dc 1
+* input at the common-mode level, 100 Ohm source; the 20 mV step at 25 us, 10 ns edge; ac 1 for the f0 search
 ein src1 0 vdd 0 0.5
-vstep src src1 dc 0 ac 1 pwl(0 0 100u 0 100.01u 20m)
+vstep src src1 dc 0 ac 1 pwl(0 0 25u 0 25.01u 20m)
 rsrc src vin 100
 ecm cm0 0 vdd 0 0.5
 rcm cm0 vcm 100
@@ -63,7 +62,7 @@ let rg_decay = 0
 let rg_f0 = 0
 let rg_t0 = 0
 let rg_tmax = 0
-let rg_ts = 100e-6
+let rg_ts = 25e-6
 let rg_t2 = 0
 let rg_tstop = 0
 let rg_a0 = 0
@@ -139,7 +138,7 @@ foreach rg_case 1 2 3 4 5 6
     echo "ring $rg_tag: no peak inside 20 kHz..50 MHz in the AC, transient sized for 1 MHz"
   end
   destroy all
-* 2. transient from power-up
+* 2. transient from the operating point
   let rg_t0 = 1/rg_f0
   let rg_tmax = rg_t0/40
   if rg_tmax > 40e-9

@@ -113,8 +113,9 @@ Second review
        loss is a dA + (a + 1/a) dB, 4.5 d at a = 2, so 40 dB of loop gain costs 0.045 of 1/Q.
      - high
      - The term is in the Q budget. The C3 cancellation absorbs the part that is the same in both ranges.
-     - ``q_1m``, ``q_2m`` and the stability bench's ``a0_*`` figures. Fixed another way. The followers' DC loop gain is 32 to 35 dB over the corners
-       (``benches/dc_vccs.sp``), so the term is 0.08 to 0.11 of 1/Q_L. It does not depend on f0 or the
+     - ``q_1m``, ``q_2m`` and the stability bench's ``a0_*`` figures. Fixed another way. The followers' DC loop gain is 38 to 44 dB over the corners and
+       crossings (``benches/dc_vccs.sp``, schematic, after the noise redesign), so the term is 0.03 to
+       0.06 of 1/Q_L. It does not depend on f0 or the
        range, and neither does C3's -a C3/C5, which cancels it with the lag terms, so q_1m and q_2m are met
        at every corner. Its spread over the corners, about 0.03, is a large part of the Q spread. A
        regulated-cascode output on the pair is the way to shrink it and has not been tried.
@@ -143,7 +144,7 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
        references, scaled with the range, a class-AB buffer whose pull-down gate follows through a
        capacitor, bias-line capacitors that keep their value. The new plan went before one fresh reviewer
        first (PR-1 to PR-6 below).
-     - ``noise_1m``, ``noise_2m`` (ac bench) at every corner. Met: @NOISE@.
+     - ``noise_1m``, ``noise_2m`` (ac bench) at every corner. Met: 58.0 (ss_cold) to 84.6 uV (ff_hot) in the 1 MHz range and 68.7 to 99.6 uV in the 2 MHz range (the whole run of commit 1b15eaf, extracted core); on the schematic 65.2 / 78.9 uV at tt (commit 52175ee), under the 112 uV kept for extraction.
        Shares in ``doc/noise-budget.md``.
    * - FC-2
      - The tuning current has a 3.5 % sigma over 40 bias cells at ss_cold (the lvt vctl mirror 3.1 %);
@@ -152,21 +153,21 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
      - A degenerated PMOS mirror and native followers on vctl into a 34 kOhm converter resistor; the
        tuning current's sigma is near 1 %.
      - ``benches/dc_bias.sp`` (own block bench, its tests in ``tests/test_dc_bias.py``), and the
-       ``matching`` row with the own sigma rows ``f0_sigma_1m``, ``f0_sigma_2m`` at ss_cold. @MATCH@
+       ``matching`` row with the own sigma rows ``f0_sigma_1m``, ``f0_sigma_2m`` at ss_cold. matching: 28 of 30 at ss_cold, met at its limit; f0 sigma @F0SIG@ (own 1.25 %, missed, listed); Q sigma @QSIG@ (met).
    * - FC-3
      - A level-shift follower's shift has a 4.6 mV sigma against 168 mV of overdrive; the nine followers
        give 1.1 to 1.5 % of f0.
      - high
      - A symmetric follower: two native 10/4 units a side, a 1:1 lvt mirror of four 8/2 units a side.
      - ``benches/dc_lsfol.sp`` (own block bench, ``tests/test_dc_lsfol.py``) and the same matching rows.
-       @MATCH@
+       matching: 28 of 30 at ss_cold, met at its limit; f0 sigma @F0SIG@ (own 1.25 %, missed, listed); Q sigma @QSIG@ (met).
    * - FC-4
      - VCCS A's PMOS fold is nearly used up at the test level: 9.2 uA of 83 uA left at 140 mV peak, cut
        off at 196 mV; dc_vccs loaded x with half the real current.
      - high
      - Folds of 18 and 19 units of 10 uA in the 2 MHz range (half switched off in the 1 MHz range, which
        carries half the current), a class-AB output stage; dc_vccs loads A as the circuit does.
-     - @OVERLOAD@
+     - Own row ``overload_ratio`` (dc_vccs, VCCS A loaded as in the gic at 2 MHz, schematic): 1.785 at tt, 2.52 at ff_cold, 1.71 at ff_hot; 0.995 at ss_hot and 1.318 at ss_cold miss 1.5 and are listed with three attempts (``doc/design-notes.md``).
    * - FC-5
      - MOS capacitors biased below threshold: the servo's integrator was 0.88 pF instead of 4 pF, its loop
        had 37.6 to 39.6 degrees and no bench measured it; the pb line's pole sat near 200 kHz.
@@ -174,24 +175,24 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
      - MIM integrator started from a replica of the trim source; every MOS capacitor now sits in
        inversion (its gate 0.5 V or more from its channel), stated beside it.
      - Own row ``pm_servo`` from the stability bench (servo group, both ranges, tuned and at vctl 0.3 and
-       1.5 V). Met: @SERVO@ The startup bench prints ``settle_us``: @SETTLE@
+       1.5 V). Met: 86.8 deg (ff_cold) or more (the whole run of commit 1b15eaf, extracted core). The startup bench prints ``settle_us``: vout within 2 mV of its final value 272 us after the supply ramp at tt, 300 us at ss_cold and 227 us at ff_hot, and ``vos_mv``, the output offset, -2.3, -1.5 and -4.3 mV (schematic, commit 52175ee). The servo's start point was fixed to a copy of the trim source.
    * - FC-6
      - Q depends on n5's and n6's shunt capacitance once drawn: 4 Cp/C5 and 2 Cp/C5 in 1/Q.
      - medium
      - Placement at C5's top plate, C3 retrimmed from the extraction, n5 and n6 reported.
-     - @LAYOUT@
+     - ``signoff/gic.toml``: DRC, LVS, extraction and the planted fault pass. Extracted n5 107 fF and n6 424 fF to vss; C3 retrimmed from them. The whole filter's q rows read 3.66 to 4.22 on the extracted core (met). The core's own row gic_inv_q reads -0.0248 at ss_cold against its -0.022 bound and is listed.
    * - FC-7
      - Supply rejection at f0 about 12 dB (tt, 2 MHz range), printed nowhere.
      - medium
      - Printed by the ac bench in both ranges as own rows ``psrr_1m`` and ``psrr_2m``.
-     - @PSRR@
+     - ``psrr_1m`` 10.6 (ff_hot) to 12.5 dB, met; ``psrr_2m`` 4.39 dB at ff_hot and 4.59 dB at ff_cold, under the own 5 dB bar, listed (the whole run of commit 1b15eaf, extracted core).
    * - FC-8
      - IM3 margin 0.4 dB at ff_cold; extraction adds loss and swing.
      - high
      - -43 dBc at every corner on the schematic as the project's aim. The new impedance level first read
        -39.9 dBc at ff_cold: the MOS resistors near the edge of triode (``doc/design-notes.md``). R3, R4 and
        R6 are now four stages each.
-     - ``im3`` at every corner. @IM3@
+     - ``im3`` at every corner. -58.1 at tt, -44.3 at ss_cold, -40.04 at ss_hot, -46.6 at ff_cold, -65.1 dBc at ff_hot (the whole run of commit 1b15eaf, extracted core): the locked -40 dBc is met, the -43 dBc aim missed at ss_hot, where VCCS A's pull-up runs out of room (see FC-4).
 
 Review of the plan for the new current followers
 ------------------------------------------------
@@ -214,14 +215,14 @@ had only the specification and the plan. Findings and where they stand:
      - high
      - Pull-down of four 100/0.35 um lvt devices (0.505 V at 90 uA, ss, -20 C); its gate follows the buffer's
        input through 2.2 pF, so the battery sets only its DC.
-     - ``gate_room`` of the headroom table at every locked extreme corner and the crossings. @GATEROOM@
+     - ``gate_room`` of the headroom table at every locked extreme corner and the crossings. 109.1 mV at ss_cold, 121.7 mV at ss_cold_lowr and 130.4 mV at ss_hot: missed, listed (``doc/headroom.md``; the table runs on the schematic, whose swings are now larger than the extracted filter's).
    * - PR-2
      - Fold headroom: vdd - dn near 0.45 V at 1.62 V must hold the degenerated PMOS fold and leave the
        pull-up and the cascode their Vdsat.
      - high
      - Degeneration drop 0.18 V, lvt units, dn's reference r made of the same resistor and line so that it
        tracks the drops.
-     - ``sat_margin`` of the headroom table. @SATMARGIN@
+     - ``sat_margin`` of the headroom table. Missed at every corner of the table (schematic): VCCS A's pull-up, cascode amplifier pair and trim source, the bias cell's floor diode; listed, with the table's caveat (``doc/headroom.md``).
    * - PR-3
      - The paper budget's noise factors are textbook ones; the kit's models give more thermal and flicker
        noise, so the 75 uV estimate is optimistic.
@@ -233,13 +234,13 @@ had only the specification and the plan. Findings and where they stand:
        the fold's headroom are set there, not at tt.
      - medium
      - Headroom checked at ss_cold_lowr; noise at every corner.
-     - ``sat_margin`` at ss_cold_lowr, noise rows. @LOWR@
+     - ``sat_margin`` at ss_cold_lowr, noise rows. ``sat_margin`` -61.5 mV at ss_cold_lowr (A's cascode amplifier pair xmpa), listed; noise met.
    * - PR-5
      - VCCS B carries 1.118 v(p)/X (|1 + j/2| at a = 2), more than A's v(p)/X: its buffer must be sized for
        it, not for A's current.
      - medium
      - B's buffer is the same class-AB cell with its drains on the rails.
-     - ``im3`` at every corner; B's devices in the headroom table (``margin_vccs_b_mv``). @IM3B@
+     - ``im3`` at every corner; B's devices in the headroom table (``margin_vccs_b_mv``). ``im3`` met at every corner (see FC-8); ``margin_vccs_b_mv`` 9.7 mV (ss_cold_lowr) to 244.9 mV, under 50 mV at five corners of the table, listed under ``sat_margin``.
    * - PR-6
      - Smaller items: the pull-down's gate capacitance hangs on n6 through the coupling capacitor; the
        battery current must charge it; the 40.5 pF array's area; the f0 sigma budget of 1.3 % leaves little
@@ -247,4 +248,4 @@ had only the specification and the plan. Findings and where they stand:
      - low
      - Coupling capacitor sized against the gate; battery 10 uA; C5 as stacked m3_1/m3_2 pairs (half the
        area); followers matched (FC-3).
-     - ``pm_vccs_a`` (stability), the sigma rows of the matching run. @PR6@
+     - ``pm_vccs_a`` (stability), the sigma rows of the matching run. ``pm_vccs_a`` 51.4 deg (ff_hot) or more (the whole run of commit 1b15eaf, extracted core); f0 sigma, see FC-2.

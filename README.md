@@ -64,55 +64,37 @@ of every unit off.
 
 ## Results
 
-Every locked row of the specification, with its limit, the figure at tt and the worst figure over the
-five corners (tt; ss_cold and ss_hot at 1.62 V; ff_cold and ff_hot at 1.98 V; -20 and 85 C). All figures
-come from the schematic, with the gic's estimated wire loads, in the whole run `signoff run
-signoff/kalma_gyrator.toml`. The gic core is now drawn and extracted (see Layout); its wire loads are gone
-from `cells/gic.spice`, and the whole filter's configuration does not use the extracted core yet.
+The table holds every row of `signoff/kalma_gyrator.toml` (the locked rows, then the project's own),
+`signoff/headroom.toml` and `signoff/gic.toml`, at every corner that runs it. @RUNS@
 
-| Row | Limit | tt | Worst (corner) | Status |
-|---|---|---|---|---|
-| tune_vc_1m | 0.3 to 1.5 V | 0.938 V | 1.181 V (ss_hot) | met |
-| tune_f0_1m | ±1 % | 0.17 % | 0.20 % (ff_hot) | met |
-| tune_vc_2m | 0.3 to 1.5 V | 0.965 V | 1.247 V (ss_hot) | met |
-| tune_f0_2m | ±1 % | 0.16 % | 0.20 % (ff_hot) | met |
-| q_1m | 3.6 to 4.4 | 4.06 | 3.82 (ff_hot) | met |
-| q_2m | 3.6 to 4.4 | 4.04 | 4.26 (ss_cold) | met |
-| q8_2m (stretch) | 7.2 to 8.8 | 7.82 | 6.90 (ff_hot) | missed at ff_hot, gates nothing |
-| centre_gain_2m | ±1 dB | -0.26 dB | -0.80 dB (ff_hot) | met |
-| noise_1m | ≤ 150 uV | 72.5 uV | 88.4 uV (ff_hot) | met |
-| noise_2m | ≤ 150 uV | 80.2 uV | 96.8 uV (ff_hot) | met |
-| im3 | ≤ -40 dBc | -61.6 dBc | -40.4 dBc (ff_cold) | met |
-| matching | ≥ 28 of 30 | | 29 of 30 (ss_cold) | met |
-| pm_vccs_a | ≥ 45° | 66.2° | 61.5° (ff_hot) | met |
-| pm_vccs_b | ≥ 45° | 74.9° | 69.8° (ff_hot) | met |
-| pm_follower | ≥ 45° | 73.3° | 73.2° (ff_cold) | met |
-| no_oscillation | ≥ 20 dB | 28.9 dB | 22.9 dB (ss_hot) | met |
-| startup | ≥ 1 uA | 5.32 uA | 3.83 uA (ss_cold) | met |
-| supply_current | ≤ 1.5 mA at tt | 0.83 mA | | met |
-| function_tt | ≥ 18 dB at tt | 20.6 dB | | met |
-| model_f0 | ±2 % | | | model not built, pending |
+- Netlist "extracted core": the gic core as drawn and C-extracted (`layout/gic.tcl`), with the cells
+  around it (bias, Rq and its followers, the top cell) on the schematic. signoff prints these as
+  "schematic", since not every cell is drawn. The block benches (dc_vccs, dc_bias) and the headroom
+  table run on the schematic, which has no wiring.
+- tt is 1.8 V, 27 C; ss_cold and ss_hot are 1.62 V at -20 and 85 C; ff_cold and ff_hot 1.98 V. The
+  headroom table adds three crossings (`doc/headroom.md`).
 
-The project adds its own rows. The level-shift followers' loops have at least 45° (pm_lsfol: 50.7° at
-tt, 48.5° at ff_hot). The supply rejection at f0 has no limit in the specification; its rows take the least
-figure of the five corners less 3 dB (psrr_1m ≥ 8 dB: 13.4 dB at tt, 11.1 dB at ff_hot; psrr_2m ≥ 5 dB: 11.3 dB
-at tt, 8.0 dB at ff_hot). The DC headroom tables (`signoff/headroom.toml`, described in `doc/headroom.md`)
-tt, 48.5° at ff_hot). VCCS A, loaded as the gic loads it at 2 MHz, must reach 1 % THD in its output current only at
-1.5 times the IM3 test's level (overload_ratio: 1.79 at tt, 1.01 at ss_hot, where the pull-up runs out of
-drain room). The matching run's f0 and Q spreads in each range have sigma rows (f0 1.45 % and 1.27 %, Q
-5.6 % and 3.1 % at ss_cold, one outlying sample of 30 setting the misses). The DC headroom tables (`signoff/headroom.toml`, described in `doc/headroom.md`)
-check that every saturated device stays 50 mV beyond Vdsat and every level-shifted gate 150 mV inside the rails at
-the tone peak of the IM3 test. They fail at two crossing corners outside the locked set and on one
-gate at ss_cold, as `signoff/pending` lists.
+@TABLE@
+
+Rows the table shows as missed stand in `signoff/pending` with their best figures and attempts. IM3 at
+ss_hot meets the locked -40 dBc by 0.04 dB on the extracted core, short of the -43 dBc that the project
+aims for; VCCS A's output stage sets it (overload_ratio, `doc/design-notes.md`).
+
+At tt the filter draws 1.22 mA (vctl 1.5 V, the most over the control range), tunes to 1 MHz at
+vctl = 0.87 V and to 2 MHz at 0.91 V, and passes its centre at +0.13 dB (extracted core). The offset
+servo brings vout to -2.3 mV from vcm and within 2 mV of that 272 us after a 10 us supply ramp (startup
+bench, schematic; -1.5 mV and 300 us at ss_cold, -4.3 mV and 227 us at ff_hot). The largest noise
+sources are VCCS A's fold units and both VCCS input pairs (`doc/noise-budget.md`).
+
+The IP's only logic is the range and Q decode, four static gates drawn as transistors in the top cell
+and simulated with it; the specification asks for no logic block, so there is no RTL, logic flow or
+logic fault.
 
 ![Tuned response at tt](doc/response_tt.png)
 
 The plot is the tuned response in both ranges at tt (schematic). `make` writes it to
 `build/response_tt.png` with `benches/response.sp` and `benches/plot_response.py`, and
 `doc/response_tt.png` is a copy of that output.
-
-At tt the filter draws 0.83 mA, tunes to 1 MHz at vctl = 0.94 V and to 2 MHz at 0.97 V, and passes its
-centre at -0.26 dB. The largest noise sources are VCCS A's fold units and both VCCS input pairs (`doc/noise-budget.md`).
 
 ## Layout
 
@@ -134,13 +116,18 @@ tracks over it, metal3 spines between channels and as port stubs, metal4 and met
 
 `signoff run signoff/gic.toml` checks the core and its leaf cells: DRC (Magic's full rules and the kit's
 KLayout deck on one thread), LVS against `cells/gic.spice` with its cells, C-only extraction, the block
-row gic_inv_q and a planted layout fault. The core is 4.33 x 0.35 mm (1.51 mm² with its gaps), most of
-its length the 28-unit resistor row (1.77 mm) and the 13 followers right of it. Extracted to vss: n5
-107 fF (4 Cp/C5 = 0.011 of 1/Q), n6 423 fF (2 Cp/C5 = 0.021), p 144 fF, n3 185 fF, n4 151 fF; the
-wiring also adds 1.9 pF from n5 to n6, 4.7 % of C5, which the tuning absorbs. The core's own 1/Q at its
-resonance with Ct (block bench `benches/gic_f0.sp`, vctl 0.965 V, 2 MHz range) reads +0.0076 at tt,
-+0.0024 at ss_cold and +0.0152 at ff_hot extracted, against -0.0285, -0.0342 and -0.0205 on the
-schematic, which carries no wire loads.
+row gic_inv_q and a planted layout fault (`tests/cases/fault_crossed_unit.patch`, one resistor unit with
+its terminals crossed, which LVS must refuse). The core is 4.45 x 0.35 mm (1.556 mm² with its gaps), most
+of its length the 28-unit resistor row (1.77 mm) and the 13 followers right of it. Extracted to vss: n5
+107 fF (4 Cp/C5 = 0.011 of 1/Q), n6 424 fF (2 Cp/C5 = 0.021), p 145 fF, n3 188 fF, n4 157 fF; the wiring
+also adds 1.9 pF from n5 to n6, 4.7 % of C5, which the tuning absorbs. C3 is trimmed for the extracted
+core (`doc/design-notes.md`). The core's own 1/Q at its resonance with a 40.5 pF MIM (block bench
+`benches/gic_f0.sp`, vctl 0.965 V, 2 MHz range, extracted) reads -0.0149 at tt, -0.0248 at ss_cold and
+-0.0032 at ff_hot; the row's -0.022 bound at ss_cold is missed and listed, since the trim serves the
+whole filter's q rows.
+
+The whole filter's rows in `signoff/kalma_gyrator.toml` run on this extraction: the configuration names
+the gic's layout, and the decks include the top cell, whose gic is the extracted one.
 
 ![gic core layout](doc/gic_layout.png)
 
@@ -160,6 +147,15 @@ make test   # what CI runs: the unit tests, then `signoff run` whole on each con
 noise source's share of the band noise by block, group and device (`benches/noise_shares.py`).
 `doc/noise-budget.md` holds those tables at the corners run so far.
 
+`make stability-sweep CORNER=ss_cold` runs the stability bench with every level-shift follower's loop at
+vctl 0.3 and 1.5 V too; in `make test` the bench takes, at those two points, the follower of least margin
+in each range's tuned state, because all of them take about 40 minutes a corner on the extracted core.
+
+`make test` runs the three configurations side by side (the whole filter on six cores, the others on one
+each). The whole run of @CIRUN@ took @CITIME@ on 8 cores, over the 30 minutes that CI aims for; the
+extracted core (1,640 devices, one a finger, and 5,200 capacitors) takes two to three times the
+schematic's time in every bench. `signoff/pending` lists it.
+
 `.ci/run` installs what it needs and runs `make test`. The last line of each `signoff run` is its
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints, with its reason.
@@ -168,5 +164,7 @@ verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything tha
 
 - `doc/design-notes.md`: each design failure met so far, its cause and its fix.
 - `doc/headroom.md`: the DC headroom tables at the slow and fast corners.
+- `doc/noise-budget.md`: each noise source's share of the band noise.
+- `doc/results_table.py`: writes the results table above from a whole run's `spec/values.csv`.
 - `doc/design_review.rst`: the findings of the plan's reviews and the run or test that covers each.
 - `signoff/pending`: every row not met yet and every part not built yet.

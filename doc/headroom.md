@@ -16,8 +16,9 @@ the following over two whole cycles, in steps of at most 1 ns.
 - Each core node's swing.
 
 `signoff/headroom.toml` holds the rows (sat_margin >= 50 mV, gate_room >= 150 mV, triode_mosres >= 0,
-triode_switch >= 0) and runs the bench at five corners in `make test`. Two of them are the locked
-corners of least and most headroom. The other three are crossings that the specification's ranges allow.
+triode_switch >= 0) and runs the bench at seven corners in `make test`. Four of them are locked corners (ss_cold and ff_hot, of
+least and most headroom, and ss_hot and ff_cold). The other three are crossings that the specification's
+ranges allow.
 
 | Corner | Process | vdd | Temp | Res | Cap | Why |
 |---|---|---|---|---|---|---|
@@ -26,32 +27,39 @@ corners of least and most headroom. The other three are crossings that the speci
 | ff_hot | ff | 1.98 V | 85 C | low | low | locked corner of most current |
 | ff_hot_lowv | ff | 1.62 V | 85 C | low | low | fast and hot at the low supply |
 | ff_cold_highr | ff | 1.98 V | -20 C | high | high | fast devices against slow passives |
+| ss_hot | ss | 1.62 V | 85 C | | | locked corner: slow and hot at the low supply, where the tuned vctl is highest |
+| ff_cold | ff | 1.98 V | -20 C | | | locked corner: the resistors' least overdrive |
 
 ## Results
 
-From `signoff run signoff/headroom.toml` on the cells as committed (schematic). Margins are in mV. Device
-names are below xgic, with A = xa and B = xb.
+From `signoff run signoff/headroom.toml` on commit 69be153 (schematic; the corners ss_hot and ff_cold were
+added to the five above). Margins are in mV. Device names are below xgic, with A = xa and B = xb.
 
-| Figure | ss_cold | ss_cold_lowr | ff_hot | ff_hot_lowv | ff_cold_highr |
-|---|---|---|---|---|---|
-| tuned vctl, Q, centre gain | 1.140 V, 4.26, +0.12 dB | 1.053 V, 3.75, -0.86 dB | 0.763 V, 3.77, -0.80 dB | 0.786 V, 3.60, -1.18 dB | 1.006 V, 4.86, +1.26 dB |
-| least saturation margin | 57.8, A xbuf.xmls | 66.1, A xbuf.xmls | 63.9, A xbuf.xmr2 | **-102.4**, A xmap | **-107.7**, A xmlp1 |
-| VCCS A / B | 57.8 / 75.9 | 66.1 / 66.3 | 63.9 / 63.9 | -102.4 / 61.6 | -107.7 / 254.5 |
-| level-shift followers / servo / bias | 101.5 / 259.4 / 472.8 | 117.3 / 237.7 / 510.6 | 227.8 / 142.4 / 245.8 | 187.5 / 140.2 / 246.4 | 325.3 / 345.4 / 460.6 |
-| least gate room | **101.0**, A gp | **113.2**, A gp | 477.8, gin | 323.1, gin | 407.1, g3 |
-| MOS resistor / switch triode margin | 123.7 / 451.7 | 131.2 / 469.7 | 175.3 / 944.9 | 177.0 / 783.5 | 106.4 / 751.8 |
-| vout and n5 swing, mV peak | 145, 162 | 123, 137 | 127, 142 | 120, 133 | 156, 175 |
+| Figure | ss_cold | ss_cold_lowr | ss_hot | ff_cold | ff_hot | ff_hot_lowv | ff_cold_highr |
+|---|---|---|---|---|---|---|---|
+| tuned vctl, Q, centre gain | 1.042 V, 4.89, +1.71 dB | 0.884 V, 4.33, +0.80 dB | 1.354 V, 4.75, +1.41 dB | 0.596 V, 4.48, +1.08 dB | 0.652 V, 4.39, +0.88 dB | 0.664 V, 3.90, -0.10 dB | 0.940 V, 5.46, +2.64 dB |
+| vout swing, mV peak | 168 | 145 | 157 | 158 | 153 | 135 | 202 |
+| least saturation margin | **-15.2**, A xmpa | **-61.5**, A xmpa | **-93.8**, A xbuf.xmup | **28.7**, A xmtr | **-31.6**, bias xmfd | **-131.8**, A xbuf.xmup | **-22.3**, A xmtr |
+| VCCS A / B | -15.2 / 38.7 | -61.5 / 9.7 | -93.8 / 45.7 | 28.7 / 244.9 | -12.9 / 42.5 | -131.8 / 40.3 | -22.3 / 227.5 |
+| level-shift followers / servo / bias | 66.5 / 19.3 / 144.7 | 87.6 / -16.9 / 138.6 | -6.0 / 12.7 / 17.3 | 304.1 / 241.5 / 99.6 | 244.3 / 140.7 / -31.6 | 147.7 / 70.1 / -30.3 | 242.4 / 312.2 / 105.2 |
+| least gate room | **109.1**, A gp | **121.7**, A gp | **130.4**, g5 | 443.8, g3 | 445.6, g3 | 315.6, g5 | 344.7, g3 |
+| MOS resistor / switch triode margin | 115.5 / 124.4 | 123.7 / 118.1 | 268.1 / 198.1 | 61.5 / 508.1 | 165.9 / 564.9 | 174.1 / 243.2 | 85.0 / 345.0 |
 
-The locked corners meet the saturation budget. Three items fail and stand in `signoff/pending`.
+Every corner misses the saturation budget, and the three slow ones the gate-room budget; all stand in
+`signoff/pending`. The schematic no longer stands for the drawn filter here. It has no wiring, and C3 is
+trimmed for the extracted core, so its Q runs 0.4 to 0.9 above the extracted filter's and its centre gain
+up to +2.6 dB: the 140 mV input drives vout to 135 to 202 mV peak, against 140 mV on the extracted core.
+The table reads device quantities by name, which the extraction renumbers, so it cannot run on the drawn
+core as it stands.
 
-- **VCCS A's class-AB pull-down gate at ss_cold.** gp sits 101 mV above vss at the negative peak of n6,
-  because the lvt pull-down needs about 0.57 V of Vsg at its peak current. Its sink xmls keeps 58 mV
-  beyond Vdsat, so the buffer still works, but the gate has less room than budgeted.
-- **VCCS A's PMOS cascode amplifier at ff_hot_lowv.** xmap has 207 mV across it against a Vdsat of 310
-  mV. The fast devices with low resistors carry the most current, and at 1.62 V the replica leaves too
-  little room. The tuned Q there is 3.60 and the centre gain -1.18 dB.
-- **VCCS A's amplifier load xmlp1 at ff_cold_highr.** With high resistors at 1.98 V the cascode gate yp
-  sits high and the pb loads keep only 68 mV. The tuned Q is 4.86 and the centre gain +1.26 dB.
+- **VCCS A's native pull-up at ss_hot and ff_hot_lowv.** At x's positive peak dn leaves the pull-up too
+  little drain room: the overload_ratio row's cause (`doc/design-notes.md`, three attempts).
+- **VCCS A's PMOS cascode amplifier pair xmpa at ss_cold and ss_cold_lowr**, and the trim source xmtr at
+  ff_cold and ff_cold_highr, at the larger swings of the schematic.
+- **The bias cell's tuning floor diode xmfd at ff_hot and ff_hot_lowv**, whose Vds is its own small Vgs:
+  as a diode it still sets the floor level.
+- **VCCS A's class-AB pull-down gate at ss_cold** (109 mV above vss), and the follower output g5 at ss_hot
+  (130 mV below vdd, the tuned vctl being 1.35 V there).
 
 ## Changes the tables caused
 

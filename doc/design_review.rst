@@ -144,7 +144,7 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
        references, scaled with the range, a class-AB buffer whose pull-down gate follows through a
        capacitor, bias-line capacitors that keep their value. The new plan went before one fresh reviewer
        first (PR-1 to PR-6 below).
-     - ``noise_1m``, ``noise_2m`` (ac bench) at every corner. Met: 58.0 (ss_cold) to 84.6 uV (ff_hot) in the 1 MHz range and 68.7 to 99.6 uV in the 2 MHz range (the whole run of commit 1b15eaf, extracted core); on the schematic 65.2 / 78.9 uV at tt (commit 52175ee), under the 112 uV kept for extraction.
+     - ``noise_1m``, ``noise_2m`` (ac bench) at every corner. Met: 58.0 (ss_cold) to 84.6 uV (ff_hot) in the 1 MHz range and 68.7 to 99.6 uV in the 2 MHz range (the whole run of commit e531bf9, extracted core); on the schematic 65.2 / 78.9 uV at tt (commit 52175ee), under the 112 uV kept for extraction.
        Shares in ``doc/noise-budget.md``.
    * - FC-2
      - The tuning current has a 3.5 % sigma over 40 bias cells at ss_cold (the lvt vctl mirror 3.1 %);
@@ -175,7 +175,7 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
      - MIM integrator started from a replica of the trim source; every MOS capacitor now sits in
        inversion (its gate 0.5 V or more from its channel), stated beside it.
      - Own row ``pm_servo`` from the stability bench (servo group, both ranges, tuned and at vctl 0.3 and
-       1.5 V). Met: 86.8 deg (ff_cold) or more (the whole run of commit 1b15eaf, extracted core). The startup bench prints ``settle_us``: vout within 2 mV of its final value 272 us after the supply ramp at tt, 300 us at ss_cold and 227 us at ff_hot, and ``vos_mv``, the output offset, -2.3, -1.5 and -4.3 mV (schematic, commit 52175ee). The servo's start point was fixed to a copy of the trim source.
+       1.5 V). Met: 86.8 deg (ff_cold) or more (the whole run of commit e531bf9, extracted core). The startup bench prints ``settle_us``: vout within 2 mV of its final value 272 us after the supply ramp at tt, 300 us at ss_cold and 227 us at ff_hot, and ``vos_mv``, the output offset, -2.3, -1.5 and -4.3 mV (schematic, commit 52175ee). The servo's start point was fixed to a copy of the trim source.
    * - FC-6
      - Q depends on n5's and n6's shunt capacitance once drawn: 4 Cp/C5 and 2 Cp/C5 in 1/Q.
      - medium
@@ -185,14 +185,14 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
      - Supply rejection at f0 about 12 dB (tt, 2 MHz range), printed nowhere.
      - medium
      - Printed by the ac bench in both ranges as own rows ``psrr_1m`` and ``psrr_2m``.
-     - ``psrr_1m`` 10.6 (ff_hot) to 12.5 dB, met; ``psrr_2m`` 4.39 dB at ff_hot and 4.59 dB at ff_cold, under the own 5 dB bar, listed (the whole run of commit 1b15eaf, extracted core).
+     - ``psrr_1m`` 10.6 (ff_hot) to 12.5 dB, met; ``psrr_2m`` 4.39 dB at ff_hot and 4.59 dB at ff_cold, under the own 5 dB bar, listed (the whole run of commit e531bf9, extracted core).
    * - FC-8
      - IM3 margin 0.4 dB at ff_cold; extraction adds loss and swing.
      - high
      - -43 dBc at every corner on the schematic as the project's aim. The new impedance level first read
        -39.9 dBc at ff_cold: the MOS resistors near the edge of triode (``doc/design-notes.md``). R3, R4 and
        R6 are now four stages each.
-     - ``im3`` at every corner. -58.1 at tt, -44.3 at ss_cold, -40.04 at ss_hot, -46.6 at ff_cold, -65.1 dBc at ff_hot (the whole run of commit 1b15eaf, extracted core): the locked -40 dBc is met, the -43 dBc aim missed at ss_hot, where VCCS A's pull-up runs out of room (see FC-4).
+     - ``im3`` at every corner. -58.1 at tt, -44.3 at ss_cold, -40.04 at ss_hot, -46.6 at ff_cold, -65.1 dBc at ff_hot (the whole run of commit e531bf9, extracted core): the locked -40 dBc is met, the -43 dBc aim missed at ss_hot, where VCCS A's pull-up runs out of room (see FC-4).
 
 Review of the plan for the new current followers
 ------------------------------------------------
@@ -248,4 +248,4 @@ had only the specification and the plan. Findings and where they stand:
      - low
      - Coupling capacitor sized against the gate; battery 10 uA; C5 as stacked m3_1/m3_2 pairs (half the
        area); followers matched (FC-3).
-     - ``pm_vccs_a`` (stability), the sigma rows of the matching run. ``pm_vccs_a`` 51.4 deg (ff_hot) or more (the whole run of commit 1b15eaf, extracted core); f0 sigma, see FC-2.
+     - ``pm_vccs_a`` (stability), the sigma rows of the matching run. ``pm_vccs_a`` 51.4 deg (ff_hot) or more (the whole run of commit e531bf9, extracted core); f0 sigma, see FC-2.

@@ -69,8 +69,8 @@ xmn17 vdd gn vss vss sky130_fd_pr__nfet_01v8 w={IFP / (50u * 0.04)} l=1
 xmn18 vdd gn vss vss sky130_fd_pr__nfet_01v8 w={IFP / (50u * 0.04)} l=1
 xmn19 vdd gn vss vss sky130_fd_pr__nfet_01v8 w={IFP / (50u * 0.04)} l=1
 xmcp vss gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-xmcn1 vdd gn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
-xmcn2 vdd gn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+xmcn1 vdd gn vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=1
+xmcn2 vdd gn vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=1
 .ends vccs
 .subckt cabuf in x dn dp vdd vss nb pb
 bx xi vss v = v(in)

@@ -65,7 +65,19 @@ of every unit off.
 ## Results
 
 The table holds every row of `signoff/kalma_gyrator.toml` (the locked rows, then the project's own),
-`signoff/headroom.toml` and `signoff/gic.toml`, at every corner that runs it. @RUNS@
+`signoff/headroom.toml` and `signoff/gic.toml`, at every corner that runs it. The figures come from these runs:
+
+- The whole filter: `signoff run signoff/kalma_gyrator.toml` on commit e531bf9. Its runs that started after
+  its first 19 minutes (24 of the 30 matching samples, and the stability, ring, startup and function
+  benches) used the tuning search of commit 29f5ab0, which finds the same vctl within 0.3 mV.
+- overload_ratio: `signoff sim signoff/kalma_gyrator.toml dc_vccs` at each corner on commit 71783cc
+  (schematic block bench; the whole run's dc_vccs deck still named VCCS A's old cascode devices).
+- The headroom rows: `signoff run signoff/headroom.toml` on commit 69be153 (schematic).
+- gic_inv_q: `signoff run signoff/gic.toml` on commit 31e6b38.
+
+Since the whole run, the offset servo's start point has changed (a copy of the trim source) and the ring
+bench starts each state from its operating point, where no_oscillation reads 68.9 dB at tt against 31.9
+dB from power-up (its floor was the power-up's slow tail).
 
 - Netlist "extracted core": the gic core as drawn and C-extracted (`layout/gic.tcl`), with the cells
   around it (bias, Rq and its followers, the top cell) on the schematic. signoff prints these as

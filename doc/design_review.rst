@@ -153,14 +153,14 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
      - A degenerated PMOS mirror and native followers on vctl into a 34 kOhm converter resistor; the
        tuning current's sigma is near 1 %.
      - ``benches/dc_bias.sp`` (own block bench, its tests in ``tests/test_dc_bias.py``), and the
-       ``matching`` row with the own sigma rows ``f0_sigma_1m``, ``f0_sigma_2m`` at ss_cold. matching: 28 of 30 at ss_cold, met at its limit; f0 sigma @F0SIG@ (own 1.25 %, missed, listed); Q sigma @QSIG@ (met).
+       ``matching`` row with the own sigma rows ``f0_sigma_1m``, ``f0_sigma_2m`` at ss_cold. matching: 29 of 30 at ss_cold, met (CI's run of commit e632ea8, extracted core); f0 sigma 1.444 / 1.319 % (own 1.25 %, missed, listed); Q sigma 3.87 / 2.58 % (met).
    * - FC-3
      - A level-shift follower's shift has a 4.6 mV sigma against 168 mV of overdrive; the nine followers
        give 1.1 to 1.5 % of f0.
      - high
      - A symmetric follower: two native 10/4 units a side, a 1:1 lvt mirror of four 8/2 units a side.
      - ``benches/dc_lsfol.sp`` (own block bench, ``tests/test_dc_lsfol.py``) and the same matching rows.
-       matching: 28 of 30 at ss_cold, met at its limit; f0 sigma @F0SIG@ (own 1.25 %, missed, listed); Q sigma @QSIG@ (met).
+       matching: 29 of 30 at ss_cold, met (CI's run of commit e632ea8, extracted core); f0 sigma 1.444 / 1.319 % (own 1.25 %, missed, listed); Q sigma 3.87 / 2.58 % (met).
    * - FC-4
      - VCCS A's PMOS fold is nearly used up at the test level: 9.2 uA of 83 uA left at 140 mV peak, cut
        off at 196 mV; dc_vccs loaded x with half the real current.

@@ -3,7 +3,7 @@ python3 doc/results_table.py CONFIG VALUES.csv LABEL [CONFIG VALUES.csv LABEL ..
 
 Each CONFIG is a signoff configuration (its rows and, through include, the locked ones); VALUES.csv is the
 spec/values.csv that `signoff run CONFIG` or `signoff sim` leaves; LABEL names the netlist of its figures
-in the table ("-" keeps the one signoff wrote). One line a row, one column a corner; a row's status is
+in the table ("-" keeps the one signoff wrote), and may end in ";ROW=LABEL" items for single rows. One line a row, one column a corner; a row's status is
 judged here from its limits, against every figure."""
 
 import csv
@@ -36,10 +36,12 @@ def table(pairs):
     for config, values, label in pairs:
         if config not in configs:
             configs.append(config)
+        label, *items = label.split(";")
+        own = dict(item.split("=", 1) for item in items)
         with open(values, newline="") as handle:
             for one in csv.DictReader(handle):
                 figures.setdefault(config, {}).setdefault(one["row"], {})[one["where"]] = (
-                    float(one["value"]), one["unit"], one["netlist"] if label == "-" else label)
+                    float(one["value"]), one["unit"], own.get(one["row"], one["netlist"] if label == "-" else label))
     body, used = [], []
     for config in configs:
         for name, low, high, stretch in rows(config):

@@ -65,19 +65,9 @@ of every unit off.
 ## Results
 
 The table holds every row of `signoff/kalma_gyrator.toml` (the locked rows, then the project's own),
-`signoff/headroom.toml` and `signoff/gic.toml`, at every corner that runs it. The figures come from these runs:
-
-- The whole filter: `signoff run signoff/kalma_gyrator.toml` on commit e531bf9. Its runs that started after
-  its first 19 minutes (24 of the 30 matching samples, and the stability, ring, startup and function
-  benches) used the tuning search of commit 29f5ab0, which finds the same vctl within 0.3 mV.
-- overload_ratio: `signoff sim signoff/kalma_gyrator.toml dc_vccs` at each corner on commit 71783cc
-  (schematic block bench; the whole run's dc_vccs deck still named VCCS A's old cascode devices).
-- The headroom rows: `signoff run signoff/headroom.toml` on commit 69be153 (schematic).
-- gic_inv_q: `signoff run signoff/gic.toml` on commit 31e6b38.
-
-Since the whole run, the offset servo's start point has changed (a copy of the trim source) and the ring
-bench starts each state from its operating point, where no_oscillation reads 68.9 dB at tt against 31.9
-dB from power-up (its floor was the power-up's slow tail).
+`signoff/headroom.toml` and `signoff/gic.toml`, at every corner that runs it. The figures come from one
+run of `make test` (CI, `.ci/run` on a clean clone) on commit e632ea8, which runs `signoff run` whole on
+each configuration; it took 64 minutes on 8 cores.
 
 - Netlist "extracted core": the gic core as drawn and C-extracted (`layout/gic.tcl`), with the cells
   around it (bias, Rq and its followers, the top cell) on the schematic. signoff prints these as
@@ -86,16 +76,56 @@ dB from power-up (its floor was the power-up's slow tail).
 - tt is 1.8 V, 27 C; ss_cold and ss_hot are 1.62 V at -20 and 85 C; ff_cold and ff_hot 1.98 V. The
   headroom table adds three crossings (`doc/headroom.md`).
 
-@TABLE@
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_lowr | ff_hot_lowv | ff_cold_highr | ss_cold, mean of 30 samples | ss_cold, sigma of 30 samples | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tune_vc_1m | 0.3 to 1.5 V | 0.8701 | 1.027 | 1.318 | 0.6152 | 0.6761 |  |  |  |  |  | extracted core | met |
+| tune_f0_1m | -1 to 1 % | -0.02561 | -0.006242 | 0.03216 | -0.1084 | -0.068 |  |  |  |  |  | extracted core | met |
+| tune_vc_2m | 0.3 to 1.5 V | 0.9136 | 1.09 | 1.446 | 0.6324 | 0.708 |  |  |  |  |  | extracted core | met |
+| tune_f0_2m | -1 to 1 % | 0.09532 | 0.08837 | 0.1144 | 0.08461 | 0.1375 |  |  |  |  |  | extracted core | met |
+| q_1m | 3.6 to 4.4 | 3.98 | 4.119 | 4.02 | 3.89 | 3.796 |  |  |  |  |  | extracted core | met |
+| q_2m | 3.6 to 4.4 | 3.94 | 4.221 | 4.125 | 3.7 | 3.66 |  |  |  |  |  | extracted core | met |
+| q8_2m | 7.2 to 8.8 | 7.961 | 9.07 | 8.58 | 7.134 | 6.962 |  |  |  |  |  | extracted core | missed at ss_cold, ff_cold, ff_hot (stretch) |
+| centre_gain_2m | -1 to 1 dB | 0.1246 | 0.62 | 0.3796 | -0.301 | -0.422 |  |  |  |  |  | extracted core | met |
+| noise_1m | ≤ 150 uV | 69.08 | 58.02 | 70.8 | 70.83 | 84.59 |  |  |  |  |  | extracted core | met |
+| noise_2m | ≤ 150 uV | 81.93 | 68.73 | 85.03 | 81.78 | 99.59 |  |  |  |  |  | extracted core | met |
+| im3 | ≤ -40 dBc | -58.09 | -44.35 | -40.04 | -46.63 | -65.12 |  |  |  |  |  | extracted core | met |
+| matching | ≥ 0.9333 |  |  |  |  |  |  |  |  | 0.9667 |  | extracted core | met |
+| pm_vccs_a | ≥ 45 deg | 53.58 | 55.86 | 55.88 | 51.74 | 51.41 |  |  |  |  |  | extracted core | met |
+| pm_vccs_b | ≥ 45 deg | 58.52 | 61.21 | 60.75 | 56.36 | 55.29 |  |  |  |  |  | extracted core | met |
+| pm_follower | ≥ 45 deg | 88.78 | 87.71 | 89.54 | 87.78 | 90.11 |  |  |  |  |  | extracted core | met |
+| no_oscillation | ≥ 20 dB | 68.9 | 59.42 | 74.6 | 66.57 | 74.99 |  |  |  |  |  | extracted core | met |
+| startup | ≥ 1 uA | 5.315 | 3.826 | 5.019 | 5.892 | 7.652 |  |  |  |  |  | extracted core | met |
+| supply_current | ≤ 1.5 mA | 1.239 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| function_tt | ≥ 18 dB | 19.82 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| model_f0 | -2 to 2 |  |  |  |  |  |  |  |  |  |  |  | not in these runs |
+| pm_lsfol | ≥ 45 deg | 59.77 | 62.18 | 62.46 | 59.31 | 57.37 |  |  |  |  |  | extracted core | met |
+| psrr_1m | ≥ 8 dB | 11.98 | 12.55 | 11.43 | 11.76 | 10.62 |  |  |  |  |  | extracted core | met |
+| psrr_2m | ≥ 5 dB | 5.332 | 6.14 | 5.734 | 4.601 | 4.398 |  |  |  |  |  | extracted core | missed at ff_cold, ff_hot |
+| pm_servo | ≥ 45 deg | 89.02 | 94.65 | 114.9 | 86.85 | 87.65 |  |  |  |  |  | extracted core | met |
+| f0_sigma_1m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  | 1.444 | extracted core | missed at ss_cold, sigma of 30 samples |
+| f0_sigma_2m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  | 1.319 | extracted core | missed at ss_cold, sigma of 30 samples |
+| q_sigma_1m | ≤ 4 % |  |  |  |  |  |  |  |  |  | 3.871 | extracted core | met |
+| q_sigma_2m | ≤ 4 % |  |  |  |  |  |  |  |  |  | 2.58 | extracted core | met |
+| overload_ratio | ≥ 1.5 x | 1.766 | 1.318 | 0.9946 | 2.524 | 1.691 |  |  |  |  |  | schematic | missed at ss_cold, ss_hot |
+| sat_margin | ≥ 50 mV |  | -15.2 | -93.85 | 28.66 | -31.58 | -61.47 | -131.8 | -22.26 |  |  | schematic | missed at ss_cold, ss_cold_lowr, ff_hot_lowv, ff_cold_highr, ff_hot, ss_hot, ff_cold |
+| gate_room | ≥ 150 mV |  | 109.1 | 130.4 | 443.8 | 445.6 | 121.7 | 315.6 | 344.7 |  |  | schematic | missed at ss_cold, ss_cold_lowr, ss_hot |
+| triode_mosres | ≥ 0 mV |  | 115.5 | 268.1 | 61.45 | 165.9 | 123.7 | 174.1 | 84.99 |  |  | schematic | met |
+| triode_switch | ≥ 0 mV |  | 124.4 | 198.1 | 508.1 | 564.9 | 118.1 | 243.2 | 345 |  |  | schematic | met |
+| bias_sat_margin | ≥ 50 mV |  | 62.78 | 17.26 | 99.62 | -31.58 | 16.91 | -30.26 | 105.2 |  |  | schematic | missed at ss_cold_lowr, ff_hot_lowv, ff_hot, ss_hot |
+| gic_inv_q | -0.022 to 0.027 | -0.01493 | -0.02477 |  |  | -0.003247 |  |  |  |  |  | extracted core | missed at ss_cold |
+
+The table is written by `doc/results_table.py` from that run's `spec/values.csv` files; overload_ratio
+comes from the dc_vccs block bench, on the schematic.
 
 Rows the table shows as missed stand in `signoff/pending` with their best figures and attempts. IM3 at
 ss_hot meets the locked -40 dBc by 0.04 dB on the extracted core, short of the -43 dBc that the project
 aims for; VCCS A's output stage sets it (overload_ratio, `doc/design-notes.md`).
 
-At tt the filter draws 1.22 mA (vctl 1.5 V, the most over the control range), tunes to 1 MHz at
-vctl = 0.87 V and to 2 MHz at 0.91 V, and passes its centre at +0.13 dB (extracted core). The offset
-servo brings vout to -2.3 mV from vcm and within 2 mV of that 272 us after a 10 us supply ramp (startup
-bench, schematic; -1.5 mV and 300 us at ss_cold, -4.3 mV and 227 us at ff_hot). The largest noise
+At tt the filter draws 1.24 mA (vctl 1.5 V, the most over the control range), tunes to 1 MHz at
+vctl = 0.87 V and to 2 MHz at 0.91 V, and passes its centre at +0.12 dB (extracted core). The offset
+servo brings vout to -2.3 mV from vcm and within 2 mV of that 290 us after a 10 us supply ramp. Over the
+corners the offset runs from -1.6 to -4.9 mV and the settling from 212 to 328 us (startup bench, extracted
+core, the same run; vos_mv and settle_us, which no row bounds). The largest noise
 sources are VCCS A's fold units and both VCCS input pairs (`doc/noise-budget.md`).
 
 The IP's only logic is the range and Q decode, four static gates drawn as transistors in the top cell
@@ -164,7 +194,8 @@ vctl 0.3 and 1.5 V too; in `make test` the bench takes, at those two points, the
 in each range's tuned state, because all of them take about 40 minutes a corner on the extracted core.
 
 `make test` runs the three configurations side by side (the whole filter on six cores, the others on one
-each). The whole run of @CIRUN@ took @CITIME@ on 8 cores, over the 30 minutes that CI aims for; the
+each). CI's last run (`make test` on commit e632ea8) took 64 minutes on 8
+cores, over the 30 minutes that CI aims for; the
 extracted core (1,640 devices, one a finger, and 5,200 capacitors) takes two to three times the
 schematic's time in every bench. `signoff/pending` lists it.
 

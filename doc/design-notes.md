@@ -212,7 +212,8 @@ segment's length and half its width with twice the segments in series: a quarter
 so the same overdrive from a quarter of the current. The sink is one unit's current drawn as two legs
 of two units in series, for the matching of four units' area. The startup bench now reads 1.22 mA at
 most at tt (vctl 1.5 V; 1.11 mA at 0.9 V; schematic, scratch run of commit 4c70275), and dc_lsfol
-reads the shift on the same replica.
+reads the shift on the same replica. With the offset servo's start point added later, CI's run of commit
+e632ea8 reads 1.239 mA at tt (extracted core).
 
 ## Layout: Q of 3.41 at ff_hot on the extracted core
 With the drawn core in the whole filter (commit c79d091's layout) the ac bench read q_1m / q_2m 3.56 /

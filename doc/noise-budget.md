@@ -1,15 +1,16 @@
 # Noise budget
 
-Where the filter's band noise comes from, source by source, and what each lever would bring. All figures are
-from the schematic with estimated wire loads (`signoff sim signoff/kalma_gyrator.toml ac --corner C`, nominal
-devices, no mismatch); nothing is extracted yet. The locked limit is 150 uV at the input; the design aims at
-112 uV or less on the schematic, to keep room for the extracted capacitances.
+Where the filter's band noise comes from, source by source, and what each lever would bring. The shares are
+from the schematic (`make noise CORNER=tt` and `make noise CORNER=ff_hot`, which run
+`signoff sim signoff/kalma_gyrator.toml ac --corner C --schematic` on the cells of commit 31cc88d, nominal
+devices, no mismatch): the gic core's schematic, which has no wiring, because the shares are read by device
+name and the extracted core renumbers its devices. The locked limit is 150 uV at the input.
 
-The tables below were made on the cells of commit 946e3c1, with R3, R4 and R6 as two units each. With four
-stages each (commit c79d091) the ac bench reads 72.9 / 85.8 uV at tt, 61.0 / 71.7 uV at ss_cold, 74.3 /
-88.5 uV at ss_hot, 75.3 / 86.1 uV at ff_cold and 89.8 / 104.9 uV at ff_hot (1 MHz / 2 MHz; schematic
-with estimated wire loads, one `signoff sim ... ac` run a corner). The six more followers add their own
-share; `make noise` regenerates the tables on the schematic cells as they stand (without wiring: the shares are read by device name, which the extracted core renumbers).
+On the extracted core the same bench reads more: 69.1 / 81.9 uV at tt and 84.6 / 99.6 uV at ff_hot
+(1 MHz / 2 MHz range; CI's run of `make test` on commit e632ea8, whose cells are those of 31cc88d), against
+65.2 / 78.9 and 80.1 / 96.2 uV on the schematic below. The core's wiring capacitance is retrimmed by C3 for
+the extracted Q, so the schematic's Q runs 0.4 to 0.9 above it (4.96 / 4.65 at tt here) and its band is
+narrower; the shares are taken as those of the extracted filter.
 
 ## Method
 
@@ -39,68 +40,70 @@ group list is in the generated file).
 
 ## Runs
 
-Every run is `benches/ac.sp` at the corner named, vctl as the bench's tuning found it, Q 4 (qsel = 0).
+Every run is `benches/ac.sp` at the corner named, vctl as the bench's tuning found it, Q 4 (qsel = 0),
+schematic.
 
 | Range | Corner | vctl | f0 | Band (-3 dB) | Noise at the input | Output, over the band |
 |---|---|---|---|---|---|---|
-| 1 MHz | tt, 1.8 V, 27 C | 0.8043 V | 0.9998 MHz | 0.882 to 1.134 MHz | 72.5 uV | 72.3 uV rms |
-| 1 MHz | ff_hot, 1.98 V, 85 C | 0.5788 V | 0.9993 MHz | 0.879 to 1.137 MHz | 88.4 uV | 86.8 uV rms |
-| 2 MHz | tt, 1.8 V, 27 C | 0.8342 V | 2.0021 MHz | 1.764 to 2.273 MHz | 80.2 uV | 78.9 uV rms |
+| 1 MHz | tt, 1.8 V, 27 C | 0.8296 V | 0.9997 MHz | 0.904 to 1.106 MHz | 65.2 uV | 81.5 uV rms |
+| 1 MHz | ff_hot, 1.98 V, 85 C | 0.6236 V | 0.9993 MHz | 0.901 to 1.108 MHz | 80.1 uV | 97.9 uV rms |
+| 2 MHz | tt, 1.8 V, 27 C | 0.8668 V | 2.0013 MHz | 1.798 to 2.228 MHz | 78.9 uV | 92.0 uV rms |
+| 2 MHz | ff_hot, 1.98 V, 85 C | 0.6524 V | 2.0018 MHz | 1.787 to 2.243 MHz | 96.2 uV | 106.5 uV rms |
 
-The same bench at the other corners (noise only, no shares taken): ss_cold 60.8 and 68.0 uV, ss_hot 74.2 and
-83.9 uV, ff_cold 74.5 and 80.2 uV, ff_hot 2 MHz 96.8 uV. The worst figure, 96.8 uV (ff_hot, 2 MHz range),
-meets the 112 uV aim with 15 uV to spare: the extracted netlist may add 34 % of noise power before the aim is
-missed, 140 % before the limit is.
+The worst figure of the whole run on the extracted core, 99.6 uV (ff_hot, 2 MHz range), meets the limit with
+50 uV to spare: the noise power may grow by 127 % before the limit is missed.
 
 ## Summary by block
 
 Share of the output noise power over the band, %.
 
-| Block | 1 MHz, tt | 1 MHz, ff_hot | 2 MHz, tt |
-|---|---|---|---|
-| VCCS A fold | 47.3 | 54.6 | 34.3 |
-| MOS resistors | 24.3 | 22.5 | 20.1 |
-| VCCS B pair | 12.8 | 9.6 | 21.2 |
-| VCCS A pair | 12.8 | 9.5 | 20.7 |
-| VCCS A regulated cascodes | 1.2 | 1.6 | 0.9 |
-| VCCS A buffer | 0.8 | 1.0 | 0.8 |
-| servo | 0.4 | 0.7 | 0.0 |
-| bias lines | 0.2 | 0.2 | 1.1 |
-| bench | 0.1 | 0.1 | 0.2 |
-| level-shift followers | 0.1 | 0.1 | 0.4 |
-| VCCS B buffer | 0.1 | 0.0 | 0.4 |
-| decode | 0.0 | 0.0 | 0.0 |
+| Block | 1 MHz, tt | 1 MHz, ff_hot | 2 MHz, tt | 2 MHz, ff_hot |
+|---|---|---|---|---|
+| VCCS A fold | 44.8 | 52.1 | 28.6 | 34.8 |
+| MOS resistors | 23.5 | 21.7 | 17.0 | 16.4 |
+| VCCS A pair | 13.2 | 9.6 | 18.6 | 14.2 |
+| VCCS B pair | 12.6 | 9.3 | 18.1 | 14.0 |
+| bias lines | 2.5 | 2.8 | 12.1 | 14.6 |
+| level-shift followers | 0.6 | 0.7 | 3.3 | 3.8 |
+| VCCS A regulated cascodes | 1.2 | 1.5 | 0.8 | 0.9 |
+| VCCS A buffer | 1.1 | 1.5 | 0.8 | 0.7 |
+| servo | 0.4 | 0.7 | 0.0 | 0.1 |
+| bench | 0.1 | 0.1 | 0.2 | 0.2 |
+| VCCS B buffer | 0.1 | 0.0 | 0.3 | 0.1 |
+| decode | 0.0 | 0.0 | 0.0 | 0.0 |
 
-Flicker is 6.2 % of the power at tt and 7.2 % at ff_hot in the 1 MHz range, 3.3 % at tt in the 2 MHz range,
-most of it in VCCS A's NMOS fold units (xmn). Gate-current noise is below 0.01 % everywhere.
+Flicker is 4.7 to 5.8 % of the power in the 1 MHz range and about 2 % in the 2 MHz range, most of it in VCCS A's
+NMOS fold units (xmn). Gate-current noise is below 0.05 % everywhere.
 
 ## Levers
 
-In the order of their shares; the figures are the bench's with that part of the power changed, from the tables
-below (arithmetic on the shares, not a simulation of the changed circuit).
+In the order of their shares; the figures are the bench's with that part of the power removed, from the
+tables below (arithmetic on the shares, not a simulation of the changed circuit).
 
-1. **VCCS A's folds** (47 % at tt and 55 % at ff_hot in the 1 MHz range, 34 % at tt in the 2 MHz range). The
-   units' own noise, not their gate lines: the NMOS units' degeneration resistors (xrn, 15 to 17 %) and
-   devices (xmn, 13 to 16 %, a third of it flicker), the PMOS units' resistors (xrp, 11 to 12 %) and devices
-   (xmp, 5 %). The pf and nf reference lines and the trim source carry 3 to 4 % of the power.
-   A degenerated source's noise current falls as the drop across its resistor rises at the same current, so
-   twice the drop (0.4 V instead of 0.2 V) about halves the folds' power: 72.5 to 63 uV at tt, 88.4 to 75 uV
-   at ff_hot (1 MHz range). It takes 0.2 V from each fold node, which the headroom tables do not have at the
-   crossings (`signoff/pending`, sat_margin). Four times the NMOS units' gate area would remove most of their
-   flicker, 72.5 to 71 uV.
-2. **The VCCS input pairs** (both pairs' input devices 18 % at tt, 1 MHz; 29 % at tt, 2 MHz, where the
-   impedance level is half and the pairs' voltage noise weighs twice). Twice the pair current (320 uA more for
-   both VCCS) nearly halves that power (the pairs sit near gm/Id 16, where gm nearly follows the current): 80.2 to 74 uV in the 2 MHz range. The degeneration resistors and mirror
-   loads add 4 % a VCCS.
-3. **The MOS resistors** (20 to 24 %): R2, R3, R4 and R6 carry 5 to 6 % each, Rq 0.7 %. This is the floor
+1. **VCCS A's folds** (45 % at tt and 52 % at ff_hot in the 1 MHz range, 29 to 35 % in the 2 MHz range). The
+   units' own noise, not their gate lines: the NMOS units' degeneration resistors (xrn, 10 to 17 %) and
+   devices (xmn, 8 to 15 %, a third of it flicker), the PMOS units' resistors (xrp, 7 to 12 %) and devices
+   (xmp, 4 to 5 %). A degenerated source's noise current falls as the drop across its resistor rises at the
+   same current, so twice the drop about halves the folds' power: 65.2 to about 57 uV at tt, 80.1 to about
+   69 uV at ff_hot (1 MHz range). It takes 0.2 V from each fold node, which the headroom tables do not have
+   (`signoff/pending`, sat_margin).
+2. **The VCCS input pairs** (both pairs' input devices 18 % at tt, 1 MHz; 25 % at tt, 2 MHz, where the
+   impedance level is half and the pairs' voltage noise weighs twice). Twice the pair current nearly halves
+   that power: 78.9 to about 74 uV in the 2 MHz range, at 320 uA more supply current, which the 1.5 mA
+   limit does not leave.
+3. **The MOS resistors** (16 to 24 %): R2, R3, R4 and R6 carry 4 to 6 % each, Rq under 1 %. This is the floor
    of the impedance level: halving every impedance (Ct and C5 twice as large) halves it, at twice the MIM
-   area and twice the followers' signal current. Not worth it while the aim is met.
-4. **Everything else** together is 3 % (1 MHz, tt) to 4 % (2 MHz, tt): the regulated cascodes, both buffers,
-   the servo, the bias lines and tuning converter, the level-shift followers, the decode and the bench's own
-   resistors (100 Ohm source, 100 Ohm vcm feed). No lever there is worth its cost.
+   area and twice the followers' signal current.
+4. **The tuning line nt** (12 % at tt and 15 % at ff_hot in the 2 MHz range, 2 to 3 % in the 1 MHz range):
+   the tuning converter's noise moves every resistor's conductance together, which modulates the resonator;
+   in the 2 MHz range both halves of every unit carry it. Removing it entirely would bring 78.9 to 74.0 uV
+   (tt) and 96.2 to 88.9 uV (ff_hot); an RC filter on nt inside the bias cell would take most of it, at a
+   slower tuning response. Not done while the limit is met with 50 uV to spare.
+5. **Everything else** together is 3 to 5 %: the regulated cascodes, both buffers, the servo, the
+   level-shift followers, the decode and the bench's own resistors (100 Ohm source, 100 Ohm vcm feed).
 
 The worst corner, ff_hot, has the lowest resistor values and the hottest devices; its folds' share is the
-largest (55 %), so the first lever is also the one for the worst case.
+largest in both ranges, so the first lever is also the one for the worst case.
 
 ## Supply rejection
 
@@ -109,18 +112,23 @@ vout at f0 over the gain from vdd to vout at f0, with a ripple on vdd alone (vcm
 bench). The specification sets no limit; the project's rows `psrr_1m` and `psrr_2m` take the least figure of
 the five corners less 3 dB (8 and 5 dB), so that a path that grows is caught.
 
+Figures of CI's run of `make test` on commit e632ea8 (extracted core):
+
 | Corner | psrr_1m_db | psrr_2m_db |
 |---|---|---|
-| tt | 13.4 | 11.3 |
-| ss_cold | 14.3 | 12.5 |
-| ss_hot | 12.9 | 10.8 |
-| ff_cold | 12.5 | 10.7 |
-| ff_hot | 11.1 | 8.0 |
+| tt | 11.98 | 5.33 |
+| ss_cold | 12.55 | 6.14 |
+| ss_hot | 11.43 | 5.73 |
+| ff_cold | 11.76 | 4.60 |
+| ff_hot | 10.62 | 4.40 |
 
-At ff_hot in the 2 MHz range a ripple at f0 reaches vout at 0.4 of the signal's gain: the rejection is weak,
+The bars (8 and 5 dB) were set on an earlier cut of the cells, whose figures were 11.1 and 8.0 dB at
+ff_hot; the present cells miss the 2 MHz bar at ff_cold and ff_hot, which `signoff/pending` lists.
+
+At ff_hot in the 2 MHz range a ripple at f0 reaches vout at 0.6 of the signal's gain: the rejection is weak,
 and no row of the specification bounds it.
 
-Where the ripple enters, at tt: a scratch copy of the cells gave every block its own supply net (same DC,
+Where the ripple enters, at tt, on that earlier cut (not rerun on the present cells): a scratch copy of the cells gave every block its own supply net (same DC,
 so the same operating point), and an AC run at f0 rippled one net at a time at the tuned vctl of the tt
 run. The contributions add (as complex numbers) to the whole 0.214 V/V (1 MHz) and 0.269 V/V (2 MHz) of the
 bench. Magnitude at vout for 1 V of ripple, and the part in phase with the total:
@@ -156,171 +164,224 @@ lines and a class-AB battery that track their rail at f0, which would not move t
 
 ## Not run
 
-Mismatch (no sample), the Q 8 mode, the extracted netlist, and shares at ss_cold, ss_hot and ff_cold (only
-their totals). The supply superposition ran at tt only, in a scratch deck, and was not split inside the bias
-cell.
+Mismatch (no sample), the Q 8 mode, shares on the extracted core (its devices are renumbered), and shares at
+ss_cold, ss_hot and ff_cold (only their totals, in the README's results table). The supply superposition ran
+at tt only, on an earlier cut of the cells, in a scratch deck, and was not split inside the bias cell.
 
 ## Tables
 
 Generated: `benches/noise_shares.py` on the ac bench's run folders of the runs above (what
-`make noise CORNER=tt` and `make noise CORNER=ff_hot` run), copied here for the three ranges named under Runs,
-with "Run:" added to each title.
+`make noise CORNER=tt` and `make noise CORNER=ff_hot` run on commit 31cc88d), copied here for the four
+ranges named under Runs, with "Run:" added to each title.
 
-### Run: q4_1mhz: tt, 1.8 V, 27 C, vctl 0.8043 V, f0 0.9998 MHz, band 0.8819 to 1.1337 MHz
+### Run: q4_1mhz: tt, 1.8 V, 27 C, vctl 0.8296 V, f0 0.9997 MHz, band 0.9041 to 1.1056 MHz
 
-Bench: 5.233e-09 V^2 at the output (trapezoids), 72.5 uV at the input.
+Bench: 6.639e-09 V^2 at the output (trapezoids), 65.2 uV at the input.
 
-Output noise 7.233e-05 V rms over the band (ngspice's total; its devices add to 7.233e-05).
-Input-referred, as the ac bench prints it: 72.5 uV. 'Without' is that figure with the row's noise removed.
+Output noise 8.147e-05 V rms over the band (ngspice's total; its devices add to 8.147e-05).
+Input-referred, as the ac bench prints it: 65.2 uV. 'Without' is that figure with the row's noise removed.
 
 | Block | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A fold | 106 | 47.3 | 4.9 | 42.4 | 0.0 | 52.7 |
-| MOS resistors | 264 | 24.3 | 0.0 | 24.3 | 0.0 | 63.1 |
-| VCCS B pair | 49 | 12.8 | 0.3 | 12.5 | 0.0 | 67.7 |
-| VCCS A pair | 49 | 12.8 | 0.3 | 12.5 | 0.0 | 67.7 |
-| VCCS A regulated cascodes | 49 | 1.2 | 0.3 | 0.8 | 0.0 | 72.1 |
-| VCCS A buffer | 21 | 0.8 | 0.3 | 0.5 | 0.0 | 72.2 |
-| servo | 19 | 0.4 | 0.0 | 0.4 | 0.0 | 72.4 |
-| bias lines | 81 | 0.2 | 0.0 | 0.2 | 0.0 | 72.4 |
-| bench | 5 | 0.1 | 0.0 | 0.1 | 0.0 | 72.5 |
-| level-shift followers | 286 | 0.1 | 0.0 | 0.1 | 0.0 | 72.5 |
-| VCCS B buffer | 21 | 0.1 | 0.0 | 0.0 | 0.0 | 72.5 |
-| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 72.5 |
+| VCCS A fold | 106 | 44.8 | 4.7 | 40.1 | 0.0 | 48.5 |
+| MOS resistors | 660 | 23.5 | 0.0 | 23.5 | 0.0 | 57.1 |
+| VCCS A pair | 49 | 13.2 | 0.3 | 12.8 | 0.0 | 60.8 |
+| VCCS B pair | 49 | 12.6 | 0.3 | 12.3 | 0.0 | 61.0 |
+| bias lines | 81 | 2.5 | 0.1 | 2.4 | 0.0 | 64.4 |
+| VCCS A regulated cascodes | 49 | 1.2 | 0.3 | 0.9 | 0.0 | 64.8 |
+| VCCS A buffer | 21 | 1.1 | 0.4 | 0.6 | 0.0 | 64.9 |
+| level-shift followers | 494 | 0.6 | 0.1 | 0.6 | 0.0 | 65.0 |
+| servo | 22 | 0.4 | 0.0 | 0.4 | 0.0 | 65.1 |
+| bench | 5 | 0.1 | 0.0 | 0.1 | 0.0 | 65.2 |
+| VCCS B buffer | 21 | 0.1 | 0.0 | 0.0 | 0.0 | 65.2 |
+| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 65.2 |
 
 Largest 10 groups:
 
 | Block: group | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 15.4 | 0.0 | 15.4 | 0.0 | 66.7 |
-| VCCS A fold: NMOS units, MOS (xmn) | 19 | 13.1 | 4.6 | 8.5 | 0.0 | 67.6 |
-| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 11.1 | 0.0 | 11.1 | 0.0 | 68.4 |
-| VCCS B pair: input devices | 8 | 8.8 | 0.1 | 8.7 | 0.0 | 69.2 |
-| VCCS A pair: input devices | 8 | 8.8 | 0.1 | 8.7 | 0.0 | 69.3 |
-| MOS resistors: R4 | 44 | 6.1 | 0.0 | 6.1 | 0.0 | 70.3 |
-| MOS resistors: R3 | 44 | 6.0 | 0.0 | 6.0 | 0.0 | 70.3 |
-| MOS resistors: R2 | 44 | 5.9 | 0.0 | 5.9 | 0.0 | 70.4 |
-| MOS resistors: R6 | 44 | 5.7 | 0.0 | 5.7 | 0.0 | 70.4 |
-| VCCS A fold: PMOS units, MOS (xmp) | 18 | 4.6 | 0.1 | 4.5 | 0.0 | 70.8 |
-| the other 47 groups | 696 | 14.6 | 1.2 | 13.4 | 0.0 | 67.0 |
+| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 14.5 | 0.0 | 14.5 | 0.0 | 60.3 |
+| VCCS A fold: NMOS units, MOS (xmn) | 19 | 12.6 | 4.5 | 8.1 | 0.0 | 61.0 |
+| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 10.4 | 0.0 | 10.4 | 0.0 | 61.7 |
+| VCCS A pair: input devices | 8 | 9.0 | 0.1 | 8.9 | 0.0 | 62.2 |
+| VCCS B pair: input devices | 8 | 8.6 | 0.1 | 8.5 | 0.0 | 62.3 |
+| MOS resistors: R4 | 176 | 5.9 | 0.0 | 5.9 | 0.0 | 63.3 |
+| MOS resistors: R2 | 44 | 5.7 | 0.0 | 5.7 | 0.0 | 63.3 |
+| MOS resistors: R3 | 176 | 5.7 | 0.0 | 5.7 | 0.0 | 63.3 |
+| MOS resistors: R6 | 176 | 5.4 | 0.0 | 5.4 | 0.0 | 63.4 |
+| VCCS A fold: PMOS units, MOS (xmp) | 18 | 4.3 | 0.1 | 4.2 | 0.0 | 63.8 |
+| the other 53 groups | 907 | 17.6 | 1.5 | 16.2 | 0.0 | 59.2 |
 
 Largest 10 devices (matched units each count alone):
 
 | Device | Group | Share % | Flicker % | Thermal % |
 |---|---|---|---|---|
-| xdut.xgic.xa.xrn1 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
-| xdut.xgic.xa.xrn10 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
-| xdut.xgic.xa.xrn2 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
-| xdut.xgic.xa.xrn3 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
-| xdut.xgic.xa.xrn4 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
-| xdut.xgic.xa.xrn5 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
-| xdut.xgic.xa.xrn6 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
-| xdut.xgic.xa.xrn7 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
-| xdut.xgic.xa.xrn8 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
-| xdut.xgic.xa.xrn9 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xa.xrn1 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
+| xdut.xgic.xa.xrn10 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
+| xdut.xgic.xa.xrn2 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
+| xdut.xgic.xa.xrn3 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
+| xdut.xgic.xa.xrn4 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
+| xdut.xgic.xa.xrn5 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
+| xdut.xgic.xa.xrn6 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
+| xdut.xgic.xa.xrn7 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
+| xdut.xgic.xa.xrn8 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
+| xdut.xgic.xa.xrn9 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
 
-### Run: q4_1mhz: ff, 1.98 V, 85 C, res low, cap low, vctl 0.5788 V, f0 0.9993 MHz, band 0.8790 to 1.1367 MHz
+### Run: q4_1mhz: ff, 1.98 V, 85 C, res low, cap low, vctl 0.6236 V, f0 0.9993 MHz, band 0.9013 to 1.1083 MHz
 
-Bench: 7.531e-09 V^2 at the output (trapezoids), 88.4 uV at the input.
+Bench: 9.588e-09 V^2 at the output (trapezoids), 80.1 uV at the input.
 
-Output noise 8.677e-05 V rms over the band (ngspice's total; its devices add to 8.677e-05).
-Input-referred, as the ac bench prints it: 88.4 uV. 'Without' is that figure with the row's noise removed.
+Output noise 9.791e-05 V rms over the band (ngspice's total; its devices add to 9.791e-05).
+Input-referred, as the ac bench prints it: 80.1 uV. 'Without' is that figure with the row's noise removed.
 
 | Block | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A fold | 106 | 54.6 | 5.8 | 48.8 | 0.0 | 59.5 |
-| MOS resistors | 264 | 22.5 | 0.0 | 22.5 | 0.0 | 77.8 |
-| VCCS B pair | 49 | 9.6 | 0.2 | 9.3 | 0.0 | 84.1 |
-| VCCS A pair | 49 | 9.5 | 0.2 | 9.2 | 0.0 | 84.1 |
-| VCCS A regulated cascodes | 49 | 1.6 | 0.4 | 1.1 | 0.0 | 87.7 |
-| VCCS A buffer | 21 | 1.0 | 0.4 | 0.6 | 0.0 | 88.0 |
-| servo | 19 | 0.7 | 0.0 | 0.7 | 0.0 | 88.1 |
-| bias lines | 81 | 0.2 | 0.0 | 0.2 | 0.0 | 88.3 |
-| bench | 5 | 0.1 | 0.0 | 0.1 | 0.0 | 88.4 |
-| level-shift followers | 286 | 0.1 | 0.0 | 0.1 | 0.0 | 88.4 |
-| VCCS B buffer | 21 | 0.0 | 0.0 | 0.0 | 0.0 | 88.4 |
-| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 88.4 |
+| VCCS A fold | 106 | 52.1 | 5.8 | 46.3 | 0.0 | 55.4 |
+| MOS resistors | 660 | 21.7 | 0.0 | 21.7 | 0.0 | 70.9 |
+| VCCS A pair | 49 | 9.6 | 0.2 | 9.4 | 0.0 | 76.1 |
+| VCCS B pair | 49 | 9.3 | 0.2 | 9.0 | 0.0 | 76.3 |
+| bias lines | 81 | 2.8 | 0.1 | 2.8 | 0.0 | 78.9 |
+| VCCS A buffer | 21 | 1.5 | 0.6 | 0.9 | 0.0 | 79.5 |
+| VCCS A regulated cascodes | 49 | 1.5 | 0.4 | 1.1 | 0.0 | 79.5 |
+| servo | 22 | 0.7 | 0.0 | 0.7 | 0.0 | 79.8 |
+| level-shift followers | 494 | 0.7 | 0.1 | 0.6 | 0.0 | 79.8 |
+| bench | 5 | 0.1 | 0.0 | 0.1 | 0.0 | 80.1 |
+| VCCS B buffer | 21 | 0.0 | 0.0 | 0.0 | 0.0 | 80.1 |
+| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 80.1 |
 
 Largest 10 groups:
 
 | Block: group | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 17.4 | 0.0 | 17.4 | 0.0 | 80.4 |
-| VCCS A fold: NMOS units, MOS (xmn) | 19 | 15.5 | 5.5 | 10.1 | 0.0 | 81.3 |
-| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 12.4 | 0.0 | 12.4 | 0.0 | 82.8 |
-| VCCS B pair: input devices | 8 | 6.7 | 0.1 | 6.6 | 0.0 | 85.4 |
-| VCCS A pair: input devices | 8 | 6.6 | 0.1 | 6.5 | 0.0 | 85.4 |
-| MOS resistors: R4 | 44 | 5.6 | 0.0 | 5.6 | 0.0 | 85.9 |
-| MOS resistors: R3 | 44 | 5.5 | 0.0 | 5.5 | 0.0 | 85.9 |
-| VCCS A fold: PMOS units, MOS (xmp) | 18 | 5.5 | 0.2 | 5.3 | 0.0 | 85.9 |
-| MOS resistors: R2 | 44 | 5.5 | 0.0 | 5.5 | 0.0 | 86.0 |
-| MOS resistors: R6 | 44 | 5.2 | 0.0 | 5.2 | 0.0 | 86.1 |
-| the other 47 groups | 696 | 14.0 | 1.4 | 12.6 | 0.0 | 82.0 |
+| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 16.5 | 0.0 | 16.5 | 0.0 | 73.2 |
+| VCCS A fold: NMOS units, MOS (xmn) | 19 | 15.1 | 5.4 | 9.7 | 0.0 | 73.8 |
+| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 11.7 | 0.0 | 11.7 | 0.0 | 75.3 |
+| VCCS A pair: input devices | 8 | 6.7 | 0.1 | 6.7 | 0.0 | 77.3 |
+| VCCS B pair: input devices | 8 | 6.5 | 0.1 | 6.4 | 0.0 | 77.4 |
+| MOS resistors: R4 | 176 | 5.5 | 0.0 | 5.5 | 0.0 | 77.9 |
+| MOS resistors: R2 | 44 | 5.3 | 0.0 | 5.3 | 0.0 | 77.9 |
+| MOS resistors: R3 | 176 | 5.2 | 0.0 | 5.2 | 0.0 | 78.0 |
+| VCCS A fold: PMOS units, MOS (xmp) | 18 | 5.2 | 0.2 | 5.0 | 0.0 | 78.0 |
+| MOS resistors: R6 | 176 | 5.0 | 0.0 | 5.0 | 0.0 | 78.1 |
+| the other 53 groups | 907 | 17.3 | 1.6 | 15.6 | 0.0 | 72.8 |
 
 Largest 10 devices (matched units each count alone):
 
 | Device | Group | Share % | Flicker % | Thermal % |
 |---|---|---|---|---|
-| xdut.xgic.xa.xrn1 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
-| xdut.xgic.xa.xrn10 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
-| xdut.xgic.xa.xrn2 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
-| xdut.xgic.xa.xrn3 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
-| xdut.xgic.xa.xrn4 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
-| xdut.xgic.xa.xrn5 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
-| xdut.xgic.xa.xrn6 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
-| xdut.xgic.xa.xrn7 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
-| xdut.xgic.xa.xrn8 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
-| xdut.xgic.xa.xrn9 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
+| xdut.xgic.xa.xrn1 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xa.xrn10 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xa.xrn2 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xa.xrn3 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xa.xrn4 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xa.xrn5 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xa.xrn6 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xa.xrn7 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xa.xrn8 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xa.xrn9 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
 
-### Run: q4_2mhz: tt, 1.8 V, 27 C, vctl 0.8342 V, f0 2.0021 MHz, band 1.7639 to 2.2725 MHz
+### Run: q4_2mhz: tt, 1.8 V, 27 C, vctl 0.8668 V, f0 2.0013 MHz, band 1.7977 to 2.2281 MHz
 
-Bench: 6.222e-09 V^2 at the output (trapezoids), 80.2 uV at the input.
+Bench: 8.456e-09 V^2 at the output (trapezoids), 78.9 uV at the input.
 
-Output noise 7.888e-05 V rms over the band (ngspice's total; its devices add to 7.888e-05).
-Input-referred, as the ac bench prints it: 80.2 uV. 'Without' is that figure with the row's noise removed.
+Output noise 9.195e-05 V rms over the band (ngspice's total; its devices add to 9.195e-05).
+Input-referred, as the ac bench prints it: 78.9 uV. 'Without' is that figure with the row's noise removed.
 
 | Block | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A fold | 106 | 34.3 | 2.2 | 32.1 | 0.0 | 65.0 |
-| VCCS B pair | 49 | 21.2 | 0.3 | 20.9 | 0.0 | 71.2 |
-| VCCS A pair | 49 | 20.7 | 0.3 | 20.5 | 0.0 | 71.4 |
-| MOS resistors | 264 | 20.1 | 0.0 | 20.1 | 0.0 | 71.7 |
-| bias lines | 81 | 1.1 | 0.0 | 1.1 | 0.0 | 79.7 |
-| VCCS A regulated cascodes | 49 | 0.9 | 0.2 | 0.7 | 0.0 | 79.8 |
-| VCCS A buffer | 21 | 0.8 | 0.2 | 0.6 | 0.0 | 79.8 |
-| level-shift followers | 286 | 0.4 | 0.0 | 0.3 | 0.0 | 80.0 |
-| VCCS B buffer | 21 | 0.4 | 0.1 | 0.3 | 0.0 | 80.0 |
-| bench | 5 | 0.2 | 0.0 | 0.2 | 0.0 | 80.1 |
-| servo | 19 | 0.0 | 0.0 | 0.0 | 0.0 | 80.1 |
-| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 80.2 |
+| VCCS A fold | 106 | 28.6 | 1.9 | 26.7 | 0.0 | 66.7 |
+| VCCS A pair | 49 | 18.6 | 0.2 | 18.4 | 0.0 | 71.2 |
+| VCCS B pair | 49 | 18.1 | 0.2 | 17.9 | 0.0 | 71.4 |
+| MOS resistors | 660 | 17.0 | 0.0 | 17.0 | 0.0 | 71.9 |
+| bias lines | 81 | 12.1 | 0.3 | 11.8 | 0.0 | 74.0 |
+| level-shift followers | 494 | 3.3 | 0.2 | 3.1 | 0.0 | 77.6 |
+| VCCS A buffer | 21 | 0.8 | 0.2 | 0.6 | 0.0 | 78.6 |
+| VCCS A regulated cascodes | 49 | 0.8 | 0.1 | 0.7 | 0.0 | 78.6 |
+| VCCS B buffer | 21 | 0.3 | 0.1 | 0.2 | 0.0 | 78.8 |
+| bench | 5 | 0.2 | 0.0 | 0.2 | 0.0 | 78.8 |
+| servo | 22 | 0.0 | 0.0 | 0.0 | 0.0 | 78.9 |
+| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 78.9 |
 
 Largest 10 groups:
 
 | Block: group | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS B pair: input devices | 8 | 14.6 | 0.1 | 14.5 | 0.0 | 74.1 |
-| VCCS A pair: input devices | 8 | 14.3 | 0.1 | 14.2 | 0.0 | 74.2 |
-| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 11.6 | 0.0 | 11.6 | 0.0 | 75.4 |
-| VCCS A fold: NMOS units, MOS (xmn) | 19 | 9.0 | 2.1 | 7.0 | 0.0 | 76.4 |
-| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 8.4 | 0.0 | 8.4 | 0.0 | 76.7 |
-| MOS resistors: R4 | 44 | 5.1 | 0.0 | 5.1 | 0.0 | 78.1 |
-| MOS resistors: R3 | 44 | 5.0 | 0.0 | 5.0 | 0.0 | 78.1 |
-| MOS resistors: R2 | 44 | 4.7 | 0.0 | 4.7 | 0.0 | 78.2 |
-| MOS resistors: R6 | 44 | 4.6 | 0.0 | 4.6 | 0.0 | 78.3 |
-| VCCS A fold: PMOS units, MOS (xmp) | 18 | 4.0 | 0.1 | 3.9 | 0.0 | 78.6 |
-| the other 47 groups | 696 | 18.6 | 0.9 | 17.6 | 0.0 | 72.3 |
+| VCCS A pair: input devices | 8 | 12.8 | 0.1 | 12.8 | 0.0 | 73.7 |
+| VCCS B pair: input devices | 8 | 12.5 | 0.1 | 12.5 | 0.0 | 73.8 |
+| bias lines: tuning converter, nt line | 63 | 12.1 | 0.3 | 11.8 | 0.0 | 74.0 |
+| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 9.6 | 0.0 | 9.6 | 0.0 | 75.1 |
+| VCCS A fold: NMOS units, MOS (xmn) | 19 | 7.7 | 1.8 | 5.9 | 0.0 | 75.8 |
+| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 7.0 | 0.0 | 7.0 | 0.0 | 76.1 |
+| MOS resistors: R4 | 176 | 4.4 | 0.0 | 4.4 | 0.0 | 77.2 |
+| MOS resistors: R3 | 176 | 4.2 | 0.0 | 4.2 | 0.0 | 77.2 |
+| MOS resistors: R2 | 44 | 4.1 | 0.0 | 4.1 | 0.0 | 77.3 |
+| MOS resistors: R6 | 176 | 3.9 | 0.0 | 3.9 | 0.0 | 77.4 |
+| the other 53 groups | 862 | 21.8 | 1.1 | 20.7 | 0.0 | 69.8 |
 
 Largest 10 devices (matched units each count alone):
 
 | Device | Group | Share % | Flicker % | Thermal % |
 |---|---|---|---|---|
-| xdut.xgic.xb.xpair.xm1a | VCCS B pair: input devices | 1.9 | 0.0 | 1.8 |
-| xdut.xgic.xb.xpair.xm1b | VCCS B pair: input devices | 1.9 | 0.0 | 1.8 |
-| xdut.xgic.xb.xpair.xm1c | VCCS B pair: input devices | 1.9 | 0.0 | 1.8 |
-| xdut.xgic.xb.xpair.xm1d | VCCS B pair: input devices | 1.9 | 0.0 | 1.8 |
-| xdut.xgic.xb.xpair.xm2a | VCCS B pair: input devices | 1.8 | 0.0 | 1.8 |
-| xdut.xgic.xb.xpair.xm2b | VCCS B pair: input devices | 1.8 | 0.0 | 1.8 |
-| xdut.xgic.xb.xpair.xm2c | VCCS B pair: input devices | 1.8 | 0.0 | 1.8 |
-| xdut.xgic.xb.xpair.xm2d | VCCS B pair: input devices | 1.8 | 0.0 | 1.8 |
-| xdut.xgic.xa.xpair.xm1a | VCCS A pair: input devices | 1.8 | 0.0 | 1.8 |
-| xdut.xgic.xa.xpair.xm1b | VCCS A pair: input devices | 1.8 | 0.0 | 1.8 |
+| xdut.xgic.xa.xpair.xm1a | VCCS A pair: input devices | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xa.xpair.xm1b | VCCS A pair: input devices | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xa.xpair.xm1c | VCCS A pair: input devices | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xa.xpair.xm1d | VCCS A pair: input devices | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xa.xpair.xm2a | VCCS A pair: input devices | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xa.xpair.xm2b | VCCS A pair: input devices | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xa.xpair.xm2c | VCCS A pair: input devices | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xa.xpair.xm2d | VCCS A pair: input devices | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xb.xpair.xm1a | VCCS B pair: input devices | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xb.xpair.xm1b | VCCS B pair: input devices | 1.6 | 0.0 | 1.6 |
+
+### Run: q4_2mhz: ff, 1.98 V, 85 C, res low, cap low, vctl 0.6524 V, f0 2.0018 MHz, band 1.7866 to 2.2430 MHz
+
+Bench: 1.134e-08 V^2 at the output (trapezoids), 96.2 uV at the input.
+
+Output noise 0.0001065 V rms over the band (ngspice's total; its devices add to 0.0001065).
+Input-referred, as the ac bench prints it: 96.2 uV. 'Without' is that figure with the row's noise removed.
+
+| Block | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
+|---|---|---|---|---|---|---|
+| VCCS A fold | 106 | 34.8 | 2.4 | 32.4 | 0.0 | 77.7 |
+| MOS resistors | 660 | 16.4 | 0.0 | 16.4 | 0.0 | 88.0 |
+| bias lines | 81 | 14.6 | 0.2 | 14.3 | 0.0 | 88.9 |
+| VCCS A pair | 49 | 14.2 | 0.2 | 14.1 | 0.0 | 89.1 |
+| VCCS B pair | 49 | 14.0 | 0.2 | 13.8 | 0.0 | 89.2 |
+| level-shift followers | 494 | 3.8 | 0.2 | 3.6 | 0.0 | 94.4 |
+| VCCS A regulated cascodes | 49 | 0.9 | 0.2 | 0.8 | 0.0 | 95.8 |
+| VCCS A buffer | 21 | 0.7 | 0.2 | 0.5 | 0.0 | 95.9 |
+| bench | 5 | 0.2 | 0.0 | 0.2 | 0.0 | 96.1 |
+| VCCS B buffer | 21 | 0.1 | 0.0 | 0.1 | 0.0 | 96.2 |
+| servo | 22 | 0.1 | 0.0 | 0.1 | 0.0 | 96.2 |
+| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 96.2 |
+
+Largest 10 groups:
+
+| Block: group | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
+|---|---|---|---|---|---|---|
+| bias lines: tuning converter, nt line | 63 | 14.6 | 0.2 | 14.3 | 0.0 | 88.9 |
+| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 11.4 | 0.0 | 11.4 | 0.0 | 90.6 |
+| VCCS A pair: input devices | 8 | 10.0 | 0.1 | 9.9 | 0.0 | 91.3 |
+| VCCS B pair: input devices | 8 | 9.9 | 0.1 | 9.8 | 0.0 | 91.4 |
+| VCCS A fold: NMOS units, MOS (xmn) | 19 | 9.7 | 2.3 | 7.4 | 0.0 | 91.5 |
+| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 8.2 | 0.0 | 8.2 | 0.0 | 92.2 |
+| MOS resistors: R4 | 176 | 4.2 | 0.0 | 4.2 | 0.0 | 94.2 |
+| VCCS A fold: PMOS units, MOS (xmp) | 18 | 4.2 | 0.1 | 4.1 | 0.0 | 94.2 |
+| MOS resistors: R3 | 176 | 4.0 | 0.0 | 4.0 | 0.0 | 94.3 |
+| MOS resistors: R2 | 44 | 4.0 | 0.0 | 4.0 | 0.0 | 94.3 |
+| the other 53 groups | 1020 | 19.8 | 0.9 | 19.0 | 0.0 | 86.2 |
+
+Largest 10 devices (matched units each count alone):
+
+| Device | Group | Share % | Flicker % | Thermal % |
+|---|---|---|---|---|
+| xdut.xbias.xrd5 | bias lines: tuning converter, nt line | 1.7 | 0.0 | 1.7 |
+| xdut.xbias.xrd6 | bias lines: tuning converter, nt line | 1.7 | 0.0 | 1.7 |
+| xdut.xbias.xrc | bias lines: tuning converter, nt line | 1.4 | 0.0 | 1.4 |
+| xdut.xgic.xa.xpair.xm1a | VCCS A pair: input devices | 1.3 | 0.0 | 1.3 |
+| xdut.xgic.xa.xpair.xm1b | VCCS A pair: input devices | 1.3 | 0.0 | 1.3 |
+| xdut.xgic.xa.xpair.xm1c | VCCS A pair: input devices | 1.3 | 0.0 | 1.3 |
+| xdut.xgic.xa.xpair.xm1d | VCCS A pair: input devices | 1.3 | 0.0 | 1.3 |
+| xdut.xgic.xb.xpair.xm1a | VCCS B pair: input devices | 1.3 | 0.0 | 1.3 |
+| xdut.xgic.xb.xpair.xm1b | VCCS B pair: input devices | 1.3 | 0.0 | 1.3 |
+| xdut.xgic.xb.xpair.xm1c | VCCS B pair: input devices | 1.3 | 0.0 | 1.3 |

@@ -17,7 +17,8 @@
 * 2. Idle supply current: -i(vdd) averaged over the last 10 us of a transient of 61 us from a 1 us ramp (steps
 *    of at most 50 ns; idd is within 0.1% of its 70 us value by 50 us at tt), for vctl 0.3, 0.9 and 1.5 V in
 *    both ranges (qsel 0; qsel only switches half of Rq's units, which carry no bias current). The 2 MHz
-*    range at 0.9 V comes from the start-up runs, which count too. Prints idd_ma = the largest. The offset
+*    range at 0.9 V comes from the start-up runs, which count too. Prints idd_ma = the largest, and for the
+*    datasheet idd_1m_ma and idd_2m_ma, the largest of each range. The offset
 *    servo's start replica (three nb units) and its trim, still settling in the window, add about 22 uA (1.8 %)
 *    at tt against the earlier one-unit start diode.
 * 3. Servo settling and output offset: 1 MHz range, qsel 0, vctl 0.9 V, a 10 us ramp, then 500 us (steps of
@@ -80,6 +81,8 @@ let su_ib = 0
 let su_ibmin = 1000
 let su_idd = 0
 let su_iddmax = 0
+let su_idd1max = 0
+let su_idd2max = 0
 let su_tstop = 0
 let su_tmax = 20e-9
 let su_w = 0
@@ -158,12 +161,25 @@ foreach su_case 1 2 3 4 5 6 7
   if su_idd > su_iddmax
     let su_iddmax = su_idd
   end
+  if $su_case le 4
+    if su_idd > su_idd2max
+      let su_idd2max = su_idd
+    end
+  else
+    if su_idd > su_idd1max
+      let su_idd1max = su_idd
+    end
+  end
   destroy all
 end
 let su_ibmin = su_ibmin*1e6
 let su_iddmax = su_iddmax*1e3
 echo "ibias_ua = $&su_ibmin"
 echo "idd_ma = $&su_iddmax"
+let su_idd1max = su_idd1max*1e3
+let su_idd2max = su_idd2max*1e3
+echo "idd_1m_ma = $&su_idd1max"
+echo "idd_2m_ma = $&su_idd2max"
 
 * 8: servo settling after a 10 us ramp, 1 MHz range, vctl 0.9 V
 let su_settle = 1e4

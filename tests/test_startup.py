@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "startup.sp"
 TOP = ".include $ROOT/cells/kalma_gyrator.spice\n"    # the bench's top cell; the stand-in replaces it
 STANDIN = ROOT / "tests" / "cases" / "startup_standin.sp"
-FIGURE = re.compile(r"^(ibias_ua|idd_ma|vos_mv|settle_us) = (\S+)\s*$", re.M)
-NAMES = {"ibias_ua", "idd_ma", "vos_mv", "settle_us"}
+FIGURE = re.compile(r"^(ibias_ua|idd_ma|idd_1m_ma|idd_2m_ma|vos_mv|settle_us) = (\S+)\s*$", re.M)
+NAMES = {"ibias_ua", "idd_ma", "idd_1m_ma", "idd_2m_ma", "vos_mv", "settle_us"}
 VDD = 1.8
 K, VT = 50e-6, 0.4
 STATES = [(vctl, high) for vctl in (0.3, 0.9, 1.5) for high in (True, False)]
@@ -41,8 +41,8 @@ def copy_ua(ratio):
     return 1e6 * K * max(ratio * VDD - VT, 0) ** 2
 
 
-def idd_ma(g0, g1, g2):
-    return 1e3 * max(VDD * (g0 + g1 * vctl + g2 * high) for vctl, high in STATES)
+def idd_ma(g0, g1, g2, ranges=(True, False)):
+    return 1e3 * max(VDD * (g0 + g1 * vctl + g2 * high) for vctl, high in STATES if high in ranges)
 
 
 RAMP_US, END_US, BAND, NEVER = 10.0, 510.0, 0.002, 10000.0
@@ -78,6 +78,14 @@ class Startup(unittest.TestCase):
             figures = run(G0=300e-6, G1=g1, G2=50e-6)
             expected = idd_ma(300e-6, g1, 50e-6)
             self.assertAlmostEqual(figures["idd_ma"], expected, delta=0.002 * expected)
+
+    def test_each_range_in_both_orders(self):
+        # the 2 MHz range's extra current g2 of either sign: each range's figure is its own largest
+        for g2 in (50e-6, -50e-6):
+            figures = run(G0=300e-6, G1=100e-6, G2=g2)
+            for name, high in (("idd_1m_ma", False), ("idd_2m_ma", True)):
+                expected = idd_ma(300e-6, 100e-6, g2, (high,))
+                self.assertAlmostEqual(figures[name], expected, delta=0.002 * expected, msg=f"{name}, g2 {g2:g}")
 
 
 class Settling(unittest.TestCase):

@@ -1,0 +1,106 @@
+# kalma-gyrator datasheet
+
+Kalma-gyrator is a tunable second-order band-pass filter for the channel filter of a low-IF receiver, on
+SkyWater SKY130 at transistor level. It centres at 1 MHz or 2 MHz with a pole Q of 4, tunes with one control
+voltage, and draws about 1.2 mA from 1.8 V. A Q 8 mode in the 2 MHz range is a stretch goal.
+
+The section is a parallel resonator. A series resistor Rq = 4 X drives the output node, which carries a MIM
+capacitor Ct and a grounded simulated inductor, so the centre gain is unity and Q = Rq/X. The inductor is a
+generalized immittance converter (GIC) built from two transistor-level voltage-controlled current sources with
+deliberately imbalanced impedances (a = 2): R3, R4 and R6 are a X and R2 is X/a, which keeps the signal
+current in the converter's current followers low. Every resistor is a matched native MOS unit in Tsividis's
+connection, biased in triode by level-shift followers, so one control voltage tunes f0 and Q tracks it. The
+technique follows the thesis on high-dynamic-range RC-active filters built from VCCS-based GICs (chapter 2,
+sections 2.1 and 2.5).
+
+## Block diagram
+
+```
+  vin ───── Rq = 4 Ru (four MOS units, each with its gate follower) ─────┬──── vout
+                                                                         │
+                                                  Ct 40.5 pF ────────────┤
+                                                                         │
+                             gic: L = C5 R2 R4 R6 / R3 = X² C5 ──────────┘ (port p)
+                               p ── R2 ── n3 ── R3 ∥ C3 ── n4 ── R4 ── n5
+                               VCCS A: follows p at n6, its current into n4 (floating)
+                               VCCS B: follows n5 at n3 (grounded)
+                               C5 from n5 to n6, R6 from n6 to vcm, offset servo on n6
+
+  bias: beta multiplier with start-up → nb, pb; vctl → tuning current nt → every level-shift follower
+  decode: en = rng (half of every unit), enq = rng · !qsel (half of Rq's units)
+```
+
+| Block | Cell | Function |
+|---|---|---|
+| MOS resistor unit | `cells/mosres.spice` | Tsividis pair of native devices, two halves, half 2 switched by en |
+| Level-shift follower | `cells/lsfol.spice` | drives a unit's gate at its node plus the Vgs of a replica carrying the tuning current |
+| VCCS | `cells/vccs.spice` | degenerated native pair, class-AB buffer, regulated-cascode current followers |
+| Class-AB buffer | `cells/cabuf.spice` | push-pull source follower that drives a resistive port |
+| Offset servo | `cells/zservo.spice` | slow loop that nulls VCCS A's output offset current |
+| Bias | `cells/bias.spice` | beta multiplier with start-up, filtered bias lines, control voltage to tuning current |
+| GIC core | `cells/gic.spice` | both VCCS, R2 R3 R4 R6, C3, C5, node followers (drawn: `layout/gic.tcl`) |
+| Top | `cells/kalma_gyrator.spice` | bias, Rq, Ct, GIC, range and Q decode |
+
+The IP's only logic is the range and Q decode, four static CMOS gates in the top cell that are simulated with
+it, so there is no RTL, logic flow or logic fault.
+
+## Pins
+
+The order is that of the subcircuit and of the symbol `cells/kalma_gyrator.sym`.
+
+| Pin | Direction | Type | Description | Min | Max |
+|---|---|---|---|---|---|
+| vin | input | analog | filter input, biased at vcm by the source | vcm - 0.15 V | vcm + 0.15 V |
+| vout | output | analog | band-pass output (the resonator node), up to 0.5 pF of load | vcm - 0.15 V | vcm + 0.15 V |
+| vcm | input | analog | mid-supply reference, from a source of 100 Ohm or less | vdd/2 | vdd/2 |
+| vctl | input | analog | tuning control voltage, 500 kOhm to vss | 0.3 V | 1.5 V |
+| rng | input | digital | 1: 2 MHz range, 0: 1 MHz range (static) | 0 | vdd |
+| qsel | input | digital | 1: Q 8 in the 2 MHz range (static) | 0 | vdd |
+| vdd | supply | power | supply | 1.62 V | 1.98 V |
+| vss | supply | ground | ground | 0 | 0 |
+
+## Operating conditions
+
+Every figure below is taken at these conditions unless its line says otherwise.
+
+| Condition | Value |
+|---|---|
+| Supply | 1.62 to 1.98 V (1.8 V typical) |
+| Temperature | -20 to 85 C (27 C typical) |
+| Corners | tt (1.8 V, 27 C); ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high); ss_hot (ss, 1.62 V, 85 C, high); ff_cold (ff, 1.98 V, -20 C, low); ff_hot (ff, 1.98 V, 85 C, low) |
+| Input | vin at vcm through 100 Ohm; vcm = vdd/2 through 100 Ohm |
+| Control | vctl through 10 kOhm; rng and qsel at CMOS levels through 1 kOhm |
+| Load | 0.5 pF on vout |
+| Tuning | vctl is searched per corner so that f0 is 1.000 or 2.000 MHz (`benches/tune.inc`) |
+
+## Figures
+
+TABLE
+
+## Curves
+
+CURVES
+
+## Layout
+
+The GIC core is drawn by `layout/gic.tcl` from the kit's device generators (`make gds`). It is
+4.45 mm by 0.35 mm (1.556 mm² with its gaps), most of it the row of 28 MOS resistor units and the followers
+beside it. The resistor row is common-centroid with a dummy unit at each end, C5 is a 4 x 4 array of stacked
+MIM pairs inside a ring of dummies, and each VCCS pair is a cross-coupled quad in a guard ring. It passes
+Magic's and KLayout's DRC and LVS against `cells/gic.spice` (`signoff run signoff/gic.toml`). Every figure
+marked "extracted core" simulates its C-only extraction; the cells around it (Rq, Ct and their followers,
+the bias cell, the decode) are the schematic and are not drawn yet, so the IP's whole area is not known. Ct
+alone is 32 MIM units of 25 x 25 um.
+
+![GIC core layout](gic_layout.png)
+
+## Integration
+
+The symbol `cells/kalma_gyrator.sym` places the IP in xschem, and `benches/kalma_gyrator_tb.sch` shows it
+with the sources of the operating conditions. vout is the resonator node itself and has no buffer, so a
+load beyond 0.5 pF or a resistive load changes f0 and Q. vctl comes from the system's tuning loop (a
+master-slave loop is later work); the tuned voltages of the table show the range it must cover.
+
+## Open items
+
+Figures that miss a limit, and parts not built, are listed with their reasons in `signoff/pending`.

@@ -1,4 +1,5 @@
-# kalma-gyrator: `make` tunes the filter at tt and plots its response; `make test` is what CI runs.
+# kalma-gyrator: `make` tunes the filter at tt and plots its response; `make plots` writes the datasheet's plots;
+# `make test` is what CI runs.
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kalma_gyrator.toml
@@ -10,7 +11,7 @@ SIM := build/signoff/kalma_gyrator.sim
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all filter noise stability-sweep test unit signoff clean gds
+.PHONY: all filter noise plots stability-sweep test unit signoff clean gds
 
 all: filter
 
@@ -45,6 +46,24 @@ noise: $(VENV)/ready
 	@grep -q '^ac $(CORNER): ' build/ac_$(CORNER).log || { echo "make: the ac bench printed no figures" >&2; exit 1; }
 	$(PYTHON) benches/noise_shares.py build/noise_$(CORNER)/spec/ac/$(CORNER) > build/noise_$(CORNER).md
 	@echo "noise budget: build/noise_$(CORNER).md"
+
+# The datasheet's plots. doc/response.png, doc/tuning.png, doc/noise.png and doc/spectrum.png are generated
+# files, written by doc/plots.py from these runs: the response, ac and im3 benches at tt and the tuning bench
+# at the five corners, PLOTS_JOBS runs at a time, into build/plots/ (doc/gic_layout.png is layout/plot.py's).
+# As in filter, a bench counts as run when its figure line is printed.
+PLOTS_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+PLOTS_JOBS ?= 2
+comma := ,
+plots: $(VENV)/ready gds
+	@mkdir -p build/plots
+	$(SIGNOFF) sim $(CONFIG) response ac im3 --corner tt -j $(PLOTS_JOBS) --out build/plots/tt | tee build/plots/tt.log
+	$(SIGNOFF) sim $(CONFIG) tuning --corner $(subst $(eval) ,$(comma),$(PLOTS_CORNERS)) -j $(PLOTS_JOBS) \
+	    --out build/plots/tuning | tee build/plots/tuning.log
+	@for run in response ac im3; do grep -q "^$$run tt: " build/plots/tt.log || \
+	    { echo "make: the $$run bench printed no figures" >&2; exit 1; }; done
+	@for corner in $(PLOTS_CORNERS); do grep -q "^tuning $$corner: " build/plots/tuning.log || \
+	    { echo "make: the tuning bench printed no figures at $$corner" >&2; exit 1; }; done
+	$(PYTHON) doc/plots.py build/plots/tt build/plots/tuning doc
 
 # every level-shift follower's loop at vctl 0.3 and 1.5 V too (the stability bench otherwise takes the least
 # margin's follower of each range there), at one corner: make stability-sweep CORNER=ss_cold

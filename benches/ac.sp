@@ -1,4 +1,7 @@
 * kalma_gyrator ac: tuning, Q, centre gain, band noise and supply rejection in both ranges
+* Writes each range's output noise density over the tuned sweep, for the datasheet: noise_q4_1mhz.txt and
+* noise_q4_2mhz.txt (ngspice writes file names in lower case; frequency, onoise and inoise in V/rtHz, a line
+* of names first).
 * the top cell from its schematic; signoff supplies the cells below it, the gic as drawn and extracted
 .include $ROOT/cells/kalma_gyrator.spice
 xdut vin vout vcm vctl rng qsel vdd vss kalma_gyrator
@@ -90,6 +93,10 @@ foreach ac_case 1 2 3
     delete all
     noise v(vout) vin dec $&tn_ppd $&tn_fa $&tn_fb
     setplot previous
+* the density for the datasheet's plot: frequency, output V/rtHz, input-referred V/rtHz (to the source vin)
+    set wr_singlescale
+    set wr_vecnames
+    wrdata noise_{$ac_tag}.txt onoise_spectrum inoise_spectrum
     let nz_f = real(frequency)
     let nz_s = onoise_spectrum^2
     let nz_n = length(nz_f)

@@ -1,7 +1,8 @@
 """Plot tuned responses written by benches/response.sp (wrdata: frequency, real, imaginary).
 
 usage: plot_response.py OUT.png RUN_FOLDER [RUN_FOLDER ...]
-Each RUN_FOLDER holds response_1m.txt and response_2m.txt; its name (the corner) labels the curves.
+Each RUN_FOLDER holds response_1m.txt and response_2m.txt (and response_q8.txt, the Q 8 mode); its name (the
+corner) labels the curves.
 Exits non-zero if a folder has neither file or a file cannot be read.
 """
 
@@ -29,7 +30,7 @@ def main(argv):
 
     fig, axis = plt.subplots(figsize=(6.4, 3.6))
     for folder in map(Path, argv[2:]):
-        files = [folder / name for name in ("response_1m.txt", "response_2m.txt") if (folder / name).exists()]
+        files = [folder / name for name in ("response_1m.txt", "response_2m.txt", "response_q8.txt") if (folder / name).exists()]
         if not files:
             print(f"{folder}: no response file", file=sys.stderr)
             return 1

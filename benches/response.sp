@@ -1,5 +1,6 @@
-* kalma_gyrator response: tuned AC response in both ranges, written for the datasheet plots
-* Serves no row; prints the tuned Q of each range and writes response_1m.txt, response_2m.txt.
+* kalma_gyrator response: tuned AC response in both ranges and in the Q 8 mode, written for the datasheet plots
+* Serves no row; prints the tuned Q of each case and writes response_1m.txt, response_2m.txt (Q 4) and
+* response_q8.txt (2 MHz range, qsel 1).
 * the top cell from its schematic; signoff supplies the cells below it, the gic as drawn and extracted
 .include $ROOT/cells/kalma_gyrator.spice
 xdut vin vout vcm vctl rng qsel vdd vss kalma_gyrator
@@ -24,16 +25,25 @@ let rs_vdd = 0
 op
 let rs_vdd = v(vdd)
 destroy all
-foreach rs_case 1 2
+foreach rs_case 1 2 3
   let rs_q = 0
   if $rs_case eq 1
     set tn_target = 1e6
     set rs_file = response_1m.txt
     alter vrng dc = 0
-  else
+    alter vqsel dc = 0
+  end
+  if $rs_case eq 2
     set tn_target = 2e6
     set rs_file = response_2m.txt
     alter vrng dc = $&rs_vdd
+    alter vqsel dc = 0
+  end
+  if $rs_case eq 3
+    set tn_target = 2e6
+    set rs_file = response_q8.txt
+    alter vrng dc = $&rs_vdd
+    alter vqsel dc = $&rs_vdd
   end
 .include tune.inc
   if tn_mok
@@ -46,8 +56,12 @@ foreach rs_case 1 2
   end
   if $rs_case eq 1
     echo "q_1m = $&rs_q"
-  else
+  end
+  if $rs_case eq 2
     echo "q_2m = $&rs_q"
+  end
+  if $rs_case eq 3
+    echo "q8_2m = $&rs_q"
   end
 end
 .endc

@@ -1,7 +1,8 @@
 * Shared .control text: tune f0 to a target and measure f0, Q and centre gain
 * Included inside a .control block (by ac.sp and im3.sp, and by the decks of match.py).
 * Needs in the bench: V source vsctl driving vctl, DUT ports vin and vout.
-* Input variables: tn_target (Hz); tn_vfix (V), if set, skips the search and applies it.
+* Input variables: tn_target (Hz); tn_vfix (V), if set, skips the search and applies it; tn_points, if set,
+*   the sweep's points a decade in place of 400.
 * Results, as vectors of the const plot, readable from any plot:
 *   tn_ok   1 if tuned (target bracketed by vctl 0.3..1.5 V) or vctl given
 *   tn_vc   vctl applied
@@ -11,7 +12,7 @@
 *   tn_q    f0 / (-3 dB bandwidth)
 *   tn_gdb  centre gain, dB
 *   tn_flo tn_fhi  -3 dB points
-*   tn_fa tn_fb tn_ppd  sweep: 400 points a decade over target/4..target*4
+*   tn_fa tn_fb tn_ppd  sweep: 400 points a decade (or tn_points) over target/4..target*4
 * Every plot but const is destroyed as it goes, and the sweep's plot is left current.
 * It saves only vin and vout: run 'delete all' before a noise analysis.
 setplot const
@@ -37,6 +38,9 @@ let tn_pm = 0
 let tn_fa = tn_f/4
 let tn_fb = tn_f*4
 let tn_ppd = 400
+if $?tn_points
+  let tn_ppd = $tn_points
+end
 if $?tn_vfix
   let tn_vc = $tn_vfix
   let tn_ok = 1

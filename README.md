@@ -132,11 +132,11 @@ The IP's only logic is the range and Q decode, four static gates drawn as transi
 and simulated with it; the specification asks for no logic block, so there is no RTL, logic flow or
 logic fault.
 
-![Tuned response at tt](doc/response_tt.png)
+![Tuned response at tt](doc/response.png)
 
-The plot is the tuned response in both ranges at tt (schematic). `make` writes it to
-`build/response_tt.png` with `benches/response.sp` and `benches/plot_response.py`, and
-`doc/response_tt.png` is a copy of that output.
+The plot is the tuned response in both ranges and the Q 8 mode at tt (extracted core), written by
+`make plots` (`benches/response.sp`, `doc/plots.py`). The datasheet, `doc/datasheet.md`, has every figure
+with its source and the other curves.
 
 ## Layout
 

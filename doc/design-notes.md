@@ -295,11 +295,3 @@ starts the trim at 1.5 units; the loop is left as the stability bench's servo ma
 a static offset, mostly the servo's own (its pair's output tr sits 0.4 to 0.7 V from its mirror's diode), so
 the bench now prints it as vos_mv and measures settle_us within 2 mV of it: -2.27 mV and 272 us at tt,
 -1.46 mV and 300 us at ss_cold, -4.33 mV and 227 us at ff_hot (schematic).
-
-## Tuning bench: empty tables
-The first run of the tuning bench (`signoff sim ... tuning --corner tt`, extracted core) printed its slopes
-but left tuning_1m.txt and tuning_2m.txt empty, and the table's lines stood in run.log. ngspice takes `>` and
-`>>` on a control line as its own redirection, also on a `shell` line, so it opened the file and the shell's
-echo printed to its standard output. The bench now writes the lines with ngspice's own `echo ... >> file`.
-Likewise the ac bench's noise density first went to a file named `noise_`: ngspice reads `$ac_tag.txt` as the
-variable `ac_tag.txt`; `{$ac_tag}` ends the name (and ngspice writes file names in lower case).

@@ -12,9 +12,14 @@ SIGNOFF_TEMP set. It shares nothing with the other benches and keeps nothing bet
 2. Block deck (one ngspice run, default solver, at this corner): the bias cell at vctl with a resistor
    unit between two level-shift followers (its conductance at vctl and over 0.3 .. 1.5 V, both ranges);
    VCCS A (range switched, its trim gate bisected to null z's DC current) and VCCS B, each with x loaded
-   by 4 kOhm to vcm: at each range's frequency (1 or 2 MHz), gain y -> x, output impedance at x, z's
-   copy of x's current, input admittance at y, and by .noise the follower's noise at x and z's current
-   noise; one of each MIM geometry in the netlist, its capacitance.
+   by 4 kOhm to vcm: at each range's frequency (1 or 2 MHz), with y driven and then a current injected
+   into x, the gain y -> x, the output impedance at x, z's current and y's current, each against y and
+   against x's current (the two runs separate them), and by .noise the follower's noise at x and z's
+   current noise; one of each MIM geometry in the netlist, its capacitance.
+   The VCCS are measured as the netlist has them: on an extracted core, as drawn, carved out of the
+   extraction with their wiring (model/netlist.py, drawn_vccs); on the schematic, the cell vccs for A and,
+   for B, vccs_gnd's two instances (vccs_pair and cabuf with its drains on the rails), as
+   benches/dc_vccs.sp builds its copy B, since vccs_gnd is no listed cell.
 3. Transistor decks: the whole filter (cells/kalma_gyrator.spice, benches/spicerun.py's fixture) at
    vctl = MODEL_VCTL (0.9 V unless the environment sets it), Q 4, both ranges: an AC sweep (KLU), 400
    points a decade over target/2 .. 2 target, and .noise (default solver) over the same span, 100 points a
@@ -53,10 +58,23 @@ TOP = ROOT / "cells" / "kalma_gyrator.spice"
 RANGES = (("1MHz", 1e6, "1m"), ("2MHz", 2e6, "2m"))     # name, target, figure suffix
 VCTL_SWEEP = [round(0.3 + 0.1 * k, 2) for k in range(13)]
 A_SWEEP = (1.0, 1.5, 2.0, 3.0, 4.0)
-RS = 100.0          # the fixture's source resistance (rsrc)
+
 RL = 4e3            # the block bench's load on x
 DV = 0.01           # across the resistor unit, V
 KEY = re.compile(r"^mb (\S+) = (\S+)\s*$", re.M)
+
+
+def fixture_resistor(name):
+    """A resistor of the filter's fixture (benches/spicerun.py), in Ohm: rsrc in series with Rq, and rcm,
+    vcm's source, in series with R6 (R6 returns its signal current into vcm)."""
+    for words in netlist.parse(BENCH)[""][1]:
+        if words[0] == name and len(words) >= 4:
+            return netlist.number(words[3])
+    raise Missing(f"the fixture has no resistor {name}")
+
+
+RS = fixture_resistor("rsrc")
+RCM = fixture_resistor("rcm")
 
 
 class Missing(Exception):
@@ -65,22 +83,17 @@ class Missing(Exception):
 
 # ---------------------------------------------------------------- decks
 
-def vccs_gnd_text(cells_text):
-    """VCCS B's cell: signoff's netlist holds the listed cells and what they use, and vccs_gnd (the pair and
-    the buffer, as in cells/vccs.spice) is no listed cell; its few lines are taken from cells/vccs.spice,
-    and its pair and buffer come from the netlist."""
-    if re.search(r"^\.subckt\s+vccs_gnd\b", cells_text, re.M | re.I):
-        return ""
-    match = re.search(r"^\.subckt\s+vccs_gnd\b.*?^\.ends\b[^\n]*", (ROOT / "cells" / "vccs.spice").read_text(), re.M | re.S)
-    if not match:
-        raise Missing("cells/vccs.spice holds no subckt vccs_gnd")
-    return match[0]
-
-
-def block_deck(header, cells, vctl, mims, extra=""):
-    """One deck: the resistor unit, both VCCS, the MIM units; every figure as 'mb KEY = value'."""
+def block_deck(header, cells, vctl, mims, drawn):
+    """One deck: the resistor unit, both VCCS (drawn: netlist.drawn_vccs, or {} for the cells), the MIM
+    units; every figure as 'mb KEY = value'."""
+    if drawn:
+        vccs_a = ["xa ya xa za tr en vdd vss nb pb vccs_a_drawn"]
+        vccs_b = ["xb yb xb vdd vss nb pb vccs_b_drawn"]
+    else:
+        vccs_a = ["xa ya xa za tr en vdd vss nb pb vccs"]
+        vccs_b = ["xbp yb xb ob vdd vss nb vccs_pair", "xbb ob xb vdd vss vdd vss nb pb cabuf"]
     lines = [f"* kalma_gyrator model: block benches at vctl = {vctl} V", f'.include "{header}"', f'.include "{cells}"',
-             extra,
+             *(text for text, _ in drawn.values()),
              "vsup vdd 0 {vdd}", "vgnd vss 0 0", "vref vcm 0 {vdd/2}", "ven en 0 {vdd}",
              "* vctl through 10 kOhm as the filter's fixture drives it (the bias cell's divider loads it)",
              f"vsctl ctl0 0 dc {vctl}", "rctl ctl0 vctl 10k",
@@ -91,10 +104,10 @@ def block_deck(header, cells, vctl, mims, extra=""):
              "* a lone follower, for its input capacitance",
              "vf fi 0 dc {vdd/2} ac 0", "xlf fi gf vdd vss nb pb nt lsfol",
              "* VCCS A: x loaded by RL to vcm, a test current into x, z into vcm through vza (sensed by hz)",
-             "vya ya 0 dc {vdd/2} ac 0", "xa ya xa za tr en vdd vss nb pb vccs", f"rla xa vcm {RL:g}",
+             "vya ya 0 dc {vdd/2} ac 0", *vccs_a, f"rla xa vcm {RL:g}",
              "ixa vcm xa dc 0 ac 0", "vza za vcm dc 0 ac 0", "hz hz 0 vza 1", "vtr tr 0 dc {vdd/2}",
              "* VCCS B",
-             "vyb yb 0 dc {vdd/2} ac 0", "xb yb xb vdd vss nb pb vccs_gnd", f"rlb xb vcm {RL:g}",
+             "vyb yb 0 dc {vdd/2} ac 0", *vccs_b, f"rlb xb vcm {RL:g}",
              "ixb vcm xb dc 0 ac 0",
              "* one MIM of each geometry in the netlist"]
     for k, (model, w, l) in enumerate(mims):
@@ -118,15 +131,16 @@ def block_deck(header, cells, vctl, mims, extra=""):
                   "    let mb_k = mb_k + 1", "  end",
                   f'  echo "mb tr_{suffix} = $&mb_mid"', f'  echo "mb iz_dc_{suffix} = $&mb_iz"', "end"]
         # AC: run 1 drives y, run 2 injects into x
-        lines += ["alter vya acmag = 1", "alter vyb acmag = 1", "alter va acmag = 1", "alter vf acmag = 1", f"ac lin 1 {target:g} {target:g}"]
-        for vec, expr in (("ua1", "i(va)"), ("ub1", "i(vb)"), ("fo1", "i(vf)"), ("xa1", "v(xa)"), ("za1", "i(vza)"), ("ya1", "i(vya)"), ("xb1", "v(xb)"), ("yb1", "i(vyb)")):
+        lines += ["alter vya acmag = 1", "alter vyb acmag = 1", "alter va acmag = 1", "alter vf acmag = 1",
+                  f"ac lin 1 {target:g} {target:g}"]
+        for vec, expr in (("ua1", "i(va)"), ("ub1", "i(vb)"), ("fo1", "i(vf)"), ("fg1", "v(ga)"), ("xa1", "v(xa)"), ("za1", "i(vza)"), ("ya1", "i(vya)"), ("xb1", "v(xb)"), ("yb1", "i(vyb)")):
             lines += [f"let mb_re = real({expr})", f"let mb_im = imag({expr})",
                       f'echo "mb {vec}_{suffix} = $&mb_re $&mb_im"']
         for k in range(len(mims)):
             lines += [f"let mb_im = imag(i(vc{k}))", f'echo "mb c{k}_{suffix} = $&mb_im"']
         lines += ["destroy all", "alter va acmag = 0", "alter vf acmag = 0", "alter vya acmag = 0", "alter vyb acmag = 0", "alter ixa acmag = 1", "alter ixb acmag = 1",
                   f"ac lin 1 {target:g} {target:g}"]
-        for vec, expr in (("xa2", "v(xa)"), ("za2", "i(vza)"), ("xb2", "v(xb)")):
+        for vec, expr in (("xa2", "v(xa)"), ("za2", "i(vza)"), ("ya2", "i(vya)"), ("xb2", "v(xb)"), ("yb2", "i(vyb)")):
             lines += [f"let mb_re = real({expr})", f"let mb_im = imag({expr})",
                       f'echo "mb {vec}_{suffix} = $&mb_re $&mb_im"']
         lines += ["destroy all", "alter ixa acmag = 0", "alter ixb acmag = 0", "alter vza acmag = 1",
@@ -174,8 +188,9 @@ def read_blocks(log, mims):
             found[m[1]] = (m[2], m[3])
     need = []
     for _, _, sfx in RANGES:
-        need += [f"g_{sfx}", f"tr_{sfx}", f"ua1_{sfx}", f"ub1_{sfx}", f"fo1_{sfx}", f"xa1_{sfx}", f"za1_{sfx}", f"ya1_{sfx}", f"xb1_{sfx}", f"yb1_{sfx}",
-                 f"xa2_{sfx}", f"za2_{sfx}", f"za3_{sfx}", f"xb2_{sfx}", f"nxa_{sfx}", f"nza_{sfx}", f"nxb_{sfx}"]
+        need += [f"g_{sfx}", f"tr_{sfx}", f"ua1_{sfx}", f"ub1_{sfx}", f"fo1_{sfx}", f"fg1_{sfx}", f"xa1_{sfx}", f"za1_{sfx}", f"ya1_{sfx}", f"xb1_{sfx}", f"yb1_{sfx}",
+                 f"xa2_{sfx}", f"za2_{sfx}", f"ya2_{sfx}", f"za3_{sfx}", f"xb2_{sfx}", f"yb2_{sfx}", f"nxa_{sfx}",
+                 f"nza_{sfx}", f"nxb_{sfx}"]
         need += [f"g_{sfx}_{v:.2f}" for v in VCTL_SWEEP] + [f"c{k}_{sfx}" for k in range(len(mims))]
     out = {}
     for key in need:
@@ -192,23 +207,31 @@ def read_blocks(log, mims):
     return out
 
 
-def follower(w, y_in, x_drive, z_drive, x_inject, z_inject, with_z):
+def follower(w, y_in, x_drive, z_drive, x_inject, z_inject, y_inject, with_z):
     """Follower parameters from the block bench's two AC runs at w (x loaded by RL to vcm):
-    run 1 (y = 1): x = x_drive, z current z_drive, y's current y_in; run 2 (1 A into x): x = x_inject.
-    x = k y - Zo Ix with Ix = x / RL - injected, so Zo = x2 / (1 - x2 / RL) and k = x1 (1 + Zo / RL)."""
+    run 1 (y = 1): x = x_drive, z current z_drive, y's current y_in; run 2 (1 A into x, y = 0): x = x_inject,
+    z current z_inject, y's current y_inject. The current x sources is Ix = x / RL less what is injected:
+    Ix1 = x1 / RL, Ix2 = x2 / RL - 1. With x = k y - Zo Ix, Iy = Yin y + m Ix and Iz = kz Ix + Yzy y:
+    Zo = x2 / (1 - x2 / RL), k = x1 (1 + Zo / RL); m = Iy2 / Ix2, Yin = Iy1 - m Ix1; kz = Iz2 / Ix2,
+    Yzy = Iz1 - kz Ix1 (Iz drawn from z's node: minus vza's branch current, which flows from za to vcm;
+    Iy drawn from y's source: minus vy's branch current)."""
     zo = x_inject / (1 - x_inject / RL)
     k = x_drive * (1 + zo / RL)
     tau = -np.tan(np.angle(k)) / w
     k0 = abs(k) * np.sqrt(1 + (w * tau) ** 2)
-    yin = -y_in                     # the source's current into y is minus its branch current
+    ix1, ix2 = x_drive / RL, x_inject / RL - 1
+    m = -y_inject / ix2
+    yin = -y_in - m * ix1
     kw = {}
     if with_z:
-        # z draws kz Ix from n4: into z from the node; vza's branch current flows from za to vcm
-        kz = -z_drive / (x_drive / RL)
+        kz = -z_inject / ix2
+        yzy = -z_drive - kz * ix1
         tauz = -np.tan(np.angle(kz)) / w
-        kw = {"kz0": float(abs(kz) * np.sqrt(1 + (w * tauz) ** 2)), "tauz": float(tauz)}
+        kw = {"kz0": float(abs(kz) * np.sqrt(1 + (w * tauz) ** 2)), "tauz": float(tauz),
+              "gzy": float(yzy.real), "czy": float(yzy.imag / w)}
     return gyrator.Follower(k0=float(k0), tau=float(tau), ro=float(zo.real), lo=float(zo.imag / w),
-                            gin=float(yin.real), cin=float(yin.imag / w), **kw), k
+                            gin=float(yin.real), cin=float(yin.imag / w), m0=float(m.real), tm=float(m.imag / w),
+                            **kw), k
 
 
 def sections(fil, blocks, mims, temp):
@@ -220,8 +243,11 @@ def sections(fil, blocks, mims, temp):
         # holds the follower on that end; the lone follower's input gives the follower's part
         y11, y21 = -blocks[f"ua1_{sfx}"], -blocks[f"ub1_{sfx}"]
         gu = (-y21).real
-        c_follower = (-blocks[f"fo1_{sfx}"]).imag / w
-        c_end = (y11 + y21).imag / w - c_follower
+        y_follower = -blocks[f"fo1_{sfx}"]
+        c_follower = y_follower.imag / w
+        # an end's admittance over s (complex: the gate line's lag makes the end a conductance too, negative
+        # since the line swings 1.14 times its node), the follower's input taken out
+        c_end = (y11 + y21 - y_follower.real) / (1j * w) - c_follower
         if not gu > 0:
             raise Missing(f"block bench: the resistor unit's conductance is {gu:.3g} S ({name})")
         units, stray = fil.resistors(name)
@@ -231,13 +257,17 @@ def sections(fil, blocks, mims, temp):
             if not units.get(key, 0) > 1e-6:
                 raise Missing(f"netlist: no resistor {key} in the {name} range")
         mim = {geo: abs(blocks[f"c{k}_{sfx}"]) / w for k, geo in enumerate(mims)}
-        cmat = fil.capacitance(name, mim, c_end, c_follower)
+        # a gate line moves as its follower's input times the follower's gain (above 1: the replica's body
+        # effect), lagging: the unit's follower at the range's frequency
+        k_gate = complex(blocks[f"fg1_{sfx}"])
+        cmat = fil.capacitance(name, mim, c_end, c_follower, k_gate)
         a, k_a = follower(w, blocks[f"ya1_{sfx}"], blocks[f"xa1_{sfx}"], blocks[f"za1_{sfx}"],
-                          blocks[f"xa2_{sfx}"], blocks[f"za2_{sfx}"], True)
+                          blocks[f"xa2_{sfx}"], blocks[f"za2_{sfx}"], blocks[f"ya2_{sfx}"], True)
         # z's own output admittance loads n4: the current into z with 1 V on it
         yz = -blocks[f"za3_{sfx}"]
         a.gz, a.cz = float(yz.real), float(yz.imag / w)
-        b, k_b = follower(w, blocks[f"yb1_{sfx}"], blocks[f"xb1_{sfx}"], 0j, blocks[f"xb2_{sfx}"], 0j, False)
+        b, k_b = follower(w, blocks[f"yb1_{sfx}"], blocks[f"xb1_{sfx}"], 0j, blocks[f"xb2_{sfx}"], 0j,
+                          blocks[f"yb2_{sfx}"], False)
         # noise: x's density referred to the follower's input; z's own part without the follower's
         sx_a, sz_a, sx_b = blocks[f"nxa_{sfx}"], blocks[f"nza_{sfx}"], blocks[f"nxb_{sfx}"]
         e_a = sx_a * abs(1 + a.zo(1j * w) / RL) ** 2 / abs(k_a) ** 2
@@ -248,11 +278,12 @@ def sections(fil, blocks, mims, temp):
         if iz_a <= 0:
             raise Missing(f"block bench: z's noise {sz_a:.3g} A^2/Hz is no more than x's copied to it ({name})")
         g = {key: units[key] * gu for key in ("r2", "r3", "r4", "r6", "rq")}
-        out[name] = gyrator.Section(g=g, rs=RS, cmat=cmat, vccs_a=a, vccs_b=b, e_a=e_a, e_b=e_b, iz_a=iz_a,
-                                    temp=temp, extra={"ct_total": float(cmat[0].sum()), "gu": gu, "units": units, "mim": mim,
+        out[name] = gyrator.Section(g=g, rs=RS, rcm=RCM, cmat=cmat, vccs_a=a, vccs_b=b, e_a=e_a, e_b=e_b, iz_a=iz_a,
+                                    temp=temp, extra={"ct_total": float(cmat[0].sum().real), "gu": gu, "units": units, "mim": mim,
                                                       "gu_dc": abs(blocks[f"g_{sfx}"]) / DV, "c_end": c_end,
                                                       "c_follower": c_follower,
-                                                      "c5": -cmat[3, 4], "c3": -cmat[1, 2], "ct": cmat[0].sum(),
+                                                      "c5": -cmat[3, 4].real, "c3": -cmat[1, 2].real, "ct": cmat[0].sum().real,
+                                                      "k_gate": k_gate,
                                                       "d_a": 1 - k_a, "d_b": 1 - k_b})
     return out
 
@@ -294,8 +325,7 @@ def main():
         mims = fil.mim_geometries()
         logs = run_decks(folder, {"model_noise": filter_deck(header, cells, vctl, folder, True),
                                   "model_response": filter_deck(header, cells, vctl, folder, False),
-                                  "model_blocks": block_deck(header, cells, vctl, mims,
-                                                             vccs_gnd_text(Path(cells).read_text()))})
+                                  "model_blocks": block_deck(header, cells, vctl, mims, fil.vccs)})
         blocks = read_blocks(logs["model_blocks"], mims)
         secs = sections(fil, blocks, mims, temp)
         results = {}
@@ -309,25 +339,29 @@ def main():
         sec = secs[name]
         u, x = sec.extra["units"], sec.extra
         lines.append(f"model {name}: unit {1 / x['gu']:.1f} Ohm at {target / 1e6:g} MHz ({1 / x['gu_dc']:.1f} Ohm at DC), "
-                     f"{x['c_end'] * 1e15:.1f} fF an end, follower input {x['c_follower'] * 1e15:.1f} fF; units R2 {u['r2']:.3f} R3 {u['r3']:.3f} R4 {u['r4']:.3f} "
+                     f"{x['c_end'].real * 1e15:.1f} fF and {-x['c_end'].imag * 2 * np.pi * target * 1e9:+.1f} nS an end, follower input {x['c_follower'] * 1e15:.1f} fF; units R2 {u['r2']:.3f} R3 {u['r3']:.3f} R4 {u['r4']:.3f} "
                      f"R6 {u['r6']:.3f} Rq {u['rq']:.3f}; a = {sec.imbalance():.3f}")
         lines.append(f"model {name}: Ct {x['ct'] * 1e12:.3f} pF (at p, loads included), C5 {x['c5'] * 1e12:.3f} pF, "
                      f"C3 {x['c3'] * 1e12:.3f} pF, C n3 n4 n5 n6 to ground "
-                     + " ".join(f"{sec.cmat[i].sum() * 1e15:.0f}" for i in range(1, 5)) + " fF")
+                     + " ".join(f"{sec.cmat[i].sum().real * 1e15:.0f}" for i in range(1, 5)) + " fF; gate lines follow "
+                     f"by {abs(x['k_gate']):.4f} at {np.degrees(np.angle(x['k_gate'])):+.2f} deg")
         a, b = sec.vccs_a, sec.vccs_b
         lines.append(f"model {name}: A k0 {a.k0:.5f} tau {a.tau * 1e9:.3f} ns Zo {a.ro:.2f} Ohm + s {a.lo * 1e6:.3f} uH "
-                     f"kz0 {a.kz0:.5f} tauz {a.tauz * 1e9:.3f} ns Cin {a.cin * 1e15:.1f} fF; z {a.gz * 1e6:.2f} uS, {a.cz * 1e15:.1f} fF; "
-                     f"B k0 {b.k0:.5f} tau {b.tau * 1e9:.3f} ns Zo {b.ro:.2f} Ohm + s {b.lo * 1e6:.3f} uH Cin {b.cin * 1e15:.1f} fF")
+                     f"kz0 {a.kz0:.5f} tauz {a.tauz * 1e9:.3f} ns Yzy {a.gzy * 1e6:.2f} uS + s {a.czy * 1e15:.1f} fF "
+                     f"Cin {a.cin * 1e15:.1f} fF m {a.m0:.2e} + s {a.tm * 1e12:.2f} ps; z {a.gz * 1e6:.2f} uS, {a.cz * 1e15:.1f} fF; "
+                     f"B k0 {b.k0:.5f} tau {b.tau * 1e9:.3f} ns Zo {b.ro:.2f} Ohm + s {b.lo * 1e6:.3f} uH Cin {b.cin * 1e15:.1f} fF "
+                     f"m {b.m0:.2e} + s {b.tm * 1e12:.2f} ps ({'drawn' if fil.vccs else 'cells'})")
         lines.append(f"model {name}: noise eA {np.sqrt(sec.e_a) * 1e9:.2f} nV/rtHz, izA {np.sqrt(sec.iz_a) * 1e12:.2f} pA/rtHz, "
                      f"eB {np.sqrt(sec.e_b) * 1e9:.2f} nV/rtHz")
         lines.append(f"model {name}: unit conductance against vctl (uS): "
                      + " ".join(f"{v:.1f}:{abs(blocks[f'g_{sfx}_{v:.2f}']) / DV * 1e6:.1f}" for v in VCTL_SWEEP))
-        ideal_l = gyrator.ideal_inductance(x["c5"], 1 / sec.g["r2"], 1 / sec.g["r3"], 1 / sec.g["r4"], 1 / sec.g["r6"])
+        ideal_l = gyrator.ideal_inductance(x["c5"], 1 / sec.g["r2"], 1 / sec.g["r3"], 1 / sec.g["r4"], 1 / sec.g["r6"],
+                                           sec.rcm)
         f0_i, q_i = gyrator.ideal_f0_q(1 / sec.g["rq"], x["ct"], ideal_l)
         (f0_m, q_m, g_m, n_m), (f0_t, q_t, g_t, n_t) = results[name]
         inv_ql = gyrator.inductor_inv_q(sec, f0_m)
         first = gyrator.first_order_inv_ql(sec.imbalance(), x["d_a"], x["d_b"], x["c3"], x["c5"])
-        lines.append(f"model {name}: ideal f0 {f0_i:.1f} Hz Q {q_i:.4f}; inductor 1/Q_L {inv_ql:+.4f} "
+        lines.append(f"model {name}: ideal f0 {f0_i:.1f} Hz Q {q_i:.4f} (R6 with Rcm {sec.rcm:g} Ohm); inductor 1/Q_L {inv_ql:+.4f} "
                      f"(first order from the followers and C3 {first:+.4f})")
         lines.append(f"model {name}: model f0 {f0_m:.1f} Hz Q {q_m:.4f} gain {g_m:+.3f} dB noise {n_m * 1e6:.2f} uV; "
                      f"transistors f0 {f0_t:.1f} Hz Q {q_t:.4f} gain {g_t:+.3f} dB noise {n_t * 1e6:.2f} uV")

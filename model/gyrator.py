@@ -3,8 +3,11 @@
 Ideal section (cells/gic.spice, cells/kalma_gyrator.spice):
 
     H(s) = (s / (Rq Ct)) / (s^2 + s / (Rq Ct) + 1 / (L Ct))
-    L    = C5 R2 R4 R6 / R3,  R2 = X / a,  R3 = R4 = R6 = a X,  X = Ru (one resistor unit)
+    L    = C5 R2 R4 (R6 + Rcm) / R3,  R2 = X / a,  R3 = R4 = R6 = a X,  X = Ru (one resistor unit)
     w0   = 1 / sqrt(L Ct),    Q = Rq sqrt(Ct / L)
+
+R6 returns its current to vcm, so whatever drives vcm adds its resistance Rcm to R6 (the fixture's 100 Ohm:
+L up by Rcm / R6, 1.5 % in the 2 MHz range, f0 down by half that).
 
 Loss terms of the inductor, to first order (1/Q_L = Re Z_L / Im Z_L at w0, with C5 = Ct):
 
@@ -17,14 +20,19 @@ Loss terms of the inductor, to first order (1/Q_L = Re Z_L / Im Z_L at w0, with 
 
 The prediction does not stop at first order: it solves the gic's nodal equations at every frequency
 (gic_port and section below), with the resistors' conductances G (from the unit's measured conductance and the
-netlist's unit counts), the capacitance matrix over the nodes p, n3, n4, n5, n6 read from the netlist, and
-each VCCS as a follower x = k(s) y - Zo(s) Ix with its z (A only) drawing kz(s) Ix from n4:
+netlist's unit counts; R6 with Rcm in series), the capacitance matrix over the nodes p, n3, n4, n5, n6 read
+from the netlist, and each VCCS as a linear two-input block of its input voltage y and the current Ix its x
+sources (a follower with its z, A only):
 
-    KCL n4:  sum_j Y4j (V4 - Vj) + Y4 V4 + kz Ix = i4        Ix = current that A's x sources into n6
-    KCL n5:  sum_j Y5j (V5 - Vj) + Y5 V5 = i5                 (B's input admittance in Y5)
-    A:       V6 = kA (Vp + eA) - ZoA Ix
-    B:       V3 = kB (V5 + eB) - ZoB IxB                       IxB = current that B's x sources into n3
-    port:    Ip = sum_j Ypj (Vp - Vj) + Yp Vp                  (A's input admittance in Yp; Ct in Ypp)
+    x  = k(s) y - Zo(s) Ix            the follower: gain and output impedance
+    Iy = Yin(s) y + m(s) Ix           the input draws a share of the x current (the pair's drive)
+    Iz = kz(s) Ix + Yzy(s) y          z copies Ix, plus what x's own inner nodes take from y
+
+    KCL n4:  sum_j Y4j (V4 - Vj) + Y4 V4 + kz IxA + Yzy Vp = i4   IxA = current that A's x sources into n6
+    KCL n5:  sum_j Y5j (V5 - Vj) + Y5 V5 + mB IxB = i5             (B's Yin in Y5); IxB: B's x into n3
+    A:       V6 = kA (Vp + eA) - ZoA IxA
+    B:       V3 = kB (V5 + eB) - ZoB IxB
+    port:    Ip = sum_j Ypj (Vp - Vj) + Yp Vp + mA IxA             (A's Yin in Yp; Ct in Ypp)
 
 and the section adds the source and Rq (Yq = 1 / (Rs + Rq)) at p:  Yq (Vin - Vp) = Ip - ip.
 
@@ -43,9 +51,9 @@ NODES = ("p", "n3", "n4", "n5", "n6")
 P, N3, N4, N5, N6 = range(5)
 
 
-def ideal_inductance(c5, r2, r3, r4, r6):
-    """L = C5 R2 R4 R6 / R3."""
-    return c5 * r2 * r4 * r6 / r3
+def ideal_inductance(c5, r2, r3, r4, r6, rcm=0.0):
+    """L = C5 R2 R4 (R6 + Rcm) / R3."""
+    return c5 * r2 * r4 * (r6 + rcm) / r3
 
 
 def ideal_response(s, rq, ct, inductance):
@@ -65,9 +73,10 @@ def first_order_inv_ql(a, d_a, d_b, c3, c5):
 
 @dataclass
 class Follower:
-    """x = k(s) y - Zo(s) Ix: gain k0 with one lag tau, output impedance Ro + s Lo; input admittance
-    Gin + s Cin at y; for VCCS A, z draws kz(s) Ix = kz0 / (1 + s tauz) Ix and loads its node with its own
-    output admittance Gz + s Cz."""
+    """x = k(s) y - Zo(s) Ix: gain k0 with one lag tau, output impedance Ro + s Lo; input current
+    Iy = (Gin + s Cin) y + m(s) Ix with m(s) = m0 + s tm; for VCCS A, z draws
+    Iz = kz(s) Ix + (Gzy + s Czy) y, kz(s) = kz0 / (1 + s tauz), and loads its node with its own output
+    admittance Gz + s Cz."""
     k0: float
     tau: float
     ro: float
@@ -78,6 +87,10 @@ class Follower:
     tauz: float = 0.0
     gz: float = 0.0
     cz: float = 0.0
+    m0: float = 0.0
+    tm: float = 0.0
+    gzy: float = 0.0
+    czy: float = 0.0
 
     def k(self, s):
         return self.k0 / (1 + s * self.tau)
@@ -94,12 +107,19 @@ class Follower:
     def yz(self, s):
         return self.gz + s * self.cz
 
+    def m(self, s):
+        return self.m0 + s * self.tm
+
+    def yzy(self, s):
+        return self.gzy + s * self.czy
+
 
 @dataclass
 class Section:
     """One range of the filter. g: conductances (S) of r2, r3, r4, r6, rq; rs: the source resistance;
-    cmat: Maxwell capacitance matrix (F) over NODES, Ct and loads included; A, B: the VCCS; noise densities
-    e_a, e_b (V^2/Hz at the follower input) and iz_a (A^2/Hz at z); temp in C."""
+    rcm: the resistance of vcm's source, in series with R6; cmat: Maxwell capacitance matrix (F) over
+    NODES, Ct and loads included; A, B: the VCCS; noise densities e_a, e_b (V^2/Hz at the follower input)
+    and iz_a (A^2/Hz at z); temp in C."""
     g: dict
     rs: float
     cmat: np.ndarray
@@ -110,20 +130,26 @@ class Section:
     iz_a: float = 0.0
     temp: float = 27.0
     extra: dict = field(default_factory=dict)
+    rcm: float = 0.0
 
     @property
     def yq(self):
         return 1 / (self.rs + 1 / self.g["rq"])
 
+    @property
+    def g6(self):
+        """R6 and Rcm in series: the conductance from n6 to AC ground."""
+        return 1 / (1 / self.g["r6"] + self.rcm)
+
     def conductance_matrix(self):
-        """Nodal conductance matrix of R2 (p-n3), R3 (n3-n4), R4 (n4-n5) and R6 (n6 to vcm)."""
+        """Nodal conductance matrix of R2 (p-n3), R3 (n3-n4), R4 (n4-n5) and R6 + Rcm (n6 to AC ground)."""
         gm = np.zeros((5, 5))
         for (i, j), name in (((P, N3), "r2"), ((N3, N4), "r3"), ((N4, N5), "r4")):
             gm[i, i] += self.g[name]
             gm[j, j] += self.g[name]
             gm[i, j] -= self.g[name]
             gm[j, i] -= self.g[name]
-        gm[N6, N6] += self.g["r6"]
+        gm[N6, N6] += self.g6
         return gm
 
     def with_imbalance(self, a):
@@ -158,15 +184,16 @@ def solve(section, f, port_driven, sources):
         y[:, P, P] += section.yq
     mat = np.zeros((n, 5, 5), dtype=complex)
     rhs = np.zeros((n, 5, m), dtype=complex)
-    # row 0: port (KCL at p, or Vp = 1)
+    # row 0: port (KCL at p with A's input share mA IxA, IxA = (Y V)[n6]; or Vp = 1)
     if port_driven:
         mat[:, 0, P] = 1
     else:
-        mat[:, 0, :] = y[:, P, :]
-    # row 1: KCL at n4 with kz Ix, Ix = (Y V)[n6]
+        mat[:, 0, :] = y[:, P, :] + a.m(s)[:, None] * y[:, N6, :]
+    # row 1: KCL at n4 with z's draw kz IxA + Yzy Vp
     mat[:, 1, :] = y[:, N4, :] + a.kz(s)[:, None] * y[:, N6, :]
-    # row 2: KCL at n5
-    mat[:, 2, :] = y[:, N5, :]
+    mat[:, 1, P] += a.yzy(s)
+    # row 2: KCL at n5 with B's input share mB IxB, IxB = (Y V)[n3]
+    mat[:, 2, :] = y[:, N5, :] + b.m(s)[:, None] * y[:, N3, :]
     # row 3: A: V6 + ZoA (Y V)[n6] - kA Vp = kA eA
     mat[:, 3, :] = a.zo(s)[:, None] * y[:, N6, :]
     mat[:, 3, N6] += 1
@@ -201,10 +228,14 @@ def solve(section, f, port_driven, sources):
                 if node in rows and not (node == P and port_driven):
                     rhs[:, rows[node], col] += sign
                 elif node == N6:
-                    # Ix = (Y V)[n6] - injected; row 1 holds kz (Y V)[n6], row 3 ZoA (Y V)[n6]
+                    # IxA = (Y V)[n6] - injected: rows 0 (mA), 1 (kz) and 3 (ZoA) hold (Y V)[n6]
+                    if not port_driven:
+                        rhs[:, 0, col] += sign * a.m(s)
                     rhs[:, 1, col] += sign * a.kz(s)
                     rhs[:, 3, col] += sign * a.zo(s)
                 elif node == N3:
+                    # IxB likewise: rows 2 (mB) and 4 (ZoB)
+                    rhs[:, 2, col] += sign * b.m(s)
                     rhs[:, 4, col] += sign * b.zo(s)
         else:
             raise ValueError(f"unknown source {name}")
@@ -217,7 +248,7 @@ def port_impedance(section, f):
     s = 2j * np.pi * np.asarray(f, dtype=float)
     y = section.conductance_matrix().astype(complex)[None] + s[:, None, None] * section.cmat[None]
     y[:, P, P] += section.vccs_a.yin(s)
-    ip = np.einsum("fj,fj->f", y[:, P, :], v)
+    ip = np.einsum("fj,fj->f", y[:, P, :] + section.vccs_a.m(s)[:, None] * y[:, N6, :], v)
     return 1 / ip
 
 
@@ -229,7 +260,8 @@ def response(section, f):
 def noise_sources(section):
     """{name: density} of the section's noise sources (A^2/Hz or V^2/Hz)."""
     four_kt = 4 * K_BOLTZMANN * (section.temp + 273.15)
-    out = {f"i:{name}": four_kt * section.g[name] for name in ("r2", "r3", "r4", "r6")}
+    out = {f"i:{name}": four_kt * section.g[name] for name in ("r2", "r3", "r4")}
+    out["i:r6"] = four_kt * section.g6          # R6 and Rcm in series
     out["i:rq"] = four_kt * section.yq.real
     out.update({"e_a": section.e_a, "e_b": section.e_b, "iz_a": section.iz_a})
     return out

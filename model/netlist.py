@@ -13,9 +13,17 @@ the netlist does not define). Two things are read from it:
 - The capacitors (MIM devices, whose values the block bench measures by geometry, and plain C elements,
   the extraction's wiring), projected onto the model's nodes p, n3, n4, n5, n6: a terminal net counts as its
   node, a net inside a resistor as the DC interpolation of its ends (a tap at 1/4 of R3 counts 3/4 to n3),
-  every other net (supplies, vcm, bias and gate lines) as AC ground. The range switch across R3 (C3b's
+  a gate line as its follower's input times the follower's gain (the line is driven: only the node's side
+  of a capacitor to it counts), every other net (supplies, vcm, bias lines) as AC ground. A half 2's gate
+  net follows its half 1's line through the gate switch in the 2 MHz range and is grounded in the 1 MHz
+  range. The range switch across R3 (C3b's
   transmission gate, gated by the gic's en and enb) joins its two nets in the range where it conducts and
   isolates the far net (its capacitors dropped) in the other.
+- The VCCS as drawn. An extracted core has no vccs cells: Magic names each drawn cell's inner nets after its
+  instance (xa_o, xb_xbuf_gp) and leaves a few unnamed (net_...). Every device that touches VCCS A's or B's
+  named inner nets, and through its unnamed nets the rest of the cell, is carved out with every capacitor on
+  those nets, as a subckt the block bench measures (drawn_vccs); the capacitors carved out are the VCCS's,
+  and no longer count on the nodes.
 """
 
 import re
@@ -141,6 +149,57 @@ def is_device(device, spec):
         and abs(geometry(params, "l") - spec[2]) < 1e-3
 
 
+# the gic's VCCS: instance, prefix of its inner nets in an extraction, the gic's nets on its ports
+VCCS = {"a": ("xa", "xa_", {"p": "y", "n6": "x", "n4": "z", "tr": "tr", "en": "en", "vdd": "vdd", "vss": "vss",
+                             "nb": "nb", "pb": "pb"}, ["y", "x", "z", "tr", "en", "vdd", "vss", "nb", "pb"]),
+        "b": ("xb", "xb_", {"n5": "y", "n3": "x", "vdd": "vdd", "vss": "vss", "nb": "nb", "pb": "pb"},
+              ["y", "x", "vdd", "vss", "nb", "pb"])}
+
+
+def drawn_vccs(cells):
+    """{'a': (subckt text vccs_a_drawn, inner nets), 'b': ...} carved from an extracted gic, or {} when the
+    gic instantiates its VCCS as cells (the schematic). NetlistError when a carved device reaches a net
+    that is no port of its VCCS."""
+    if "gic" not in cells:
+        raise NetlistError("no subckt gic in the netlist")
+    body = cells["gic"][1]
+    if any(words[0] in (VCCS["a"][0], VCCS["b"][0]) for words in body):
+        return {}
+    out = {}
+    for key, (_, prefix, ports, order) in VCCS.items():
+        devices = [w for w in body if w[0][0] == "x"]
+        inner, chosen = set(), set()
+        grown = True
+        while grown:
+            grown = False
+            for i, words in enumerate(devices):
+                if i in chosen:
+                    continue
+                nets = split_instance(words)[1]
+                if any(n.startswith(prefix) or (n in inner) for n in nets):
+                    chosen.add(i)
+                    grown = True
+                    inner.update(n for n in nets if n.startswith(prefix) or n.startswith("net_"))
+        if not chosen:
+            raise NetlistError(f"no devices of VCCS {key} (nets {prefix}...) in the extracted gic")
+        lines = []
+        for i in sorted(chosen):
+            name, nets, model, params = split_instance(devices[i])
+            for n in nets:
+                if n not in inner and n not in ports:
+                    raise NetlistError(f"VCCS {key}: device {name} reaches {n}, no port of the VCCS")
+            lines.append(" ".join([name] + [n if n in inner else ports[n] for n in nets] + [model]
+                                  + [f"{k}={v}" for k, v in params.items()]))
+        for words in body:
+            if words[0][0] == "c" and (words[1] in inner or words[2] in inner):
+                # a coupling to any net outside the VCCS but its ports counts to AC ground here
+                nets = [n if n in inner else ports.get(n, "vss") for n in words[1:3]]
+                lines.append(" ".join([words[0]] + nets + words[3:4]))
+        text = "\n".join([f".subckt vccs_{key}_drawn " + " ".join(order)] + lines + [f".ends vccs_{key}_drawn"])
+        out[key] = (text, inner)
+    return out
+
+
 class Filter:
     """The flattened filter: top cell kalma_gyrator with its gic as xgic, ports on the bench's net names."""
 
@@ -149,6 +208,8 @@ class Filter:
     def __init__(self, text, bench_text=""):
         cells = parse(text)
         self.devices = flatten(cells, "kalma_gyrator", self.TOP_PORTS)
+        self.vccs = drawn_vccs(cells)
+        self.vccs_nets = {"xgic." + n for _, inner in self.vccs.values() for n in inner}
         # the bench's own capacitors on the ports (the 0.5 pF load)
         for words in parse(bench_text)[""][1]:
             if words[0][0] == "c" and len(words) >= 4:
@@ -169,6 +230,33 @@ class Filter:
                          and d[2][0] not in SUPPLIES and d[2][2] not in SUPPLIES]
         if not self.segments or not self.followers:
             raise NetlistError("no resistor segments or no level-shift followers in the netlist")
+        self.gate_input = self.trace_followers()
+        self.half2_line = self.trace_gate_switches()
+
+    def trace_followers(self):
+        """{gate line: the follower's input net}: the OTA's inverting device (nfet_05v0_nvt) has its drain on
+        the line; the device sharing its tail has its gate on the input."""
+        ota = [d for d in self.devices if d[0] == "x" and d[1] == "sky130_fd_pr__nfet_05v0_nvt"]
+        out = {}
+        for line in self.followers:
+            tails = {d[2][2] if d[2][0] == line else d[2][0] for d in ota if line in (d[2][0], d[2][2])}
+            inputs = {d[2][1] for d in ota for t in tails if t in (d[2][0], d[2][2]) and line not in (d[2][0], d[2][2])}
+            if len(inputs) != 1:
+                raise NetlistError(f"the follower driving {line} has no single input: {sorted(inputs)}")
+            out[line] = inputs.pop()
+        return out
+
+    def trace_gate_switches(self):
+        """{half 2's gate net: the half 1 gate line its switch joins it to}."""
+        half2 = {d[2][1] for d in self.segments if d[2][1] not in self.followers}
+        out = {}
+        for kind, model, nets, params in self.devices:
+            if kind == "x" and "fet" in model and len(nets) >= 3:
+                ends = {nets[0], nets[2]}
+                line, gate = ends & self.followers, ends & half2
+                if line and gate:
+                    out[gate.pop()] = line.pop()
+        return out
 
     def network(self, rng):
         """(reduced conductance matrix over self.terminals in units, interpolation weights {net: {terminal: w}})
@@ -259,14 +347,21 @@ class Filter:
         return sorted({(m, geometry(p, "w"), geometry(p, "l")) for k, m, n, p in self.devices
                        if k == "x" and "cap_mim" in m})
 
-    def capacitance(self, rng, mim, unit_end=0.0, follower=0.0):
-        """5 x 5 Maxwell capacitance matrix over NODES (diagonal: total at the node, off-diagonal: minus the
-        coupling), from every capacitor, with MIM values mim[(model, w, l)] in farads; and at every net that
-        joins resistor units, unit_end farads an end (the unit's own shunt capacitance) and one level-shift
-        follower's input, follower farads, both measured in the block bench."""
+    def capacitance(self, rng, mim, unit_end=0.0, follower=0.0, gate_gain=1.0):
+        """5 x 5 capacitance matrix over NODES, from every capacitor, with MIM values mim[(model, w, l)] in
+        farads; and at every net that joins resistor units, unit_end farads an end (the unit's own shunt
+        capacitance; complex, an end's admittance over s, as its gate line's lag makes it a conductance too)
+        and one level-shift follower's input, follower farads, both measured in the block bench.
+        Row i is the current out of node i over s: between two node-side nets a Maxwell matrix (diagonal:
+        total at the node, off-diagonal: minus the coupling); a capacitor C from a node-side net to a gate line
+        adds C (w_net - kf w_input) to the net's rows, kf = gate_gain the follower's gain (complex: its lag),
+        and nothing to the line's, which its follower drives."""
         _, interp = self.network(rng)
         joined, floating = self.switched(rng)
         net_node = {net: NODES.index(node) for node, net in self.node_net.items()}
+        lines = dict(self.gate_input)
+        if rng == "2MHz":
+            lines.update({h2: self.gate_input[line] for h2, line in self.half2_line.items()})
 
         def weights(net):
             net = joined.get(net, net)
@@ -278,7 +373,8 @@ class Filter:
                     if term in net_node:
                         w[net_node[term]] += x
             return w
-        cmat = np.zeros((len(NODES), len(NODES)))
+        complex_ = isinstance(gate_gain, complex) or isinstance(unit_end, complex)
+        cmat = np.zeros((len(NODES), len(NODES)), dtype=complex if complex_ else float)
         for kind, model, nets, params in self.devices:
             if kind == "c":
                 value = params["value"]
@@ -291,6 +387,15 @@ class Filter:
                 continue
             a, b = nets[0], nets[1]
             if joined.get(a, a) in floating or joined.get(b, b) in floating:
+                continue
+            if kind == "c" and (a in self.vccs_nets or b in self.vccs_nets):
+                continue            # a drawn VCCS's own: the block bench measures it with the VCCS
+            if a in lines and b in lines:
+                continue            # between two driven lines: a load of their followers only
+            if a in lines or b in lines:
+                net, line = (b, a) if a in lines else (a, b)
+                w = weights(net)
+                cmat += value * np.outer(w, w - gate_gain * weights(lines[line]))
                 continue
             w = weights(a) - weights(b)
             cmat += value * np.outer(w, w)

@@ -294,3 +294,26 @@ starts the trim at 1.5 units; the loop is left as the stability bench's servo ma
 a static offset, mostly the servo's own (its pair's output tr sits 0.4 to 0.7 V from its mirror's diode), so
 the bench now prints it as vos_mv and measures settle_us within 2 mV of it: -2.27 mV and 272 us at tt,
 -1.46 mV and 300 us at ss_cold, -4.33 mV and 227 us at ff_hot (schematic).
+
+## Model: f0 2 % high in the 2 MHz range, Q 10 to 19 % low
+The model bench's first cut read f0_err +0.5 % and +2.0 % at tt (+2.35 % at ff_cold, 2 MHz range), always
+high and growing with f0, and Q 3.56 and 3.18 against the transistors' 3.99 and 3.93 (extracted core, vctl
+0.9 V). Scratch runs of the transistor filter with parts replaced found the causes, each then measured by a
+block bench, none fitted to the filter. With both VCCS ideal (E and F sources) and no extracted capacitance
+the model's inductance was still 1.5 % (1 MHz range) and 2.9 % (2 MHz) low even at 10 kHz, where no
+capacitance counts: R6 returns its signal current into vcm, and the fixture drives vcm through 100 Ohm, so
+L = C5 R2 R4 (R6 + Rcm) / R3; that alone moved f0 by -0.75 % and -1.5 %. Dropping the extracted wiring of the
+two VCCS moved the transistors' f0 by +0.45 % and +0.77 %, while the block bench measured the schematic
+VCCS: the bench now measures them as drawn, carved out of the extraction with their wiring. The model took
+every gate line as AC ground, so a capacitor from a node to a line counted as capacitance to ground, while
+the line follows its node 1.14 times (the replica's body effect), which drops a node's capacitance and adds
+negative conductance: with the lines following, Q rose by 0.2 to 0.4. The bench's VCCS figures also folded
+z's and y's shares of y into the x-current terms with the bench's 4 kOhm load: the two runs now separate them.
+Result at tt: f0_err -0.14 % and +0.26 %, Q 3.90 and 3.67 against 3.99 and 3.93.
+Tried and not kept: the unit end's admittance interpolated to each gate line's load in the filter (the bench
+loads a line with one end; a second unit whose lines carry 1 pF more gave the slope). It raised Q to 3.94 and
+3.81 but put f0 at -0.55 % and -1.9 %: the load counted every end and wire on a line at its full swing,
+while inside a chain a line's ends and its wires to its own node are bootstrapped. Left: Q within 4 % (1 MHz range) and 5 to 8 % low (2 MHz) over the corners,
+most in the 2 MHz range, from the lines' lag under their real load, which needs the lines as the model's own
+nodes. A design point besides: a 100 Ohm source on vcm moves f0 by 1.5 % in the 2 MHz range, so the
+datasheet's vcm source impedance matters.

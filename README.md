@@ -9,7 +9,8 @@ loaded by a MIM capacitor Ct and a grounded simulated inductor. The inductor is 
 converter (GIC) built from two transistor-level voltage-controlled current sources, with no op-amps.
 Its impedances are deliberately imbalanced (a = 2): R3, R4 and R6 are a·X and R2 is X/a, where X is
 the reactance of Ct at f0. Less signal current then flows through the current followers, which buys
-linearity and noise. The technique follows the thesis on
+linearity and lowers the internal swing; the model (`doc/model.md`) shows the band noise rising with a,
+so a = 2 is a trade between the two. The technique follows the thesis on
 high-dynamic-range RC-active filters built from VCCS-based GICs (chapter 2, sections 2.1 and 2.5).
 
 Every resistor of the filter, Rq included, is built of matched native MOS resistor units in Tsividis's
@@ -189,6 +190,13 @@ make test   # what CI runs: the unit tests, then `signoff run` whole on each con
 noise source's share of the band noise by block, group and device (`benches/noise_shares.py`).
 `doc/noise-budget.md` holds those tables at the corners run so far.
 
+`make plots` runs the response, ac and im3 benches at tt and the tuning bench at the five corners (about
+20 minutes on two cores) and writes the datasheet's curves into `doc/` with `doc/plots.py`.
+
+The model (`model/`, `doc/model.md`) predicts f0, Q and output noise against the imbalance a and vctl from
+block benches and the netlist at each corner. Its command bench `model` (`benches/model.py`) serves the locked
+row model_f0 against the transistor filter at vctl 0.9 V, and prints the sweep of a.
+
 `make stability-sweep CORNER=ss_cold` runs the stability bench with every level-shift follower's loop at
 vctl 0.3 and 1.5 V too; in `make test` the bench takes, at those two points, the follower of least margin
 in each range's tuned state, because all of them take about 40 minutes a corner on the extracted core.
@@ -205,6 +213,10 @@ verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything tha
 
 ## Documents
 
+- `doc/datasheet.md`: what the IP is, its pins and conditions, every figure with min, typ and max over the
+  corners and its source, and the main curves.
+- `doc/model.md`: the model's equations, where each parameter comes from, its agreement with the
+  transistors, and the sweep of a.
 - `doc/design-notes.md`: each design failure met so far, its cause and its fix.
 - `doc/headroom.md`: the DC headroom tables at the slow and fast corners.
 - `doc/noise-budget.md`: each noise source's share of the band noise.

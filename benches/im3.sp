@@ -1,4 +1,4 @@
-* kalma_gyrator im3: two 70 mV tones at 1.95 and 2.05 MHz, tuned to 2.000 MHz, Q 4
+* kalma_gyrator im3: two 70 mV tones at 1.95 and 2.05 MHz, tuned to 2.000 MHz, Q 4; IM3 and IM2
 * the top cell from its schematic; signoff supplies the cells below it, the gic as drawn and extracted
 .include $ROOT/cells/kalma_gyrator.spice
 xdut vin vout vcm vctl rng qsel vdd vss kalma_gyrator
@@ -22,7 +22,7 @@ cload vout 0 0.5p
 .options klu
 
 .control
-* im3.py reads im3_vout.txt, or finds im3_untuned.txt and leaves the failing figure
+* im3.py reads im3_vout.txt (IM3 and IM2), or finds im3_untuned.txt and leaves the failing figures
 shell rm -f im3_vout.txt im3_untuned.txt
 set tn_target = 2e6
 .include tune.inc
@@ -42,6 +42,7 @@ else
   echo "tuned Q4_2MHz: not bracketed by vctl 0.3 and 1.5 V, phases $&tn_pa and $&tn_pb rad"
   shell echo not bracketed > im3_untuned.txt
   echo "im3_dbc = 0"
+  echo "im2_dbc = 0"
 end
 .endc
 .end

@@ -87,13 +87,14 @@ unit: $(VENV)/ready
 	$(PYTHON) -m unittest discover -s tests -v
 
 # every configuration runs; the target fails if any of them fails (signoff/gic.toml reads the core's GDS)
-# They run side by side (the whole filter on six cores, the others on one each, so that the core's and the
-# headroom tables' short runs fill the whole filter's tail), each into its own log, printed in turn.
+# They run side by side, each into its own log, printed in turn: the whole filter with seven jobs and the
+# others with one each. That is one job more than the eight cores hold while the core's and the headroom
+# tables' runs last (about 12 and 32 minutes), and leaves no core idle once they are done.
 signoff: $(VENV)/ready gds
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    cores=1; [ $$config = $(CONFIG) ] && cores=6; \
+	    cores=1; [ $$config = $(CONFIG) ] && cores=7; \
 	    ( $(SIGNOFF) run $$config -j $$cores > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \

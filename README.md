@@ -159,7 +159,7 @@ tracks over it, metal3 spines between channels and as port stubs, metal4 and met
 
 `signoff run signoff/gic.toml` checks the core and its leaf cells: DRC (Magic's full rules and the kit's
 KLayout deck on one thread), LVS against `cells/gic.spice` with its cells, C-only extraction, the block
-row gic_inv_q and a planted layout fault (`tests/cases/fault_crossed_unit.patch`, one resistor unit with
+row gic_inv_q and a planted layout fault (`tests/faults/fault_crossed_unit.patch`, one resistor unit with
 its terminals crossed, which LVS must refuse). The core is 4.45 x 0.35 mm (1.556 mm² with its gaps), most
 of its length the 28-unit resistor row (1.77 mm) and the 13 followers right of it. Extracted to vss: n5
 107 fF (4 Cp/C5 = 0.011 of 1/Q), n6 424 fF (2 Cp/C5 = 0.021), p 145 fF, n3 188 fF, n4 157 fF; the wiring
@@ -201,7 +201,7 @@ row model_f0 against the transistor filter at vctl 0.9 V, and prints the sweep o
 vctl 0.3 and 1.5 V too; in `make test` the bench takes, at those two points, the follower of least margin
 in each range's tuned state, because all of them take about 40 minutes a corner on the extracted core.
 
-`make test` runs the three configurations side by side (the whole filter on six cores, the others on one
+`make test` runs the three configurations side by side (the whole filter with seven jobs, the others with one
 each). CI's last run (`make test` on commit e632ea8) took 64 minutes on 8
 cores, over the 30 minutes that CI aims for; the
 extracted core (1,640 devices, one a finger, and 5,200 capacitors) takes two to three times the

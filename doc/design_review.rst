@@ -75,8 +75,12 @@ First review
    * - DR-7
      - Planted fault 2 (C5 one unit short) is absorbed by tuning and moves no row.
      - medium
-     - Plant R2 built from three units instead of four, which moves Q by 13 %.
-     - The ``[[fault]]`` entry comes with the model. Not built yet, listed in ``signoff/pending``.
+     - Plant R2 built with one unit too few (one of its two units, in the schematic and in the drawing, so
+       LVS passes). The tuning restores f0 with every unit 1/sqrt(2) lower, so Q falls by that factor.
+     - ``[[fault]]`` fault_r2_one_unit in ``signoff/kalma_gyrator.toml`` (``tests/faults/fault_r2_one_unit.patch``,
+       fails ``spec:q_2m``): q_2m 2.77 at tt and 2.65 at ff_hot, and the tuning out of range at ss_hot (extracted
+       core, ``signoff sim ... ac`` on the faulted copy). The model reads R2 from the netlist: its Q falls from
+       3.90 / 3.67 to 2.68 / 2.58 at tt (``doc/model.md``). Closed.
 
 Second review
 -------------

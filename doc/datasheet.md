@@ -79,7 +79,37 @@ TABLE
 
 ## Curves
 
-CURVES
+All curves are from the extracted core and are written by `make plots` (`doc/plots.py` on the outputs of
+the response, ac, im3 and tuning benches; commit and corners in each caption).
+
+![Tuned response](response.png)
+
+The tuned response at tt: the 1 MHz and 2 MHz ranges at Q 4 and the Q 8 mode (qsel = 1). Each is tuned by
+the same search as the rows (`benches/response.sp`). The skirts fall at 6 dB an octave, as a second-order
+band-pass does, so a 3 f0 blocker is about 20 dB down at Q 4 and 26 dB down at Q 8.
+
+![f0 and Q against vctl](tuning.png)
+
+f0 and Q against vctl at the five corners (`benches/tuning.sp`). The 2 MHz range covers twice the 1 MHz
+range's frequencies at the same vctl. The curves flatten below about 0.5 V, where the tuning current's floor
+holds the resistors. The narrowest case is ss_hot in the 2 MHz range, which reaches 2.04 MHz at vctl = 1.5 V,
+2 % above its target. Q stays within 3.5 to 4.6 over the whole control range at every corner, because Rq and
+the converter's resistors are the same units.
+
+![Output noise density](noise.png)
+
+Output and input-referred noise density at tt, tuned, both ranges (`.noise` of the ac bench). The output
+density peaks at f0, at 161 nV/rtHz in the 1 MHz range and 132 nV/rtHz in the 2 MHz range (156 and 130
+nV/rtHz at the input), and falls with the response above it. Below f0 it levels out near 45 and 30 nV/rtHz,
+which the response's fall does not reduce, so the input-referred density rises there. The noise rows
+integrate the output over the -3 dB band only.
+
+![Two-tone spectrum](spectrum.png)
+
+Output spectrum of the IM3 test at tt: two 70 mV-peak tones at 1.95 and 2.05 MHz, 2 MHz range, tuned
+(`benches/im3.sp`, one DFT over two whole 20 us periods). The third-order products at 1.85 and 2.15 MHz sit
+near -58 dBc. The second-order products are larger: the sum at 4.0 MHz is the largest of them at every
+corner, and the difference at 100 kHz the smallest, since the resonator shorts low frequencies to ground.
 
 ## Layout
 

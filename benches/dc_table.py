@@ -116,6 +116,7 @@ CLASSES = (
     ("bias", "xm[56][a-d]", 8, SAT, ""),
     ("bias", "xml", 1, SAT, ""),
     ("bias", "xmlb", 1, SAT, ""),
+    ("bias", "xml[pr]", 2, SAT, ""),
     ("bias", "xmt[1-8]a", 8, SAT, ""),
     ("bias", "xmt[1-8][b-d]", 24, SKIP, "lower units of the nt diode strings, in triode by design"),
     ("gic", "xc3[np]", 2, SKIP, "C3b transmission gate, off in the 2 MHz range"),

@@ -318,3 +318,59 @@ while inside a chain a line's ends and its wires to its own node are bootstrappe
 most in the 2 MHz range, from the lines' lag under their real load, which needs the lines as the model's own
 nodes. A design point besides: a 100 Ohm source on vcm moves f0 by 1.5 % in the 2 MHz range, so the
 datasheet's vcm source impedance matters.
+
+## Bias cell below its 50 mV saturation budget: the floor diode and the level-shift sink
+bias_sat_margin (dc_bias, least Vds - Vdsat of the bias cell's saturated devices at vctl 0.3, 0.9 and 1.5 V)
+read -31.6 mV at ff_hot, -30.3 mV at ff_hot_lowv and 17.3 mV at ss_hot on the tuning floor's diode xmfd, and
+16.9 mV at ss_cold_lowr on the converter's level-shift sink xmlb at vctl 1.5 V (`signoff sim
+signoff/headroom.toml dc_bias --corner C`, schematic, commit bd30b02).
+
+Cause. xmfd was a native diode (nfet_05v0_nvt 10/4 um) at Iref. A diode's Vds is its Vgs, and its Vdsat is
+about Vgs - Vt, so its margin is about its Vt: -0.026 V at ff_hot, +0.014 V at ss_hot (Vgs 0.257 V, Vdsat
+0.288 and 0.240 V; operating points of a copy of the deck). xmlb is an nb unit (Vdsat 0.17 to 0.25 V) under
+pg, which the PMOS mirror's Vsg and its degeneration pull down to 0.19 V at vctl 1.5 V at ss_cold_lowr (pfet
+Vt 1.17 V with body effect, 20 uA a side).
+
+Attempts (dc_bias; margins in mV, Itune at vctl 0.3 V against the native floor's):
+
+| Attempt | Change | ff_hot | ff_hot_lowv | ss_hot | ss_cold_lowr | Kept |
+|---|---|---|---|---|---|---|
+| none | commit bd30b02 | -31.6 (xmfd) | -30.3 (xmfd) | 17.3 (xmfd) | 16.9 (xmlb) | |
+| 1 | xmfd longer (10/8 um) or shorter (2.5/1, 5/2 um), native | -68.6, -41.6, -33.3 | | -18.9 (10/8) | | no |
+| 2 | floor unit xmf5 and diode xmfd lvt (nfet_01v8_lvt 10/4 um), diode's source on xrfl | 398 (xmfd), +9 % floor | 395 | 423 | 16.9 (xmlb), +12 % floor | no |
+| 3 | 2 with xrfl 50 um; xmlb W/L 8/2 on a local 8/2 diode fed by a pb unit | 127.6 (xm5a) | 178.3 (xmf1) | 180.2 (xm5a) | 97.0 (xmlb) | yes |
+
+Attempt 1 (operating points, ff_hot and ss_hot): a native's Vt falls both ways from L = 4 um (-0.041 V at
+8 um, -0.068 V at 1 um), so no size of native diode reaches the budget; xrfl was not re-set, since it does
+not enter the diode's own margin. Attempt 2: an lvt diode has 0.4 to 0.5 V of Vt in hand. The floor
+Itune = 2 (Iref Rfl + Vgs(xmfd) - Vgs(xmf5))/Rc only needs the floor unit and its diode to match each
+other, and the diode now sits on the resistor, its source near sf's floor level, so their body effect
+cancels as well. Its lvt Vgs rises faster with current than the native's did, which raised the floor by
+9 to 12 %; xrfl 60 to 50 um brings it back. Attempt 3 adds the sink: at an nb unit's gate voltage a wider
+device only carries more current at the same Vdsat, so xmlb gets its own diode, four units' W/L at Iref,
+for half the overdrive.
+
+Kept: attempt 3, met at all seven headroom corners (least 97.0 mV, xmlb at ss_cold_lowr, vctl 1.5 V; 126.2
+at ss_cold). Itune at vctl 0.3 V moves -0.9 to +3.8 % (ss_cold 6.29 against 6.13 uA, ff_cold_highr 6.41
+against 6.17, ff_hot 13.54 against 13.60), at 0.9 V by 0.1 % or less and at 1.5 V not at all; the bias
+cell draws one Iref more (idd +3.8 to +7.7 uA), and the pb line's pole moves from 25.1 to 24.0 kHz at
+ff_hot. The level-shift sink and its diode are now in dc_bias's device list and dc_table's table.
+The whole filter at ff_hot (`signoff sim signoff/kalma_gyrator.toml ac --corner ff_hot`, extracted core)
+reads vc_1m 0.676 V, vc_2m 0.708 V, q_1m 3.796, q_2m 3.659, gain -0.42 dB, noise 84.6 and 99.7 uV, psrr_2m
+4.35 dB, as CI's run of commit e632ea8 (0.676, 0.708, 3.796, 3.66, -0.42 dB, 84.6, 99.6 uV, 4.40 dB).
+
+## Pull-down gate of VCCS A 109 mV above ground (one attempt, not kept)
+gate_room (dc_table, schematic) reads 109.1 mV at ss_cold and 121.7 mV at ss_cold_lowr on VCCS A's class-AB
+pull-down gate gp at n6's negative peak, and 130.4 mV at ss_hot on the follower output g5 below vdd
+(commit 69be153; the buffer is unchanged since). gp = x - Vsg of the pull-down at its peak current, so the
+room needs a lower Vsg at that current (a wider device; lvt is already the lowest-Vt PMOS, and 0.35 um its
+shortest length) or a smaller peak.
+
+Attempt 1, on a scratch copy of the cells (`signoff sim signoff/headroom.toml dc_table --corner ss_cold`):
+pull-down 600 um (six W = 100 um devices) and its battery replica 150 um (xmr2 and a W = 50 um xmr2b), so
+the quiescent current stays at four replica currents. gp of VCCS A rose from 109.1 to 129.6 mV (VCCS B's
+143.0 mV), tuned at vctl 1.042 V, Q 4.94, sat_margin -14.6 mV (xmpa, unchanged in kind). 1.5 times the width
+gave about 20 mV, near weak inversion's n Vt ln 1.5 at -20 C, so 150 mV wants about 2.3 times (900 um):
+2.3 times the gate capacitance that the 10 uA battery and the 2.2 pF feed-forward must drive, and a
+wider drawn buffer in layout/gic.tcl. Not kept. A smaller peak (less quiescent current or a lower fold
+current at n6's negative peak) was not tried. g5 at ss_hot was not attempted.

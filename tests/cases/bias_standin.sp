@@ -4,7 +4,7 @@
 * onto CFP to vdd. nt = (VTN + S vctl + S2 vctl^2) (1 - exp(-t/TAUT)) + MC_MM_SWITCH DNT, ideal. vctl sees RV
 * to vss.
 * The bench's named devices: xm1 and xm2a sit at Vds - Vdsat = M1 and M2, the others (xm3, xm4, xmf1,
-* xm5a..d, xm6a, xml, xmlb, xmfp, xmfd, xmt1a, xms1) have volts of margin; xm5a..d each carry the stand-in
+* xm5a..d, xm6a, xml, xmlb, xmlp, xmlr, xmfp, xmfd, xmt1a, xms1) have volts of margin; xm5a..d each carry the stand-in
 * pfet's current at Vsg = 0.6 V, xms1 that of a pfet at Vsg = 0.5 V. IDD draws a further current from
 * vdd to vss, outside the named devices.
 .param VNB = 0.7
@@ -51,8 +51,10 @@ iextra vdd vss {IDD}
 xm6a vss vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
 xml vdd g6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 xmlb vdd g6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+xmlp vss vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+xmlr vdd g6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 xmfp vss vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-xmfd vdd g6 vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=1
+xmfd vdd g6 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 xmt1a vdd g6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 vs5 g13 vss 1.3
 xms1 vss g13 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1

@@ -92,10 +92,10 @@ xm5b pd pg s5 vdd sky130_fd_pr__pfet_01v8 w=20 l=3.6 as=5.8 ad=5.8 ps=40.58 pd=4
 xm5c pd pg s5 vdd sky130_fd_pr__pfet_01v8 w=20 l=3.6 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xm5d pd pg s5 vdd sky130_fd_pr__pfet_01v8 w=20 l=3.6 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xrd6 vdd s6 vss sky130_fd_pr__res_high_po w=2 l=48
-xm6a nt pg s6 vdd sky130_fd_pr__pfet_01v8 w=20 l=3.6 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6b nt pg s6 vdd sky130_fd_pr__pfet_01v8 w=20 l=3.6 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6c nt pg s6 vdd sky130_fd_pr__pfet_01v8 w=20 l=3.6 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6d nt pg s6 vdd sky130_fd_pr__pfet_01v8 w=20 l=3.6 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm6a ntd pg s6 vdd sky130_fd_pr__pfet_01v8 w=20 l=3.6 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm6b ntd pg s6 vdd sky130_fd_pr__pfet_01v8 w=20 l=3.6 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm6c ntd pg s6 vdd sky130_fd_pr__pfet_01v8 w=20 l=3.6 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm6d ntd pg s6 vdd sky130_fd_pr__pfet_01v8 w=20 l=3.6 as=5.8 ad=5.8 ps=40.58 pd=40.58
 * level-shifted diode: pg follows pd one NMOS Vgs lower, so pd sits a Vgs above a plain diode's level
 * and the follower keeps its Vds up to vctl = 1.5 V at 1.62 V
 xml vdd pd pg vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
@@ -104,37 +104,52 @@ xmlb pg nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.
 xcpd pd vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * nt diode: eight strings of four units (W/L = 1/2, 128 um^2): Itune = 2 I(pd), the stacks' body
 * effect adds about 10 %; a string is one L = 8 um diode, its lower units in triode by design
-xmt1a nt nt t1a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt1b t1a nt t1b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt1c t1b nt t1c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt1d t1c nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt2a nt nt t2a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt2b t2a nt t2b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt2c t2b nt t2c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt2d t2c nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt3a nt nt t3a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt3b t3a nt t3b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt3c t3b nt t3c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt3d t3c nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt4a nt nt t4a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt4b t4a nt t4b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt4c t4b nt t4c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt4d t4c nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt5a nt nt t5a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt5b t5a nt t5b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt5c t5b nt t5c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt5d t5c nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt6a nt nt t6a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt6b t6a nt t6b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt6c t6b nt t6c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt6d t6c nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt7a nt nt t7a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt7b t7a nt t7b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt7c t7b nt t7c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt7d t7c nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt8a nt nt t8a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt8b t8a nt t8b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt8c t8b nt t8c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt8d t8c nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xct nt vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xmt1a ntd ntd t1a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt1b t1a ntd t1b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt1c t1b ntd t1c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt1d t1c ntd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt2a ntd ntd t2a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt2b t2a ntd t2b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt2c t2b ntd t2c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt2d t2c ntd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt3a ntd ntd t3a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt3b t3a ntd t3b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt3c t3b ntd t3c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt3d t3c ntd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt4a ntd ntd t4a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt4b t4a ntd t4b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt4c t4b ntd t4c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt4d t4c ntd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt5a ntd ntd t5a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt5b t5a ntd t5b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt5c t5b ntd t5c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt5d t5c ntd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt6a ntd ntd t6a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt6b t6a ntd t6b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt6c t6b ntd t6c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt6d t6c ntd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt7a ntd ntd t7a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt7b t7a ntd t7b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt7c t7b ntd t7c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt7d t7c ntd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt8a ntd ntd t8a vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt8b t8a ntd t8b vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt8c t8b ntd t8c vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt8d t8c ntd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xct ntd vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* nt low-pass, 100 kOhm into 29 pF: 43 kHz (ss_cold) to 50 kHz (ff_hot) with the followers' gates.
+* Unfiltered, a vdd ripple at f0 reached ntd at 0.15 V/V through the mirror (pg lags vdd at 2 MHz), moved
+* every follower's sink and so every resistor gate together, and the units' gate-channel capacitance put it
+* on the filter's nodes: psrr_2m 4.4 dB at ff_hot, 12.3 dB with this filter. It also takes off the diodes'
+* noise, 12 to 15 % of the 2 MHz band's. nt drives gates only, so no DC flows in the resistor and the
+* followers still mirror the diode exactly. A 3.7 us time constant in the tuning path: a tuning loop with
+* its crossover at a few kHz loses a few degrees. 100 kOhm's own noise on nt, 1.2 nV/rtHz at 2 MHz, is
+* negligible; half the resistor on twice the capacitance gained 0.4 dB more for twice the area.
+xrnt ntd nt vss sky130_fd_pr__res_high_po w=0.35 l=100
+* four nfet_01v8 W = 100 um, L = 10 um, gate on nt (0.73 V at ff_hot, 0.81 V at ss_cold), inverted: about
+* 7 pF each, three times a MIM's density
+xcnt1 vss nt vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 as=29 ad=29 ps=200.58 pd=200.58
+xcnt2 vss nt vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 as=29 ad=29 ps=200.58 pd=200.58
+xcnt3 vss nt vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 as=29 ad=29 ps=200.58 pd=200.58
+xcnt4 vss nt vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 as=29 ad=29 ps=200.58 pd=200.58
 .ends bias

@@ -295,3 +295,90 @@ starts the trim at 1.5 units; the loop is left as the stability bench's servo ma
 a static offset, mostly the servo's own (its pair's output tr sits 0.4 to 0.7 V from its mirror's diode), so
 the bench now prints it as vos_mv and measures settle_us within 2 mV of it: -2.27 mV and 272 us at tt,
 -1.46 mV and 300 us at ss_cold, -4.33 mV and 227 us at ff_hot (schematic).
+
+## Supply rejection of 4.4 dB at 2 MHz: the tuning line nt
+psrr_2m (ac: gain from vin over gain from a vdd ripple, both at f0, tuned, 2 MHz range, Q 4; vcm and vctl
+held clean) read 4.40 dB at ff_hot and 4.60 dB at ff_cold on the extracted core (bar 5 dB; 5.33 at tt, 6.14
+at ss_cold, 5.73 at ss_hot; commit e632ea8). The ripple at f0 reached vout at 0.574 V/V against 0.953 V/V
+from vin.
+
+Trace. A scratch copy of the cells gave every block its own supply net, all at vdd's DC (so the operating
+point is the bench's), and an AC run rippled one net at a time: ff_hot, 2 MHz range, vctl 0.708 V and
+2.0028 MHz, the tuned point of `signoff sim signoff/kalma_gyrator.toml ac --corner ff_hot`. The trace runs
+the gic on its schematic, which reads 5.34 dB there (whole 0.562 V/V), against 4.40 dB extracted; without the
+drawn wiring it peaks 4.5 % higher, at 2.09 MHz. The contributions add, as complex numbers, to the whole.
+Magnitude at vout for 1 V of ripple, and the part in phase with the whole:
+
+| Supply of | before: V/V | in phase, % | nt filtered: V/V | in phase, % |
+|---|---|---|---|---|
+| bias cell: tuning mirror (xm5, xm6, xrd5, xrd6) | 0.328 | 58 | 0.009 | 2 |
+| bias cell: the pb line's MIM plate (xcp, xcq) | 0.542 | 37 | 0.418 | 72 |
+| bias cell: tuning floor (xmfp) | 0.170 | 5 | 0.002 | -1 |
+| bias cell: beta multiplier, start-up, level shift (xm3, xm4, xms1, xml) | 0.006 | 1 | 0.006 | 2 |
+| VCCS A PMOS fold units | 8.927 | -912 | 8.878 | -1581 |
+| VCCS A pf reference | 8.386 | 854 | 8.340 | 1477 |
+| VCCS A trim source (xmtr) | 0.529 | -54 | 0.526 | -94 |
+| offset servo | 0.507 | 52 | 0.504 | 90 |
+| VCCS A PMOS cascode amplifier and its r line | 0.432 | 33 | 0.429 | 49 |
+| VCCS A NMOS cascode amplifier and its rn line | 0.125 | 22 | 0.125 | 50 |
+| VCCS A nf reference (xmpc) | 0.088 | 16 | 0.088 | 35 |
+| VCCS A buffer | 0.299 | -20 | 0.302 | -25 |
+| VCCS A pair | 0.066 | 10 | 0.066 | 22 |
+| VCCS B buffer | 0.131 | -23 | 0.130 | -49 |
+| VCCS B pair | 0.109 | 16 | 0.108 | 41 |
+| level-shift followers (15 in the gic, 4 on Rq) | 0.017 | 3 | 0.017 | 6 |
+| resistor units' switches, decode, C3's switch | 0.008 | 1 | 0.008 | 2 |
+| folds with the pf reference | 0.541 | -58 | 0.538 | -104 |
+| trim source with the servo | 0.022 | -2 | 0.022 | -3 |
+| bias cell, all | 0.674 | 101 | 0.414 | 75 |
+| whole | 0.562 at 45 deg | 100 | 0.243 at 36 deg | 100 |
+
+The same runs read the bias lines. nt moved 148 mV per volt of ripple on the tuning mirror's supply, at 52
+deg; the floor source (78 mV) and the pb plate (72 mV, through the floor) nearly cancel each other, so nt
+carried 147 mV/V in all. The mirror's gate line pg follows vdd through the converter's local loop (xm5, the
+follower xml, the 0.8 pF on pd), but lags it at 2 MHz: pg moves 0.97 - j0.21 V/V and the mirror's source s6
+0.99 - j0.08, so xm6's Vsg carries 0.13 V/V in quadrature, which the nt diode turns into 148 mV/V. nt sets
+every level-shift follower's sink, so every resistor gate moves together, and the units' gate-channel
+capacitance puts that on every filter node: about 2.2 V at vout per volt on nt, which is 0.32 V/V of the
+0.56 at vout, most of it in phase. pb, filtered against vdd by its MIM, follows vdd to within 1 % at
+f0 (0.999 V/V at 0 deg in all); its plate's 0.42 V/V is cancelled by its loads' sources (both buffers'
+batteries, the NMOS cascode's rn line) and is no error of the line. nb moves under 1 mV/V in all.
+The largest pair inside the core, the PMOS folds against their pf reference, nets 0.54 V/V in near
+quadrature to the whole.
+
+Attempts, each judged by `signoff sim signoff/kalma_gyrator.toml ac --corner C` (extracted core):
+
+| Attempt | Change in `bias` | psrr_2m ff_hot / ff_cold | psrr_1m ff_hot / ff_cold | q_2m ff_hot / ff_cold | noise_2m ff_hot / ff_cold, uV |
+|---|---|---|---|---|---|
+| none | commit 8c268a1 | 4.40 / 4.60 | 10.62 / 11.76 | 3.660 / 3.700 | 99.6 / 81.8 |
+| 1 | nt low-pass: the diode on ntd, 100 kOhm to nt, 29 pF of NMOS capacitors on nt | 12.31 / 12.68 | 13.27 / 14.96 | 3.640 / 3.682 | 92.8 / 76.8 |
+| 2 | as 1 with 50 kOhm and 58 pF (the same pole, half the impedance at f0) | 12.74 / 13.06 | 13.52 / 15.24 | 3.633 / 3.675 | 92.8 / 76.8 |
+| 3 | no nt filter; pg tied to vdd by 10.3 pF of MIM, so that the mirror's gate follows its rail | 3.57 / 3.79 | 10.52 / 11.64 | 3.660 / 3.700 | 101.4 / 83.1 |
+
+Attempt 1's other figures, against the run before it: ff_hot q_1m 3.803 (3.796), tune_vc 0.677 and 0.710 V
+(0.676, 0.708), centre_gain_2m -0.47 dB (-0.42), noise_1m 83.3 uV (84.6); ff_cold q_1m 3.897 (3.890),
+centre_gain_2m -0.35 dB (-0.30); ss_cold q_1m 4.126 (4.119), q_2m 4.208 (4.221), tune_vc 1.028 and 1.092 V
+(1.027, 1.090), centre_gain_2m +0.59 dB (+0.62), noise_1m 57.4 and noise_2m 66.0 uV (58.0, 68.7), psrr_1m
+15.20 and psrr_2m 13.82 dB (12.55, 6.14; the ss_cold figures before are CI's of commit e632ea8). q8_2m, the
+stretch row, reads 6.89 at ff_hot (6.96), 7.06 at ff_cold (7.13) and 9.00 at ss_cold (9.07). The startup
+bench at ss_cold reads ibias_ua = 3.83 (3.83 in CI), vos_mv -1.55 and settle_us 318. The core's own
+bench (`signoff sim signoff/gic.toml gic_f0`, which takes its lines from the bias cell) reads gic_inv_q
+-0.0238 at ss_cold (-0.0248, still short of -0.022) and -0.0002 at ff_hot (-0.0033). The trace with
+attempt 1 (the table's right-hand columns, at its tuned point: vctl 0.710 V, 2.0021 MHz) reads 12.57 dB on
+the schematic gic and leaves nt at 4.1 mV/V and the bias cell's own path at 0.01 V/V; what remains is the
+core's, led by the folds' pair.
+
+Q falls by 0.02 at the fast corners with the filter, and by 0.03 with attempt 2, whose impedance at f0 is
+half: so it is not the filter's impedance that costs Q but the loss of what nt carried before. The followers'
+sinks couple the node swing into nt, and that feedback had raised Q a little (inferred, not traced). Attempt 2
+buys 0.4 dB for twice the capacitor area and more of that Q. Attempt 3 makes it worse: the MIM slows the local
+loop more than it couples pg to vdd (pg 0.95 - j0.26 V/V), and nt's ripple grows to 178 mV/V (scratch trace).
+
+The tuning response. vctl reached ntd with its first pole near 7.8 MHz (the bench's 10 kOhm source, ff_hot);
+nt now has a pole at 50 kHz at ff_hot and 43 kHz at ss_cold (scratch AC of the whole filter, vctl to nt), a
+time constant of 3.2 to 3.7 us. A tuning loop slow enough not to disturb the filter's band, with its crossover
+at 2 to 5 kHz, loses 3 to 7 deg of margin to it.
+
+Outcome: attempt 1 is kept (`cells/bias.spice`: xrnt, xcnt1 to xcnt4; the diode strings, xm6 and xct on
+ntd). The noise on nt, 12 to 15 % of the 2 MHz range's band noise, is filtered with the ripple: noise_2m
+falls by 6.8 uV at ff_hot and 2.8 uV at ss_cold.

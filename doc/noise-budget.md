@@ -123,7 +123,13 @@ Figures of CI's run of `make test` on commit e632ea8 (extracted core):
 | ff_hot | 10.62 | 4.40 |
 
 The bars (8 and 5 dB) were set on an earlier cut of the cells, whose figures were 11.1 and 8.0 dB at
-ff_hot; the present cells miss the 2 MHz bar at ff_cold and ff_hot, which `signoff/pending` lists.
+ff_hot; the cells of that run missed the 2 MHz bar at ff_cold and ff_hot, which `signoff/pending` lists.
+
+Since then the tuning line nt has a low-pass in the bias cell: a trace on the cells before it (ff_hot, 2 MHz
+range) found the tuning mirror's ripple on nt, moving every resistor gate together, as the largest path.
+With the filter psrr_2m reads 12.31 dB at ff_hot, 12.68 dB at ff_cold and 13.82 dB at ss_cold, psrr_1m 13.27,
+14.96 and 15.20 dB (`signoff sim ... ac`, extracted core); the trace, its table and the attempts are in
+`doc/design-notes.md` ("Supply rejection of 4.4 dB at 2 MHz"). The table above is CI's, from before it.
 
 At ff_hot in the 2 MHz range a ripple at f0 reaches vout at 0.6 of the signal's gain: the rejection is weak,
 and no row of the specification bounds it.

@@ -110,6 +110,7 @@ CLASSES = (
     ("bias", "xm2[a-d]", 4, SAT, ""),
     ("bias", "xms[1-4]", 4, SKIP, "start-up, off once the bias runs"),
     ("bias", "xcn[1-4]", 4, SKIP, "MOS capacitors"),
+    ("bias", "xcnt[1-4]", 4, SKIP, "MOS capacitors, nt's low-pass"),
     ("bias", "xmf[1-4]", 4, SAT, ""),
     ("bias", "xmf5", 1, SKIP, "tuning floor unit, off at every tuned point; its drain and source are xmf1's"),
     ("bias", "xmf[pd]", 2, SAT, ""),

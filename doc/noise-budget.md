@@ -2,13 +2,12 @@
 
 Where the filter's band noise comes from, source by source, and what each lever would bring. The shares are
 from the schematic (`make noise CORNER=tt` and `make noise CORNER=ff_hot`, which run
-`signoff sim signoff/kalma_gyrator.toml ac --corner C --schematic` on the cells of commit 31cc88d, nominal
+`signoff sim signoff/kalma_gyrator.toml ac --corner C --schematic` on the cells of commit 0b7bc21, nominal
 devices, no mismatch): the gic core's schematic, which has no wiring, because the shares are read by device
 name and the extracted core renumbers its devices. The locked limit is 150 uV at the input.
 
-On the extracted core the same bench reads more: 69.1 / 81.9 uV at tt and 84.6 / 99.6 uV at ff_hot
-(1 MHz / 2 MHz range; CI's run of `make test` on commit e632ea8, whose cells are those of 31cc88d), against
-65.2 / 78.9 and 80.1 / 96.2 uV on the schematic below. The core's wiring capacitance is retrimmed by C3 for
+On the extracted core the same bench reads more (the README's results table gives the whole run), against
+64.4 / 74.1 uV at tt and 79.0 / 89.0 uV at ff_hot (1 MHz / 2 MHz range) on the schematic below. The core's wiring capacitance is retrimmed by C3 for
 the extracted Q, so the schematic's Q runs 0.4 to 0.9 above it (4.96 / 4.65 at tt here) and its band is
 narrower; the shares are taken as those of the extracted filter.
 
@@ -45,13 +44,12 @@ schematic.
 
 | Range | Corner | vctl | f0 | Band (-3 dB) | Noise at the input | Output, over the band |
 |---|---|---|---|---|---|---|
-| 1 MHz | tt, 1.8 V, 27 C | 0.8296 V | 0.9997 MHz | 0.904 to 1.106 MHz | 65.2 uV | 81.5 uV rms |
-| 1 MHz | ff_hot, 1.98 V, 85 C | 0.6236 V | 0.9993 MHz | 0.901 to 1.108 MHz | 80.1 uV | 97.9 uV rms |
-| 2 MHz | tt, 1.8 V, 27 C | 0.8668 V | 2.0013 MHz | 1.798 to 2.228 MHz | 78.9 uV | 92.0 uV rms |
-| 2 MHz | ff_hot, 1.98 V, 85 C | 0.6524 V | 2.0018 MHz | 1.787 to 2.243 MHz | 96.2 uV | 106.5 uV rms |
+| 1 MHz | tt, 1.8 V, 27 C | 0.8289 V | 0.9997 MHz | 0.904 to 1.106 MHz | 64.4 uV | 80.5 uV rms |
+| 1 MHz | ff_hot, 1.98 V, 85 C | 0.6236 V | 0.9993 MHz | 0.901 to 1.108 MHz | 79.0 uV | 96.6 uV rms |
+| 2 MHz | tt, 1.8 V, 27 C | 0.8667 V | 2.0013 MHz | 1.798 to 2.228 MHz | 74.1 uV | 86.2 uV rms |
+| 2 MHz | ff_hot, 1.98 V, 85 C | 0.6528 V | 2.0018 MHz | 1.786 to 2.243 MHz | 89.0 uV | 98.3 uV rms |
 
-The worst figure of the whole run on the extracted core, 99.6 uV (ff_hot, 2 MHz range), meets the limit with
-50 uV to spare: the noise power may grow by 127 % before the limit is missed.
+The whole run's worst figure on the extracted core is in the README's results table; the limit is 150 uV.
 
 ## Summary by block
 
@@ -59,20 +57,20 @@ Share of the output noise power over the band, %.
 
 | Block | 1 MHz, tt | 1 MHz, ff_hot | 2 MHz, tt | 2 MHz, ff_hot |
 |---|---|---|---|---|
-| VCCS A fold | 44.8 | 52.1 | 28.6 | 34.8 |
-| MOS resistors | 23.5 | 21.7 | 17.0 | 16.4 |
-| VCCS A pair | 13.2 | 9.6 | 18.6 | 14.2 |
-| VCCS B pair | 12.6 | 9.3 | 18.1 | 14.0 |
-| bias lines | 2.5 | 2.8 | 12.1 | 14.6 |
-| level-shift followers | 0.6 | 0.7 | 3.3 | 3.8 |
-| VCCS A regulated cascodes | 1.2 | 1.5 | 0.8 | 0.9 |
-| VCCS A buffer | 1.1 | 1.5 | 0.8 | 0.7 |
-| servo | 0.4 | 0.7 | 0.0 | 0.1 |
-| bench | 0.1 | 0.1 | 0.2 | 0.2 |
-| VCCS B buffer | 0.1 | 0.0 | 0.3 | 0.1 |
+| VCCS A fold | 45.9 | 53.6 | 32.5 | 40.8 |
+| MOS resistors | 24.1 | 22.3 | 19.4 | 19.3 |
+| VCCS A pair | 13.5 | 9.9 | 21.2 | 16.7 |
+| VCCS B pair | 12.9 | 9.5 | 20.6 | 16.4 |
+| VCCS A regulated cascodes | 1.3 | 1.5 | 0.9 | 1.1 |
+| VCCS A buffer | 1.1 | 1.5 | 0.9 | 0.8 |
+| level-shift followers | 0.6 | 0.7 | 3.8 | 4.4 |
+| servo | 0.4 | 0.8 | 0.0 | 0.1 |
+| bench | 0.1 | 0.1 | 0.2 | 0.1 |
+| VCCS B buffer | 0.1 | 0.0 | 0.3 | 0.2 |
+| bias lines | 0.0 | 0.1 | 0.0 | 0.0 |
 | decode | 0.0 | 0.0 | 0.0 | 0.0 |
 
-Flicker is 4.7 to 5.8 % of the power in the 1 MHz range and about 2 % in the 2 MHz range, most of it in VCCS A's
+Flicker is 4.9 to 5.9 % of the power in the 1 MHz range and 2.2 to 2.8 % in the 2 MHz range, most of it in VCCS A's
 NMOS fold units (xmn). Gate-current noise is below 0.05 % everywhere.
 
 ## Levers
@@ -80,27 +78,24 @@ NMOS fold units (xmn). Gate-current noise is below 0.05 % everywhere.
 In the order of their shares; the figures are the bench's with that part of the power removed, from the
 tables below (arithmetic on the shares, not a simulation of the changed circuit).
 
-1. **VCCS A's folds** (45 % at tt and 52 % at ff_hot in the 1 MHz range, 29 to 35 % in the 2 MHz range). The
-   units' own noise, not their gate lines: the NMOS units' degeneration resistors (xrn, 10 to 17 %) and
-   devices (xmn, 8 to 15 %, a third of it flicker), the PMOS units' resistors (xrp, 7 to 12 %) and devices
-   (xmp, 4 to 5 %). A degenerated source's noise current falls as the drop across its resistor rises at the
-   same current, so twice the drop about halves the folds' power: 65.2 to about 57 uV at tt, 80.1 to about
-   69 uV at ff_hot (1 MHz range). It takes 0.2 V from each fold node, which the headroom tables do not have
+1. **VCCS A's folds** (46 % at tt and 54 % at ff_hot in the 1 MHz range, 33 to 41 % in the 2 MHz range). The
+   units' own noise, not their gate lines: the NMOS units' degeneration resistors (xrn, 11 to 17 %) and
+   devices (xmn, 9 to 16 %, a third of it flicker), the PMOS units' resistors (xrp, 8 to 12 %) and devices.
+   A degenerated source's noise current falls as the drop across its resistor rises at the same current, so
+   twice the drop about halves the folds' power: 64.4 to about 57 uV at tt, 79.0 to about 68 uV at ff_hot
+   (1 MHz range). It takes 0.2 V from each fold node, which the headroom tables do not have
    (`signoff/pending`, sat_margin).
-2. **The VCCS input pairs** (both pairs' input devices 18 % at tt, 1 MHz; 25 % at tt, 2 MHz, where the
+2. **The VCCS input pairs** (both pairs' input devices 18 % at tt, 1 MHz; 29 % at tt, 2 MHz, where the
    impedance level is half and the pairs' voltage noise weighs twice). Twice the pair current nearly halves
-   that power: 78.9 to about 74 uV in the 2 MHz range, at 320 uA more supply current, which the 1.5 mA
+   that power: 74.1 to about 69 uV in the 2 MHz range, at 320 uA more supply current, which the 1.5 mA
    limit does not leave.
-3. **The MOS resistors** (16 to 24 %): R2, R3, R4 and R6 carry 4 to 6 % each, Rq under 1 %. This is the floor
+3. **The MOS resistors** (19 to 24 %): R2, R3, R4 and R6 carry 4 to 6 % each, Rq under 1 %. This is the floor
    of the impedance level: halving every impedance (Ct and C5 twice as large) halves it, at twice the MIM
    area and twice the followers' signal current.
-4. **The tuning line nt** (12 % at tt and 15 % at ff_hot in the 2 MHz range, 2 to 3 % in the 1 MHz range):
-   the tuning converter's noise moves every resistor's conductance together, which modulates the resonator;
-   in the 2 MHz range both halves of every unit carry it. Removing it entirely would bring 78.9 to 74.0 uV
-   (tt) and 96.2 to 88.9 uV (ff_hot); an RC filter on nt inside the bias cell would take most of it, at a
-   slower tuning response. Not done while the limit is met with 50 uV to spare.
-5. **Everything else** together is 3 to 5 %: the regulated cascodes, both buffers, the servo, the
-   level-shift followers, the decode and the bench's own resistors (100 Ohm source, 100 Ohm vcm feed).
+4. **Everything else** together is 3 to 7 %: the level-shift followers (4 % in the 2 MHz range), the
+   regulated cascodes, both buffers, the servo, the bias lines, the decode and the bench's own resistors
+   (100 Ohm source, 100 Ohm vcm feed). The tuning line nt carried 12 to 15 % of the 2 MHz band before its
+   low-pass (`doc/design-notes.md`, supply rejection at 2 MHz); with it the bias lines carry 0.1 % or less.
 
 The worst corner, ff_hot, has the lowest resistor values and the hottest devices; its folds' share is the
 largest in both ranges, so the first lever is also the one for the worst case.
@@ -177,217 +172,217 @@ at tt only, on an earlier cut of the cells, in a scratch deck, and was not split
 ## Tables
 
 Generated: `benches/noise_shares.py` on the ac bench's run folders of the runs above (what
-`make noise CORNER=tt` and `make noise CORNER=ff_hot` run on commit 31cc88d), copied here for the four
+`make noise CORNER=tt` and `make noise CORNER=ff_hot` run on the cells of commit 0b7bc21), copied here for the four
 ranges named under Runs, with "Run:" added to each title.
 
-### Run: q4_1mhz: tt, 1.8 V, 27 C, vctl 0.8296 V, f0 0.9997 MHz, band 0.9041 to 1.1056 MHz
+### Run: q4_1mhz: tt, 1.8 V, 27 C, vctl 0.8289 V, f0 0.9997 MHz, band 0.9042 to 1.1055 MHz
 
-Bench: 6.639e-09 V^2 at the output (trapezoids), 65.2 uV at the input.
+Bench: 6.479e-09 V^2 at the output (trapezoids), 64.4 uV at the input.
 
-Output noise 8.147e-05 V rms over the band (ngspice's total; its devices add to 8.147e-05).
-Input-referred, as the ac bench prints it: 65.2 uV. 'Without' is that figure with the row's noise removed.
+Output noise 8.049e-05 V rms over the band (ngspice's total; its devices add to 8.049e-05).
+Input-referred, as the ac bench prints it: 64.4 uV. 'Without' is that figure with the row's noise removed.
 
 | Block | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A fold | 106 | 44.8 | 4.7 | 40.1 | 0.0 | 48.5 |
-| MOS resistors | 660 | 23.5 | 0.0 | 23.5 | 0.0 | 57.1 |
-| VCCS A pair | 49 | 13.2 | 0.3 | 12.8 | 0.0 | 60.8 |
-| VCCS B pair | 49 | 12.6 | 0.3 | 12.3 | 0.0 | 61.0 |
-| bias lines | 81 | 2.5 | 0.1 | 2.4 | 0.0 | 64.4 |
-| VCCS A regulated cascodes | 49 | 1.2 | 0.3 | 0.9 | 0.0 | 64.8 |
-| VCCS A buffer | 21 | 1.1 | 0.4 | 0.6 | 0.0 | 64.9 |
-| level-shift followers | 494 | 0.6 | 0.1 | 0.6 | 0.0 | 65.0 |
-| servo | 22 | 0.4 | 0.0 | 0.4 | 0.0 | 65.1 |
-| bench | 5 | 0.1 | 0.0 | 0.1 | 0.0 | 65.2 |
-| VCCS B buffer | 21 | 0.1 | 0.0 | 0.0 | 0.0 | 65.2 |
-| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 65.2 |
+| VCCS A fold | 106 | 45.9 | 4.9 | 41.1 | 0.0 | 47.4 |
+| MOS resistors | 660 | 24.1 | 0.0 | 24.1 | 0.0 | 56.1 |
+| VCCS A pair | 49 | 13.5 | 0.3 | 13.2 | 0.0 | 59.9 |
+| VCCS B pair | 49 | 12.9 | 0.3 | 12.6 | 0.0 | 60.1 |
+| VCCS A regulated cascodes | 49 | 1.3 | 0.3 | 0.9 | 0.0 | 64.0 |
+| VCCS A buffer | 21 | 1.1 | 0.4 | 0.6 | 0.0 | 64.1 |
+| level-shift followers | 494 | 0.6 | 0.1 | 0.6 | 0.0 | 64.2 |
+| servo | 22 | 0.4 | 0.0 | 0.4 | 0.0 | 64.3 |
+| bench | 5 | 0.1 | 0.0 | 0.1 | 0.0 | 64.4 |
+| VCCS B buffer | 21 | 0.1 | 0.0 | 0.0 | 0.0 | 64.4 |
+| bias lines | 88 | 0.0 | 0.0 | 0.0 | 0.0 | 64.4 |
+| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 64.4 |
 
 Largest 10 groups:
 
 | Block: group | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 14.5 | 0.0 | 14.5 | 0.0 | 60.3 |
-| VCCS A fold: NMOS units, MOS (xmn) | 19 | 12.6 | 4.5 | 8.1 | 0.0 | 61.0 |
-| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 10.4 | 0.0 | 10.4 | 0.0 | 61.7 |
-| VCCS A pair: input devices | 8 | 9.0 | 0.1 | 8.9 | 0.0 | 62.2 |
-| VCCS B pair: input devices | 8 | 8.6 | 0.1 | 8.5 | 0.0 | 62.3 |
-| MOS resistors: R4 | 176 | 5.9 | 0.0 | 5.9 | 0.0 | 63.3 |
-| MOS resistors: R2 | 44 | 5.7 | 0.0 | 5.7 | 0.0 | 63.3 |
-| MOS resistors: R3 | 176 | 5.7 | 0.0 | 5.7 | 0.0 | 63.3 |
-| MOS resistors: R6 | 176 | 5.4 | 0.0 | 5.4 | 0.0 | 63.4 |
-| VCCS A fold: PMOS units, MOS (xmp) | 18 | 4.3 | 0.1 | 4.2 | 0.0 | 63.8 |
-| the other 53 groups | 907 | 17.6 | 1.5 | 16.2 | 0.0 | 59.2 |
+| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 14.9 | 0.0 | 14.9 | 0.0 | 59.4 |
+| VCCS A fold: NMOS units, MOS (xmn) | 19 | 12.9 | 4.6 | 8.3 | 0.0 | 60.1 |
+| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 10.7 | 0.0 | 10.7 | 0.0 | 60.9 |
+| VCCS A pair: input devices | 8 | 9.3 | 0.1 | 9.1 | 0.0 | 61.4 |
+| VCCS B pair: input devices | 8 | 8.9 | 0.1 | 8.7 | 0.0 | 61.5 |
+| MOS resistors: R4 | 176 | 6.1 | 0.0 | 6.1 | 0.0 | 62.4 |
+| MOS resistors: R2 | 44 | 5.9 | 0.0 | 5.9 | 0.0 | 62.5 |
+| MOS resistors: R3 | 176 | 5.8 | 0.0 | 5.8 | 0.0 | 62.5 |
+| MOS resistors: R6 | 176 | 5.5 | 0.0 | 5.5 | 0.0 | 62.6 |
+| VCCS A fold: PMOS units, MOS (xmp) | 18 | 4.4 | 0.1 | 4.3 | 0.0 | 63.0 |
+| the other 53 groups | 914 | 15.6 | 1.4 | 14.1 | 0.0 | 59.2 |
 
 Largest 10 devices (matched units each count alone):
 
 | Device | Group | Share % | Flicker % | Thermal % |
 |---|---|---|---|---|
-| xdut.xgic.xa.xrn1 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
-| xdut.xgic.xa.xrn10 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
-| xdut.xgic.xa.xrn2 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
-| xdut.xgic.xa.xrn3 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
-| xdut.xgic.xa.xrn4 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
-| xdut.xgic.xa.xrn5 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
-| xdut.xgic.xa.xrn6 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
-| xdut.xgic.xa.xrn7 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
-| xdut.xgic.xa.xrn8 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
-| xdut.xgic.xa.xrn9 | VCCS A fold: NMOS units, degeneration (xrn) | 1.4 | 0.0 | 1.4 |
+| xdut.xgic.xa.xrn1 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xa.xrn10 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xa.xrn2 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xa.xrn3 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xa.xrn4 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xa.xrn5 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xa.xrn6 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xa.xrn7 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xa.xrn8 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xa.xrn9 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
 
 ### Run: q4_1mhz: ff, 1.98 V, 85 C, res low, cap low, vctl 0.6236 V, f0 0.9993 MHz, band 0.9013 to 1.1083 MHz
 
-Bench: 9.588e-09 V^2 at the output (trapezoids), 80.1 uV at the input.
+Bench: 9.324e-09 V^2 at the output (trapezoids), 79.0 uV at the input.
 
-Output noise 9.791e-05 V rms over the band (ngspice's total; its devices add to 9.791e-05).
-Input-referred, as the ac bench prints it: 80.1 uV. 'Without' is that figure with the row's noise removed.
+Output noise 9.655e-05 V rms over the band (ngspice's total; its devices add to 9.655e-05).
+Input-referred, as the ac bench prints it: 79.0 uV. 'Without' is that figure with the row's noise removed.
 
 | Block | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A fold | 106 | 52.1 | 5.8 | 46.3 | 0.0 | 55.4 |
-| MOS resistors | 660 | 21.7 | 0.0 | 21.7 | 0.0 | 70.9 |
-| VCCS A pair | 49 | 9.6 | 0.2 | 9.4 | 0.0 | 76.1 |
-| VCCS B pair | 49 | 9.3 | 0.2 | 9.0 | 0.0 | 76.3 |
-| bias lines | 81 | 2.8 | 0.1 | 2.8 | 0.0 | 78.9 |
-| VCCS A buffer | 21 | 1.5 | 0.6 | 0.9 | 0.0 | 79.5 |
-| VCCS A regulated cascodes | 49 | 1.5 | 0.4 | 1.1 | 0.0 | 79.5 |
-| servo | 22 | 0.7 | 0.0 | 0.7 | 0.0 | 79.8 |
-| level-shift followers | 494 | 0.7 | 0.1 | 0.6 | 0.0 | 79.8 |
-| bench | 5 | 0.1 | 0.0 | 0.1 | 0.0 | 80.1 |
-| VCCS B buffer | 21 | 0.0 | 0.0 | 0.0 | 0.0 | 80.1 |
-| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 80.1 |
+| VCCS A fold | 106 | 53.6 | 5.9 | 47.7 | 0.0 | 53.8 |
+| MOS resistors | 660 | 22.3 | 0.0 | 22.3 | 0.0 | 69.6 |
+| VCCS A pair | 49 | 9.9 | 0.2 | 9.7 | 0.0 | 74.9 |
+| VCCS B pair | 49 | 9.5 | 0.2 | 9.3 | 0.0 | 75.1 |
+| VCCS A buffer | 21 | 1.5 | 0.6 | 0.9 | 0.0 | 78.4 |
+| VCCS A regulated cascodes | 49 | 1.5 | 0.4 | 1.1 | 0.0 | 78.4 |
+| servo | 22 | 0.8 | 0.0 | 0.7 | 0.0 | 78.7 |
+| level-shift followers | 494 | 0.7 | 0.1 | 0.6 | 0.0 | 78.7 |
+| bench | 5 | 0.1 | 0.0 | 0.1 | 0.0 | 78.9 |
+| bias lines | 88 | 0.1 | 0.0 | 0.1 | 0.0 | 78.9 |
+| VCCS B buffer | 21 | 0.0 | 0.0 | 0.0 | 0.0 | 78.9 |
+| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 79.0 |
 
 Largest 10 groups:
 
 | Block: group | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 16.5 | 0.0 | 16.5 | 0.0 | 73.2 |
-| VCCS A fold: NMOS units, MOS (xmn) | 19 | 15.1 | 5.4 | 9.7 | 0.0 | 73.8 |
-| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 11.7 | 0.0 | 11.7 | 0.0 | 75.3 |
-| VCCS A pair: input devices | 8 | 6.7 | 0.1 | 6.7 | 0.0 | 77.3 |
-| VCCS B pair: input devices | 8 | 6.5 | 0.1 | 6.4 | 0.0 | 77.4 |
-| MOS resistors: R4 | 176 | 5.5 | 0.0 | 5.5 | 0.0 | 77.9 |
-| MOS resistors: R2 | 44 | 5.3 | 0.0 | 5.3 | 0.0 | 77.9 |
-| MOS resistors: R3 | 176 | 5.2 | 0.0 | 5.2 | 0.0 | 78.0 |
-| VCCS A fold: PMOS units, MOS (xmp) | 18 | 5.2 | 0.2 | 5.0 | 0.0 | 78.0 |
-| MOS resistors: R6 | 176 | 5.0 | 0.0 | 5.0 | 0.0 | 78.1 |
-| the other 53 groups | 907 | 17.3 | 1.6 | 15.6 | 0.0 | 72.8 |
+| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 17.0 | 0.0 | 17.0 | 0.0 | 71.9 |
+| VCCS A fold: NMOS units, MOS (xmn) | 19 | 15.6 | 5.6 | 10.0 | 0.0 | 72.5 |
+| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 12.0 | 0.0 | 12.0 | 0.0 | 74.1 |
+| VCCS A pair: input devices | 8 | 6.9 | 0.1 | 6.8 | 0.0 | 76.2 |
+| VCCS B pair: input devices | 8 | 6.7 | 0.1 | 6.6 | 0.0 | 76.3 |
+| MOS resistors: R4 | 176 | 5.6 | 0.0 | 5.6 | 0.0 | 76.7 |
+| MOS resistors: R2 | 44 | 5.5 | 0.0 | 5.5 | 0.0 | 76.8 |
+| MOS resistors: R3 | 176 | 5.4 | 0.0 | 5.4 | 0.0 | 76.8 |
+| VCCS A fold: PMOS units, MOS (xmp) | 18 | 5.3 | 0.2 | 5.2 | 0.0 | 76.8 |
+| MOS resistors: R6 | 176 | 5.1 | 0.0 | 5.1 | 0.0 | 76.9 |
+| the other 53 groups | 914 | 14.9 | 1.6 | 13.3 | 0.0 | 72.8 |
 
 Largest 10 devices (matched units each count alone):
 
 | Device | Group | Share % | Flicker % | Thermal % |
 |---|---|---|---|---|
-| xdut.xgic.xa.xrn1 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
-| xdut.xgic.xa.xrn10 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
-| xdut.xgic.xa.xrn2 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
-| xdut.xgic.xa.xrn3 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
-| xdut.xgic.xa.xrn4 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
-| xdut.xgic.xa.xrn5 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
-| xdut.xgic.xa.xrn6 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
-| xdut.xgic.xa.xrn7 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
-| xdut.xgic.xa.xrn8 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
-| xdut.xgic.xa.xrn9 | VCCS A fold: NMOS units, degeneration (xrn) | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xa.xrn1 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
+| xdut.xgic.xa.xrn10 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
+| xdut.xgic.xa.xrn2 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
+| xdut.xgic.xa.xrn3 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
+| xdut.xgic.xa.xrn4 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
+| xdut.xgic.xa.xrn5 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
+| xdut.xgic.xa.xrn6 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
+| xdut.xgic.xa.xrn7 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
+| xdut.xgic.xa.xrn8 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
+| xdut.xgic.xa.xrn9 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
 
-### Run: q4_2mhz: tt, 1.8 V, 27 C, vctl 0.8668 V, f0 2.0013 MHz, band 1.7977 to 2.2281 MHz
+### Run: q4_2mhz: tt, 1.8 V, 27 C, vctl 0.8667 V, f0 2.0013 MHz, band 1.7975 to 2.2282 MHz
 
-Bench: 8.456e-09 V^2 at the output (trapezoids), 78.9 uV at the input.
+Bench: 7.423e-09 V^2 at the output (trapezoids), 74.1 uV at the input.
 
-Output noise 9.195e-05 V rms over the band (ngspice's total; its devices add to 9.195e-05).
-Input-referred, as the ac bench prints it: 78.9 uV. 'Without' is that figure with the row's noise removed.
+Output noise 8.615e-05 V rms over the band (ngspice's total; its devices add to 8.615e-05).
+Input-referred, as the ac bench prints it: 74.1 uV. 'Without' is that figure with the row's noise removed.
 
 | Block | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A fold | 106 | 28.6 | 1.9 | 26.7 | 0.0 | 66.7 |
-| VCCS A pair | 49 | 18.6 | 0.2 | 18.4 | 0.0 | 71.2 |
-| VCCS B pair | 49 | 18.1 | 0.2 | 17.9 | 0.0 | 71.4 |
-| MOS resistors | 660 | 17.0 | 0.0 | 17.0 | 0.0 | 71.9 |
-| bias lines | 81 | 12.1 | 0.3 | 11.8 | 0.0 | 74.0 |
-| level-shift followers | 494 | 3.3 | 0.2 | 3.1 | 0.0 | 77.6 |
-| VCCS A buffer | 21 | 0.8 | 0.2 | 0.6 | 0.0 | 78.6 |
-| VCCS A regulated cascodes | 49 | 0.8 | 0.1 | 0.7 | 0.0 | 78.6 |
-| VCCS B buffer | 21 | 0.3 | 0.1 | 0.2 | 0.0 | 78.8 |
-| bench | 5 | 0.2 | 0.0 | 0.2 | 0.0 | 78.8 |
-| servo | 22 | 0.0 | 0.0 | 0.0 | 0.0 | 78.9 |
-| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 78.9 |
+| VCCS A fold | 106 | 32.5 | 2.2 | 30.4 | 0.0 | 60.8 |
+| VCCS A pair | 49 | 21.2 | 0.3 | 20.9 | 0.0 | 65.7 |
+| VCCS B pair | 49 | 20.6 | 0.3 | 20.4 | 0.0 | 66.0 |
+| MOS resistors | 660 | 19.4 | 0.0 | 19.4 | 0.0 | 66.5 |
+| level-shift followers | 494 | 3.8 | 0.2 | 3.5 | 0.0 | 72.6 |
+| VCCS A buffer | 21 | 0.9 | 0.3 | 0.7 | 0.0 | 73.7 |
+| VCCS A regulated cascodes | 49 | 0.9 | 0.2 | 0.8 | 0.0 | 73.7 |
+| VCCS B buffer | 21 | 0.3 | 0.1 | 0.3 | 0.0 | 73.9 |
+| bench | 5 | 0.2 | 0.0 | 0.2 | 0.0 | 74.0 |
+| servo | 22 | 0.0 | 0.0 | 0.0 | 0.0 | 74.0 |
+| bias lines | 88 | 0.0 | 0.0 | 0.0 | 0.0 | 74.0 |
+| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 74.1 |
 
 Largest 10 groups:
 
 | Block: group | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A pair: input devices | 8 | 12.8 | 0.1 | 12.8 | 0.0 | 73.7 |
-| VCCS B pair: input devices | 8 | 12.5 | 0.1 | 12.5 | 0.0 | 73.8 |
-| bias lines: tuning converter, nt line | 63 | 12.1 | 0.3 | 11.8 | 0.0 | 74.0 |
-| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 9.6 | 0.0 | 9.6 | 0.0 | 75.1 |
-| VCCS A fold: NMOS units, MOS (xmn) | 19 | 7.7 | 1.8 | 5.9 | 0.0 | 75.8 |
-| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 7.0 | 0.0 | 7.0 | 0.0 | 76.1 |
-| MOS resistors: R4 | 176 | 4.4 | 0.0 | 4.4 | 0.0 | 77.2 |
-| MOS resistors: R3 | 176 | 4.2 | 0.0 | 4.2 | 0.0 | 77.2 |
-| MOS resistors: R2 | 44 | 4.1 | 0.0 | 4.1 | 0.0 | 77.3 |
-| MOS resistors: R6 | 176 | 3.9 | 0.0 | 3.9 | 0.0 | 77.4 |
-| the other 53 groups | 862 | 21.8 | 1.1 | 20.7 | 0.0 | 69.8 |
+| VCCS A pair: input devices | 8 | 14.6 | 0.1 | 14.5 | 0.0 | 68.4 |
+| VCCS B pair: input devices | 8 | 14.3 | 0.1 | 14.2 | 0.0 | 68.6 |
+| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 10.9 | 0.0 | 10.9 | 0.0 | 69.9 |
+| VCCS A fold: NMOS units, MOS (xmn) | 19 | 8.7 | 2.1 | 6.7 | 0.0 | 70.7 |
+| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 7.9 | 0.0 | 7.9 | 0.0 | 71.1 |
+| MOS resistors: R4 | 176 | 5.0 | 0.0 | 5.0 | 0.0 | 72.2 |
+| MOS resistors: R3 | 176 | 4.8 | 0.0 | 4.8 | 0.0 | 72.2 |
+| MOS resistors: R2 | 44 | 4.6 | 0.0 | 4.6 | 0.0 | 72.3 |
+| MOS resistors: R6 | 176 | 4.4 | 0.0 | 4.4 | 0.0 | 72.4 |
+| VCCS A fold: PMOS units, MOS (xmp) | 18 | 3.7 | 0.1 | 3.7 | 0.0 | 72.7 |
+| the other 53 groups | 914 | 21.0 | 1.2 | 19.8 | 0.0 | 65.8 |
 
 Largest 10 devices (matched units each count alone):
 
 | Device | Group | Share % | Flicker % | Thermal % |
 |---|---|---|---|---|
-| xdut.xgic.xa.xpair.xm1a | VCCS A pair: input devices | 1.6 | 0.0 | 1.6 |
-| xdut.xgic.xa.xpair.xm1b | VCCS A pair: input devices | 1.6 | 0.0 | 1.6 |
-| xdut.xgic.xa.xpair.xm1c | VCCS A pair: input devices | 1.6 | 0.0 | 1.6 |
-| xdut.xgic.xa.xpair.xm1d | VCCS A pair: input devices | 1.6 | 0.0 | 1.6 |
-| xdut.xgic.xa.xpair.xm2a | VCCS A pair: input devices | 1.6 | 0.0 | 1.6 |
-| xdut.xgic.xa.xpair.xm2b | VCCS A pair: input devices | 1.6 | 0.0 | 1.6 |
-| xdut.xgic.xa.xpair.xm2c | VCCS A pair: input devices | 1.6 | 0.0 | 1.6 |
-| xdut.xgic.xa.xpair.xm2d | VCCS A pair: input devices | 1.6 | 0.0 | 1.6 |
-| xdut.xgic.xb.xpair.xm1a | VCCS B pair: input devices | 1.6 | 0.0 | 1.6 |
-| xdut.xgic.xb.xpair.xm1b | VCCS B pair: input devices | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xa.xpair.xm1a | VCCS A pair: input devices | 1.8 | 0.0 | 1.8 |
+| xdut.xgic.xa.xpair.xm1b | VCCS A pair: input devices | 1.8 | 0.0 | 1.8 |
+| xdut.xgic.xa.xpair.xm1c | VCCS A pair: input devices | 1.8 | 0.0 | 1.8 |
+| xdut.xgic.xa.xpair.xm1d | VCCS A pair: input devices | 1.8 | 0.0 | 1.8 |
+| xdut.xgic.xa.xpair.xm2a | VCCS A pair: input devices | 1.8 | 0.0 | 1.8 |
+| xdut.xgic.xa.xpair.xm2b | VCCS A pair: input devices | 1.8 | 0.0 | 1.8 |
+| xdut.xgic.xa.xpair.xm2c | VCCS A pair: input devices | 1.8 | 0.0 | 1.8 |
+| xdut.xgic.xa.xpair.xm2d | VCCS A pair: input devices | 1.8 | 0.0 | 1.8 |
+| xdut.xgic.xb.xpair.xm1a | VCCS B pair: input devices | 1.8 | 0.0 | 1.8 |
+| xdut.xgic.xb.xpair.xm1b | VCCS B pair: input devices | 1.8 | 0.0 | 1.8 |
 
-### Run: q4_2mhz: ff, 1.98 V, 85 C, res low, cap low, vctl 0.6524 V, f0 2.0018 MHz, band 1.7866 to 2.2430 MHz
+### Run: q4_2mhz: ff, 1.98 V, 85 C, res low, cap low, vctl 0.6528 V, f0 2.0018 MHz, band 1.7864 to 2.2432 MHz
 
-Bench: 1.134e-08 V^2 at the output (trapezoids), 96.2 uV at the input.
+Bench: 9.662e-09 V^2 at the output (trapezoids), 89.0 uV at the input.
 
-Output noise 0.0001065 V rms over the band (ngspice's total; its devices add to 0.0001065).
-Input-referred, as the ac bench prints it: 96.2 uV. 'Without' is that figure with the row's noise removed.
+Output noise 9.829e-05 V rms over the band (ngspice's total; its devices add to 9.829e-05).
+Input-referred, as the ac bench prints it: 89.0 uV. 'Without' is that figure with the row's noise removed.
 
 | Block | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A fold | 106 | 34.8 | 2.4 | 32.4 | 0.0 | 77.7 |
-| MOS resistors | 660 | 16.4 | 0.0 | 16.4 | 0.0 | 88.0 |
-| bias lines | 81 | 14.6 | 0.2 | 14.3 | 0.0 | 88.9 |
-| VCCS A pair | 49 | 14.2 | 0.2 | 14.1 | 0.0 | 89.1 |
-| VCCS B pair | 49 | 14.0 | 0.2 | 13.8 | 0.0 | 89.2 |
-| level-shift followers | 494 | 3.8 | 0.2 | 3.6 | 0.0 | 94.4 |
-| VCCS A regulated cascodes | 49 | 0.9 | 0.2 | 0.8 | 0.0 | 95.8 |
-| VCCS A buffer | 21 | 0.7 | 0.2 | 0.5 | 0.0 | 95.9 |
-| bench | 5 | 0.2 | 0.0 | 0.2 | 0.0 | 96.1 |
-| VCCS B buffer | 21 | 0.1 | 0.0 | 0.1 | 0.0 | 96.2 |
-| servo | 22 | 0.1 | 0.0 | 0.1 | 0.0 | 96.2 |
-| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 96.2 |
+| VCCS A fold | 106 | 40.8 | 2.8 | 38.0 | 0.0 | 68.5 |
+| MOS resistors | 660 | 19.3 | 0.0 | 19.3 | 0.0 | 80.0 |
+| VCCS A pair | 49 | 16.7 | 0.2 | 16.5 | 0.0 | 81.2 |
+| VCCS B pair | 49 | 16.4 | 0.2 | 16.2 | 0.0 | 81.4 |
+| level-shift followers | 494 | 4.4 | 0.2 | 4.2 | 0.0 | 87.0 |
+| VCCS A regulated cascodes | 49 | 1.1 | 0.2 | 0.9 | 0.0 | 88.5 |
+| VCCS A buffer | 21 | 0.8 | 0.2 | 0.6 | 0.0 | 88.6 |
+| VCCS B buffer | 21 | 0.2 | 0.0 | 0.1 | 0.0 | 88.9 |
+| bench | 5 | 0.1 | 0.0 | 0.1 | 0.0 | 88.9 |
+| servo | 22 | 0.1 | 0.0 | 0.1 | 0.0 | 89.0 |
+| bias lines | 88 | 0.0 | 0.0 | 0.0 | 0.0 | 89.0 |
+| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 89.0 |
 
 Largest 10 groups:
 
 | Block: group | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| bias lines: tuning converter, nt line | 63 | 14.6 | 0.2 | 14.3 | 0.0 | 88.9 |
-| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 11.4 | 0.0 | 11.4 | 0.0 | 90.6 |
-| VCCS A pair: input devices | 8 | 10.0 | 0.1 | 9.9 | 0.0 | 91.3 |
-| VCCS B pair: input devices | 8 | 9.9 | 0.1 | 9.8 | 0.0 | 91.4 |
-| VCCS A fold: NMOS units, MOS (xmn) | 19 | 9.7 | 2.3 | 7.4 | 0.0 | 91.5 |
-| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 8.2 | 0.0 | 8.2 | 0.0 | 92.2 |
-| MOS resistors: R4 | 176 | 4.2 | 0.0 | 4.2 | 0.0 | 94.2 |
-| VCCS A fold: PMOS units, MOS (xmp) | 18 | 4.2 | 0.1 | 4.1 | 0.0 | 94.2 |
-| MOS resistors: R3 | 176 | 4.0 | 0.0 | 4.0 | 0.0 | 94.3 |
-| MOS resistors: R2 | 44 | 4.0 | 0.0 | 4.0 | 0.0 | 94.3 |
-| the other 53 groups | 1020 | 19.8 | 0.9 | 19.0 | 0.0 | 86.2 |
+| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 13.4 | 0.0 | 13.4 | 0.0 | 82.8 |
+| VCCS A pair: input devices | 8 | 11.7 | 0.1 | 11.6 | 0.0 | 83.6 |
+| VCCS B pair: input devices | 8 | 11.6 | 0.1 | 11.5 | 0.0 | 83.7 |
+| VCCS A fold: NMOS units, MOS (xmn) | 19 | 11.3 | 2.7 | 8.6 | 0.0 | 83.8 |
+| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 9.6 | 0.0 | 9.6 | 0.0 | 84.7 |
+| MOS resistors: R4 | 176 | 5.0 | 0.0 | 5.0 | 0.0 | 86.8 |
+| VCCS A fold: PMOS units, MOS (xmp) | 18 | 4.9 | 0.1 | 4.8 | 0.0 | 86.8 |
+| MOS resistors: R3 | 176 | 4.7 | 0.0 | 4.7 | 0.0 | 86.9 |
+| MOS resistors: R2 | 44 | 4.7 | 0.0 | 4.7 | 0.0 | 86.9 |
+| MOS resistors: R6 | 176 | 4.4 | 0.0 | 4.4 | 0.0 | 87.0 |
+| the other 53 groups | 914 | 18.8 | 1.0 | 17.8 | 0.0 | 80.2 |
 
 Largest 10 devices (matched units each count alone):
 
 | Device | Group | Share % | Flicker % | Thermal % |
 |---|---|---|---|---|
-| xdut.xbias.xrd5 | bias lines: tuning converter, nt line | 1.7 | 0.0 | 1.7 |
-| xdut.xbias.xrd6 | bias lines: tuning converter, nt line | 1.7 | 0.0 | 1.7 |
-| xdut.xbias.xrc | bias lines: tuning converter, nt line | 1.4 | 0.0 | 1.4 |
-| xdut.xgic.xa.xpair.xm1a | VCCS A pair: input devices | 1.3 | 0.0 | 1.3 |
-| xdut.xgic.xa.xpair.xm1b | VCCS A pair: input devices | 1.3 | 0.0 | 1.3 |
-| xdut.xgic.xa.xpair.xm1c | VCCS A pair: input devices | 1.3 | 0.0 | 1.3 |
-| xdut.xgic.xa.xpair.xm1d | VCCS A pair: input devices | 1.3 | 0.0 | 1.3 |
-| xdut.xgic.xb.xpair.xm1a | VCCS B pair: input devices | 1.3 | 0.0 | 1.3 |
-| xdut.xgic.xb.xpair.xm1b | VCCS B pair: input devices | 1.3 | 0.0 | 1.3 |
-| xdut.xgic.xb.xpair.xm1c | VCCS B pair: input devices | 1.3 | 0.0 | 1.3 |
+| xdut.xgic.xa.xpair.xm1a | VCCS A pair: input devices | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xa.xpair.xm1b | VCCS A pair: input devices | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xa.xpair.xm1c | VCCS A pair: input devices | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xa.xpair.xm1d | VCCS A pair: input devices | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xb.xpair.xm1a | VCCS B pair: input devices | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xb.xpair.xm1b | VCCS B pair: input devices | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xb.xpair.xm1c | VCCS B pair: input devices | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xb.xpair.xm1d | VCCS B pair: input devices | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xa.xpair.xm2a | VCCS A pair: input devices | 1.4 | 0.0 | 1.4 |
+| xdut.xgic.xa.xpair.xm2b | VCCS A pair: input devices | 1.4 | 0.0 | 1.4 |

@@ -128,7 +128,10 @@ alone is 32 MIM units of 25 x 25 um.
 
 The symbol `cells/kalma_gyrator.sym` places the IP in xschem, and `benches/kalma_gyrator_tb.sch` shows it
 with the sources of the operating conditions. vout is the resonator node itself and has no buffer, so a
-load beyond 0.5 pF or a resistive load changes f0 and Q. vctl comes from the system's tuning loop (a
+load beyond 0.5 pF or a resistive load changes f0 and Q. R6 returns its signal current into vcm, so vcm's source resistance adds to R6 and
+to the inductance: the 100 Ohm of the operating conditions lowers f0 by about 0.75 % in the 2 MHz range, which
+the tuning absorbs (`doc/model.md`). Drive vcm from 100 Ohm or less, with a bypass capacitor if it is shared.
+vctl comes from the system's tuning loop (a
 master-slave loop is later work); the tuned voltages of the table show the range it must cover.
 
 ## Open items

@@ -79,8 +79,8 @@ TABLE
 
 ## Curves
 
-All curves are from the extracted core and are written by `make plots` (`doc/plots.py` on the outputs of
-the response, ac, im3 and tuning benches; commit and corners in each caption).
+All curves are from the extracted core and were written by `make plots` on commit 0b7bc21, whose cells are
+those of the figures' table (`doc/plots.py` on the outputs of the response, ac, im3 and tuning benches).
 
 ![Tuned response](response.png)
 
@@ -93,7 +93,7 @@ band-pass does, so a 3 f0 blocker is about 20 dB down at Q 4 and 26 dB down at Q
 f0 and Q against vctl at the five corners (`benches/tuning.sp`). The 2 MHz range covers twice the 1 MHz
 range's frequencies at the same vctl. The curves flatten below about 0.5 V, where the tuning current's floor
 holds the resistors. The narrowest case is ss_hot in the 2 MHz range, which reaches 2.04 MHz at vctl = 1.5 V,
-2 % above its target. Q stays within 3.5 to 4.6 over the whole control range at every corner, because Rq and
+2 % above its target, and tunes at 1.449 V. Q stays within 3.5 to 4.6 over the whole control range at every corner, because Rq and
 the converter's resistors are the same units.
 
 ![Output noise density](noise.png)

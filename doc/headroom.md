@@ -32,18 +32,18 @@ ranges allow.
 
 ## Results
 
-From `signoff run signoff/headroom.toml` on commit 69be153 (schematic; the corners ss_hot and ff_cold were
-added to the five above). Margins are in mV. Device names are below xgic, with A = xa and B = xb.
+From CI's run of `make test` on commit 46806ff (`signoff run signoff/headroom.toml`, schematic). Margins are in
+mV. Device names are below xgic, with A = xa and B = xb.
 
 | Figure | ss_cold | ss_cold_lowr | ss_hot | ff_cold | ff_hot | ff_hot_lowv | ff_cold_highr |
 |---|---|---|---|---|---|---|---|
-| tuned vctl, Q, centre gain | 1.042 V, 4.89, +1.71 dB | 0.884 V, 4.33, +0.80 dB | 1.354 V, 4.75, +1.41 dB | 0.596 V, 4.48, +1.08 dB | 0.652 V, 4.39, +0.88 dB | 0.664 V, 3.90, -0.10 dB | 0.940 V, 5.46, +2.64 dB |
-| vout swing, mV peak | 168 | 145 | 157 | 158 | 153 | 135 | 202 |
-| least saturation margin | **-15.2**, A xmpa | **-61.5**, A xmpa | **-93.8**, A xbuf.xmup | **28.7**, A xmtr | **-31.6**, bias xmfd | **-131.8**, A xbuf.xmup | **-22.3**, A xmtr |
-| VCCS A / B | -15.2 / 38.7 | -61.5 / 9.7 | -93.8 / 45.7 | 28.7 / 244.9 | -12.9 / 42.5 | -131.8 / 40.3 | -22.3 / 227.5 |
-| level-shift followers / servo / bias | 66.5 / 19.3 / 144.7 | 87.6 / -16.9 / 138.6 | -6.0 / 12.7 / 17.3 | 304.1 / 241.5 / 99.6 | 244.3 / 140.7 / -31.6 | 147.7 / 70.1 / -30.3 | 242.4 / 312.2 / 105.2 |
-| least gate room | **109.1**, A gp | **121.7**, A gp | **130.4**, g5 | 443.8, g3 | 445.6, g3 | 315.6, g5 | 344.7, g3 |
-| MOS resistor / switch triode margin | 115.5 / 124.4 | 123.7 / 118.1 | 268.1 / 198.1 | 61.5 / 508.1 | 165.9 / 564.9 | 174.1 / 243.2 | 85.0 / 345.0 |
+| tuned vctl, Q, centre gain | 1.042 V, 4.89, +1.70 dB | 0.883 V, 4.33, +0.79 dB | 1.355 V, 4.75, +1.40 dB | 0.588 V, 4.48, +1.06 dB | 0.653 V, 4.38, +0.86 dB | 0.664 V, 3.90, -0.11 dB | 0.940 V, 5.46, +2.63 dB |
+| vout swing, mV peak | 167 | 145 | 157 | 158 | 153 | 134 | 202 |
+| least saturation margin | **-15.2, A xmpa** | **-61.5, A xmpa** | **-93.5, A xbuf.xmup** | **28.7, A xmtr** | **-12.5, A xbuf.xmup** | **-131.4, A xbuf.xmup** | **-21.9, A xmtr** |
+| VCCS A / B | -15.2 / 38.9 | -61.5 / 9.8 | -93.5 / 45.9 | 28.7 / 244.9 | -12.5 / 42.5 | -131.4 / 40.3 | -21.9 / 227.5 |
+| level-shift followers / servo / bias | 66.8 / 19.3 / 234.5 | 87.9 / -16.9 / 249.0 | -5.8 / 12.7 / 246.2 | 304.5 / 241.6 / 298.3 | 244.3 / 140.7 / 153.4 | 148.0 / 70.1 / 220.6 | 243.0 / 312.2 / 351.0 |
+| least gate room | **109.3, A gp** | **121.8, A gp** | **130.6, g5** | 444.3, g3 | 446.1, g3 | 316.0, g5 | 345.4, g3 |
+| MOS resistor / switch triode margin | 115.3 / 124.7 | 123.5 / 118.1 | 268.0 / 198.1 | 61.3 / 508.2 | 165.8 / 565.0 | 174.0 / 243.2 | 84.8 / 347.1 |
 
 Every corner misses the saturation budget, and the three slow ones the gate-room budget; all stand in
 `signoff/pending`. The schematic no longer stands for the drawn filter here. It has no wiring, and C3 is
@@ -56,10 +56,9 @@ core as it stands.
   little drain room: the overload_ratio row's cause (`doc/design-notes.md`, three attempts).
 - **VCCS A's PMOS cascode amplifier pair xmpa at ss_cold and ss_cold_lowr**, and the trim source xmtr at
   ff_cold and ff_cold_highr, at the larger swings of the schematic.
-- **The bias cell's tuning floor diode xmfd at ff_hot and ff_hot_lowv**, whose Vds is its own small Vgs:
-  as a diode it still sets the floor level.
-- **VCCS A's class-AB pull-down gate at ss_cold** (109 mV above vss), and the follower output g5 at ss_hot
-  (130 mV below vdd, the tuned vctl being 1.35 V there).
+- **The bias cell** meets its own row, bias_sat_margin (dc_bias over vctl 0.3, 0.9 and 1.5 V): 97.0 mV
+  or more at every corner of the table, since its floor diode became an lvt device and the converter's
+  level-shift sink got its own diode (`doc/design-notes.md`).
 
 ## Changes the tables caused
 
@@ -82,7 +81,7 @@ At the crossing corners (schematic, dc_mosres and dc_vccs through a scratch conf
 
 | Figure | ss_cold_lowr | ff_hot_lowv | ff_cold_highr |
 |---|---|---|---|
-| bias: least saturation margin | 16.9 mV (xmfd) | -30.3 mV (xmlb, vctl 1.5 V) | 105.2 mV |
+| bias: least saturation margin (CI's run of commit 46806ff) | 97.0 mV (xmlb, vctl 1.5 V) | 178.3 mV | 288.0 mV |
 | bias: reference, Itune at vctl 0.3 / 0.9 / 1.5 V | 5.85 uA; 9.8 / 20.2 / 43.8 uA | 6.96 uA; 12.9 / 27.5 / 49.6 uA | 3.70 uA; 6.2 / 18.0 / 36.3 uA |
 | bias: start-up copy 20 us after a 1 us ramp; settling | 3.11 uA; 45.7 us | 5.68 uA; 39.4 us | 2.57 uA; 48.3 us |
 | resistor unit: Itune at X; half ratio | 15.8 uA; 2.000 | 14.5 uA; 2.000 | 15.1 uA; 2.000 |
@@ -92,6 +91,6 @@ At the crossing corners (schematic, dc_mosres and dc_vccs through a scratch conf
 | VCCS A: fold current over the pull-up's, pull-down's peak at 140 mV | 1.70, 2.09 | 1.95, 2.03 | 1.14, 1.35 |
 | VCCS A: follower loop DC gain, margin (A; B) | 41.8 dB, 73.1 deg; 40.3 dB, 69.7 deg | 39.5 dB, 67.5 deg; 38.7 dB, 64.9 deg | 43.5 dB, 75.9 deg; 41.8 dB, 72.8 deg |
 
-The bias margin misses at ff_hot (-31.6 mV) and ff_hot_lowv, where the converter's level-shift sink leaves
-saturation at the top of the control range, and at ss_cold_lowr on the tuning floor's diode; both are listed
-in `signoff/pending`, as is VCCS A's overload margin at the slow corners and at these three.
+The bias margin is met at all three. VCCS A's overload margin misses at the slow corners and at these
+three, as `signoff/pending` lists (overload_ratio). The other lines of this table come from earlier runs
+of the block benches and were not rerun on the present bias cell.

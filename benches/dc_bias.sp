@@ -177,7 +177,7 @@ echo "ivctl_ua = $&ivctl_ua"
 * mirror, its level shift and their sinks, the floor's and each nt string's top unit (start-up devices
 * are off or in triode by design, the lower units of the stacks in triode)
 set db_ds = ( x1.xm1.msky130_fd_pr__nfet_01v8 x1.xm2a.msky130_fd_pr__nfet_01v8 x1.xm3.msky130_fd_pr__pfet_01v8_lvt
-+ x1.xm4.msky130_fd_pr__pfet_01v8_lvt x1.xmf1.msky130_fd_pr__nfet_05v0_nvt x1.xm5a.msky130_fd_pr__pfet_01v8
++ x1.xm4.msky130_fd_pr__pfet_01v8_lvt x1.xm1c.msky130_fd_pr__nfet_01v8 x1.xm7.msky130_fd_pr__pfet_01v8_lvt x1.xmf1.msky130_fd_pr__nfet_05v0_nvt x1.xm5a.msky130_fd_pr__pfet_01v8
 + x1.xm6a.msky130_fd_pr__pfet_01v8 x1.xml.msky130_fd_pr__nfet_01v8 x1.xmlb.msky130_fd_pr__nfet_01v8
 + x1.xmlp.msky130_fd_pr__pfet_01v8_lvt x1.xmlr.msky130_fd_pr__nfet_01v8
 + x1.xmfp.msky130_fd_pr__pfet_01v8_lvt x1.xmfd.msky130_fd_pr__nfet_01v8_lvt x1.xmt1a.msky130_fd_pr__nfet_01v8 )

@@ -5,7 +5,7 @@
 * through 1 kOhm at CMOS levels, 0.5 pF on vout), but each follows the supply: vdd = {vdd} times a unit ramp ru
 * from 0; vin, vcm, rng and qsel are fixed fractions of vdd, vctl its value times ru.
 * Bias core current: the cells hold no probe, so the bench copies it with a replica of the nb unit (nfet_01v8,
-* W = 2 um, L = 2 um, the bias core's diode xm1 and every unit sink) whose gate is on the bias line xdut.nb and
+* W = 2 um, L = 2 um, the bias cell's nb diode xm1 and every unit sink) whose gate is on the bias line xdut.nb and
 * whose drain sits at vdd/2 through a 0 V source; i(vrep) is the core current as every unit sink copies it
 * (5 uA at tt). A start-up that fails leaves nb near 0 V and the copy at leakage: with the start-up's kick device
 * removed (a scratch copy of the cells, tt) this bench printed ibias_ua = 1e-6 (1 pA).

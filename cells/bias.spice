@@ -3,19 +3,29 @@
 * nt: four nfet_01v8 W=2 L=2 units in parallel sink Itune(vctl), a level-shift follower's sink
 .subckt bias vdd vss vctl nb pb nt
 
-*** beta multiplier, Iref = 5 uA at tt
-* M1 diode, the nb unit itself
+*** beta multiplier, Iref = 5 uA at tt, and its copy into the nb unit
+* Every nb unit and VCCS fold copies this current, so the core's mismatch moves the folds together, and
+* the folds' current moves f0 (0.27 % for 3 mV on nb at ss_cold, schematic). Iref = dV/R with
+* dV = Vov1 (1 - 1/sqrt(K)): an offset d between the core's devices moves Iref by about 2 d / dV, 22 % in
+* one sample of 2/2 and 8/2 units. Each core device is a unit's W/L on nine times its area (W and L three
+* times), which keeps Iref's inversion level, and so its spread over the corners, and cuts d by three.
+* M1c, the core's diode: W/L = 6/6, 0.56 mV of Vt mismatch (3.4 mV um over 36 um^2)
+xm1c nc nc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* M2 = 4 devices as M1c: K = 4, gm*R = 2*(1-1/sqrt(K)) = 1
+xm2a pbc nc ns vss sky130_fd_pr__nfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xm2b pbc nc ns vss sky130_fd_pr__nfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xm2c pbc nc ns vss sky130_fd_pr__nfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xm2d pbc nc ns vss sky130_fd_pr__nfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* Rb about 17 kOhm, 16.5 um of high_po (17.3 um with 2/2 and 8/2 core units): Iref 5.1 uA at tt,
+* 3.7 at ss_cold, 7.4 at ff_hot (dc_bias, nb probe), within 3.5 % of the smaller core's at the five corners
+xrb ns vss vss sky130_fd_pr__res_high_po w=0.35 l=16.5
+* PMOS mirror, W/L = 24/6: the pb unit's W/L, 0.91 mV of lvt Vt mismatch (10.9 mV um over 144 um^2)
+* where an 8/2 unit has 2.7; xm3 is the diode that the pb line copies
+xm3 pbc pbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm4 nc pbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 as=6.96 ad=6.96 ps=48.58 pd=48.58
+* the copy into M1, the nb unit itself as a diode
+xm7 nbc pbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xm1 nbc nbc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* M2 = 4 units: K = 4, gm*R = 2*(1-1/sqrt(K)) = 1
-xm2a pbc nbc ns vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm2b pbc nbc ns vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm2c pbc nbc ns vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm2d pbc nbc ns vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* Rb 18 kOhm: 0.1 V at 5 uA sets Iref
-xrb ns vss vss sky130_fd_pr__res_high_po w=0.35 l=17.3
-* PMOS mirror, the pb unit itself; L = 2 um for r_o
-xm3 pbc pbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xm4 nbc pbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 *** start-up: x high while nb is low, then only the weak pull-up conducts
 * pull-up L = 8 um, gate on nb: tens of nA once started (the L = 20 um bin fails with mismatch at ss)

@@ -3,7 +3,7 @@
 * each through a noiseless 10 kOhm. Lines: nb = nbc through RF (noisy) onto CF to vss; pb = pbc through RFP
 * onto CFP to vdd. nt = (VTN + S vctl + S2 vctl^2) (1 - exp(-t/TAUT)) + MC_MM_SWITCH DNT, ideal. vctl sees RV
 * to vss.
-* The bench's named devices: xm1 and xm2a sit at Vds - Vdsat = M1 and M2, the others (xm3, xm4, xmf1,
+* The bench's named devices: xm1 and xm2a sit at Vds - Vdsat = M1 and M2, the others (xm1c, xm3, xm4, xm7, xmf1,
 * xm5a..d, xm6a, xml, xmlb, xmlp, xmlr, xmfp, xmfd, xmt1a, xms1) have volts of margin; xm5a..d each carry the stand-in
 * pfet's current at Vsg = 0.6 V, xms1 that of a pfet at Vsg = 0.5 V. IDD draws a further current from
 * vdd to vss, outside the named devices.
@@ -41,6 +41,8 @@ xm1 d1 g6 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 xm2a d2 g6 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 xm3 vss vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 xm4 vss vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+xm7 vss vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+xm1c vdd g6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 xmf1 vdd g6 vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=1
 vg5 vdd g5 0.6
 xm5a vss g5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2

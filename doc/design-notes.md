@@ -461,3 +461,38 @@ at 2 to 5 kHz, loses 3 to 7 deg of margin to it.
 Outcome: attempt 1 is kept (`cells/bias.spice`: xrnt, xcnt1 to xcnt4; the diode strings, xm6 and xct on
 ntd). The noise on nt, 12 to 15 % of the 2 MHz range's band noise, is filtered with the ripple: noise_2m
 falls by 6.8 uV at ff_hot and 2.8 uV at ss_cold.
+
+## Matching: 27 of 30 samples at ss_cold, the bias core's mismatch
+CI's run of commit 46806ff read the locked matching row at 27 of 30 (at least 28), f0 sigma 1.653 / 1.487 %
+(1 MHz / 2 MHz range), extracted core; the bias cell's new devices had moved every sample's draw, and the
+first sample read f0 -6.19 % and Q +13.7 % in the 1 MHz range.
+
+Cause. A copy of the cells in which each block's subcircuit takes `mc_mm_switch=0` as a parameter (the
+kit's devices read it by name, so a block's mismatch turns off inside it) ran the match bench on the
+schematic at ss_cold, 12 samples, once with each block's mismatch alone. The rms of the samples' f0 and Q
+deviations, against all blocks together (the sums of the parts agree with the whole within 0.4 % of f0):
+
+| mismatch in | f0 1 MHz | Q 1 MHz | f0 2 MHz | Q 2 MHz |
+|---|---|---|---|---|
+| all cells | 2.01 % | 6.05 % | 1.69 % | 3.03 % |
+| bias cell | 1.61 % | 5.03 % | 1.47 % | 3.11 % |
+| level-shift followers | 0.30 % | 0.92 % | 0.27 % | 0.83 % |
+| resistor units | 0.26 % | 0.74 % | 0.19 % | 0.57 % |
+| VCCS A and B, buffers, servo | 0.21 % | 0.57 % | 0.21 % | 0.27 % |
+| devices of the gic and top cells | 0.02 % | 0.12 % | 0.00 % | 0.01 % |
+
+Within the bias cell the same switch on groups of devices put the first sample's -3.8 % of f0 on the
+beta-multiplier core (xm1 to xm4): its Iref read 2.97 uA against 3.83 uA, -22 %, and nb 24 mV low. Nominal
+runs with a source in series with each line, at the held vctl: 3 mV on nb moves f0 by 0.27 % and Q by
+-0.8 %, 3 mV on pb by 0.04 %, 3 mV on nt by 1.7 % (nt is the tuning itself). The nb lever is VCCS A's own nb
+units (its folds' local references and the cascode loops' bias: 3 mV there alone, +0.22 %), not the
+followers' tails (+0.00 %). With 2/2 and 8/2 units and 0.1 V across Rb, an offset d between the core's
+devices moved Iref by about 2 d / 0.1 V; the lvt mirror (10.9 mV um over 16 um^2, 2.7 mV) and M1 (1.7 mV)
+set d. dc_bias over 20 samples at ss_cold: Iref sigma 12.5 %.
+
+Fix. The core's devices keep their W/L on nine times the area (M1c and M2: 6/6; the PMOS mirror: 24/6), so
+Iref keeps its inversion level and its spread over the corners (within 3.5 % of the old figure at the five
+corners, Rb 16.5 um), and d falls by three. The nb line is now a copy: a third 24/6 PMOS into M1, the 2/2
+nb unit, as a diode. Iref sigma 5.7 % over the same 20 samples, the rest being M1's and the copy's own
+mismatch. The match bench on the schematic, 12 samples at ss_cold: f0 sigma 0.98 / 1.00 %, Q sigma
+2.41 / 2.15 %, 12 of 12 inside the windows.

@@ -50,7 +50,7 @@ xpq3 dq qt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpq4 dq qt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * ac injection at the core's nodes, for the lines' transfer (ngspice names the flattened nodes x1.*)
 iacn 0 x1.nbc dc 0 ac 0
-iacp 0 x1.pbc dc 0 ac 0
+iacp 0 x1.pbd dc 0 ac 0
 
 *** 1 us ramp copy
 vdd2 vdd2 0 pwl(0 0 1u {vdd})
@@ -177,7 +177,8 @@ echo "ivctl_ua = $&ivctl_ua"
 * mirror, its level shift and their sinks, the floor's and each nt string's top unit (start-up devices
 * are off or in triode by design, the lower units of the stacks in triode)
 set db_ds = ( x1.xm1.msky130_fd_pr__nfet_01v8 x1.xm2a.msky130_fd_pr__nfet_01v8 x1.xm3.msky130_fd_pr__pfet_01v8_lvt
-+ x1.xm4.msky130_fd_pr__pfet_01v8_lvt x1.xm1c.msky130_fd_pr__nfet_01v8 x1.xm7.msky130_fd_pr__pfet_01v8_lvt x1.xmf1.msky130_fd_pr__nfet_05v0_nvt x1.xm5a.msky130_fd_pr__pfet_01v8
++ x1.xm4.msky130_fd_pr__pfet_01v8_lvt x1.xm1c.msky130_fd_pr__nfet_01v8 x1.xm7.msky130_fd_pr__pfet_01v8_lvt
++ x1.xm8.msky130_fd_pr__nfet_01v8 x1.xm9.msky130_fd_pr__pfet_01v8_lvt x1.xmf1.msky130_fd_pr__nfet_05v0_nvt x1.xm5a.msky130_fd_pr__pfet_01v8
 + x1.xm6a.msky130_fd_pr__pfet_01v8 x1.xml.msky130_fd_pr__nfet_01v8 x1.xmlb.msky130_fd_pr__nfet_01v8
 + x1.xmlp.msky130_fd_pr__pfet_01v8_lvt x1.xmlr.msky130_fd_pr__nfet_01v8
 + x1.xmfp.msky130_fd_pr__pfet_01v8_lvt x1.xmfd.msky130_fd_pr__nfet_01v8_lvt x1.xmt1a.msky130_fd_pr__nfet_01v8 )
@@ -207,7 +208,7 @@ alter @iacn[acmag] = 1
 alter @iacp[acmag] = 1
 ac dec 50 1k 10meg
 let hn = db(v(nb)/v(x1.nbc))
-let hp = db((v(vdd)-v(pb))/(v(vdd)-v(x1.pbc)))
+let hp = db((v(vdd)-v(pb))/(v(vdd)-v(x1.pbd)))
 let db_k = mean(hn gt -3)*length(hn)
 let db_pn = frequency[db_k]/1e3
 let db_k = mean(hp gt -3)*length(hp)

@@ -106,7 +106,7 @@ CLASSES = (
     ("zservo", "xmt10", 1, SKIP, "lower units of the tail stack, one long device measured at xmt1"),
     ("zservo", "xmd", 1, SAT, ""),
     ("zservo", "xms[1-3]", 3, SAT, ""),
-    ("bias", "xm[1347]", 4, SAT, ""),
+    ("bias", "xm[134789]", 6, SAT, ""),
     ("bias", "xm1c", 1, SAT, ""),
     ("bias", "xm2[a-d]", 4, SAT, ""),
     ("bias", "xms[1-4]", 4, SKIP, "start-up, off once the bias runs"),

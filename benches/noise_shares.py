@@ -48,7 +48,7 @@ GROUPS = [
     (r"xdut\.(xfin|xfq\d)\..+", "level-shift followers", r"follower \1"),
     (r"xdut\.xgic\.(xf\w+)\..+", "level-shift followers", r"follower \1"),
     # bias cell
-    (r"xdut\.xbias\.(xm1|xm1c|xm2[a-d]|xrb|xm3|xm4|xm7|xms\d|xrfn|xcn\d|xrfp)", "bias lines", "core, start-up, nb and pb filters"),
+    (r"xdut\.xbias\.(xm1|xm1c|xm2[a-d]|xrb|xm3|xm4|xm7|xm8|xm9|xms\d|xrfn|xcn\d|xrfp)", "bias lines", "core, start-up, nb and pb filters"),
     (r"xdut\.xbias\.(xd\d|xmf\d|xrc|xmfp|xrfl|xmfd|xrd[56]|xm[56][a-d]|xml|xmlb|xmlp|xmlr|xmt\d[a-d]|xct|xrnt|xcnt\d)", "bias lines",
      "tuning converter, nt line"),
     # offset servo

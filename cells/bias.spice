@@ -3,7 +3,7 @@
 * nt: four nfet_01v8 W=2 L=2 units in parallel sink Itune(vctl), a level-shift follower's sink
 .subckt bias vdd vss vctl nb pb nt
 
-*** beta multiplier, Iref = 5 uA at tt, and its copy into the nb unit
+*** beta multiplier, Iref = 4.9 uA at tt, and its copies into the nb and pb units
 * Every nb unit and VCCS fold copies this current, so the core's mismatch moves the folds together, and
 * the folds' current moves f0 (0.27 % for 3 mV on nb at ss_cold, schematic). Iref = dV/R with
 * dV = Vov1 (1 - 1/sqrt(K)): an offset d between the core's devices moves Iref by about 2 d / dV, 22 % in
@@ -16,16 +16,23 @@ xm2a pbc nc ns vss sky130_fd_pr__nfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=1
 xm2b pbc nc ns vss sky130_fd_pr__nfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xm2c pbc nc ns vss sky130_fd_pr__nfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xm2d pbc nc ns vss sky130_fd_pr__nfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
-* Rb about 17 kOhm, 16.5 um of high_po (17.3 um with 2/2 and 8/2 core units): Iref 5.1 uA at tt,
-* 3.7 at ss_cold, 7.4 at ff_hot (dc_bias, nb probe), within 3.5 % of the smaller core's at the five corners
-xrb ns vss vss sky130_fd_pr__res_high_po w=0.35 l=16.5
-* PMOS mirror, W/L = 24/6: the pb unit's W/L, 0.91 mV of lvt Vt mismatch (10.9 mV um over 144 um^2)
-* where an 8/2 unit has 2.7; xm3 is the diode that the pb line copies
+* Rb about 17.5 kOhm, 17.0 um of high_po: Iref 4.9 uA at tt, 3.6 at ss_cold, 4.8 at ss_hot, 7.0 at ff_hot
+* (dc_bias, nb probe). IM3 at ss_hot, where VCCS A's pull-up runs short of drain room, sets it: at 16.5 um
+* (Iref 5.0 uA there) IM3 read -39.8 dBc, at 17.0 um -40.25 (extracted core); less current also raises q_2m
+* at ff_hot (3.653 at 16.7 um, 3.669 at 17.0 um)
+xrb ns vss vss sky130_fd_pr__res_high_po w=0.35 l=17.0
+* PMOS mirror, W/L = 24/6: 0.91 mV of lvt Vt mismatch (10.9 mV um over 144 um^2) where an 8/2 unit has 2.7
 xm3 pbc pbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xm4 nc pbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 as=6.96 ad=6.96 ps=48.58 pd=48.58
+* The lines are copied into diodes of the units' own size: a unit's Vt at L = 2 um is not the core's at
+* L = 6 um, and a pb unit on the core's gate carried 11 to 17 % more than Iref (dc_bias, iref_p_ua).
 * the copy into M1, the nb unit itself as a diode
 xm7 nbc pbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xm1 nbc nbc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* the copy into M9, the pb unit itself as a diode; M8 is M1c's copy (its mismatch moves only pb, whose
+* lever on f0 is 0.04 % for 3 mV)
+xm8 pbd nc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xm9 pbd pbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 *** start-up: x high while nb is low, then only the weak pull-up conducts
 * pull-up L = 8 um, gate on nb: tens of nA once started (the L = 20 um bin fails with mismatch at ss)
@@ -52,7 +59,7 @@ xcn4 vss nb vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 as=29 ad=29 ps=200.58 pd=
 * depleted (2 pF of a 100 x 10 um pfet_01v8, not 8). Referred to vdd: the mirrors stay off while vdd ramps.
 * A large R at a small C: quieter above the pole than the 100 kOhm it replaces, and the core starts
 * against 10 pF, not 20 (with 20.6 pF and 220 kOhm the core took 60 us to settle at tt).
-xrfp pbc pb vss sky130_fd_pr__res_high_po w=0.35 l=600
+xrfp pbd pb vss sky130_fd_pr__res_high_po w=0.35 l=600
 * four m3_1 units under four m3_2 units, 25 x 25 um each: 10.3 pF on 2500 um^2
 xcp1 vdd pb sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcp2 vdd pb sky130_fd_pr__cap_mim_m3_1 w=25 l=25

@@ -359,7 +359,7 @@ The whole filter at ff_hot (`signoff sim signoff/kalma_gyrator.toml ac --corner 
 reads vc_1m 0.676 V, vc_2m 0.708 V, q_1m 3.796, q_2m 3.659, gain -0.42 dB, noise 84.6 and 99.7 uV, psrr_2m
 4.35 dB, as CI's run of commit e632ea8 (0.676, 0.708, 3.796, 3.66, -0.42 dB, 84.6, 99.6 uV, 4.40 dB).
 
-## Pull-down gate of VCCS A 109 mV above ground (one attempt, not kept)
+## Pull-down gate of VCCS A 109 mV above ground (three attempts, none kept)
 gate_room (dc_table, schematic) reads 109.1 mV at ss_cold and 121.7 mV at ss_cold_lowr on VCCS A's class-AB
 pull-down gate gp at n6's negative peak, and 130.4 mV at ss_hot on the follower output g5 below vdd
 (commit 69be153; the buffer is unchanged since). gp = x - Vsg of the pull-down at its peak current, so the
@@ -374,6 +374,56 @@ gave about 20 mV, near weak inversion's n Vt ln 1.5 at -20 C, so 150 mV wants ab
 2.3 times the gate capacitance that the 10 uA battery and the 2.2 pF feed-forward must drive, and a
 wider drawn buffer in layout/gic.tcl. Not kept. A smaller peak (less quiescent current or a lower fold
 current at n6's negative peak) was not tried. g5 at ss_hot was not attempted.
+
+Attempts 2 and 3, on scratch copies of the cells of commit ccc2e66 (`signoff sim signoff/headroom.toml
+dc_table`, schematic), against that commit's 108.3 mV at ss_cold (VCCS A's gp; B's gp 123.2 mV) and 132.7 mV
+at ss_hot (g5). At n6's negative peak the load current Vp/X is at its peak too, so the pull-down carries
+nearly all of it; its Vsg falls about 49 mV for each factor e of current a width, and 41 mV wants 2.3 times
+less current or 2.3 times the width.
+
+- Attempt 2: the class-AB stage's quiescent current halved (xmls W = 20 um, battery 5 uA). gp fell to
+  97.3 mV at ss_cold: the buffers' lower output conductance raised the schematic's Q from 4.88 to 5.26 and
+  n6's swing from 165 to 174 mV, while at the peak the pull-up carries only Iq^2/Idn, so the pull-down's
+  peak current hardly fell. Not kept.
+- Attempt 3: a DC preload on each buffer's output x (VCCS A's NMOS fold units xmn8 to xmn10 drain x instead
+  of dp, 30 uA; eight nb units sinking 40 uA on VCCS B's x), so the pull-up carries that part of the peak.
+  gp rose by 6.5 mV to 114.8 mV at ss_cold (B's 129.9 mV), g5 by 1.7 mV to 134.4 mV at ss_hot; VCCS A's
+  pull-up lost 77 mV of saturation margin at ss_cold (71.7 to -4.9 mV) and 31.5 mV at ss_hot (-105.7 to
+  -137.2 mV), the device that overload_ratio already misses on. Not kept.
+
+g5 at ss_hot is n5's peak plus a native replica's Vgs; n5 swings 1.118 times p at a = 2. Its levers are
+not local to a cell: wider resistor segments (less overdrive, at the cost of the triode margin at ff_cold,
+61 mV, where IM3 once failed), a lower vcm (a pin, and gp at ss_cold loses as much), or a smaller swing.
+The table's swings are the schematic's (vout 167 mV peak at ss_cold, 156 mV at ss_hot, against 140 mV on
+the extracted filter); at the extracted swing gp would read about 140 mV and g5 about 149 mV (an estimate
+from the slopes, not run). What is left: the 2.3 times wider pull-down with its gate load, or another
+output stage.
+
+## VCCS A's cascode amplifier pair and trim source out of saturation (three attempts, none kept)
+sat_margin's table also puts two devices of VCCS A below the budget that overload_ratio's attempts did not
+touch: the PMOS cascode's amplifier pair xmpa (nfet_01v8 1/4) and the trim source xmtr (lvt 16/2). On the
+cells of commit ccc2e66 (`signoff sim signoff/headroom.toml dc_table`, schematic) xmpa reads -62.6 mV at
+ss_cold_lowr and xmtr -75.0 mV at ff_cold_highr, where the PMOS fold units read -35 to -45 mV too.
+
+Causes. dn swings at f0 while yp stays quiet (the dn loop crosses near 0.5 MHz), so the pair's source
+follows dn less a Vgs and yp sits at dn less the cascode's Vsg: xmpa's drain room is Vgs(xmpa) - Vsg(xmcp)
+at the cascode's peak current, at vout's negative peak. A thin-oxide device's Vgs - Vdsat stays near its Vt
+whatever its W/L (0.65 to 0.68 V at 5 uA for 1/4, 1/1 and 4/1, a one-device deck at 27 C), so the levers are
+a higher-Vt pair or a lower cascode Vsg. xmtr's room is vdd - dn less its degeneration drop and Vdsat at dn's
+upper peak; it carries more than a fold unit, so it is short by about 40 mV more than the units.
+
+Attempts, on scratch copies (dc_table, schematic; ss_cold_lowr / ff_cold_highr):
+1. xmpa and xmpb as thick-oxide nfet_g5v0d10v5 4/1: xmpa +170.4 mV, but its Vgs 60 mV higher at -20 C
+   pushed the tail xmpt to -51.0 mV, and its larger gm raised the schematic's Q by 0.14 to 0.23. Not kept.
+2. The trim source as two units in parallel, each 16/2 on its own 17.3 um resistor: xmtr +80.2 mV with
+   attempt 1, +100.7 mV with attempt 3 at ff_cold_highr. It doubles the servo's trim gain (pm_servo) and the
+   trim's supply path, and the servo's start copy would need a second unit; none of that was run.
+3. The thick-oxide pair at 32/1 on a quarter tail (xmpt 1/4), near weak inversion, with attempt 2: xmpa
+   +110.5 mV and the tail +47.8 mV at ss_cold_lowr; at ff_cold_highr the fold units -5.9 mV and the pull-up
+   -51.2 mV (from -45 and -73, with 14 mV less swing). The least margin then sits in the fold units and
+   VCCS A's pull-up, so the row still misses; the dn loop's margin, the noise of the thick pair and the
+   servo were not run, and the change needs a redraw of the M row in `layout/gic.tcl` (thick-oxide spacing).
+   Not kept in this cut: the row's worst device, the pull-up (overload_ratio's attempts), is unchanged by it.
 
 ## Supply rejection of 4.4 dB at 2 MHz: the tuning line nt
 psrr_2m (ac: gain from vin over gain from a vdd ripple, both at f0, tuned, 2 MHz range, Q 4; vcm and vctl
@@ -496,3 +546,16 @@ corners, Rb 16.5 um), and d falls by three. The nb line is now a copy: a third 2
 nb unit, as a diode. Iref sigma 5.7 % over the same 20 samples, the rest being M1's and the copy's own
 mismatch. The match bench on the schematic, 12 samples at ss_cold: f0 sigma 0.98 / 1.00 %, Q sigma
 2.41 / 2.15 %, 12 of 12 inside the windows.
+
+The first cut of the fix left the pb line on the core's 24/6 PMOS diode. Its units are 8/2, whose Vt is not
+the diode's, and a pb unit carried 11 to 17 % more than Iref (dc_bias, iref_p_ua over iref_ua: 1.10 at tt,
+1.02 at ss_cold, 1.09 at ss_hot, 1.11 at ff_cold, 1.16 at ff_hot; 0.98 to 0.99 before). CI's run of commit
+ccc2e66 (extracted core) read matching 30 of 30, f0 sigma 0.84 / 0.74 % and Q sigma 1.83 / 1.61 %, but IM3
+at ss_hot -38.47 dBc, against the locked -40 dBc. The pb line is now a copy as nb is: a 6/6 NMOS on the
+core's gate (M8) into an 8/2 lvt PMOS diode (M9), the pb unit itself; a pb unit carries 0.999 to 1.021 of
+Iref. With that, IM3 at ss_hot read -39.84 dBc (`signoff sim ... im3 --corner ss_hot`, extracted core),
+where the cells of commit 05982ab, with the small core, read -40.16 dBc in the same run: the larger core's
+Iref is 1.9 % higher at ss_hot (4.98 against 4.89 uA) and 3.5 % lower at ff_cold, a different temperature
+and process drift at L = 6 um. At ss_hot VCCS A's pull-up sets IM3 (overload_ratio), and more fold current
+takes its drain room. Rb went from 16.5 to 17.0 um: Iref 4.88, 3.57, 4.76, 5.23 and 7.04 uA at tt,
+ss_cold, ss_hot, ff_cold and ff_hot; IM3 at ss_hot -40.25 dBc, and q_2m at ff_hot 3.669 (3.647 before).

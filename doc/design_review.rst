@@ -155,7 +155,10 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
        it moves every resistor together, 1.9 % of f0.
      - high
      - A degenerated PMOS mirror and native followers on vctl into a 34 kOhm converter resistor; the
-       tuning current's sigma is near 1 %.
+       tuning current's sigma is near 1 %. A later run found the beta-multiplier core's own offset moving
+       every fold together (Iref sigma 12.5 %); its devices now keep their W/L on nine times the area and
+       the nb and pb lines are copies into diodes of the units' own size (``doc/design-notes.md``,
+       "Matching: 27 of 30 samples at ss_cold").
      - ``benches/dc_bias.sp`` (own block bench, its tests in ``tests/test_dc_bias.py``), and the
        ``matching`` row with the own sigma rows ``f0_sigma_1m``, ``f0_sigma_2m`` at ss_cold. matching: 29 of 30 at ss_cold, met (CI's run of commit e632ea8, extracted core); f0 sigma 1.444 / 1.319 % (own 1.25 %, missed, listed); Q sigma 3.87 / 2.58 % (met).
    * - FC-3

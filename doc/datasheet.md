@@ -79,7 +79,7 @@ TABLE
 
 ## Curves
 
-All curves are from the extracted core and were written by `make plots` on commit 0b7bc21, whose cells are
+All curves are from the extracted core and were written by `make plots` on the cells of commit 2670596,
 those of the figures' table (`doc/plots.py` on the outputs of the response, ac, im3 and tuning benches).
 
 ![Tuned response](response.png)
@@ -92,15 +92,15 @@ band-pass does, so a 3 f0 blocker is about 20 dB down at Q 4 and 26 dB down at Q
 
 f0 and Q against vctl at the five corners (`benches/tuning.sp`). The 2 MHz range covers twice the 1 MHz
 range's frequencies at the same vctl. The curves flatten below about 0.5 V, where the tuning current's floor
-holds the resistors. The narrowest case is ss_hot in the 2 MHz range, which reaches 2.04 MHz at vctl = 1.5 V,
-2 % above its target, and tunes at 1.449 V. Q stays within 3.5 to 4.6 over the whole control range at every corner, because Rq and
+holds the resistors. The narrowest case is ss_hot in the 2 MHz range, which reaches 2.035 MHz at vctl = 1.5 V,
+1.8 % above its target, and tunes at 1.455 V. Q stays within 3.5 to 4.7 over the whole control range at every corner, because Rq and
 the converter's resistors are the same units.
 
 ![Output noise density](noise.png)
 
 Output and input-referred noise density at tt, tuned, both ranges (`.noise` of the ac bench). The output
-density peaks at f0, at 161 nV/rtHz in the 1 MHz range and 132 nV/rtHz in the 2 MHz range (156 and 130
-nV/rtHz at the input), and falls with the response above it. Below f0 it levels out near 45 and 30 nV/rtHz,
+density peaks at f0, at 164 nV/rtHz in the 1 MHz range and 126 nV/rtHz in the 2 MHz range (155 and 124
+nV/rtHz at the input), and falls with the response above it. Below f0 it levels out near 45 and 29 nV/rtHz,
 which the response's fall does not reduce, so the input-referred density rises there. The noise rows
 integrate the output over the -3 dB band only.
 
@@ -108,7 +108,7 @@ integrate the output over the -3 dB band only.
 
 Output spectrum of the IM3 test at tt: two 70 mV-peak tones at 1.95 and 2.05 MHz, 2 MHz range, tuned
 (`benches/im3.sp`, one DFT over two whole 20 us periods). The third-order products at 1.85 and 2.15 MHz sit
-near -58 dBc. The second-order products are larger: the sum at 4.0 MHz is the largest of them at every
+near -56 dBc. The second-order products are larger: the sum at 4.0 MHz is the largest of them at every
 corner, and the difference at 100 kHz the smallest, since the resonator shorts low frequencies to ground.
 
 ## Layout

@@ -11,6 +11,11 @@ On the extracted core the same bench reads more (the README's results table give
 the extracted Q, so the schematic's Q runs 0.4 to 0.9 above it (4.96 / 4.65 at tt here) and its band is
 narrower; the shares are taken as those of the extracted filter.
 
+The bias cell has changed since (commit 2670596: the beta-multiplier core on nine times the area, the lines
+copied into diodes of the units' size, Iref 4.9 instead of 5.1 uA at tt); its lines carried 0.1 % of the
+noise or less, and the shares below were not rerun. The totals of the README's table are of the present
+cells.
+
 ## Method
 
 The ac bench (`benches/ac.sp`) tunes the filter with `benches/tune.inc`, measures the -3 dB band of the
@@ -107,27 +112,22 @@ vout at f0 over the gain from vdd to vout at f0, with a ripple on vdd alone (vcm
 bench). The specification sets no limit; the project's rows `psrr_1m` and `psrr_2m` take the least figure of
 the five corners less 3 dB (8 and 5 dB), so that a path that grows is caught.
 
-Figures of CI's run of `make test` on commit e632ea8 (extracted core):
+Figures of CI's run of `make test` on commit 2670596 (extracted core):
 
 | Corner | psrr_1m_db | psrr_2m_db |
 |---|---|---|
-| tt | 11.98 | 5.33 |
-| ss_cold | 12.55 | 6.14 |
-| ss_hot | 11.43 | 5.73 |
-| ff_cold | 11.76 | 4.60 |
-| ff_hot | 10.62 | 4.40 |
+| tt | 14.91 | 13.50 |
+| ss_cold | 15.26 | 13.76 |
+| ss_hot | 13.80 | 13.06 |
+| ff_cold | 15.09 | 13.02 |
+| ff_hot | 13.40 | 12.65 |
 
 The bars (8 and 5 dB) were set on an earlier cut of the cells, whose figures were 11.1 and 8.0 dB at
-ff_hot; the cells of that run missed the 2 MHz bar at ff_cold and ff_hot, which `signoff/pending` lists.
-
-Since then the tuning line nt has a low-pass in the bias cell: a trace on the cells before it (ff_hot, 2 MHz
-range) found the tuning mirror's ripple on nt, moving every resistor gate together, as the largest path.
-With the filter psrr_2m reads 12.31 dB at ff_hot, 12.68 dB at ff_cold and 13.82 dB at ss_cold, psrr_1m 13.27,
-14.96 and 15.20 dB (`signoff sim ... ac`, extracted core); the trace, its table and the attempts are in
-`doc/design-notes.md` ("Supply rejection of 4.4 dB at 2 MHz"). The table above is CI's, from before it.
-
-At ff_hot in the 2 MHz range a ripple at f0 reaches vout at 0.6 of the signal's gain: the rejection is weak,
-and no row of the specification bounds it.
+ff_hot. The cells of commit e632ea8 then read 4.40 dB at ff_hot and 4.60 dB at ff_cold in the 2 MHz range:
+a trace (ff_hot, 2 MHz range) found the tuning mirror's ripple on nt, which moves every resistor gate
+together, as the largest path, and nt now has a low-pass in the bias cell; the trace, its table and the
+attempts are in `doc/design-notes.md` ("Supply rejection of 4.4 dB at 2 MHz"). A ripple at f0 now reaches
+vout at 0.23 of the signal's gain or less (12.65 dB at ff_hot).
 
 Where the ripple enters, at tt, on that earlier cut (not rerun on the present cells): a scratch copy of the cells gave every block its own supply net (same DC,
 so the same operating point), and an AC run at f0 rippled one net at a time at the tuned vctl of the tt

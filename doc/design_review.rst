@@ -28,39 +28,50 @@ First review
      - Native NMOS resistors driven by level-shift followers, native pairs and pull-up, lvt PMOS pull-down,
        R3, R4, R6 and Rq as series units with mid-node followers. Headroom is the first budget.
      - ``benches/dc_table.py`` through ``signoff/headroom.toml`` at ss_cold, ss_cold_lowr and ff_hot;
-       summary in ``doc/headroom.md``. Open. The locked corners keep 57.8 mV or more beyond Vdsat (ss_cold, ff_hot). At two crossings
-       outside the locked set (ff_cold_highr, ff_hot_lowv) VCCS A's cascode amplifier leaves saturation,
-       and A's pull-down gate has 101 mV of room at ss_cold. Listed in ``signoff/pending``.
+       summary in ``doc/headroom.md``. Open. On the schematic, whose swings run 0 to 15 % above the
+       extracted filter's, sat_margin misses at every corner of the table (VCCS A's pull-up at the hot and
+       the high-resistor corners, its cascode amplifier pair at ss_cold and ss_cold_lowr; -8.6 to -124.2 mV)
+       and gate_room at ss_cold (106.7 mV, A's pull-down gate), ss_cold_lowr (122.3 mV) and ss_hot (127.9 mV,
+       g5) (CI's run of commit e7f9652). Both rows are listed in ``signoff/pending`` with three attempts each.
    * - DR-2
      - Shunt capacitance at n5 and the resistors' gate-channel capacitance lower Q to 3.2 to 3.6 and the
        centre gain by about 1 dB.
      - high
      - C5's bottom plate on n6. A capacitor across R3 adds -a C3/C5 to 1/Q_L and cancels the remaining
        loss as a capacitance ratio, so it holds over tuning and range.
-     - ``q_1m``, ``q_2m``, ``centre_gain_2m`` at every corner. Met at every corner. q_1m 3.82 to 4.15, q_2m 3.77 to 4.26, centre gain -0.80 to +0.12 dB.
-       C3b, switched in for the 1 MHz range, trims the loss that differs between the ranges. n5's extracted
-       capacitance waits for the layout.
+     - ``q_1m``, ``q_2m``, ``centre_gain_2m`` at every corner. Met at every corner: q_1m 3.90 to 4.16, q_2m
+       3.67 to 4.25, centre gain -0.39 to +0.67 dB (CI's run of commit e7f9652, extracted core). C3b,
+       switched in for the 1 MHz range, trims the loss that differs between the ranges; n5's and n6's
+       extracted capacitance are in FC-6. The model (``doc/model.md``) carries the loss terms (the
+       followers' gain and lag, n5's shunt capacitance, C3's cancellation) and prints its Q beside the
+       transistors'.
    * - DR-3
      - The noise budget left out VCCS A's input noise and undercounted the z devices, so 150 uV fails.
      - high
      - Budget re-derived per source. The ac bench logs the five largest ``.noise`` contributors at f0.
-     - ``noise_1m``, ``noise_2m`` at every corner. Met. 72.5 and 80.2 uV at tt, 88.4 and 96.8 uV at ff_hot. Every
-       source's share, by block and device, in ``doc/noise-budget.md`` (``benches/noise_shares.py``, ``tests/test_noise_shares.py``).
+     - ``noise_1m``, ``noise_2m`` at every corner. Met: 67.9 and 77.5 uV at tt, 82.6 and 92.9 uV at ff_hot
+       (CI's run of commit e7f9652, extracted core). Every source's share, by block and device, in
+       ``doc/noise-budget.md`` (``benches/noise_shares.py``, ``tests/test_noise_shares.py``); the model
+       sums each source's density times its transfer to the port and sweeps a from 1 to 4
+       (``doc/model.md``).
    * - DR-4
      - VCCS A's current sets both Q (follower lag) and noise. A slow follower loop costs Q at ss_cold.
      - medium
      - More current in A's pair and buffer. The stability bench prints each loop's unity-gain frequency
        beside its margin.
-     - ``pm_vccs_a``, ``pm_vccs_b``, ``pm_follower`` with ``fu_*`` printed. Met. A has 61.5 to 69.4 degrees at 55 to 98 MHz and B 69.8 to 78.1 degrees. The crossover is
-       below the 300 MHz budget; the lag it adds is cancelled with the other loss terms by C3, and the q rows
-       hold at every corner.
+     - ``pm_vccs_a``, ``pm_vccs_b``, ``pm_follower`` with ``fu_*`` printed. Met: A has 52.4 to 56.0 degrees
+       at 52 to 88 MHz and B 55.9 to 61.3 degrees at 58 to 100 MHz, the current followers 86.5 degrees or
+       more (CI's run of commit e7f9652, extracted core). The crossover is below the 300 MHz budget; the lag
+       it adds is cancelled with the other loss terms by C3, and the q rows hold at every corner.
    * - DR-5
      - In the Q 8 mode at vctl = 1.5 V, ff_cold, follower output inductance can exceed the damping and the
        resonator oscillates, while a ring test at qsel = 0 passes.
      - high
      - The ring bench covers qsel 0 and 1, vctl 0.3 and 1.5 V, both ranges, from a supply ramp.
-     - ``no_oscillation`` at every corner. Met. The least decay is 22.9 dB (ss_hot, 2 MHz range, Q 8, vctl = 0.3 V), where f0 falls to
-       0.78 MHz. A floor on the tuning current keeps that state away from the offset servo's band.
+     - ``no_oscillation`` at every corner. Met: the least decay over the states is 58.5 dB at ss_cold and
+       66.0 to 78.2 dB at the other corners (CI's run of commit e7f9652, extracted core). A floor on the
+       tuning current keeps the state of lowest f0 (ss_hot, 2 MHz range, Q 8, vctl = 0.3 V) away from the
+       offset servo's band.
    * - DR-6
      - A search whose target is out of reach ends at 1.5 V and passes the tuning row, and later benches
        measure an untuned filter. A failed ``meas`` keeps its old value.
@@ -148,7 +159,7 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
        references, scaled with the range, a class-AB buffer whose pull-down gate follows through a
        capacitor, bias-line capacitors that keep their value. The new plan went before one fresh reviewer
        first (PR-1 to PR-6 below).
-     - ``noise_1m``, ``noise_2m`` (ac bench) at every corner. Met: 58.0 (ss_cold) to 84.6 uV (ff_hot) in the 1 MHz range and 68.7 to 99.6 uV in the 2 MHz range (the whole run of commit e531bf9, extracted core); on the schematic 65.2 / 78.9 uV at tt (commit 52175ee), under the 112 uV kept for extraction.
+     - ``noise_1m``, ``noise_2m`` (ac bench) at every corner. Met: 57.4 (ss_cold) to 82.6 uV (ff_hot) in the 1 MHz range and 66.0 to 92.9 uV in the 2 MHz range (CI's run of commit e7f9652, extracted core), under the 112 uV kept for extraction.
        Shares in ``doc/noise-budget.md``.
    * - FC-2
      - The tuning current has a 3.5 % sigma over 40 bias cells at ss_cold (the lvt vctl mirror 3.1 %);
@@ -160,14 +171,17 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
        the nb and pb lines are copies into diodes of the units' own size (``doc/design-notes.md``,
        "Matching: 27 of 30 samples at ss_cold").
      - ``benches/dc_bias.sp`` (own block bench, its tests in ``tests/test_dc_bias.py``), and the
-       ``matching`` row with the own sigma rows ``f0_sigma_1m``, ``f0_sigma_2m`` at ss_cold. matching: 29 of 30 at ss_cold, met (CI's run of commit e632ea8, extracted core); f0 sigma 1.444 / 1.319 % (own 1.25 %, missed, listed); Q sigma 3.87 / 2.58 % (met).
+       ``matching`` row with the own sigma rows ``f0_sigma_1m``, ``f0_sigma_2m`` at ss_cold. matching: 30 of
+       30 at ss_cold, met; f0 sigma 0.88 / 0.76 % (own 1.25 %, met); Q sigma 2.39 / 2.01 % (own 4 %, met)
+       (CI's run of commit e7f9652, extracted core). Closed.
    * - FC-3
      - A level-shift follower's shift has a 4.6 mV sigma against 168 mV of overdrive; the nine followers
        give 1.1 to 1.5 % of f0.
      - high
      - A symmetric follower: two native 10/4 units a side, a 1:1 lvt mirror of four 8/2 units a side.
      - ``benches/dc_lsfol.sp`` (own block bench, ``tests/test_dc_lsfol.py``) and the same matching rows.
-       matching: 29 of 30 at ss_cold, met (CI's run of commit e632ea8, extracted core); f0 sigma 1.444 / 1.319 % (own 1.25 %, missed, listed); Q sigma 3.87 / 2.58 % (met).
+       matching: 30 of 30 at ss_cold, f0 sigma 0.88 / 0.76 %, Q sigma 2.39 / 2.01 %, all met (CI's run of
+       commit e7f9652, extracted core). Closed.
    * - FC-4
      - VCCS A's PMOS fold is nearly used up at the test level: 9.2 uA of 83 uA left at 140 mV peak, cut
        off at 196 mV; dc_vccs loaded x with half the real current.
@@ -182,24 +196,31 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
      - MIM integrator started from a replica of the trim source; every MOS capacitor now sits in
        inversion (its gate 0.5 V or more from its channel), stated beside it.
      - Own row ``pm_servo`` from the stability bench (servo group, both ranges, tuned and at vctl 0.3 and
-       1.5 V). Met: 86.8 deg (ff_cold) or more (the whole run of commit e531bf9, extracted core). The startup bench prints ``settle_us``: vout within 2 mV of its final value 272 us after the supply ramp at tt, 300 us at ss_cold and 227 us at ff_hot, and ``vos_mv``, the output offset, -2.3, -1.5 and -4.3 mV (schematic, commit 52175ee). The servo's start point was fixed to a copy of the trim source.
+       1.5 V). Met: 87.1 deg (ff_cold) or more (CI's run of commit e7f9652, extracted core). The startup bench prints ``settle_us``: vout within 2 mV of its final value 272 us after the supply ramp at tt, 300 us at ss_cold and 227 us at ff_hot, and ``vos_mv``, the output offset, -2.3, -1.5 and -4.3 mV (schematic, commit 52175ee). The servo's start point was fixed to a copy of the trim source.
    * - FC-6
      - Q depends on n5's and n6's shunt capacitance once drawn: 4 Cp/C5 and 2 Cp/C5 in 1/Q.
      - medium
      - Placement at C5's top plate, C3 retrimmed from the extraction, n5 and n6 reported.
-     - ``signoff/gic.toml``: DRC, LVS, extraction and the planted fault pass. Extracted n5 107 fF and n6 424 fF to vss; C3 retrimmed from them. The whole filter's q rows read 3.66 to 4.22 on the extracted core (met). The core's own row gic_inv_q reads -0.0248 at ss_cold against its -0.022 bound and is listed.
+     - ``signoff/gic.toml``: DRC, LVS, extraction and the planted fault pass. Extracted n5 107 fF and n6 424 fF to vss; C3 retrimmed from them. The whole filter's q rows read 3.67 to 4.25 on the extracted core (met). The core's own row gic_inv_q reads -0.0263 at ss_cold against its -0.022 bound and is listed (CI's run of commit e7f9652).
    * - FC-7
      - Supply rejection at f0 about 12 dB (tt, 2 MHz range), printed nowhere.
      - medium
      - Printed by the ac bench in both ranges as own rows ``psrr_1m`` and ``psrr_2m``.
-     - ``psrr_1m`` 10.6 (ff_hot) to 12.5 dB, met; ``psrr_2m`` 4.39 dB at ff_hot and 4.59 dB at ff_cold, under the own 5 dB bar, listed (the whole run of commit e531bf9, extracted core).
+     - ``psrr_1m`` 13.4 (ff_hot) to 15.3 dB and ``psrr_2m`` 12.6 (ff_hot) to 13.8 dB, met (CI's run of
+       commit e7f9652, extracted core). The 2 MHz range first read 4.4 dB at ff_hot; a trace found the
+       tuning line nt as the largest path, and nt now has a low-pass (``doc/design-notes.md``,
+       ``doc/noise-budget.md``).
    * - FC-8
      - IM3 margin 0.4 dB at ff_cold; extraction adds loss and swing.
      - high
      - -43 dBc at every corner on the schematic as the project's aim. The new impedance level first read
        -39.9 dBc at ff_cold: the MOS resistors near the edge of triode (``doc/design-notes.md``). R3, R4 and
        R6 are now four stages each.
-     - ``im3`` at every corner. -58.1 at tt, -44.3 at ss_cold, -40.04 at ss_hot, -46.6 at ff_cold, -65.1 dBc at ff_hot (the whole run of commit e531bf9, extracted core): the locked -40 dBc is met, the -43 dBc aim missed at ss_hot, where VCCS A's pull-up runs out of room (see FC-4).
+     - ``im3`` at every corner. -55.7 at tt, -42.7 at ss_cold, -40.25 at ss_hot, -47.7 at ff_cold, -65.8 dBc
+       at ff_hot (CI's run of commit e7f9652, extracted core): the locked -40 dBc is met, by 0.25 dB at
+       ss_hot, where VCCS A's pull-up runs out of room (see FC-4); the -43 dBc aim is missed at ss_cold and
+       ss_hot. The bias core's change first cost 1.7 dB there; Rb now sets Iref for it
+       (``doc/design-notes.md``).
 
 Review of the plan for the new current followers
 ------------------------------------------------
@@ -222,14 +243,19 @@ had only the specification and the plan. Findings and where they stand:
      - high
      - Pull-down of four 100/0.35 um lvt devices (0.505 V at 90 uA, ss, -20 C); its gate follows the buffer's
        input through 2.2 pF, so the battery sets only its DC.
-     - ``gate_room`` of the headroom table at every locked extreme corner and the crossings. 109.1 mV at ss_cold, 121.7 mV at ss_cold_lowr and 130.4 mV at ss_hot: missed, listed (``doc/headroom.md``; the table runs on the schematic, whose swings are now larger than the extracted filter's).
+     - ``gate_room`` of the headroom table at every locked extreme corner and the crossings. 106.7 mV at
+       ss_cold, 122.3 mV at ss_cold_lowr and 127.9 mV at ss_hot (CI's run of commit e7f9652): missed, listed
+       with three attempts (``doc/headroom.md``, ``doc/design-notes.md``; the table runs on the schematic,
+       whose swings are larger than the extracted filter's).
    * - PR-2
      - Fold headroom: vdd - dn near 0.45 V at 1.62 V must hold the degenerated PMOS fold and leave the
        pull-up and the cascode their Vdsat.
      - high
      - Degeneration drop 0.18 V, lvt units, dn's reference r made of the same resistor and line so that it
        tracks the drops.
-     - ``sat_margin`` of the headroom table. Missed at every corner of the table (schematic): VCCS A's pull-up, cascode amplifier pair and trim source, the bias cell's floor diode; listed, with the table's caveat (``doc/headroom.md``).
+     - ``sat_margin`` of the headroom table. Missed at every corner of the table (schematic, CI's run of
+       commit e7f9652): VCCS A's pull-up and its cascode amplifier pair; listed with the attempts on each, and
+       the table's caveat (``doc/headroom.md``). The bias cell meets its own row, bias_sat_margin.
    * - PR-3
      - The paper budget's noise factors are textbook ones; the kit's models give more thermal and flicker
        noise, so the 75 uV estimate is optimistic.
@@ -241,13 +267,14 @@ had only the specification and the plan. Findings and where they stand:
        the fold's headroom are set there, not at tt.
      - medium
      - Headroom checked at ss_cold_lowr; noise at every corner.
-     - ``sat_margin`` at ss_cold_lowr, noise rows. ``sat_margin`` -61.5 mV at ss_cold_lowr (A's cascode amplifier pair xmpa), listed; noise met.
+     - ``sat_margin`` at ss_cold_lowr, noise rows. ``sat_margin`` -54.6 mV at ss_cold_lowr (A's cascode
+       amplifier pair xmpa; CI's run of commit e7f9652), listed; noise met.
    * - PR-5
      - VCCS B carries 1.118 v(p)/X (|1 + j/2| at a = 2), more than A's v(p)/X: its buffer must be sized for
        it, not for A's current.
      - medium
      - B's buffer is the same class-AB cell with its drains on the rails.
-     - ``im3`` at every corner; B's devices in the headroom table (``margin_vccs_b_mv``). ``im3`` met at every corner (see FC-8); ``margin_vccs_b_mv`` 9.7 mV (ss_cold_lowr) to 244.9 mV, under 50 mV at five corners of the table, listed under ``sat_margin``.
+     - ``im3`` at every corner; B's devices in the headroom table (``margin_vccs_b_mv``). ``im3`` met at every corner (see FC-8); ``margin_vccs_b_mv`` 14.0 mV (ss_cold_lowr) to 226.0 mV, under 50 mV at five corners of the table (CI's run of commit e7f9652), listed under ``sat_margin``.
    * - PR-6
      - Smaller items: the pull-down's gate capacitance hangs on n6 through the coupling capacitor; the
        battery current must charge it; the 40.5 pF array's area; the f0 sigma budget of 1.3 % leaves little
@@ -255,4 +282,4 @@ had only the specification and the plan. Findings and where they stand:
      - low
      - Coupling capacitor sized against the gate; battery 10 uA; C5 as stacked m3_1/m3_2 pairs (half the
        area); followers matched (FC-3).
-     - ``pm_vccs_a`` (stability), the sigma rows of the matching run. ``pm_vccs_a`` 51.4 deg (ff_hot) or more (the whole run of commit e531bf9, extracted core); f0 sigma, see FC-2.
+     - ``pm_vccs_a`` (stability), the sigma rows of the matching run. ``pm_vccs_a`` 52.4 deg (ff_hot) or more (CI's run of commit e7f9652, extracted core); f0 sigma, see FC-2.

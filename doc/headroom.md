@@ -32,33 +32,33 @@ ranges allow.
 
 ## Results
 
-From CI's run of `make test` on commit 46806ff (`signoff run signoff/headroom.toml`, schematic). Margins are in
+From CI's run of `make test` on commit e7f9652 (`signoff run signoff/headroom.toml`, schematic). Margins are in
 mV. Device names are below xgic, with A = xa and B = xb.
 
 | Figure | ss_cold | ss_cold_lowr | ss_hot | ff_cold | ff_hot | ff_hot_lowv | ff_cold_highr |
 |---|---|---|---|---|---|---|---|
-| tuned vctl, Q, centre gain | 1.042 V, 4.89, +1.70 dB | 0.883 V, 4.33, +0.79 dB | 1.355 V, 4.75, +1.40 dB | 0.588 V, 4.48, +1.06 dB | 0.653 V, 4.38, +0.86 dB | 0.664 V, 3.90, -0.11 dB | 0.940 V, 5.46, +2.63 dB |
-| vout swing, mV peak | 167 | 145 | 157 | 158 | 153 | 134 | 202 |
-| least saturation margin | **-15.2, A xmpa** | **-61.5, A xmpa** | **-93.5, A xbuf.xmup** | **28.7, A xmtr** | **-12.5, A xbuf.xmup** | **-131.4, A xbuf.xmup** | **-21.9, A xmtr** |
-| VCCS A / B | -15.2 / 38.9 | -61.5 / 9.8 | -93.5 / 45.9 | 28.7 / 244.9 | -12.5 / 42.5 | -131.4 / 40.3 | -21.9 / 227.5 |
-| level-shift followers / servo / bias | 66.8 / 19.3 / 234.5 | 87.9 / -16.9 / 249.0 | -5.8 / 12.7 / 246.2 | 304.5 / 241.6 / 298.3 | 244.3 / 140.7 / 153.4 | 148.0 / 70.1 / 220.6 | 243.0 / 312.2 / 351.0 |
-| least gate room | **109.3, A gp** | **121.8, A gp** | **130.6, g5** | 444.3, g3 | 446.1, g3 | 316.0, g5 | 345.4, g3 |
-| MOS resistor / switch triode margin | 115.3 / 124.7 | 123.5 / 118.1 | 268.0 / 198.1 | 61.3 / 508.2 | 165.8 / 565.0 | 174.0 / 243.2 | 84.8 / 347.1 |
+| tuned vctl, Q, centre gain | 1.047 V, 4.94, +1.78 dB | 0.886 V, 4.37, +0.87 dB | 1.360 V, 4.79, +1.47 dB | 0.598 V, 4.51, +1.15 dB | 0.657 V, 4.42, +0.95 dB | 0.665 V, 3.93, -0.03 dB | 0.949 V, 5.54, +2.76 dB |
+| vout swing, mV peak | 170 | 147 | 159 | 160 | 155 | 136 | 215 |
+| least saturation margin | **-8.6, A xmpa** | **-54.6, A xmpa** | **-83.3, A xbuf.xmup** | **-5.0, A xmtr** | **12.3, A xbuf.xmup** | **-124.2, A xbuf.xmup** | **-90.8, A xbuf.xmup** |
+| VCCS A / B | -8.6 / 42.2 | -54.6 / 14.0 | -83.3 / 49.6 | -5.0 / 243.6 | 12.3 / 42.4 | -124.2 / 40.5 | -90.8 / 226.0 |
+| level-shift followers / servo / bias | 64.4 / 22.2 / 234.5 | 85.5 / -14.6 / 250.0 | -7.3 / 13.6 / 245.6 | 311.3 / 246.6 / 300.4 | 242.9 / 138.9 / 154.1 | 148.2 / 64.4 / 220.3 | 235.6 / 316.5 / 353.3 |
+| least gate room | **106.7, A gp** | **122.3, A gp** | **127.9, g5** | 441.3, g3 | 443.2, g3 | 314.0, g5 | 334.7, g3 |
+| MOS resistor / switch triode margin | 114.8 / 125.9 | 122.9 / 131.7 | 268.0 / 207.5 | 61.5 / 540.7 | 166.0 / 570.3 | 173.8 / 238.3 | 83.8 / 276.3 |
 
 Every corner misses the saturation budget, and the three slow ones the gate-room budget; all stand in
 `signoff/pending`. The schematic no longer stands for the drawn filter here. It has no wiring, and C3 is
 trimmed for the extracted core, so its Q runs 0.4 to 0.9 above the extracted filter's and its centre gain
-up to +2.6 dB: the 140 mV input drives vout to 135 to 202 mV peak, against 140 mV on the extracted core.
+up to +2.8 dB: the 140 mV input drives vout to 136 to 215 mV peak, against 140 mV on the extracted core.
 The table reads device quantities by name, which the extraction renumbers, so it cannot run on the drawn
 core as it stands.
 
-- **VCCS A's native pull-up at ss_hot and ff_hot_lowv.** At x's positive peak dn leaves the pull-up too
-  little drain room: the overload_ratio row's cause (`doc/design-notes.md`, three attempts).
+- **VCCS A's native pull-up at ss_hot, ff_hot, ff_hot_lowv and ff_cold_highr.** At x's positive peak dn
+  leaves the pull-up too little drain room: the overload_ratio row's cause (`doc/design-notes.md`, three
+  attempts). At ff_cold_highr the schematic's swing is 215 mV peak.
 - **VCCS A's PMOS cascode amplifier pair xmpa at ss_cold and ss_cold_lowr**, and the trim source xmtr at
-  ff_cold and ff_cold_highr, at the larger swings of the schematic.
-- **The bias cell** meets its own row, bias_sat_margin (dc_bias over vctl 0.3, 0.9 and 1.5 V): 97.0 mV
-  or more at every corner of the table, since its floor diode became an lvt device and the converter's
-  level-shift sink got its own diode (`doc/design-notes.md`).
+  ff_cold (-5.0 mV), at the larger swings of the schematic (three attempts, `doc/design-notes.md`).
+- **The bias cell** meets its own row, bias_sat_margin (dc_bias over vctl 0.3, 0.9 and 1.5 V): 98.5 mV
+  (ss_cold_lowr) or more at every corner of the table (CI's run of commit e7f9652).
 
 ## Changes the tables caused
 
@@ -81,9 +81,9 @@ At the crossing corners (schematic, dc_mosres and dc_vccs through a scratch conf
 
 | Figure | ss_cold_lowr | ff_hot_lowv | ff_cold_highr |
 |---|---|---|---|
-| bias: least saturation margin (CI's run of commit 46806ff) | 97.0 mV (xmlb, vctl 1.5 V) | 178.3 mV | 288.0 mV |
-| bias: reference, Itune at vctl 0.3 / 0.9 / 1.5 V | 5.85 uA; 9.8 / 20.2 / 43.8 uA | 6.96 uA; 12.9 / 27.5 / 49.6 uA | 3.70 uA; 6.2 / 18.0 / 36.3 uA |
-| bias: start-up copy 20 us after a 1 us ramp; settling | 3.11 uA; 45.7 us | 5.68 uA; 39.4 us | 2.57 uA; 48.3 us |
+| bias: least saturation margin (CI's run of commit e7f9652) | 98.5 mV | 178.7 mV | 287.9 mV |
+| bias: reference, Itune at vctl 0.3 / 0.9 / 1.5 V (CI's run of commit e7f9652) | 5.62 uA; 9.6 / 20.3 / 43.8 uA | 6.87 uA; 12.9 / 27.5 / 49.6 uA | 3.38 uA; 6.2 / 18.0 / 36.3 uA |
+| bias: start-up copy after a 1 us ramp; settling (startup_1us_ua, settle_1us_us; the same run) | 5.41 uA; 29.8 us | 6.55 uA; 27.2 us | 2.89 uA; 38.1 us |
 | resistor unit: Itune at X; half ratio | 15.8 uA; 2.000 | 14.5 uA; 2.000 | 15.1 uA; 2.000 |
 | resistor unit: HD3 / IM3 at 140 mV (real followers) | -51.2 / -53.5 dBc | -55.2 / -56.2 dBc | -48.2 / -50.6 dBc |
 | resistor unit: HD2 at 140 mV, one terminal at vcm | -32.8 dBc | -31.8 dBc | -32.9 dBc |
@@ -92,5 +92,6 @@ At the crossing corners (schematic, dc_mosres and dc_vccs through a scratch conf
 | VCCS A: follower loop DC gain, margin (A; B) | 41.8 dB, 73.1 deg; 40.3 dB, 69.7 deg | 39.5 dB, 67.5 deg; 38.7 dB, 64.9 deg | 43.5 dB, 75.9 deg; 41.8 dB, 72.8 deg |
 
 The bias margin is met at all three. VCCS A's overload margin misses at the slow corners and at these
-three, as `signoff/pending` lists (overload_ratio). The other lines of this table come from earlier runs
-of the block benches and were not rerun on the present bias cell.
+three, as `signoff/pending` lists (overload_ratio). The bias lines come from CI's run of commit e7f9652
+(dc_bias in `signoff/headroom.toml`); the resistor unit's and VCCS A's lines come from earlier runs of the
+block benches and were not rerun on the present bias cell, whose Iref is 1 to 9 % lower at these corners.

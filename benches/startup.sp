@@ -7,7 +7,7 @@
 * Bias core current: the cells hold no probe, so the bench copies it with a replica of the nb unit (nfet_01v8,
 * W = 2 um, L = 2 um, the bias cell's nb diode xm1 and every unit sink) whose gate is on the bias line xdut.nb and
 * whose drain sits at vdd/2 through a 0 V source; i(vrep) is the core current as every unit sink copies it
-* (4.9 uA at tt). A start-up that fails leaves nb near 0 V and the copy at leakage: with the start-up's kick device
+* (about 5 uA at tt). A start-up that fails leaves nb near 0 V and the copy at leakage: with the start-up's kick device
 * removed (a scratch copy of the cells, tt) this bench printed ibias_ua = 1e-6 (1 pA).
 * 1. Start-up: 2 MHz range, qsel 0, vctl 0.9 V (mid-range; the start-up circuit does not see vctl, which only
 *    sets the tuning current). Ramps of 1 us and 100 us from 0 V to vdd, each followed by 80 us (the bias

@@ -196,7 +196,7 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
      - MIM integrator started from a replica of the trim source; every MOS capacitor now sits in
        inversion (its gate 0.5 V or more from its channel), stated beside it.
      - Own row ``pm_servo`` from the stability bench (servo group, both ranges, tuned and at vctl 0.3 and
-       1.5 V). Met: 87.1 deg (ff_cold) or more (CI's run of commit e7f9652, extracted core). The startup bench prints ``settle_us``: vout within 2 mV of its final value 272 us after the supply ramp at tt, 300 us at ss_cold and 227 us at ff_hot, and ``vos_mv``, the output offset, -2.3, -1.5 and -4.3 mV (schematic, commit 52175ee). The servo's start point was fixed to a copy of the trim source.
+       1.5 V). Met: 87.1 deg (ff_cold) or more (CI's run of commit e7f9652, extracted core). The startup bench prints ``settle_us``: vout within 2 mV of its final value 290 us after the supply ramp at tt, 312 us at ss_cold and 242 us at ff_hot, and ``vos_mv``, the output offset, -2.4, -1.5 and -4.4 mV (the same run, extracted core). The servo's start point was fixed to a copy of the trim source.
    * - FC-6
      - Q depends on n5's and n6's shunt capacitance once drawn: 4 Cp/C5 and 2 Cp/C5 in 1/Q.
      - medium

@@ -99,17 +99,16 @@ over the -3 dB band; swing is the largest of n3..n6 over p's; A's x current over
 
 ## Agreement with the transistors
 
-`signoff sim signoff/kalma_gyrator.toml model --corner C` on the extracted gic core, vctl = 0.9 V, Q 4, commit
-543ca8c; noise input-referred over the -3 dB band; the run time is signoff's whole run (the core's
-extraction and three decks, two at a time, one core each).
+CI's run of `make test` on commit e7f9652 (the model bench of `signoff run signoff/kalma_gyrator.toml`, the
+row model_f0) on the extracted gic core, vctl = 0.9 V, Q 4; noise input-referred over the -3 dB band.
 
-| Corner | f0_err 1 MHz, % | f0_err 2 MHz, % | Q model / transistors, 1 MHz | 2 MHz | noise err 1 MHz / 2 MHz, % | run time |
-|---|---|---|---|---|---|---|
-| tt | -0.14 | +0.26 | 3.90 / 3.99 | 3.67 / 3.93 | +2.3 / -2.5 | 99 s |
-| ss_cold | +0.02 | +0.28 | 3.99 / 4.08 | 3.83 / 4.03 | +2.4 / -1.4 | 126 s |
-| ss_hot | -0.22 | +0.11 | 3.78 / 3.93 | 3.58 / 3.82 | +2.3 / -1.6 | 90 s |
-| ff_cold | -0.08 | +0.35 | 4.04 / 3.95 | 3.69 / 3.91 | +1.1 / -4.2 | 119 s |
-| ff_hot | -0.21 | +0.20 | 3.79 / 3.84 | 3.48 / 3.77 | +1.7 / -4.4 | 108 s |
+| Corner | f0_err 1 MHz, % | f0_err 2 MHz, % | Q model / transistors, 1 MHz | 2 MHz | noise err 1 MHz / 2 MHz, % |
+|---|---|---|---|---|---|
+| tt | -0.06 | +0.44 | 3.95 / 4.05 | 3.69 / 3.94 | +3.6 / +3.2 |
+| ss_cold | +0.08 | +0.42 | 4.01 / 4.12 | 3.86 / 4.05 | +3.5 / +2.9 |
+| ss_hot | -0.18 | +0.25 | 3.80 / 3.96 | 3.60 / 3.83 | +3.4 / +3.1 |
+| ff_cold | +0.10 | +0.59 | 4.34 / 4.14 | 3.73 / 3.92 | +1.1 / +2.5 |
+| ff_hot | -0.10 | +0.43 | 3.91 / 3.95 | 3.51 / 3.77 | +3.1 / +3.0 |
 
 The first cut (commit 6e83e76) read +0.53 and +2.02 % at tt, +0.37 and +1.71 % at ss_hot, +0.70 and +2.35 %
 at ff_cold, Q 3.56 and 3.18 at tt. What it lacked (scratch runs of the transistor filter with parts made
@@ -122,7 +121,7 @@ ideal or their wiring dropped, each term then measured by a block bench, `doc/de
   weighed as loss at n5 and n4; with the lines following, Q rose by 0.2 to 0.4.
 - z's and y's shares of y, folded into the x-current terms at the bench's 4 kOhm load.
 
-Q is within 4 % in the 1 MHz range and 5 to 8 % low in the 2 MHz range over the corners. In the filter a gate line drives two to four unit ends and
+Q is within 5 % in the 1 MHz range and 5 to 7 % low in the 2 MHz range over the corners. In the filter a gate line drives two to four unit ends and
 150 to 550 fF of wiring, in the block bench one end, so the lines lag more in the filter and their ends take
 more negative conductance. Interpolating each end's admittance to its line's load from a second unit with 1 pF
 more on its lines raised Q to 3.94 and 3.81 at tt but put f0 at -0.55 and -1.9 %: inside a chain a line's ends

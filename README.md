@@ -67,8 +67,14 @@ of every unit off.
 
 The table holds every row of `signoff/kalma_gyrator.toml` (the locked rows, then the project's own),
 `signoff/headroom.toml` and `signoff/gic.toml`, at every corner that runs it. The figures come from one
-run of `make test` (CI, `.ci/run` on a clean clone) on commit e7f9652, which runs `signoff run` whole on
-each configuration; it took XX minutes on 8 cores.
+run of `make test` (CI, `.ci/run` on a clean clone) on commit e632ea8, which runs `signoff run` whole on
+each configuration; it took 64 minutes on 8 cores. The cells have changed since in the bias cell only (its
+core on nine times the area, the nb and pb lines copied into diodes of the units' size, Rb 17.0 um), which
+brought matching to 30 of 30 and f0 sigma to 0.88 / 0.76 %. CI's run of commit e7f9652, on the present
+cells, had not ended when this was written (its block benches and planted faults were running); the figures
+of its finished benches are in `doc/design_review.rst`, `doc/headroom.md`, `doc/model.md` and
+`signoff/pending`, and this table and the datasheet's are rewritten from its `spec/values.csv` once a whole
+run ends (listed in `signoff/pending`).
 
 - Netlist "extracted core": the gic core as drawn and C-extracted (`layout/gic.tcl`), with the cells
   around it (bias, Rq and its followers, the top cell) on the schematic. signoff prints these as
@@ -118,13 +124,13 @@ each configuration; it took XX minutes on 8 cores.
 The table is written by `doc/results_table.py` from that run's `spec/values.csv` files; overload_ratio
 comes from the dc_vccs block bench, on the schematic.
 
-Rows the table shows as missed stand in `signoff/pending` with their best figures and attempts. IM3 at
-ss_hot meets the locked -40 dBc by 0.25 dB on the extracted core, and at ss_cold reads -42.7 dBc, short of
+Rows the table shows as missed stand in `signoff/pending` with their best figures and attempts. On the
+present cells (the finished benches of CI's run of commit e7f9652, extracted core) IM3 at ss_hot meets the locked -40 dBc by 0.25 dB on the extracted core, and at ss_cold reads -42.7 dBc, short of
 the -43 dBc that the project aims for; VCCS A's output stage sets it (overload_ratio,
 `doc/design-notes.md`), and the bias cell's Rb sets Iref for it.
 
 At tt the filter draws 1.21 mA (vctl 1.5 V, the most over the control range), tunes to 1 MHz at
-vctl = 0.876 V and to 2 MHz at 0.920 V, and passes its centre at +0.16 dB (extracted core). The offset
+vctl = 0.876 V and to 2 MHz at 0.920 V, and passes its centre at +0.16 dB (the same run). The offset
 servo brings vout to -2.4 mV from vcm and within 2 mV of that 290 us after a 10 us supply ramp. Over the
 corners the offset runs from -4.7 to -1.5 mV and the settling from 215 to 327 us (startup bench, extracted
 core, the same run; vos_mv and settle_us, which no row bounds). The largest noise
@@ -203,7 +209,7 @@ vctl 0.3 and 1.5 V too; in `make test` the bench takes, at those two points, the
 in each range's tuned state, because all of them take about 40 minutes a corner on the extracted core.
 
 `make test` runs the three configurations side by side (the whole filter with seven jobs, the others with one
-each). CI's last run (`make test` on commit e7f9652) took XX minutes on 8
+each). CI's last whole run (`make test` on commit e632ea8) took 64 minutes on 8
 cores, over the 30 minutes that CI aims for; the
 extracted core (1,640 devices, one a finger, and 5,200 capacitors) takes two to three times the
 schematic's time in every bench. `signoff/pending` lists it.

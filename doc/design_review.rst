@@ -270,7 +270,7 @@ had only the specification and the plan. Findings and where they stand:
      - ``sat_margin`` at ss_cold_lowr, noise rows. ``sat_margin`` -54.6 mV at ss_cold_lowr (A's cascode
        amplifier pair xmpa; CI's run of commit e7f9652), listed; noise met.
    * - PR-5
-     - VCCS B carries 1.118 v(p)/X (|1 + j/2| at a = 2), more than A's v(p)/X: its buffer must be sized for
+     - VCCS B carries 1.118 v(p)/X (``|1 + j/2|`` at a = 2), more than A's v(p)/X: its buffer must be sized for
        it, not for A's current.
      - medium
      - B's buffer is the same class-AB cell with its drains on the rails.

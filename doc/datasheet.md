@@ -85,7 +85,8 @@ tuned at vctl 0.876 / 0.920 V at tt (0.626 to 1.455 V over the corners), Q 3.90 
 4.25 (2 MHz), centre gain -0.39 to +0.67 dB, band noise 57.4 to 82.6 uV (1 MHz) and 66.0 to 92.9 uV
 (2 MHz), IM3 -40.25 (ss_hot) to -65.8 dBc, second-order products -35.3 to -41.1 dBc, supply rejection at
 f0 12.6 dB or more, supply current 1.21 mA at tt (0.88 to 1.75 mA over the corners), bias start-up 3.68 uA
-or more, output offset -1.5 to -4.7 mV, settling 215 to 327 us after power-up; matching 30 of 30, f0 sigma
+or more, output offset -1.5 to -4.7 mV, settling 215 to 327 us after power-up, selectivity (gain at f0 over
+gain at 3 f0, from power-up) 20.6 dB at tt; matching 30 of 30, f0 sigma
 0.88 / 0.76 %, Q sigma 2.39 / 2.01 % at ss_cold. Tuning slope at the tuned point (`make plots`, the same
 cells): 0.46 to 1.21 MHz/V in the 1 MHz range and 0.75 to 2.36 MHz/V in the 2 MHz range.
 

@@ -25,7 +25,7 @@ xrb ns vss vss sky130_fd_pr__res_high_po w=0.35 l=17.0
 xm3 pbc pbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xm4 nc pbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 as=6.96 ad=6.96 ps=48.58 pd=48.58
 * The lines are copied into diodes of the units' own size: a unit's Vt at L = 2 um is not the core's at
-* L = 6 um, and a pb unit on the core's gate carried 11 to 17 % more than Iref (dc_bias, iref_p_ua).
+* L = 6 um, and a pb unit on the core's gate carried 2 to 16 % more than Iref (dc_bias, iref_p_ua).
 * the copy into M1, the nb unit itself as a diode
 xm7 nbc pbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xm1 nbc nbc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -47,14 +47,14 @@ xms4 pb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=
 *** low-pass on nb and pb
 * The VCCS fold sources copy these lines 16 times; unfiltered, the core's noise sets the filter's noise.
 * Above its pole an RC passes 4kT/(R (2 pi f C)^2) of its resistor's noise.
-* nb: 140 kOhm and 29 pF, 39 kHz (47 kHz with low resistors)
+* nb: 140 kOhm and 29 pF, 32 to 42 kHz over the corners (dc_bias, pole_nb_khz)
 xrfn nbc nb vss sky130_fd_pr__res_high_po w=0.35 l=140
 * four nfet_01v8 W = 100 um, L = 10 um: nb = 0.77 V, 0.2 V above Vt, 7.1 to 7.4 pF each at every corner
 xcn1 vss nb vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 as=29 ad=29 ps=200.58 pd=200.58
 xcn2 vss nb vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 as=29 ad=29 ps=200.58 pd=200.58
 xcn3 vss nb vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 as=29 ad=29 ps=200.58 pd=200.58
 xcn4 vss nb vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 as=29 ad=29 ps=200.58 pd=200.58
-* pb: 600 kOhm and 10.3 pF of MIM, 26 kHz (36 kHz with low R and C)
+* pb: 600 kOhm and 10.3 pF of MIM, 17 to 26 kHz over the corners (dc_bias, pole_pb_khz)
 * MIM, not PMOS: pb sits 0.58 to 0.81 V below vdd, near the PMOS threshold, where a PMOS capacitor is
 * depleted (2 pF of a 100 x 10 um pfet_01v8, not 8). Referred to vdd: the mirrors stay off while vdd ramps.
 * A large R at a small C: quieter above the pole than the 100 kOhm it replaces, and the core starts

@@ -548,7 +548,7 @@ mismatch. The match bench on the schematic, 12 samples at ss_cold: f0 sigma 0.98
 2.41 / 2.15 %, 12 of 12 inside the windows.
 
 The first cut of the fix left the pb line on the core's 24/6 PMOS diode. Its units are 8/2, whose Vt is not
-the diode's, and a pb unit carried 11 to 17 % more than Iref (dc_bias, iref_p_ua over iref_ua: 1.10 at tt,
+the diode's, and a pb unit carried 2 to 16 % more than Iref (dc_bias, iref_p_ua over iref_ua: 1.10 at tt,
 1.02 at ss_cold, 1.09 at ss_hot, 1.11 at ff_cold, 1.16 at ff_hot; 0.98 to 0.99 before). CI's run of commit
 ccc2e66 (extracted core) read matching 30 of 30, f0 sigma 0.84 / 0.74 % and Q sigma 1.83 / 1.61 %, but IM3
 at ss_hot -38.47 dBc, against the locked -40 dBc. The pb line is now a copy as nb is: a 6/6 NMOS on the

@@ -559,6 +559,7 @@ Iref is 1.9 % higher at ss_hot (4.98 against 4.89 uA) and 3.5 % lower at ff_cold
 and process drift at L = 6 um. At ss_hot VCCS A's pull-up sets IM3 (overload_ratio), and more fold current
 takes its drain room. Rb went from 16.5 to 17.0 um: Iref 4.88, 3.57, 4.76, 5.23 and 7.04 uA at tt,
 ss_cold, ss_hot, ff_cold and ff_hot; IM3 at ss_hot -40.25 dBc, and q_2m at ff_hot 3.669 (3.647 before).
-CI's run of commit e7f9652 (these cells, extracted core): matching 30 of 30 inside the windows, f0 sigma
+CI's run of commit e7f9652 (these cells, extracted core; read from its 30 samples' logs, since the run's
+values.csv was not yet written): matching 30 of 30 inside the windows, f0 sigma
 0.88 / 0.76 % and Q sigma 2.39 / 2.01 % (1 MHz / 2 MHz range; the largest f0 deviation -2.19 %, the largest Q
 +7.5 %), against 1.653 / 1.487 % and 27 of 30 on commit 46806ff.

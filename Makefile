@@ -81,20 +81,23 @@ build/layout/gic.gds: layout/gic.tcl
 	@grep '^DRC ' build/layout/magic.log
 	@test -f $@ || { echo "make: Magic wrote no $@ (build/layout/magic.log)" >&2; exit 1; }
 
-test: unit signoff
+# the unit tests beside the sign-off runs: they take about 5 minutes on one core
+test:
+	@$(MAKE) --no-print-directory -j2 unit signoff
 
 unit: $(VENV)/ready
 	$(PYTHON) -m unittest discover -s tests -v
 
 # every configuration runs; the target fails if any of them fails (signoff/gic.toml reads the core's GDS)
-# They run side by side, each into its own log, printed in turn: the whole filter with seven jobs and the
-# others with one each. That is one job more than the eight cores hold while the core's and the headroom
-# tables' runs last (about 12 and 32 minutes), and leaves no core idle once they are done.
+# They run side by side, each into its own log, printed in turn: the whole filter with eight jobs, VCCS A's
+# block bench (signoff/blocks.toml) with two and the others with one each. That is up to four jobs more than
+# the eight cores hold while the core's, the block bench's and the headroom table's runs last (about 20, 40
+# and 65 minutes), and leaves no core idle after them.
 signoff: $(VENV)/ready gds
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    cores=1; [ $$config = $(CONFIG) ] && cores=7; \
+	    cores=1; [ $$config = $(CONFIG) ] && cores=8; [ $$config = signoff/blocks.toml ] && cores=2; \
 	    ( $(SIGNOFF) run $$config -j $$cores > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \

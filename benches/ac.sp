@@ -19,6 +19,11 @@ rrng rng0 rng 1k
 vqsel qsel0 0 dc 0
 rqsel qsel0 qsel 1k
 cload vout 0 0.5p
+* KLU for the tuning and supply runs, about twice as fast on the extracted core; each .noise analysis runs on
+* ngspice's default Sparse solver, chosen just before it (option sparse) and left just after (option klu):
+* KLU breaks .noise. The solver is taken per analysis, and the noise density matched the Sparse-only deck's
+* to every printed digit (extracted core, tt, 1.9 to 2.1 MHz).
+.options klu
 
 .control
 * const-plot vectors, made before any analysis so that they outlive every plot
@@ -90,6 +95,7 @@ foreach ac_case 1 2 3
     echo "supply $ac_tag: gain from vin $&ac_hv, from vdd $&ac_hs at $&tn_f0 Hz"
 * output noise over the -3 dB band of the same sweep, trapezoids, edges interpolated
 * .noise needs ngspice's default Sparse solver: KLU breaks it
+    option sparse
     delete all
     noise v(vout) vin dec $&tn_ppd $&tn_fa $&tn_fb
     setplot previous
@@ -133,6 +139,7 @@ foreach ac_case 1 2 3
     noise v(vout) vin lin 41 $&tn_flo $&tn_fhi 1
     print all > noise_band_$ac_tag
     destroy all
+    option klu
   end
   if $ac_case eq 1
     if tn_ok

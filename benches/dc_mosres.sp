@@ -14,6 +14,10 @@
 *   r_lo_kohm, r_hi_kohm       its resistance at Itune x 0.3 and x 2
 *   hd3_real_dbc, hd3_ideal_dbc   third harmonic of the current, one 140 mV tone, DFT over 4 periods
 *   hd2_real_dbc               second harmonic of the same, real followers
+*   hd2_bal_dbc                second harmonic of the current with the same 140 mV peak across the unit
+*                              driven balanced (a up and b down by 70 mV peak about vcm), real followers:
+*                              the Tsividis pairs' even-order cancellation, which one terminal at vcm hides
+*                              behind the body effect of the moving common mode
 *   im3_real_dbc, im3_ideal_dbc   larger third-order product (1.85 or 2.15 MHz) over the smaller tone,
 *                              DFT over one 20 us period of the pair (after 2 us)
 * A unit that cannot reach X with Itune in 0.3 .. 100 uA prints itune_ua = 0 and 0 for every dBc figure.
@@ -38,7 +42,7 @@ xc1 cx 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * real followers; tone sources off for the DC and tuning runs (alter sets their amplitudes)
 va a1 0 dc {vdd/2} sin({vdd/2} 0 1.95meg)
 va2 a a1 dc 0 sin(0 0 2.05meg)
-vb b 0 dc {vdd/2}
+vb b 0 dc {vdd/2} sin({vdd/2} 0 2meg)
 ven en 0 {vdd}
 xu a b ga gb en vdd vss mosres
 xla a ga vdd vss nb pb nt lsfol
@@ -80,6 +84,7 @@ let dm_v = 0
 let dm_h3r = 0
 let dm_h3i = 0
 let dm_h2r = 0
+let dm_h2b = 0
 let dm_m3r = 0
 let dm_m3i = 0
 let dm_c = 0
@@ -182,6 +187,26 @@ if dm_ok
   end
   destroy all
 
+* balanced: 70 mV peak at a and its inverse at b, 140 mV peak across the unit; DFT as above
+  alter @va[sin] = [ $&dm_vcm 0.07 2meg ]
+  alter @vb[sin] = [ $&dm_vcm -0.07 2meg ]
+  save vb#branch
+  tran 0.25n 4u 2u 0.25n
+  linearize vb#branch
+  let t = time
+  let w = t lt 3.99985e-6
+  let ph = 2*pi*2e6*t
+  let y = vb#branch
+  let dm_c = mean(w*y*cos(ph))
+  let dm_s = mean(w*y*sin(ph))
+  let dm_f1 = dm_c^2 + dm_s^2
+  let dm_c = mean(w*y*cos(2*ph))
+  let dm_s = mean(w*y*sin(2*ph))
+  let dm_f2 = dm_c^2 + dm_s^2
+  let dm_h2b = 10*log10(dm_f2/dm_f1)
+  destroy all
+  alter @vb[sin] = [ $&dm_vcm 0 2meg ]
+
 * two tones of 70 mV at 1.95 and 2.05 MHz: after 2 us, DFT over 20 us
   alter @va[sin] = [ $&dm_vcm 0.07 1.95meg ]
   alter @va2[sin] = [ 0 0.07 2.05meg ]
@@ -233,6 +258,7 @@ echo "r_hi_kohm = $&dm_rh"
 echo "hd3_real_dbc = $&dm_h3r"
 echo "hd3_ideal_dbc = $&dm_h3i"
 echo "hd2_real_dbc = $&dm_h2r"
+echo "hd2_bal_dbc = $&dm_h2b"
 echo "im3_real_dbc = $&dm_m3r"
 echo "im3_ideal_dbc = $&dm_m3i"
 .endc

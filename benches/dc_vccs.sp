@@ -20,8 +20,10 @@
 * output resistance at z and at x, z current transfer, supply current, x distortion at 140 mV, the follower
 * loops' DC gain, unity-gain frequency and phase margin (Middlebrook, probed copies), and:
 *   overload_ratio    tone level at which the THD of Ao's z current reaches 1 % (-40 dB, harmonics 2 to 7),
-*                     over 140 mV; bisected in log between 1/4 and 4 times 140 mV, 8 steps, to 1 %; the
-*                     bracket's end (3.98 or 0.251) if z stays under, or over, 1 % throughout
+*                     over 140 mV; bisected in log between 1/4 and 4 times 140 mV, 6 steps, then read
+*                     where the THD in dB, linear against the log of the level, crosses -40 dB between the
+*                     last bracket's two ends (under 1 %); the midpoint next to the bracket's end (3.91 or
+*                     0.256) if z stays under, or over, 1 % throughout
 *   thd_z_dbc         that THD at 140 mV
 *   ix_pk_ua          peak x current of Ao at 140 mV
 *   clip_up_ratio     the PMOS fold's DC current into dn (its units and the trim source), the most the
@@ -198,6 +200,9 @@ cwc xc 0 400f
 iinj 0 xpb.xs dc 0 ac 0
 iinjc 0 xpc.xs dc 0 ac 0
 
+* KLU: the same answers as the default solver (z THD at 140 mV within 0.001 dB, tt)
+.options klu
+
 .control
 * const-plot vectors, made before any analysis so that they outlive every plot
 let vc_vdd = 0
@@ -240,6 +245,10 @@ let vc_lo = 0
 let vc_hi = 0
 let ov_lo = 0
 let ov_hi = 0
+let ov_glo = 0
+let ov_ghi = 0
+let ov_vlo = 0
+let ov_vhi = 0
 let ov_k = 0
 let ov_a = 0
 let ov_thd = 0
@@ -443,17 +452,19 @@ alter @vy[acmag] = 1
 delete all
 
 * distortion and overload: Ao's z current and x at tone level A = ratio x 140 mV; 1 us raise, 3 us to
-* settle, DFT over the next 4 periods (4 to 6 us), harmonics 2 to 7. The ratio is bisected in log between
-* 1/4 and 4; the first step is the test level itself, whose figures are kept.
+* settle, DFT over the next 4 periods (4 to 6 us), harmonics 2 to 7; steps of at most 1 ns (0.5 ns read the
+* same z THD at 140 mV within 0.001 dB, tt, in 1.45 times the time). The ratio is bisected in log between
+* 1/4 and 4, six steps; the first step is the test level itself, whose figures are kept. ov_glo and ov_ghi
+* hold THD + 40 dB at the bracket's ends once each has been simulated.
 save x xo6 vzo#branch @m.xo.xbuf.xmup.msky130_fd_pr__nfet_03v3_nvt[id] @m.xo.xbuf.xmdn1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xbuf.xmdn2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xbuf.xmdn3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xbuf.xmdn4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xmcp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xmcn1.msky130_fd_pr__nfet_03v3_nvt[id] @m.xo.xmcn2.msky130_fd_pr__nfet_03v3_nvt[id] vlx#branch
 let ov_lo = ln(0.25)
 let ov_hi = ln(4)
 let ov_k = 0
-while ov_k < 8
+while ov_k < 6
   let ov_m = (ov_lo + ov_hi)/2
   let ov_a = 0.14*exp(ov_m)
   alter vamp dc = $&ov_a
-  tran 0.5n 6u 4u 0.5n
+  tran 1n 6u 4u 1n
   linearize
   let t = time
 * drop the last sample so the window holds whole periods only
@@ -498,13 +509,22 @@ while ov_k < 8
   end
   if ov_thz < -40
     let ov_lo = ov_m
+    let ov_glo = ov_thz + 40
+    let ov_vlo = 1
   else
     let ov_hi = ov_m
+    let ov_ghi = ov_thz + 40
+    let ov_vhi = 1
   end
   destroy all
   let ov_k = ov_k + 1
 end
-let ov_m = exp((ov_lo + ov_hi)/2)
+* the -40 dB crossing, linear in dB against log level, between two simulated ends; else the midpoint
+if ov_vlo and ov_vhi
+  let ov_m = exp(ov_lo + (ov_hi - ov_lo)*ov_glo/(ov_glo - ov_ghi))
+else
+  let ov_m = exp((ov_lo + ov_hi)/2)
+end
 
 echo "gm_us = $&vc_gm"
 echo "gain_err_pct = $&vc_gerr"

@@ -32,9 +32,10 @@ if tn_ok
   delete all
   save vout
   alter vsctl dc = $&tn_vc
-* 20 us to settle (31 tau at Q 4), then two 20 us periods (1/50 kHz), steps of at most 2 ns
+* 20 us to settle (31 tau at Q 4), then one 20 us period (1/50 kHz, the period every tone and product shares),
+* steps of at most 2 ns
   option noinit
-  tran 1n 60u 20u 2n
+  tran 1n 40u 20u 2n
   set wr_singlescale
   set wr_vecnames
   wrdata im3_vout.txt v(vout)

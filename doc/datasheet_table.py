@@ -85,6 +85,8 @@ ENTRIES = [
      "model against " + EXTRACTED),
     ("VCCS A's overload ratio (1 % THD in z over the IM3 test's peak)", "loaded as in the gic at 2 MHz",
      "dc_vccs", "overload_ratio", "x", ">= 1.5 (own)", SCHEMATIC + " (block bench)"),
+    ("Resistor unit's second harmonic, driven balanced", "140 mV peak across one unit, 2 MHz, tuned to X",
+     "dc_mosres", "hd2_bal_dbc", "dBc", "<= -50 (own)", SCHEMATIC + " (block bench)"),
 ]
 
 

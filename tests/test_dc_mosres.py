@@ -20,7 +20,7 @@ KIT = ROOT / "tests" / "cases" / "kit_standin.sp"
 CELLS = ROOT / "tests" / "cases" / "lsfol_standin.sp"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 NAMES = ("itune_ua", "r_unit_kohm", "r_half_ratio", "r_lo_kohm", "r_hi_kohm", "hd3_real_dbc", "hd3_ideal_dbc",
-         "hd2_real_dbc", "im3_real_dbc", "im3_ideal_dbc")
+         "hd2_real_dbc", "hd2_bal_dbc", "im3_real_dbc", "im3_ideal_dbc")
 VDD = 1.8
 KP_N = 100e-6           # stand-in nfet_01v8: Id = KP/2 (W/L) (Vgs - 0.4)^2 (1 + 0.01 Vds)
 C_UNIT = 2e-15 * 625    # stand-in MIM unit of 25 x 25 um
@@ -61,10 +61,10 @@ def nt_at(ibt):
     return (lo + hi) / 2
 
 
-def tuned_shift(e1=0.0, e2=0.0, ku=KU):
+def tuned_shift(e1=0.0, e2=0.0, ku=KU, k2=0.0):
     """The gate shift at vcm once tuned: with 10 mV across, b's follower adds E1 10 mV + E2 (10 mV)^2, and
-    KU (shift + that / 2) = 1 / X."""
-    return 1 / (ku * X) - (e1 * 0.01 + e2 * 1e-4) / 2
+    KU (shift + that / 2) + K2 10 mV = 1 / X."""
+    return 1 / (ku * X) - (e1 * 0.01 + e2 * 1e-4) / 2 - k2 * 0.01 / ku
 
 
 def dbc(num, den):
@@ -89,37 +89,53 @@ class Resistance(unittest.TestCase):
         # a unit a hundred times too weak never reaches X with Itune up to 100 uA
         figures = run(KU=1e-5)
         self.assertEqual(figures["itune_ua"], 0)
-        for name in ("hd3_real_dbc", "hd3_ideal_dbc", "hd2_real_dbc", "im3_real_dbc", "im3_ideal_dbc"):
+        for name in ("hd3_real_dbc", "hd3_ideal_dbc", "hd2_real_dbc", "hd2_bal_dbc", "im3_real_dbc",
+                     "im3_ideal_dbc"):
             self.assertEqual(figures[name], 0, msg=name)
 
 
 class Distortion(unittest.TestCase):
-    """i = KU s v + KU E1/2 v^2 + (KU E2/2 + K3) v^3 with the real followers (the a side's shift carries
-    E1 v + E2 v^2), and KU s v + K3 v^3 with the ideal ones: one tone of peak A gives a second harmonic
-    of KU E1 A^2 / 4 and a third of c3 A^3 / 4 on a fundamental of KU s A + 3/4 c3 A^3; two tones of A each
-    give 3/4 c3 A^3 at 2 f1 - f2 and 2 f2 - f1 on KU s A + 9/4 c3 A^3."""
+    """i = KU s v + (KU E1/2 + K2) v^2 + (KU E2/2 + K3) v^3 with the real followers and one terminal at vcm (the
+    a side's shift carries E1 v + E2 v^2), and KU s v + K2 v^2 + K3 v^3 with the ideal ones: one tone of peak A
+    gives a second harmonic of (KU E1/2 + K2) A^2 / 2 and a third of c3 A^3 / 4 on a fundamental of
+    KU s A + 3/4 c3 A^3; two tones of A each give 3/4 c3 A^3 at 2 f1 - f2 and 2 f2 - f1 on
+    KU s A + 9/4 c3 A^3. Driven balanced (a and b move by +-v/2), the followers' E1 terms cancel:
+    i = KU s v + K2 v^2 + (KU E2/4 + K3) v^3, a second harmonic of K2 A^2 / 2 alone."""
 
-    def check(self, e1, e2, k3):
-        figures = run(E1=e1, E2=e2, K3=k3)
-        g1 = KU * tuned_shift(e1, e2)
+    def check(self, e1, e2, k3, k2=0.0):
+        figures = run(E1=e1, E2=e2, K3=k3, K2=k2)
+        g1 = KU * tuned_shift(e1, e2, k2=k2)
         for copy, c3 in (("real", KU * e2 / 2 + k3), ("ideal", k3)):
             hd3 = dbc(c3 * ONE ** 3 / 4, g1 * ONE + 0.75 * c3 * ONE ** 3)
             self.assertAlmostEqual(figures[f"hd3_{copy}_dbc"], hd3, delta=0.1, msg=(copy, e2, k3))
             im3 = dbc(0.75 * c3 * TWO ** 3, g1 * TWO + 2.25 * c3 * TWO ** 3)
             self.assertAlmostEqual(figures[f"im3_{copy}_dbc"], im3, delta=0.1, msg=(copy, e2, k3))
-        hd2 = dbc(KU * e1 * ONE ** 2 / 4, g1 * ONE + 0.75 * (KU * e2 / 2 + k3) * ONE ** 3)
+        hd2 = dbc((KU * e1 / 2 + k2) * ONE ** 2 / 2, g1 * ONE + 0.75 * (KU * e2 / 2 + k3) * ONE ** 3)
         self.assertAlmostEqual(figures["hd2_real_dbc"], hd2, delta=0.1)
+        if k2:
+            hd2_bal = dbc(k2 * ONE ** 2 / 2, g1 * ONE + 0.75 * (KU * e2 / 4 + k3) * ONE ** 3)
+            self.assertAlmostEqual(figures["hd2_bal_dbc"], hd2_bal, delta=0.1)
         return figures
 
     def test_followers_add_distortion(self):
         # the real followers' E2 adds to the unit's own K3: the real copy reads 9.5 dB more
         figures = self.check(0.05, 2 * 4e-3 / KU, 2e-3)
         self.assertGreater(figures["hd3_real_dbc"], figures["hd3_ideal_dbc"] + 6)
+        # no even term in the unit: the followers' E1 leaves the balanced drive's second harmonic at nothing
+        self.assertLess(figures["hd2_bal_dbc"], figures["hd2_real_dbc"] - 40)
 
     def test_followers_cancel_distortion(self):
         # the other order: E2 of the opposite sign takes two thirds of K3 away in the real copy only
         figures = self.check(0.02, -2 * 4e-3 / KU, 6e-3)
         self.assertLess(figures["hd3_real_dbc"], figures["hd3_ideal_dbc"] - 6)
+
+    def test_balanced_drive_reads_the_even_term_alone(self):
+        # K2 of a lost cancellation, -37.6 dBc balanced; the followers' E1 of 0.4 adds twice K2 to the one-sided
+        # figure (9.5 dB higher), which the balanced figure must not take in; twice K2 reads 6.0 dB more
+        one = self.check(0.4, 0.0, 2e-3, k2=1e-4)
+        self.assertGreater(one["hd2_real_dbc"], one["hd2_bal_dbc"] + 6)
+        two = self.check(0.4, 0.0, 2e-3, k2=2e-4)
+        self.assertAlmostEqual(two["hd2_bal_dbc"] - one["hd2_bal_dbc"], 20 * math.log10(2), delta=0.2)
 
 
 if __name__ == "__main__":

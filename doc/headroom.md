@@ -74,7 +74,8 @@ segments went from W = 7.1 um to 5 um, which raised their triode margin at ff_co
 resistor unit with its followers) and `benches/dc_vccs.sp` (VCCS A loaded as the gic loads it at 2 MHz, with
 probed copies of both followers' loops) are benches of `signoff/kalma_gyrator.toml`, run with `signoff sim`.
 The follower and resistor benches use ideal bias references, dc_vccs the bias cell itself. dc_vccs serves the
-row overload_ratio at the five locked corners, and dc_bias serves bias_sat_margin in `signoff/headroom.toml`,
+row overload_ratio at the five locked corners in `signoff/blocks.toml`, dc_mosres the row hd2_unit (the unit's
+second harmonic driven balanced) in `signoff/kalma_gyrator.toml`, and dc_bias serves bias_sat_margin in `signoff/headroom.toml`,
 which checks the bias cell's saturated devices over the whole control range (vctl 0.3, 0.9 and 1.5 V).
 
 At the crossing corners (schematic, dc_mosres and dc_vccs through a scratch configuration):

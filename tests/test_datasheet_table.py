@@ -16,10 +16,10 @@ ENTRIES = [("Pole Q", "tuned", "ac", "q_2m", "", "3.6 to 4.4", dt.EXTRACTED),
            ("Share", "ss_cold", "match", "values:matching", "", ">= 0.9333", dt.EXTRACTED)]
 
 
-def write(folder, bench, corner, text):
+def write(folder, bench, corner, text, log="run.log"):
     path = Path(folder) / "spec" / bench / corner
     path.mkdir(parents=True, exist_ok=True)
-    (path / "run.log").write_text(text)
+    (path / log).write_text(text)
 
 
 class Table(unittest.TestCase):
@@ -53,6 +53,15 @@ class Table(unittest.TestCase):
         self.fill((4, 4, 4, 4, 4))
         row = self.rows()["Model f0"]
         self.assertEqual(row[2:5], ["-1.25", "0.5 / -1.25", "0.5"])
+
+    def test_command_bench_reads_its_command_log(self):
+        # a command bench (model) leaves command.log, not run.log
+        self.fill((4, 4, 4, 4, 4))
+        for corner in dt.CORNERS:
+            (Path(self.folder) / "spec" / "model" / corner / "run.log").unlink()
+            write(self.folder, "model", corner, "f0_err_pct = 0.25\nf0_err_pct = -0.75\n", log="command.log")
+        row = self.rows()["Model f0"]
+        self.assertEqual(row[2:5], ["-0.75", "0.25 / -0.75", "0.25"])
 
     def test_statistic_from_values(self):
         self.fill((4, 4, 4, 4, 4))

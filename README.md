@@ -190,7 +190,7 @@ its venv module, and `signoff`, the sign-off tool, on `PATH`. Both commands firs
 ```
 make        # tunes the filter at tt, prints f0, Q, gain, noise and IM3, writes build/response_tt.png
 make gds    # draws the gic core: build/layout/*.gds (Magic, layout/gic.tcl)
-make test   # what CI runs: the unit tests, then `signoff run` whole on each configuration in signoff/
+make test   # what CI runs: the unit tests, and beside them `signoff run` whole on each configuration in signoff/
 ```
 
 `make noise CORNER=tt` runs the ac bench at one corner and writes `build/noise_tt.md`: in each range, every

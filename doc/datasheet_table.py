@@ -2,8 +2,8 @@
 python3 doc/datasheet_table.py RUN_FOLDER LABEL [RUN_FOLDER LABEL ...]
 
 Each RUN_FOLDER is the folder that `signoff run CONFIG` or `signoff sim CONFIG BENCH --out DIR` writes
-(build/signoff/NAME or DIR): its spec/BENCH/CORNER/run.log (command.log for a command bench) holds each
-figure a bench printed at that corner
+(build/signoff/NAME or DIR): its spec/BENCH/CORNER/run.log and post.log (command.log for a command bench)
+hold each figure a bench printed at that corner
 as "name = number", and its spec/values.csv the statistics of the rows with samples. LABEL names the run
 in the table's last column. A figure is taken from the first folder that has its bench.
 
@@ -107,13 +107,14 @@ def number(text, where):
 
 def bench_corners(folder, bench):
     """{corner: [(name, text, where)]} of a bench's run logs in a run folder (samples' folders are left out):
-    a deck's run.log, or a command bench's command.log."""
+    a deck's run.log and its post script's post.log, or a command bench's command.log."""
     found = {}
     for corner in CORNERS:
         run = Path(folder) / "spec" / bench / corner
-        log = run / "run.log" if (run / "run.log").is_file() else run / "command.log"
-        if log.is_file():
-            found[corner] = [(name, value, f"{log}: {name}") for name, value in LINE.findall(log.read_text())]
+        logs = [run / log for log in ("run.log", "post.log", "command.log") if (run / log).is_file()]
+        if logs:
+            found[corner] = [(name, value, f"{log}: {name}") for log in logs
+                             for name, value in LINE.findall(log.read_text())]
     return found
 
 

@@ -89,8 +89,8 @@ First review
      - Plant R2 built with one unit too few (one of its two units, in the schematic and in the drawing, so
        LVS passes). The tuning restores f0 with every unit 1/sqrt(2) lower, so Q falls by that factor.
      - ``[[fault]]`` fault_r2_one_unit in ``signoff/kalma_gyrator.toml`` (``tests/faults/fault_r2_one_unit.patch``,
-       fails ``spec:q_2m``): q_2m 2.77 at tt and 2.65 at ff_hot, and the tuning out of range at ss_hot (extracted
-       core, ``signoff sim ... ac`` on the faulted copy). The model reads R2 from the netlist: its Q falls from
+       fails ``spec:q_2m``): q_2m 2.79 at tt, 2.68 at ff_cold and 2.67 at ff_hot, and the tuning out of range
+       at ss_cold and ss_hot (extracted core; caught in CI's run of commit bfaa988). The model reads R2 from the netlist: its Q falls from
        3.90 / 3.67 to 2.68 / 2.58 at tt (``doc/model.md``). Closed.
 
 Second review
@@ -188,7 +188,7 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
      - high
      - Folds of 18 and 19 units of 10 uA in the 2 MHz range (half switched off in the 1 MHz range, which
        carries half the current), a class-AB output stage; dc_vccs loads A as the circuit does.
-     - Own row ``overload_ratio`` (dc_vccs, VCCS A loaded as in the gic at 2 MHz, schematic): 1.785 at tt, 2.52 at ff_cold, 1.71 at ff_hot; 0.995 at ss_hot and 1.318 at ss_cold miss 1.5 and are listed with three attempts (``doc/design-notes.md``).
+     - Own row ``overload_ratio`` in ``signoff/blocks.toml`` (dc_vccs, VCCS A loaded as in the gic at 2 MHz, schematic): 1.816 at tt, 2.551 at ff_cold, 1.811 at ff_hot; 1.035 at ss_hot and 1.307 at ss_cold miss 1.5 (CI's run of commit bfaa988) and are listed with three attempts (``doc/design-notes.md``).
    * - FC-5
      - MOS capacitors biased below threshold: the servo's integrator was 0.88 pF instead of 4 pF, its loop
        had 37.6 to 39.6 degrees and no bench measured it; the pb line's pole sat near 200 kHz.

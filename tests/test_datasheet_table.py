@@ -63,6 +63,15 @@ class Table(unittest.TestCase):
         row = self.rows()["Model f0"]
         self.assertEqual(row[2:5], ["-0.75", "0.25 / -0.75", "0.25"])
 
+    def test_post_script_figures_count(self):
+        # a deck with a post script: its figure is in post.log beside the deck's run.log
+        self.fill((4, 4, 4, 4, 4))
+        for corner, value in zip(dt.CORNERS, (4.1, 3.8, 4.3, 3.95, 4.0)):
+            write(self.folder, "ac", corner, "q_1m = 9\n")
+            write(self.folder, "ac", corner, f"q_2m = {value}\n", log="post.log")
+        row = self.rows()["Pole Q"]
+        self.assertEqual(row[2:5], ["3.8", "4.1", "4.3"])
+
     def test_statistic_from_values(self):
         self.fill((4, 4, 4, 4, 4))
         row = self.rows()["Share"]

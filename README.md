@@ -66,71 +66,72 @@ of every unit off.
 ## Results
 
 The table holds every row of `signoff/kalma_gyrator.toml` (the locked rows, then the project's own),
-`signoff/headroom.toml` and `signoff/gic.toml`, at every corner that runs it. The figures come from one
-run of `make test` (CI, `.ci/run` on a clean clone) on commit e632ea8, which runs `signoff run` whole on
-each configuration; it took 64 minutes on 8 cores. The cells have changed since in the bias cell only (its
-core on nine times the area, the nb and pb lines copied into diodes of the units' size, Rb 17.0 um), which
-brought matching to 30 of 30 and f0 sigma to 0.88 / 0.76 %. CI's run of commit e7f9652, on the present
-cells, had not ended when this was written (its block benches and planted faults were running); the figures
-of its finished benches are in `doc/design_review.rst`, `doc/headroom.md`, `doc/model.md` and
-`signoff/pending`, and this table and the datasheet's are rewritten from its `spec/values.csv` once a whole
-run ends (listed in `signoff/pending`).
+`signoff/blocks.toml`, `signoff/headroom.toml` and `signoff/gic.toml`, at every corner that runs it. The
+figures come from one run of `make test` (`.ci/run` on a clean clone) on commit bfaa988, which runs
+`signoff run` whole on each configuration; it took 83 minutes on 8 cores, and both planted faults of the
+whole filter's configuration and the layout fault of the core's were caught. In that run the stability
+bench ran out of a run's 30 minutes at ff_cold, so its five rows were not judged there; their figures come
+from `signoff sim signoff/kalma_gyrator.toml stability` at the five corners on the same cells (extracted
+core), run after it. The bench now has 45 minutes a run (commit 46767ee, whose whole run is still to come).
 
 - Netlist "extracted core": the gic core as drawn and C-extracted (`layout/gic.tcl`), with the cells
   around it (bias, Rq and its followers, the top cell) on the schematic. signoff prints these as
-  "schematic", since not every cell is drawn. The block benches (dc_vccs, dc_bias) and the headroom
-  table run on the schematic, which has no wiring.
+  "schematic", since not every cell is drawn. The block benches (dc_vccs, dc_mosres, dc_bias) and the
+  headroom table run on the schematic, which has no wiring.
 - tt is 1.8 V, 27 C; ss_cold and ss_hot are 1.62 V at -20 and 85 C; ff_cold and ff_hot 1.98 V. The
   headroom table adds three crossings (`doc/headroom.md`).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_lowr | ff_hot_lowv | ff_cold_highr | ss_cold, mean of 30 samples | ss_cold, sigma of 30 samples | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tune_vc_1m | 0.3 to 1.5 V | 0.8701 | 1.027 | 1.318 | 0.6152 | 0.6761 |  |  |  |  |  | extracted core | met |
-| tune_f0_1m | -1 to 1 % | -0.02561 | -0.006242 | 0.03216 | -0.1084 | -0.068 |  |  |  |  |  | extracted core | met |
-| tune_vc_2m | 0.3 to 1.5 V | 0.9136 | 1.09 | 1.446 | 0.6324 | 0.708 |  |  |  |  |  | extracted core | met |
-| tune_f0_2m | -1 to 1 % | 0.09532 | 0.08837 | 0.1144 | 0.08461 | 0.1375 |  |  |  |  |  | extracted core | met |
-| q_1m | 3.6 to 4.4 | 3.98 | 4.119 | 4.02 | 3.89 | 3.796 |  |  |  |  |  | extracted core | met |
-| q_2m | 3.6 to 4.4 | 3.94 | 4.221 | 4.125 | 3.7 | 3.66 |  |  |  |  |  | extracted core | met |
-| q8_2m | 7.2 to 8.8 | 7.961 | 9.07 | 8.58 | 7.134 | 6.962 |  |  |  |  |  | extracted core | missed at ss_cold, ff_cold, ff_hot (stretch) |
-| centre_gain_2m | -1 to 1 dB | 0.1246 | 0.62 | 0.3796 | -0.301 | -0.422 |  |  |  |  |  | extracted core | met |
-| noise_1m | ≤ 150 uV | 69.08 | 58.02 | 70.8 | 70.83 | 84.59 |  |  |  |  |  | extracted core | met |
-| noise_2m | ≤ 150 uV | 81.93 | 68.73 | 85.03 | 81.78 | 99.59 |  |  |  |  |  | extracted core | met |
-| im3 | ≤ -40 dBc | -58.09 | -44.35 | -40.04 | -46.63 | -65.12 |  |  |  |  |  | extracted core | met |
-| matching | ≥ 0.9333 |  |  |  |  |  |  |  |  | 0.9667 |  | extracted core | met |
-| pm_vccs_a | ≥ 45 deg | 53.58 | 55.86 | 55.88 | 51.74 | 51.41 |  |  |  |  |  | extracted core | met |
-| pm_vccs_b | ≥ 45 deg | 58.52 | 61.21 | 60.75 | 56.36 | 55.29 |  |  |  |  |  | extracted core | met |
-| pm_follower | ≥ 45 deg | 88.78 | 87.71 | 89.54 | 87.78 | 90.11 |  |  |  |  |  | extracted core | met |
-| no_oscillation | ≥ 20 dB | 68.9 | 59.42 | 74.6 | 66.57 | 74.99 |  |  |  |  |  | extracted core | met |
-| startup | ≥ 1 uA | 5.315 | 3.826 | 5.019 | 5.892 | 7.652 |  |  |  |  |  | extracted core | met |
-| supply_current | ≤ 1.5 mA | 1.239 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| function_tt | ≥ 18 dB | 19.82 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| model_f0 | -2 to 2 |  |  |  |  |  |  |  |  |  |  |  | not in these runs |
-| pm_lsfol | ≥ 45 deg | 59.77 | 62.18 | 62.46 | 59.31 | 57.37 |  |  |  |  |  | extracted core | met |
-| psrr_1m | ≥ 8 dB | 11.98 | 12.55 | 11.43 | 11.76 | 10.62 |  |  |  |  |  | extracted core | met |
-| psrr_2m | ≥ 5 dB | 5.332 | 6.14 | 5.734 | 4.601 | 4.398 |  |  |  |  |  | extracted core | missed at ff_cold, ff_hot |
-| pm_servo | ≥ 45 deg | 89.02 | 94.65 | 114.9 | 86.85 | 87.65 |  |  |  |  |  | extracted core | met |
-| f0_sigma_1m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  | 1.444 | extracted core | missed at ss_cold, sigma of 30 samples |
-| f0_sigma_2m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  | 1.319 | extracted core | missed at ss_cold, sigma of 30 samples |
-| q_sigma_1m | ≤ 4 % |  |  |  |  |  |  |  |  |  | 3.871 | extracted core | met |
-| q_sigma_2m | ≤ 4 % |  |  |  |  |  |  |  |  |  | 2.58 | extracted core | met |
-| overload_ratio | ≥ 1.5 x | 1.766 | 1.318 | 0.9946 | 2.524 | 1.691 |  |  |  |  |  | schematic | missed at ss_cold, ss_hot |
-| sat_margin | ≥ 50 mV |  | -15.2 | -93.85 | 28.66 | -31.58 | -61.47 | -131.8 | -22.26 |  |  | schematic | missed at ss_cold, ss_cold_lowr, ff_hot_lowv, ff_cold_highr, ff_hot, ss_hot, ff_cold |
-| gate_room | ≥ 150 mV |  | 109.1 | 130.4 | 443.8 | 445.6 | 121.7 | 315.6 | 344.7 |  |  | schematic | missed at ss_cold, ss_cold_lowr, ss_hot |
-| triode_mosres | ≥ 0 mV |  | 115.5 | 268.1 | 61.45 | 165.9 | 123.7 | 174.1 | 84.99 |  |  | schematic | met |
-| triode_switch | ≥ 0 mV |  | 124.4 | 198.1 | 508.1 | 564.9 | 118.1 | 243.2 | 345 |  |  | schematic | met |
-| bias_sat_margin | ≥ 50 mV |  | 62.78 | 17.26 | 99.62 | -31.58 | 16.91 | -30.26 | 105.2 |  |  | schematic | missed at ss_cold_lowr, ff_hot_lowv, ff_hot, ss_hot |
-| gic_inv_q | -0.022 to 0.027 | -0.01493 | -0.02477 |  |  | -0.003247 |  |  |  |  |  | extracted core | missed at ss_cold |
+| tune_vc_1m | 0.3 to 1.5 V | 0.8762 | 1.031 | 1.323 | 0.6258 | 0.6888 |  |  |  |  |  | extracted core | met |
+| tune_f0_1m | -1 to 1 % | -0.06797 | -0.02524 | 0.01579 | -0.2496 | -0.1522 |  |  |  |  |  | extracted core | met |
+| tune_vc_2m | 0.3 to 1.5 V | 0.9201 | 1.097 | 1.455 | 0.6352 | 0.7146 |  |  |  |  |  | extracted core | met |
+| tune_f0_2m | -1 to 1 % | 0.05517 | 0.05974 | 0.08184 | 0.0285 | 0.07871 |  |  |  |  |  | extracted core | met |
+| q_1m | 3.6 to 4.4 | 4.046 | 4.161 | 4.055 | 4.084 | 3.904 |  |  |  |  |  | extracted core | met |
+| q_2m | 3.6 to 4.4 | 3.955 | 4.248 | 4.143 | 3.71 | 3.669 |  |  |  |  |  | extracted core | met |
+| q8_2m | 7.2 to 8.8 | 8.02 | 9.187 | 8.652 | 7.182 | 7 |  |  |  |  |  | extracted core | missed at ss_cold, ff_cold, ff_hot (stretch) |
+| centre_gain_2m | -1 to 1 dB | 0.1574 | 0.6698 | 0.4132 | -0.2621 | -0.3937 |  |  |  |  |  | extracted core | met |
+| noise_1m | ≤ 150 uV | 67.9 | 57.35 | 69.97 | 69.4 | 82.57 |  |  |  |  |  | extracted core | met |
+| noise_2m | ≤ 150 uV | 77.52 | 66.02 | 81.63 | 76.91 | 92.87 |  |  |  |  |  | extracted core | met |
+| im3 | ≤ -40 dBc | -55.75 | -42.74 | -40.25 | -47.69 | -65.76 |  |  |  |  |  | extracted core | met |
+| matching | ≥ 0.9333 |  |  |  |  |  |  |  |  | 1 |  | extracted core | met |
+| pm_vccs_a | ≥ 45 deg | 54.01 | 56.02 | 56.02 | 53.14 | 52.36 |  |  |  |  |  | extracted core | met |
+| pm_vccs_b | ≥ 45 deg | 58.84 | 61.29 | 60.89 | 57.03 | 55.88 |  |  |  |  |  | extracted core | met |
+| pm_follower | ≥ 45 deg | 88.59 | 86.72 | 89.43 | 86.51 | 90.11 |  |  |  |  |  | extracted core | met |
+| no_oscillation | ≥ 20 dB | 67.06 | 58.48 | 72.78 | 66.01 | 78.17 |  |  |  |  |  | extracted core | met |
+| startup | ≥ 1 uA | 5.051 | 3.684 | 4.894 | 5.442 | 7.307 |  |  |  |  |  | extracted core | met |
+| supply_current | ≤ 1.5 mA | 1.212 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| function_tt | ≥ 18 dB | 20.63 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| model_f0 | -2 to 2 % | 0.4388 | 0.4244 | 0.2464 | 0.5902 | 0.4295 |  |  |  |  |  | extracted core | met |
+| pm_lsfol | ≥ 45 deg | 60 | 62.35 | 62.43 | 59.64 | 57.53 |  |  |  |  |  | extracted core | met |
+| psrr_1m | ≥ 8 dB | 14.91 | 15.26 | 13.8 | 15.09 | 13.4 |  |  |  |  |  | extracted core | met |
+| psrr_2m | ≥ 5 dB | 13.5 | 13.76 | 13.06 | 13.02 | 12.65 |  |  |  |  |  | extracted core | met |
+| pm_servo | ≥ 45 deg | 89.06 | 93.46 | 111.6 | 87.14 | 87.75 |  |  |  |  |  | extracted core | met |
+| f0_sigma_1m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  | 0.8804 | extracted core | met |
+| f0_sigma_2m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  | 0.7616 | extracted core | met |
+| q_sigma_1m | ≤ 4 % |  |  |  |  |  |  |  |  |  | 2.393 | extracted core | met |
+| q_sigma_2m | ≤ 4 % |  |  |  |  |  |  |  |  |  | 2.013 | extracted core | met |
+| im2 | ≤ -30 dBc | -36.63 | -35.85 | -41.09 | -35.32 | -38.69 |  |  |  |  |  | extracted core | met |
+| hd2_unit | ≤ -50 dBc | -67.5 | -66.93 | -72.92 | -63.27 | -68.16 |  |  |  |  |  | schematic | met |
+| overload_ratio | ≥ 1.5 x | 1.816 | 1.307 | 1.035 | 2.551 | 1.811 |  |  |  |  |  | schematic | missed at ss_cold, ss_hot |
+| sat_margin | ≥ 50 mV |  | -8.622 | -83.34 | -5.007 | 12.26 | -54.62 | -124.2 | -90.81 |  |  | schematic | missed at ss_cold, ss_cold_lowr, ff_hot_lowv, ff_cold_highr, ff_hot, ss_hot, ff_cold |
+| gate_room | ≥ 150 mV |  | 106.7 | 127.9 | 441.3 | 443.2 | 122.3 | 314 | 334.7 |  |  | schematic | missed at ss_cold, ss_cold_lowr, ss_hot |
+| triode_mosres | ≥ 0 mV |  | 114.8 | 268 | 61.53 | 166 | 122.9 | 173.8 | 83.77 |  |  | schematic | met |
+| triode_switch | ≥ 0 mV |  | 125.9 | 207.5 | 540.7 | 570.3 | 131.7 | 238.3 | 276.3 |  |  | schematic | met |
+| bias_sat_margin | ≥ 50 mV |  | 127.1 | 180.1 | 286.7 | 127.6 | 98.5 | 178.7 | 287.9 |  |  | schematic | met |
+| gic_inv_q | -0.022 to 0.027 | -0.01591 | -0.02625 |  |  | -0.003671 |  |  |  |  |  | extracted core | missed at ss_cold |
 
-The table is written by `doc/results_table.py` from that run's `spec/values.csv` files; overload_ratio
-comes from the dc_vccs block bench, on the schematic.
+The table is written by `doc/results_table.py` from that run's `spec/values.csv` files and the stability
+run's; overload_ratio comes from the dc_vccs block bench and hd2_unit from the dc_mosres block bench, both
+on the schematic.
 
-Rows the table shows as missed stand in `signoff/pending` with their best figures and attempts. On the
-present cells (the finished benches of CI's run of commit e7f9652, extracted core) IM3 at ss_hot meets the locked -40 dBc by 0.25 dB on the extracted core, and at ss_cold reads -42.7 dBc, short of
+Rows the table shows as missed stand in `signoff/pending` with their best figures and attempts. IM3 at
+ss_hot meets the locked -40 dBc by 0.25 dB on the extracted core, and at ss_cold reads -42.7 dBc, short of
 the -43 dBc that the project aims for; VCCS A's output stage sets it (overload_ratio,
 `doc/design-notes.md`), and the bias cell's Rb sets Iref for it.
 
 At tt the filter draws 1.21 mA (vctl 1.5 V, the most over the control range), tunes to 1 MHz at
-vctl = 0.876 V and to 2 MHz at 0.920 V, and passes its centre at +0.16 dB (the same run). The offset
+vctl = 0.876 V and to 2 MHz at 0.920 V, and passes its centre at +0.16 dB (CI's run of commit bfaa988). The offset
 servo brings vout to -2.4 mV from vcm and within 2 mV of that 290 us after a 10 us supply ramp. Over the
 corners the offset runs from -4.7 to -1.5 mV and the settling from 215 to 327 us (startup bench, extracted
 core, the same run; vos_mv and settle_us, which no row bounds). The largest noise
@@ -208,11 +209,19 @@ row model_f0 against the transistor filter at vctl 0.9 V, and prints the sweep o
 vctl 0.3 and 1.5 V too; in `make test` the bench takes, at those two points, the follower of least margin
 in each range's tuned state, because all of them take about 40 minutes a corner on the extracted core.
 
-`make test` runs the three configurations side by side (the whole filter with seven jobs, the others with one
-each). CI's last whole run (`make test` on commit e632ea8) took 64 minutes on 8
-cores, over the 30 minutes that CI aims for; the
+`make test` runs the unit tests and, beside them, the four configurations (the whole filter with eight
+jobs, VCCS A's block bench with two, the core and the headroom table with one each). CI's last whole run
+(`make test` on commit bfaa988) took 83 minutes on 8 cores, over the 30 minutes that CI aims for; the
 extracted core (1,640 devices, one a finger, and 5,200 capacitors) takes two to three times the
-schematic's time in every bench. `signoff/pending` lists it.
+schematic's time in every bench. `signoff/pending` lists it (ci_time) with what was tried.
+
+Planted faults, each a patch that signoff applies to a copy of the project (`tests/faults/`, whose first
+lines say it is a deliberate test bug): in `signoff/kalma_gyrator.toml`, fault_tsividis_gate (every
+resistor unit's Tsividis pairs with both gates on one terminal, drawn so too) must fail hd2_unit, the
+resistor unit's second harmonic driven balanced (-18.6 to -12.1 dBc over the corners against -72.9 to
+-63.3 dBc), and fault_r2_one_unit (R2 built of one unit) must fail q_2m (2.79 at tt, 2.68 and 2.67 at the
+fast corners, out of the tuning range at ss_cold and ss_hot); in `signoff/gic.toml`, layout_crossed_unit
+must fail LVS. All three were caught in CI's run of commit bfaa988.
 
 `.ci/run` installs what it needs and runs `make test`. The last line of each `signoff run` is its
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in

@@ -75,20 +75,53 @@ Every figure below is taken at these conditions unless its line says otherwise.
 
 ## Figures
 
-The table of every figure with its min, typical and max over the corners, its limit and its source is
-written by `doc/datasheet_table.py` from a whole run of the present cells (`spec/values.csv` and each
-bench's log) and the tuning run of `make plots`. CI's run of commit e7f9652 had not ended when this
-revision was written, so the table is not in it; `signoff/pending` lists it. Until then the README's
-results table (commit e632ea8, before the bias cell's last change) and `doc/design_review.rst` (the
-finished benches of the run of commit e7f9652) hold the figures. From that run, on the extracted core:
-tuned at vctl 0.876 / 0.920 V at tt (0.626 to 1.455 V over the corners), Q 3.90 to 4.16 (1 MHz) and 3.67 to
-4.25 (2 MHz), centre gain -0.39 to +0.67 dB, band noise 57.4 to 82.6 uV (1 MHz) and 66.0 to 92.9 uV
-(2 MHz), IM3 -40.25 (ss_hot) to -65.8 dBc, second-order products -35.3 to -41.1 dBc, supply rejection at
-f0 12.6 dB or more, supply current 1.21 mA at tt (0.88 to 1.75 mA over the corners), bias start-up 3.68 uA
-or more, output offset -1.5 to -4.7 mV, settling 215 to 327 us after power-up, selectivity (gain at f0 over
-gain at 3 f0, from power-up) 20.6 dB at tt; matching 30 of 30, f0 sigma
-0.88 / 0.76 %, Q sigma 2.39 / 2.01 % at ss_cold. Tuning slope at the tuned point (`make plots`, the same
-cells): 0.46 to 1.21 MHz/V in the 1 MHz range and 0.75 to 2.36 MHz/V in the 2 MHz range.
+Every figure with its min, typical (tt) and max over the corners, its limit and its source, written by
+`doc/datasheet_table.py` from three runs on the same cells: CI's run of `make test` on commit bfaa988
+(`signoff run` of the whole filter's configuration, with the gic core drawn and C-extracted, and of
+`signoff/blocks.toml`), `signoff sim signoff/kalma_gyrator.toml stability` at the five corners (that CI
+run's stability bench ran out of its 30 minutes at ff_cold), and `signoff sim signoff/kalma_gyrator.toml
+tuning` at the five corners, as `make plots` runs it. A figure printed once a range at a corner counts both
+prints ("/" at typ). Limits marked "own" are the project's rows, which the specification does not set.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Netlist | Run |
+|---|---|---|---|---|---|---|---|---|
+| Control voltage for f0 = 1.000 MHz | 1 MHz range, Q 4; 5 corners | 0.6258 | 0.8762 | 1.323 | V | 0.3 to 1.5 | extracted core | CI's run of commit bfaa988 |
+| Control voltage for f0 = 2.000 MHz | 2 MHz range, Q 4; 5 corners | 0.6352 | 0.9201 | 1.455 | V | 0.3 to 1.5 | extracted core | CI's run of commit bfaa988 |
+| f0 error at that control voltage | 1 MHz range; 5 corners | -0.2496 | -0.06797 | 0.01579 | % | -1 to 1 | extracted core | CI's run of commit bfaa988 |
+| f0 error at that control voltage | 2 MHz range; 5 corners | 0.0285 | 0.05517 | 0.08184 | % | -1 to 1 | extracted core | CI's run of commit bfaa988 |
+| Tuning slope at the tuned point | 1 MHz range; 5 corners | 0.4576 | 0.8796 | 1.21 | MHz/V |  | extracted core | signoff sim tuning (as make plots), cells of commit bfaa988 |
+| Tuning slope at the tuned point | 2 MHz range; 5 corners | 0.754 | 1.575 | 2.364 | MHz/V |  | extracted core | signoff sim tuning (as make plots), cells of commit bfaa988 |
+| Pole Q | 1 MHz range, tuned; 5 corners | 3.904 | 4.046 | 4.161 |  | 3.6 to 4.4 | extracted core | CI's run of commit bfaa988 |
+| Pole Q | 2 MHz range, tuned; 5 corners | 3.669 | 3.955 | 4.248 |  | 3.6 to 4.4 | extracted core | CI's run of commit bfaa988 |
+| Pole Q, Q 8 mode (stretch) | 2 MHz range, qsel = 1, tuned; 5 corners | 7 | 8.02 | 9.187 |  | 7.2 to 8.8 | extracted core | CI's run of commit bfaa988 |
+| Gain at f0 | 2 MHz range, tuned; 5 corners | -0.3937 | 0.1574 | 0.6698 | dB | -1 to 1 | extracted core | CI's run of commit bfaa988 |
+| Selectivity, gain at f0 over gain at 3 f0 | 2 MHz range, from power-up, two tones; tt | 20.63 | 20.63 | 20.63 | dB | >= 18 (tt) | extracted core | CI's run of commit bfaa988 |
+| Input-referred noise over the -3 dB band | 1 MHz range, tuned; 5 corners | 57.35 | 67.9 | 82.57 | uVrms | <= 150 | extracted core | CI's run of commit bfaa988 |
+| Input-referred noise over the -3 dB band | 2 MHz range, tuned; 5 corners | 66.02 | 77.52 | 92.87 | uVrms | <= 150 | extracted core | CI's run of commit bfaa988 |
+| IM3, two 70 mV-peak tones at 1.95 and 2.05 MHz | 2 MHz range, tuned; 5 corners | -65.76 | -55.75 | -40.25 | dBc | <= -40 | extracted core | CI's run of commit bfaa988 |
+| Second-order products, same two tones | 2 MHz range, tuned; 5 corners | -41.09 | -36.63 | -35.32 | dBc | own row | extracted core | CI's run of commit bfaa988 |
+| Supply rejection at f0 (gain from vin over gain from vdd) | 1 MHz range, tuned; 5 corners | 13.4 | 14.91 | 15.26 | dB | >= 8 (own) | extracted core | CI's run of commit bfaa988 |
+| Supply rejection at f0 (gain from vin over gain from vdd) | 2 MHz range, tuned; 5 corners | 12.65 | 13.5 | 13.76 | dB | >= 5 (own) | extracted core | CI's run of commit bfaa988 |
+| Supply current, largest over vctl 0.3, 0.9, 1.5 V | both ranges; 5 corners | 0.8822 | 1.212 | 1.748 | mA | <= 1.5 (tt) | extracted core | CI's run of commit bfaa988 |
+| Supply current, largest over vctl | 1 MHz range; 5 corners | 0.8192 | 1.123 | 1.616 | mA |  | extracted core | CI's run of commit bfaa988 |
+| Supply current, largest over vctl | 2 MHz range; 5 corners | 0.8822 | 1.212 | 1.748 | mA |  | extracted core | CI's run of commit bfaa988 |
+| Bias core current after 1 us and 100 us supply ramps | lesser of the two; 5 corners | 3.684 | 5.051 | 7.307 | uA | >= 1 | extracted core | CI's run of commit bfaa988 |
+| Output offset, vout - vcm | 1 MHz range, vctl 0.9 V, after power-up; 5 corners | -4.667 | -2.36 | -1.47 | mV |  | extracted core | CI's run of commit bfaa988 |
+| Settling to within 2 mV of the final output after a 10 us supply ramp | 1 MHz range, vctl 0.9 V; 5 corners | 215 | 289.8 | 327.4 | us |  | extracted core | CI's run of commit bfaa988 |
+| Decay of the resonator's ringing after a step | vctl 0.3 and 1.5 V, both ranges, Q 4 and Q 8; 5 corners | 58.48 | 67.06 | 78.17 | dB | >= 20 | extracted core | CI's run of commit bfaa988 |
+| Phase margin, VCCS A's follower loop | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 52.36 | 54.01 | 56.02 | deg | >= 45 | extracted core | signoff sim stability, five corners, cells of commit bfaa988 |
+| Phase margin, VCCS B's follower loop | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 55.88 | 58.84 | 61.29 | deg | >= 45 | extracted core | signoff sim stability, five corners, cells of commit bfaa988 |
+| Phase margin, regulated-cascode current followers | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 86.51 | 88.59 | 90.11 | deg | >= 45 | extracted core | signoff sim stability, five corners, cells of commit bfaa988 |
+| Phase margin, level-shift followers | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 57.53 | 60 | 62.43 | deg | >= 45 (own) | extracted core | signoff sim stability, five corners, cells of commit bfaa988 |
+| Phase margin, offset servo | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 87.14 | 89.06 | 111.6 | deg | >= 45 (own) | extracted core | signoff sim stability, five corners, cells of commit bfaa988 |
+| Share of 30 mismatch samples within 3 % f0 and 10 % Q | ss_cold, control held; ss_cold, mean of 30 samples | 1 | 1 | 1 |  | >= 0.9333 | extracted core | CI's run of commit bfaa988 |
+| f0 deviation, sigma of 30 mismatch samples | ss_cold, 1 MHz range; ss_cold, sigma of 30 samples | 0.8804 | 0.8804 | 0.8804 | % | <= 1.25 (own) | extracted core | CI's run of commit bfaa988 |
+| f0 deviation, sigma of 30 mismatch samples | ss_cold, 2 MHz range; ss_cold, sigma of 30 samples | 0.7616 | 0.7616 | 0.7616 | % | <= 1.25 (own) | extracted core | CI's run of commit bfaa988 |
+| Q deviation, sigma of 30 mismatch samples | ss_cold, 1 MHz range; ss_cold, sigma of 30 samples | 2.393 | 2.393 | 2.393 | % | <= 4 (own) | extracted core | CI's run of commit bfaa988 |
+| Q deviation, sigma of 30 mismatch samples | ss_cold, 2 MHz range; ss_cold, sigma of 30 samples | 2.013 | 2.013 | 2.013 | % | <= 4 (own) | extracted core | CI's run of commit bfaa988 |
+| Model's f0 against the transistors' at one vctl | both ranges; 5 corners | -0.1822 | -0.0632 / 0.4388 | 0.5902 | % | -2 to 2 | model against extracted core | CI's run of commit bfaa988 |
+| VCCS A's overload ratio (1 % THD in z over the IM3 test's peak) | loaded as in the gic at 2 MHz; 5 corners | 1.035 | 1.816 | 2.551 | x | >= 1.5 (own) | schematic (block bench) | CI's run of commit bfaa988 |
+| Resistor unit's second harmonic, driven balanced | 140 mV peak across one unit, 2 MHz, tuned to X; 5 corners | -72.92 | -67.5 | -63.27 | dBc | <= -50 (own) | schematic (block bench) | CI's run of commit bfaa988 |
 
 ## Curves
 

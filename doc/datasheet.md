@@ -126,7 +126,8 @@ prints ("/" at typ). Limits marked "own" are the project's rows, which the speci
 ## Curves
 
 All curves are from the extracted core and were written by `make plots` on the cells of commit 2670596,
-those of the figures' table (`doc/plots.py` on the outputs of the response, ac, im3 and tuning benches).
+which are those of the figures' table (commit bfaa988 changed benches only), by `doc/plots.py` on the
+outputs of the response, ac, im3 and tuning benches.
 
 ![Tuned response](response.png)
 
@@ -153,7 +154,8 @@ integrate the output over the -3 dB band only.
 ![Two-tone spectrum](spectrum.png)
 
 Output spectrum of the IM3 test at tt: two 70 mV-peak tones at 1.95 and 2.05 MHz, 2 MHz range, tuned
-(`benches/im3.sp`, one DFT over two whole 20 us periods). The third-order products at 1.85 and 2.15 MHz sit
+(`benches/im3.sp` as it then stood, one DFT over two whole 20 us periods; the bench now takes one, which
+read the same IM3 and IM2 at tt to 0.001 dB). The third-order products at 1.85 and 2.15 MHz sit
 near -56 dBc. The second-order products are larger: the sum at 4.0 MHz is the largest of them at every
 corner, and the difference at 100 kHz the smallest, since the resonator shorts low frequencies to ground.
 

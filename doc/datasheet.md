@@ -126,7 +126,7 @@ prints ("/" at typ). Limits marked "own" are the project's rows, which the speci
 ## Curves
 
 All curves are from the extracted core and were written by `make plots` on the cells of commit 2670596,
-which are those of the figures' table (commit bfaa988 changed benches only), by `doc/plots.py` on the
+which are those of the figures' table (commit bfaa988 changed no cell), by `doc/plots.py` on the
 outputs of the response, ac, im3 and tuning benches.
 
 ![Tuned response](response.png)

@@ -92,7 +92,7 @@ unit: $(VENV)/ready
 # They run side by side, each into its own log, printed in turn: the whole filter with eight jobs, VCCS A's
 # block bench (signoff/blocks.toml) with two and the others with one each. That is up to four jobs more than
 # the eight cores hold while the core's, the block bench's and the headroom table's runs last (about 20, 40
-# and 65 minutes), and leaves no core idle after them.
+# and 75 minutes in CI's run of commit bfaa988), and leaves no core idle after them.
 signoff: $(VENV)/ready gds
 	@mkdir -p build
 	@for config in $(CONFIGS); do \

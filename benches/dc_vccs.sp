@@ -22,7 +22,8 @@
 *   overload_ratio    tone level at which the THD of Ao's z current reaches 1 % (-40 dB, harmonics 2 to 7),
 *                     over 140 mV; bisected in log between 1/4 and 4 times 140 mV, 6 steps, then read
 *                     where the THD in dB, linear against the log of the level, crosses -40 dB between the
-*                     last bracket's two ends (under 1 %); the midpoint next to the bracket's end (3.91 or
+*                     last bracket's two ends (within 1.2 % in tests/test_dc_vccs.py, 0.4 % of the 8-step
+*                     bisection at tt); the midpoint next to the bracket's end (3.91 or
 *                     0.256) if z stays under, or over, 1 % throughout
 *   thd_z_dbc         that THD at 140 mV
 *   ix_pk_ua          peak x current of Ao at 140 mV

@@ -72,7 +72,8 @@ segments went from W = 7.1 um to 5 um, which raised their triode margin at ff_co
 
 `benches/dc_bias.sp` (the bias cell), `benches/dc_lsfol.sp` (a level-shift follower), `benches/dc_mosres.sp` (a
 resistor unit with its followers) and `benches/dc_vccs.sp` (VCCS A loaded as the gic loads it at 2 MHz, with
-probed copies of both followers' loops) are benches of `signoff/kalma_gyrator.toml`, run with `signoff sim`.
+probed copies of both followers' loops) are benches of `signoff/kalma_gyrator.toml` (dc_vccs of
+`signoff/blocks.toml`), run with `signoff sim`.
 The follower and resistor benches use ideal bias references, dc_vccs the bias cell itself. dc_vccs serves the
 row overload_ratio at the five locked corners in `signoff/blocks.toml`, dc_mosres the row hd2_unit (the unit's
 second harmonic driven balanced) in `signoff/kalma_gyrator.toml`, and dc_bias serves bias_sat_margin in `signoff/headroom.toml`,

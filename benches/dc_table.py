@@ -6,7 +6,7 @@ A command bench: signoff runs it once for each corner, from the project's root, 
 
 1. The netlist's instance tree is walked from kalma_gyrator, and every kit MOS is classified by its cell
    and device name from CLASSES: saturated (its least |Vds| - |Vdsat|), a MOS resistor segment or a
-   switch (the resistors' half-2 gate switches and VCCS A's fold range switches; all triode: least
+   switch (the resistors' half-2 gate switches; all triode: least
    Vgs - |Vt| - max(Vds, 0)), or left out with a reason (capacitors, logic, the bias start-up and tuning
    floor, devices off in the 2 MHz range, the lower units of a stack whose top unit stands for the
    whole long device). A MOS that no row names, a row that names no device or a different number
@@ -71,19 +71,16 @@ CLASSES = (
     ("vccs_pair", "xm[12][a-d]", 8, SAT, ""),
     ("vccs_pair", "xmt*", 32, SAT, ""),
     ("vccs_pair", "xm[34][ab]", 4, SAT, ""),
-    ("vccs", "xien[pn]", 2, SKIP, "enable inverter, logic"),
     ("vccs", "xmpr[12]", 2, SAT, ""),
     ("vccs", "xmpd", 1, SAT, ""),
     ("vccs", "xcpf[1-8]", 8, SKIP, "MOS capacitors"),
     ("vccs", "xmp[1-9]", 9, SAT, ""),
     ("vccs", "xmp1[0-8]", 9, SAT, ""),
-    ("vccs", "xspr", 1, SWITCH, ""),
     ("vccs", "xmpc", 1, SAT, ""),
     ("vccs", "xmnd", 1, SAT, ""),
     ("vccs", "xcnf[1-8]", 8, SKIP, "MOS capacitors"),
     ("vccs", "xmn[1-9]", 9, SAT, ""),
     ("vccs", "xmn1[0-9]", 10, SAT, ""),
-    ("vccs", "xsnr", 1, SWITCH, ""),
     ("vccs", "xmtr", 1, SAT, ""),
     ("vccs", "xmcp", 1, SAT, ""),
     ("vccs", "xmrs", 1, SAT, ""),

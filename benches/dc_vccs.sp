@@ -1,7 +1,7 @@
 * dc_vccs: floating VCCS (vccs A) alone, loaded as in the gic at 2 MHz; its overload margin; and the follower
 * loops of probed copies of its pair.
 * Block bench; its overload_ratio serves the project's own row of that name, its other figures none.
-* Load (2 MHz range, en high), as cells/gic.spice connects VCCS A at f0 = 2 MHz with a = 2: x = n6 carries R6 =
+* Load (2 MHz range), as cells/gic.spice connects VCCS A at f0 = 2 MHz with a = 2: x = n6 carries R6 =
 * a X to vcm (an ideal resistor of the tuned value, X = 1/(2 pi 2 MHz Ct), Ct being 32 MIM units of 25 x 25 um
 * at this corner, the value the tuning gives the resistor units), C5 (the gic's 16 + 16 stacked MIM units) to
 * n5 and the 400 fF wire estimate. n5 is driven as the gic's n5 moves at f0, vp (1 + j/2): the tone at y plus
@@ -34,7 +34,6 @@
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 vref vcm 0 {vdd/2}
-ven en 0 {vdd}
 
 * bias lines from the bias cell, as in the filter (its reference moves with the corner: 3.7 uA at ss_cold,
 * 7.4 uA at ff_hot), supplied apart from the VCCS; vctl 0.9 V, its tuning line unused
@@ -91,7 +90,7 @@ xc5b_16 a b sky130_fd_pr__cap_mim_m3_2 w=25 l=25
 .ends c5
 
 * copy A0: z held at vcm; x load current read by a 0 V source
-xa y x z tr en vdd vss nb pb vccs
+xa y x z tr vdd vss nb pb vccs
 vlx x xl 0
 r6 xl vcm 4k
 xc5 xl n5 c5
@@ -103,7 +102,7 @@ vz z vcm dc 0 ac 0
 
 * copy Ao: z into the gic's n4, fed apart so that A0's supply figure stays its own
 vsupo vddo 0 {vdd}
-xo y xo6 zo tr en vddo vss nb pb vccs
+xo y xo6 zo tr vddo vss nb pb vccs
 ro6 xo6 vcm 4k
 xc5o xo6 n5 c5
 cwxo xo6 0 400f

@@ -11,7 +11,7 @@ SIGNOFF_TEMP set. It shares nothing with the other benches and keeps nothing bet
    included. A stray path between two terminals of the resistor network refuses the run.
 2. Block deck (one ngspice run, default solver, at this corner): the bias cell at vctl with a resistor
    unit between two level-shift followers (its conductance at vctl and over 0.3 .. 1.5 V, both ranges);
-   VCCS A (range switched, its trim gate bisected to null z's DC current) and VCCS B, each with x loaded
+   VCCS A (its trim gate bisected to null z's DC current) and VCCS B, each with x loaded
    by 4 kOhm to vcm: at each range's frequency (1 or 2 MHz), with y driven and then a current injected
    into x, the gain y -> x, the output impedance at x, z's current and y's current, each against y and
    against x's current (the two runs separate them), and by .noise the follower's noise at x and z's
@@ -87,10 +87,10 @@ def block_deck(header, cells, vctl, mims, drawn):
     """One deck: the resistor unit, both VCCS (drawn: netlist.drawn_vccs, or {} for the cells), the MIM
     units; every figure as 'mb KEY = value'."""
     if drawn:
-        vccs_a = ["xa ya xa za tr en vdd vss nb pb vccs_a_drawn"]
+        vccs_a = ["xa ya xa za tr vdd vss nb pb vccs_a_drawn"]
         vccs_b = ["xb yb xb vdd vss nb pb vccs_b_drawn"]
     else:
-        vccs_a = ["xa ya xa za tr en vdd vss nb pb vccs"]
+        vccs_a = ["xa ya xa za tr vdd vss nb pb vccs"]
         vccs_b = ["xbp yb xb ob vdd vss nb vccs_pair", "xbb ob xb vdd vss vdd vss nb pb cabuf"]
     lines = [f"* kalma_gyrator model: block benches at vctl = {vctl} V", f'.include "{header}"', f'.include "{cells}"',
              *(text for text, _ in drawn.values()),

@@ -78,7 +78,6 @@ GROUPS += [
     (r"xdut\.xgic\.xa\.xrn\d+", "VCCS A fold", "NMOS units, degeneration (xrn)"),
     (r"xdut\.xgic\.xa\.(xrpc|xmpc|xmnd|xrnd|xrnf|xcnf\d)", "VCCS A fold", "NMOS reference, nf line"),
     (r"xdut\.xgic\.xa\.(xmtr|xrtr)", "VCCS A fold", "trim source"),
-    (r"xdut\.xgic\.xa\.(xspr|xsnr|xienp|xienn)", "VCCS A fold", "range switches"),
     # VCCS A: regulated cascodes at dn and dp
     (r"xdut\.xgic\.xa\.xmcp", "VCCS A regulated cascodes", "PMOS cascode device"),
     (r"xdut\.xgic\.xa\.(xrr|xmrs|xrrf|xcrf\d|xmpa|xmpb|xmpl\d|xmpt|xcp\d)", "VCCS A regulated cascodes",

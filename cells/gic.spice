@@ -5,7 +5,7 @@
 
 * current sources
 * A: n6 follows p, its x current is drawn from n4
-xa p n6 n4 tr en vdd vss nb pb vccs
+xa p n6 n4 tr vdd vss nb pb vccs
 * its DC offset servo
 xsv n6 vcm tr vdd vss nb zservo
 * B: n3 follows n5
@@ -32,10 +32,10 @@ xr34b m3b n4 gm3b g4 en vdd vss mosres
 * the drawn core's wiring about 0.02 (2 MHz) to 0.03 (1 MHz range), both cancelled here (extracted core)
 xc3 n3 n4 sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
 xc3c n3 n4 sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
-* C3b: the 1 MHz range carries about 0.01 more 1/Q_L than the 2 MHz range (0.017 with the drawn core), so 0.3 pF more is switched
-* across R3 while en is low
-xc3b n3 c3s sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-* transmission gate: a few kOhm against 0.33 pF is a pole near 100 MHz
+* C3b: the 1 MHz range carries more 1/Q_L than the 2 MHz range, so 0.77 pF (tt) more is switched across R3
+* while en is low; 19.5 um centres q_1m over the locked corners on the drawn core
+xc3b n3 c3s sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+* transmission gate: a few kOhm against 0.77 pF is a pole near 50 MHz
 xc3n c3s enb n4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xc3p c3s en n4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -156,9 +156,9 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
        output noise power from n4; a fold of 80 to 100 uA has about 4 pA/rtHz, 110 uV in the band.
      - high
      - Half the impedance level (Ct = C5 = 40.5 pF), resistor-degenerated fold units with local filtered
-       references, scaled with the range, a class-AB buffer whose pull-down gate follows through a
-       capacitor, bias-line capacitors that keep their value. The new plan went before one fresh reviewer
-       first (PR-1 to PR-6 below).
+       references (every unit on in both ranges, CR-1), a class-AB buffer whose pull-down gate follows
+       through a capacitor, bias-line capacitors that keep their value. The new plan went before one fresh
+       reviewer first (PR-1 to PR-6 below).
      - ``noise_1m``, ``noise_2m`` (ac bench) at every corner. Met: 57.4 (ss_cold) to 82.6 uV (ff_hot) in the 1 MHz range and 66.0 to 92.9 uV in the 2 MHz range (CI's run of commit e7f9652, extracted core), under the 112 uV kept for extraction.
        Shares in ``doc/noise-budget.md``.
    * - FC-2
@@ -186,8 +186,8 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
      - VCCS A's PMOS fold is nearly used up at the test level: 9.2 uA of 83 uA left at 140 mV peak, cut
        off at 196 mV; dc_vccs loaded x with half the real current.
      - high
-     - Folds of 18 and 19 units of 10 uA in the 2 MHz range (half switched off in the 1 MHz range, which
-       carries half the current), a class-AB output stage; dc_vccs loads A as the circuit does.
+     - Folds of 18 and 19 units of 10 uA in both ranges, a class-AB output stage; dc_vccs loads A as the
+       circuit does at 2 MHz.
      - Own row ``overload_ratio`` in ``signoff/blocks.toml`` (dc_vccs, VCCS A loaded as in the gic at 2 MHz, schematic): 1.816 at tt, 2.551 at ff_cold, 1.811 at ff_hot; 1.035 at ss_hot and 1.307 at ss_cold miss 1.5 (CI's run of commit bfaa988) and are listed with three attempts (``doc/design-notes.md``).
    * - FC-5
      - MOS capacitors biased below threshold: the servo's integrator was 0.88 pF instead of 4 pF, its loop
@@ -283,3 +283,22 @@ had only the specification and the plan. Findings and where they stand:
      - Coupling capacitor sized against the gate; battery 10 uA; C5 as stacked m3_1/m3_2 pairs (half the
        area); followers matched (FC-3).
      - ``pm_vccs_a`` (stability), the sigma rows of the matching run. ``pm_vccs_a`` 52.4 deg (ff_hot) or more (CI's run of commit e7f9652, extracted core); f0 sigma, see FC-2.
+
+Corners beyond the locked ones
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - CR-1
+     - At ff, 1.98 V, 85 C with high passives the 1 MHz range did not tune: its half folds starved VCCS A's
+       cascodes.
+     - high
+     - Every fold unit on in both ranges; C3b 19.5 um.
+     - ``signoff/crossings.toml``: both ranges tune; Q listed.

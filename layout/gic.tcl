@@ -477,7 +477,7 @@ proc c5_cell {} {
 }
 
 #################################################################################################
-# c3: C3 across R3 as two plates (29.6 and 26.2 um squares, C3 and C3c), and C3b (12.2 um) switched
+# c3: C3 across R3 as two plates (29.6 and 26.2 um squares, C3 and C3c), and C3b (19.5 um) switched
 # across it in the 1 MHz range by a transmission gate, with its enable inverter. One m3_1 unit each;
 # C3b is mirrored so the two bottom plates' contact bars face away from the metal4 strap that joins
 # the top plates of C3b and C3 (n3). C3c, right of C3, is mirrored too: its bar faces C3's (both n4),
@@ -497,7 +497,7 @@ proc c3_cell {} {
     }
     # capacitors over the gate tracks
     # a unit's metal3 plate reaches w/2 + 0.93 um from its centre (h: half that, internal units)
-    set w3 29.6; set wb 12.2; set wc 26.2
+    set w3 29.6; set wb 19.5; set wc 26.2
     foreach v {w3 wb wc} { set h($v) [expr {round([set $v]*100) + 186}] }
     # C3b, then C3 with 3 um between their metal3 plates
     set cy 4400; set xb 4000; set x3 [expr {$xb + $h(wb) + 600 + $h(w3)}]
@@ -772,8 +772,8 @@ proc zservo_cell {} {
 # over it (its gates, a resistor's high pad):
 #   RN  the NMOS fold's source resistors     N  the NMOS fold units (8/2), each over its resistor
 #   RP  the PMOS fold's source resistors     P  the PMOS fold units (lvt 16/2), each over its resistor
-#   M   NMOS misc: gate capacitors, cascode amplifier, native NMOS cascode, range switch
-#   Q   PMOS misc: gate capacitors, PMOS cascode, amplifiers, range switch
+#   M   NMOS misc: gate capacitors, cascode amplifier, native NMOS cascode
+#   Q   PMOS misc: gate capacitors, PMOS cascode, amplifiers
 #   SN  the 1 MOhm filter snakes and the cascode references' resistors
 # A net that spans channels has one spine at the cell's left; the fold units' source nodes are
 # short pieces of one track between a unit and the resistor under it.
@@ -789,43 +789,43 @@ proc dev {name type w l nf x y dn up s d g b} {
 proc vccs_cell {} {
     global NETY
     newcell vccs
-    set CI [channel -5700 {y x o vdd vss nb pb dn dp z tr en}]
+    set CI [channel -5700 {y x o vdd vss nb pb dn dp z tr}]
     place vccs_pair xpair 0 0 $CI {}
     place cabuf xbuf 30000 -2100 $CI {in o}
     # rows: centre heights and channel parts (see the header)
     set chA [part 14500 {vss}]
     set yRN 17200
-    set chB [part 19900 {sn dp dph nfr vss}]
+    set chB [part 19900 {sn dp nfr vss}]
     set yN 21680
     set chCl [part 22980 {nf nfr}]; set chCu [part 23220 {vdd}]
     set yRP 25720
-    set chD [part 28220 {sp dn dnh pfr nfr vdd}]
+    set chD [part 28220 {sp dn pfr nfr vdd}]
     set yP 30920
     set chEl [part 33020 {pf pfr tr}]
-    set chEu [part 33380 {vss rf rnf pfr r yp tpa ypa yna yn enb dph dp z}]
+    set chEu [part 33380 {vss rf rnf pfr r yp tpa ypa yna yn dp z}]
     set yM 38040
-    set chFl [part 41140 {nf vdd yn nb dn rf yna en}]
-    set chFu [part 42100 {vdd z dn ypa yp rn yn tna yna enb dnh}]
+    set chFl [part 41140 {nf vdd yn nb dn rf yna}]
+    set chFu [part 42100 {vdd z dn ypa yp rn yn tna yna}]
     set yQ 46400
-    set chGl [part 49500 {pf yp ypa pb dp rnf en enb}]
+    set chGl [part 49500 {pf yp ypa pb dp rnf}]
     set chGu [part 50460 {pfr pf nfr nf r rf rn rnf vdd vss}]
     set ySN 54640
-    # NMOS fold: units xmn1-10 on dp, xmn11-19 on dph (the range half), xmnd the reference diode;
+    # NMOS fold: units xmn1-19 on dp, xmnd the reference diode;
     # each over its 19.5 um source resistor, at the units' pitch; sources on one track in pieces
     set P 686
     for {set k 1} {$k <= 20} {incr k} {
         set x [expr {($k-1)*$P}]
         set n [expr {$k == 20 ? "xmnd" : "xmn$k"}]; set rn [expr {$k == 20 ? "xrnd" : "xrn$k"}]
         res $rn res_high_po_0p35 0.35 19.5 $x $yRN; rend $rn lo [dict get $chA vss]; rend $rn hi [dict get $chB sn]
-        set dr [expr {$k == 20 ? "nfr" : ($k <= 10 ? "dp" : "dph")}]
+        set dr [expr {$k == 20 ? "nfr" : "dp"}]
         dev $n nfet_01v8 8 2 1 $x $yN $chB $chCl sn $dr [expr {$k == 20 ? "nfr" : "nf"}] vss
         trk [dict get $chB sn] [sx $n 0] [lindex $::TR([dict get $chB sn]) end-1]
     }
     unset ::TR([dict get $chB sn])
-    # PMOS fold: xmp1-9 on dn, xmp10-18 on dnh, xmpd the reference diode, xmpc the NMOS fold's
+    # PMOS fold: xmp1-18 on dn, xmpd the reference diode, xmpc the NMOS fold's
     # reference copy, xmtr the trim source; each over its 17.3 um source resistor
     set units {}
-    for {set k 1} {$k <= 18} {incr k} { lappend units xmp$k xrp$k [expr {$k <= 9 ? "dn" : "dnh"}] pf }
+    for {set k 1} {$k <= 18} {incr k} { lappend units xmp$k xrp$k dn pf }
     lappend units xmpd xrpd pfr pfr xmpc xrpc nfr pf xmtr xrtr dn tr
     set k 0
     foreach {n rn dr g} $units {
@@ -844,8 +844,6 @@ proc vccs_cell {} {
     set ::RX [expr {$::RX + 400}]
     dev xmcn nfet_03v3_nvt 20 0.5 8 + $yM $chEu $chFl dp z yn vss
     set ::RX [expr {$::RX + 400}]
-    dev xsnr nfet_01v8 10 0.15 1 + $yM $chEu $chFl dp dph en vss
-    dev xienn nfet_01v8 0.5 0.15 1 + $yM $chEu $chFl vss enb en vss
     dev xmpr nfet_01v8 2 2 2 + $yM $chEu $chFl vss pfr nb vss
     dev xmrs nfet_01v8 2 2 1 + $yM $chEu $chFl vss r nb vss
     dev xmpt nfet_01v8 2 2 1 + $yM $chEu $chFl vss tpa nb vss
@@ -871,8 +869,6 @@ proc vccs_cell {} {
     dev xmnt pfet_01v8_lvt 8 2 1 + $yQ $chFu $chGl vdd tna pb vdd
     dev xmna pfet_01v8_lvt 4 1 1 + $yQ $chFu $chGl tna yn dp vdd
     dev xmnb pfet_01v8_lvt 4 1 1 + $yQ $chFu $chGl tna yna rnf vdd
-    dev xienp pfet_01v8 1 0.15 1 + $yQ $chFu $chGl vdd enb en vdd
-    dev xspr pfet_01v8 20 0.15 1 + $yQ $chFu $chGl dn dnh enb vdd
     set ::GAP 100
     # SN row: 1000 um snakes (40 segments), the references' 95 and 90 um resistors (4 segments)
     set ::RX 0
@@ -892,7 +888,7 @@ proc vccs_cell {} {
     }
     set x [expr {$x - 400}]
     set ports {}
-    foreach n {y x z tr en vdd vss nb pb} { lappend ports $n [dict get $CI $n] }
+    foreach n {y x z tr vdd vss nb pb} { lappend ports $n [dict get $CI $n] }
     stubs vccs -7400 $x {*}$ports
     flush
 }

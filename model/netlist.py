@@ -150,8 +150,8 @@ def is_device(device, spec):
 
 
 # the gic's VCCS: instance, prefix of its inner nets in an extraction, the gic's nets on its ports
-VCCS = {"a": ("xa", "xa_", {"p": "y", "n6": "x", "n4": "z", "tr": "tr", "en": "en", "vdd": "vdd", "vss": "vss",
-                             "nb": "nb", "pb": "pb"}, ["y", "x", "z", "tr", "en", "vdd", "vss", "nb", "pb"]),
+VCCS = {"a": ("xa", "xa_", {"p": "y", "n6": "x", "n4": "z", "tr": "tr", "vdd": "vdd", "vss": "vss",
+                             "nb": "nb", "pb": "pb"}, ["y", "x", "z", "tr", "vdd", "vss", "nb", "pb"]),
         "b": ("xb", "xb_", {"n5": "y", "n3": "x", "vdd": "vdd", "vss": "vss", "nb": "nb", "pb": "pb"},
               ["y", "x", "vdd", "vss", "nb", "pb"])}
 

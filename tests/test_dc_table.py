@@ -47,12 +47,10 @@ class Classification(unittest.TestCase):
         devices, gates = dc_table.walk(text)
         dc_table.classify(devices, text)
         kinds = {kind: sum(1 for device in devices if device.kind == kind) for kind in (SAT, TRIODE, SWITCH, SKIP)}
-        # thirty resistor units (Rq 4, R2 2, R3, R4 and R6 8 each) of 16 segments and two gate switches
-        # each, and VCCS A's two range switches
+        # thirty resistor units (Rq 4, R2 2, R3, R4 and R6 8 each) of 16 segments and two gate switches each
         self.assertEqual(kinds[TRIODE], 30 * 16)
-        self.assertEqual(kinds[SWITCH], 30 * 2 + 2)
-        switches = sorted(device.label for device in devices if device.kind == SWITCH and device.cell == "vccs")
-        self.assertEqual(switches, ["xgic.xa.xsnr", "xgic.xa.xspr"])
+        self.assertEqual(kinds[SWITCH], 30 * 2)
+        self.assertFalse([device.label for device in devices if device.kind == SWITCH and device.cell == "vccs"])
         # both current followers' pairs and buffers, and A's folds and regulated cascodes
         saturated = {device.label for device in devices if device.kind == SAT}
         for label in ("xgic.xa.xpair.xm1a", "xgic.xb.xpair.xm2d", "xgic.xa.xbuf.xmdn4", "xgic.xb.xbuf.xmup",

@@ -113,7 +113,7 @@ class Resonator(unittest.TestCase):
 
 NETLIST = """
 .subckt gic p vcm gp en vdd vss nb pb nt
-xa p n6 n4 tr en vdd vss nb pb vccs
+xa p n6 n4 tr vdd vss nb pb vccs
 xb n5 n3 vdd vss nb pb vccs_gnd
 xr2a p n3 gp g3 en vdd vss mosres
 xr2b p n3 gp g3 en vdd vss mosres

@@ -19,7 +19,7 @@
 .param KUP = 1
 .param VDN = 0.7
 .param KDN = 1
-.subckt vccs y x z tr en vdd vss nb pb
+.subckt vccs y x z tr vdd vss nb pb
 bf xi vss v = v(y)
 vsx xi x 0
 bz z vss i = i(vsx) - K3 * i(vsx) * i(vsx) * i(vsx) + GTR * (v(vdd) - v(tr) - 0.5)

@@ -12,7 +12,7 @@ xmt1 t nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 .subckt vccs_gnd y x vdd vss nb pb
 xpair y x o vdd vss nb vccs_pair
 .ends vccs_gnd
-.subckt vccs y x z tr en vdd vss nb pb
+.subckt vccs y x z tr vdd vss nb pb
 xpair y x o vdd vss nb vccs_pair
 xmcn1 z yn dp vss sky130_fd_pr__nfet_03v3_nvt w=80 l=0.5
 xmcn2 z yn dp vss sky130_fd_pr__nfet_03v3_nvt w=80 l=0.5
@@ -32,7 +32,7 @@ xm2b g s t vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4
 xmt s nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 .ends lsfol
 .subckt gic p vcm gp en vdd vss nb pb nt
-xa p n6 n4 tr en vdd vss nb pb vccs
+xa p n6 n4 tr vdd vss nb pb vccs
 xsv n6 vcm tr vdd vss nb zservo
 xb n5 n3 vdd vss nb pb vccs_gnd
 xf3 n3 g3 vdd vss nb pb nt lsfol

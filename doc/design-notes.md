@@ -563,3 +563,35 @@ CI's run of commit e7f9652 (these cells, extracted core; read from its 30 sample
 values.csv was not yet written): matching 30 of 30 inside the windows, f0 sigma
 0.88 / 0.76 % and Q sigma 2.39 / 2.01 % (1 MHz / 2 MHz range; the largest f0 deviation -2.19 %, the largest Q
 +7.5 %), against 1.653 / 1.487 % and 27 of 30 on commit 46806ff.
+
+## The 1 MHz range did not tune at fast transistors with high passives
+At ff, 1.98 V, 85 C with high resistors and capacitors, a crossing of the specification's ranges that the
+locked corners leave out, the 1 MHz range did not tune: the phase of vout/vin at 1.000 MHz was -1.434 rad
+at vctl 0.3 V and -1.250 rad at 1.5 V. At ff, 1.98 V, -20 C with high passives it tuned at 1.055 V with
+Q 7.86 (`signoff sim signoff/crossings.toml ac`, extracted core, cells of commit 9baea05).
+
+Cause. In the 1 MHz range half of each of VCCS A's folds was switched off (9 of 18 PMOS units and 9 of 19
+NMOS units), so that the folds' noise followed the range's signal current. The folds feed the class-AB
+buffer's quiescent current first, and what is left runs the regulated cascodes. The quiescent current
+follows the transistors: the translinear loop gives 2.6 to 4.6 times the battery's Ir over the corners
+against its replicas' ratio of 4, while each fold unit copies Iref, which falls as the resistors rise. The
+pull-up's quiescent current is worth 5.4 fold units at ss, 85 C with low passives and 10.0 units at ff,
+85 C with high ones. Operating points on the schematic at vctl 0.9 V, 1 MHz range: at ff, 85 C with high
+passives nine PMOS units gave 82.7 uA and the trim 9.3 uA against 91.7 uA in the pull-up, so the PMOS
+cascode carried 0.32 uA and the NMOS cascode 0.55 uA (2.3 and 2.4 uA at -20 C). At the locked corners the
+margin was thin too: 23.6 uA at tt and 13.9 uA at ff_cold. With its cascodes off, z no longer copies x's
+current, and the simulated inductor is not the one designed.
+
+Fix. Both folds keep every unit in both ranges; VCCS A has lost its range switches, their inverter and
+its en pin. It then has one operating point in both ranges, the one that the 2 MHz range always had,
+whose cascodes carry 65.6 uA (ff, -20 C, high passives) to 206 uA (ss, 85 C, low passives) on the same
+schematic operating points. In the 1 MHz range the folds' noise power doubles: noise_1m reads 81.1 uV at
+tt and 103.0 uV at ff_hot, against 67.9 and 82.6 uV before (limit 150 uV), and the supply current rises by
+about 0.1 mA to the 2 MHz range's (startup bench, 1.217 mA at tt, largest over vctl). The cascodes' lower
+1/gm lags less, so the 1 MHz range's Q fell by 0.2 to 0.35 at the locked corners (3.55 at ff_hot, under
+3.6). C3b, switched across R3 in the 1 MHz range only, went from 12.2 to 19.5 um square (0.30 to 0.77 pF
+at tt), which centres q_1m between 3.80 at ff_hot and 4.18 at ss_cold. At the two crossings the 1 MHz
+range now tunes (vctl 1.220 and 0.943 V) and reads Q 4.68 and 4.75, beside q_2m 4.70 and 4.65 there: Q
+follows the passives' corner in both ranges, and those rows stay listed in `signoff/pending`. Figures of
+the fix from `signoff sim` with the ac bench at the locked corners and the crossings, extracted core, and
+from the startup bench at tt, on the cells of this change.

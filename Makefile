@@ -90,9 +90,9 @@ unit: $(VENV)/ready
 
 # every configuration runs; the target fails if any of them fails (signoff/gic.toml reads the core's GDS)
 # They run side by side, each into its own log, printed in turn: the whole filter with eight jobs, VCCS A's
-# block bench (signoff/blocks.toml) with two and the others with one each. That is up to four jobs more than
-# the eight cores hold while the core's, the block bench's and the headroom table's runs last (about 20, 40
-# and 75 minutes in CI's run of commit bfaa988), and leaves no core idle after them.
+# block bench (signoff/blocks.toml) with two and the others with one each. That is up to five jobs more than
+# the eight cores hold while the crossings', the core's, the block bench's and the headroom table's runs last
+# (about 11, 13, 14 and 30 minutes of 41 in CI's run of commit 32b6ed4), and leaves no core idle after them.
 signoff: $(VENV)/ready gds
 	@mkdir -p build
 	@for config in $(CONFIGS); do \

@@ -30,17 +30,17 @@ First review
      - ``benches/dc_table.py`` through ``signoff/headroom.toml`` at ss_cold, ss_cold_lowr and ff_hot;
        summary in ``doc/headroom.md``. Open. On the schematic, whose swings run 0 to 15 % above the
        extracted filter's, sat_margin misses at every corner of the table (VCCS A's pull-up at the hot and
-       the high-resistor corners, its cascode amplifier pair at ss_cold and ss_cold_lowr; -8.6 to -124.2 mV)
-       and gate_room at ss_cold (106.7 mV, A's pull-down gate), ss_cold_lowr (122.3 mV) and ss_hot (127.9 mV,
-       g5) (CI's run of commit e7f9652). Both rows are listed in ``signoff/pending`` with three attempts each.
+       the high-resistor corners, its cascode amplifier pair at ss_cold and ss_cold_lowr; -8.8 to -128.2 mV)
+       and gate_room at ss_cold (108.5 mV, A's pull-down gate), ss_cold_lowr (126.3 mV) and ss_hot (128.1 mV,
+       g5) (CI's run of commit 32b6ed4). Both rows are listed in ``signoff/pending`` with three attempts each.
    * - DR-2
      - Shunt capacitance at n5 and the resistors' gate-channel capacitance lower Q to 3.2 to 3.6 and the
        centre gain by about 1 dB.
      - high
      - C5's bottom plate on n6. A capacitor across R3 adds -a C3/C5 to 1/Q_L and cancels the remaining
        loss as a capacitance ratio, so it holds over tuning and range.
-     - ``q_1m``, ``q_2m``, ``centre_gain_2m`` at every corner. Met at every corner: q_1m 3.90 to 4.16, q_2m
-       3.67 to 4.25, centre gain -0.39 to +0.67 dB (CI's run of commit e7f9652, extracted core). C3b,
+     - ``q_1m``, ``q_2m``, ``centre_gain_2m`` at every corner. Met at every corner: q_1m 3.80 to 4.18, q_2m
+       3.67 to 4.24, centre gain -0.42 to +0.64 dB (CI's run of commit 32b6ed4, extracted core). C3b,
        switched in for the 1 MHz range, trims the loss that differs between the ranges; n5's and n6's
        extracted capacitance are in FC-6. The model (``doc/model.md``) carries the loss terms (the
        followers' gain and lag, n5's shunt capacitance, C3's cancellation) and prints its Q beside the
@@ -49,8 +49,8 @@ First review
      - The noise budget left out VCCS A's input noise and undercounted the z devices, so 150 uV fails.
      - high
      - Budget re-derived per source. The ac bench logs the five largest ``.noise`` contributors at f0.
-     - ``noise_1m``, ``noise_2m`` at every corner. Met: 67.9 and 77.5 uV at tt, 82.6 and 92.9 uV at ff_hot
-       (CI's run of commit e7f9652, extracted core). Every source's share, by block and device, in
+     - ``noise_1m``, ``noise_2m`` at every corner. Met: 81.1 and 77.6 uV at tt, 103.0 and 93.0 uV at ff_hot
+       (CI's run of commit 32b6ed4, extracted core). Every source's share, by block and device, in
        ``doc/noise-budget.md`` (``benches/noise_shares.py``, ``tests/test_noise_shares.py``); the model
        sums each source's density times its transfer to the port and sweeps a from 1 to 4
        (``doc/model.md``).
@@ -59,17 +59,17 @@ First review
      - medium
      - More current in A's pair and buffer. The stability bench prints each loop's unity-gain frequency
        beside its margin.
-     - ``pm_vccs_a``, ``pm_vccs_b``, ``pm_follower`` with ``fu_*`` printed. Met: A has 52.4 to 56.0 degrees
-       at 52 to 88 MHz and B 55.9 to 61.3 degrees at 58 to 100 MHz, the current followers 86.5 degrees or
-       more (CI's run of commit e7f9652, extracted core). The crossover is below the 300 MHz budget; the lag
+     - ``pm_vccs_a``, ``pm_vccs_b``, ``pm_follower`` with ``fu_*`` printed. Met: A has 51.4 to 56.6 degrees
+       at 54 to 96 MHz and B 55.5 to 61.5 degrees at 59 to 102 MHz, the current followers 88.9 degrees or
+       more (CI's run of commit 32b6ed4, extracted core). The crossover is below the 300 MHz budget; the lag
        it adds is cancelled with the other loss terms by C3, and the q rows hold at every corner.
    * - DR-5
      - In the Q 8 mode at vctl = 1.5 V, ff_cold, follower output inductance can exceed the damping and the
        resonator oscillates, while a ring test at qsel = 0 passes.
      - high
      - The ring bench covers qsel 0 and 1, vctl 0.3 and 1.5 V, both ranges, from a supply ramp.
-     - ``no_oscillation`` at every corner. Met: the least decay over the states is 58.5 dB at ss_cold and
-       66.0 to 78.2 dB at the other corners (CI's run of commit e7f9652, extracted core). A floor on the
+     - ``no_oscillation`` at every corner. Met: the least decay over the states is 58.8 dB at ss_cold and
+       66.9 to 75.4 dB at the other corners (CI's run of commit 32b6ed4, extracted core). A floor on the
        tuning current keeps the state of lowest f0 (ss_hot, 2 MHz range, Q 8, vctl = 0.3 V) away from the
        offset servo's band.
    * - DR-6
@@ -90,7 +90,7 @@ First review
        LVS passes). The tuning restores f0 with every unit 1/sqrt(2) lower, so Q falls by that factor.
      - ``[[fault]]`` fault_r2_one_unit in ``signoff/kalma_gyrator.toml`` (``tests/faults/fault_r2_one_unit.patch``,
        fails ``spec:q_2m``): q_2m 2.79 at tt, 2.68 at ff_cold and 2.67 at ff_hot, and the tuning out of range
-       at ss_cold and ss_hot (extracted core; caught in CI's run of commit bfaa988). The model reads R2 from the netlist: its Q falls from
+       at ss_cold and ss_hot (extracted core; caught in CI's run of commit 32b6ed4). The model reads R2 from the netlist: its Q falls from
        3.90 / 3.67 to 2.68 / 2.58 at tt (``doc/model.md``). Closed.
 
 Second review
@@ -159,7 +159,7 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
        references (every unit on in both ranges, CR-1), a class-AB buffer whose pull-down gate follows
        through a capacitor, bias-line capacitors that keep their value. The new plan went before one fresh
        reviewer first (PR-1 to PR-6 below).
-     - ``noise_1m``, ``noise_2m`` (ac bench) at every corner. Met: 57.4 (ss_cold) to 82.6 uV (ff_hot) in the 1 MHz range and 66.0 to 92.9 uV in the 2 MHz range (CI's run of commit e7f9652, extracted core), under the 112 uV kept for extraction.
+     - ``noise_1m``, ``noise_2m`` (ac bench) at every corner. Met: 66.8 (ss_cold) to 103.0 uV (ff_hot) in the 1 MHz range and 66.1 to 93.0 uV in the 2 MHz range (CI's run of commit 32b6ed4, extracted core), under the 112 uV kept for extraction.
        Shares in ``doc/noise-budget.md``.
    * - FC-2
      - The tuning current has a 3.5 % sigma over 40 bias cells at ss_cold (the lvt vctl mirror 3.1 %);
@@ -172,23 +172,23 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
        "Matching: 27 of 30 samples at ss_cold").
      - ``benches/dc_bias.sp`` (own block bench, its tests in ``tests/test_dc_bias.py``), and the
        ``matching`` row with the own sigma rows ``f0_sigma_1m``, ``f0_sigma_2m`` at ss_cold. matching: 30 of
-       30 at ss_cold, met; f0 sigma 0.88 / 0.76 % (own 1.25 %, met); Q sigma 2.39 / 2.01 % (own 4 %, met)
-       (CI's run of commit e7f9652, extracted core). Closed.
+       30 at ss_cold, met; f0 sigma 0.64 / 0.69 % (own 1.25 %, met); Q sigma 1.93 / 1.57 % (own 4 %, met)
+       (CI's run of commit 32b6ed4, extracted core). Closed.
    * - FC-3
      - A level-shift follower's shift has a 4.6 mV sigma against 168 mV of overdrive; the nine followers
        give 1.1 to 1.5 % of f0.
      - high
      - A symmetric follower: two native 10/4 units a side, a 1:1 lvt mirror of four 8/2 units a side.
      - ``benches/dc_lsfol.sp`` (own block bench, ``tests/test_dc_lsfol.py``) and the same matching rows.
-       matching: 30 of 30 at ss_cold, f0 sigma 0.88 / 0.76 %, Q sigma 2.39 / 2.01 %, all met (CI's run of
-       commit e7f9652, extracted core). Closed.
+       matching: 30 of 30 at ss_cold, f0 sigma 0.64 / 0.69 %, Q sigma 1.93 / 1.57 %, all met (CI's run of
+       commit 32b6ed4, extracted core). Closed.
    * - FC-4
      - VCCS A's PMOS fold is nearly used up at the test level: 9.2 uA of 83 uA left at 140 mV peak, cut
        off at 196 mV; dc_vccs loaded x with half the real current.
      - high
      - Folds of 18 and 19 units of 10 uA in both ranges, a class-AB output stage; dc_vccs loads A as the
        circuit does at 2 MHz.
-     - Own row ``overload_ratio`` in ``signoff/blocks.toml`` (dc_vccs, VCCS A loaded as in the gic at 2 MHz, schematic): 1.816 at tt, 2.551 at ff_cold, 1.811 at ff_hot; 1.035 at ss_hot and 1.307 at ss_cold miss 1.5 (CI's run of commit bfaa988) and are listed with three attempts (``doc/design-notes.md``).
+     - Own row ``overload_ratio`` in ``signoff/blocks.toml`` (dc_vccs, VCCS A loaded as in the gic at 2 MHz, schematic): 1.816 at tt, 2.549 at ff_cold, 1.812 at ff_hot; 1.035 at ss_hot and 1.312 at ss_cold miss 1.5 (CI's run of commit 32b6ed4) and are listed with three attempts (``doc/design-notes.md``).
    * - FC-5
      - MOS capacitors biased below threshold: the servo's integrator was 0.88 pF instead of 4 pF, its loop
        had 37.6 to 39.6 degrees and no bench measured it; the pb line's pole sat near 200 kHz.
@@ -196,18 +196,18 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
      - MIM integrator started from a replica of the trim source; every MOS capacitor now sits in
        inversion (its gate 0.5 V or more from its channel), stated beside it.
      - Own row ``pm_servo`` from the stability bench (servo group, both ranges, tuned and at vctl 0.3 and
-       1.5 V). Met: 87.1 deg (ff_cold) or more (CI's run of commit e7f9652, extracted core). The startup bench prints ``settle_us``: vout within 2 mV of its final value 290 us after the supply ramp at tt, 312 us at ss_cold and 242 us at ff_hot, and ``vos_mv``, the output offset, -2.4, -1.5 and -4.4 mV (the same run, extracted core). The servo's start point was fixed to a copy of the trim source.
+       1.5 V). Met: 87.3 deg (ff_cold) or more (CI's run of commit 32b6ed4, extracted core). The startup bench prints ``settle_us``: vout within 2 mV of its final value 310 us after the supply ramp at tt, 333 us at ss_cold and 255 us at ff_hot, and ``vos_mv``, the output offset, -2.5, -1.8 and -4.5 mV (the same run, extracted core). The servo's start point was fixed to a copy of the trim source.
    * - FC-6
      - Q depends on n5's and n6's shunt capacitance once drawn: 4 Cp/C5 and 2 Cp/C5 in 1/Q.
      - medium
      - Placement at C5's top plate, C3 retrimmed from the extraction, n5 and n6 reported.
-     - ``signoff/gic.toml``: DRC, LVS, extraction and the planted fault pass. Extracted n5 107 fF and n6 424 fF to vss; C3 retrimmed from them. The whole filter's q rows read 3.67 to 4.25 on the extracted core (met). The core's own row gic_inv_q reads -0.0263 at ss_cold against its -0.022 bound and is listed (CI's run of commit e7f9652).
+     - ``signoff/gic.toml``: DRC, LVS, extraction and the planted fault pass. Extracted n5 107 fF and n6 423 fF to vss; C3 retrimmed from them. The whole filter's q rows read 3.67 to 4.24 on the extracted core (met). The core's own row gic_inv_q reads -0.0254 at ss_cold against its -0.022 bound and is listed (CI's run of commit 32b6ed4).
    * - FC-7
      - Supply rejection at f0 about 12 dB (tt, 2 MHz range), printed nowhere.
      - medium
      - Printed by the ac bench in both ranges as own rows ``psrr_1m`` and ``psrr_2m``.
-     - ``psrr_1m`` 13.4 (ff_hot) to 15.3 dB and ``psrr_2m`` 12.6 (ff_hot) to 13.8 dB, met (CI's run of
-       commit e7f9652, extracted core). The 2 MHz range first read 4.4 dB at ff_hot; a trace found the
+     - ``psrr_1m`` 11.7 (ff_hot) to 13.5 dB and ``psrr_2m`` 12.4 (ff_hot) to 13.2 dB, met (CI's run of
+       commit 32b6ed4, extracted core). The 2 MHz range first read 4.4 dB at ff_hot; a trace found the
        tuning line nt as the largest path, and nt now has a low-pass (``doc/design-notes.md``,
        ``doc/noise-budget.md``).
    * - FC-8
@@ -216,10 +216,9 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
      - -43 dBc at every corner on the schematic as the project's aim. The new impedance level first read
        -39.9 dBc at ff_cold: the MOS resistors near the edge of triode (``doc/design-notes.md``). R3, R4 and
        R6 are now four stages each.
-     - ``im3`` at every corner. -55.7 at tt, -42.7 at ss_cold, -40.25 at ss_hot, -47.7 at ff_cold, -65.8 dBc
-       at ff_hot (CI's run of commit e7f9652, extracted core): the locked -40 dBc is met, by 0.25 dB at
-       ss_hot, where VCCS A's pull-up runs out of room (see FC-4); the -43 dBc aim is missed at ss_cold and
-       ss_hot. The bias core's change first cost 1.7 dB there; Rb now sets Iref for it
+     - ``im3`` at every corner. -56.4 at tt, -43.4 at ss_cold, -40.24 at ss_hot, -47.5 at ff_cold, -66.4 dBc
+       at ff_hot (CI's run of commit 32b6ed4, extracted core): the locked -40 dBc is met, by 0.24 dB at
+       ss_hot, where VCCS A's pull-up runs out of room (see FC-4); the -43 dBc aim is missed at ss_hot. The bias core's change first cost 1.7 dB there; Rb now sets Iref for it
        (``doc/design-notes.md``).
 
 Review of the plan for the new current followers
@@ -243,8 +242,8 @@ had only the specification and the plan. Findings and where they stand:
      - high
      - Pull-down of four 100/0.35 um lvt devices (0.505 V at 90 uA, ss, -20 C); its gate follows the buffer's
        input through 2.2 pF, so the battery sets only its DC.
-     - ``gate_room`` of the headroom table at every locked extreme corner and the crossings. 106.7 mV at
-       ss_cold, 122.3 mV at ss_cold_lowr and 127.9 mV at ss_hot (CI's run of commit e7f9652): missed, listed
+     - ``gate_room`` of the headroom table at every locked extreme corner and the crossings. 108.5 mV at
+       ss_cold, 126.3 mV at ss_cold_lowr and 128.1 mV at ss_hot (CI's run of commit 32b6ed4): missed, listed
        with three attempts (``doc/headroom.md``, ``doc/design-notes.md``; the table runs on the schematic,
        whose swings are larger than the extracted filter's).
    * - PR-2
@@ -254,7 +253,7 @@ had only the specification and the plan. Findings and where they stand:
      - Degeneration drop 0.18 V, lvt units, dn's reference r made of the same resistor and line so that it
        tracks the drops.
      - ``sat_margin`` of the headroom table. Missed at every corner of the table (schematic, CI's run of
-       commit e7f9652): VCCS A's pull-up and its cascode amplifier pair; listed with the attempts on each, and
+       commit 32b6ed4): VCCS A's pull-up and its cascode amplifier pair; listed with the attempts on each, and
        the table's caveat (``doc/headroom.md``). The bias cell meets its own row, bias_sat_margin.
    * - PR-3
      - The paper budget's noise factors are textbook ones; the kit's models give more thermal and flicker
@@ -267,14 +266,14 @@ had only the specification and the plan. Findings and where they stand:
        the fold's headroom are set there, not at tt.
      - medium
      - Headroom checked at ss_cold_lowr; noise at every corner.
-     - ``sat_margin`` at ss_cold_lowr, noise rows. ``sat_margin`` -54.6 mV at ss_cold_lowr (A's cascode
-       amplifier pair xmpa; CI's run of commit e7f9652), listed; noise met.
+     - ``sat_margin`` at ss_cold_lowr, noise rows. ``sat_margin`` -55.1 mV at ss_cold_lowr (A's cascode
+       amplifier pair xmpa; CI's run of commit 32b6ed4), listed; noise met.
    * - PR-5
      - VCCS B carries 1.118 v(p)/X (``|1 + j/2|`` at a = 2), more than A's v(p)/X: its buffer must be sized for
        it, not for A's current.
      - medium
      - B's buffer is the same class-AB cell with its drains on the rails.
-     - ``im3`` at every corner; B's devices in the headroom table (``margin_vccs_b_mv``). ``im3`` met at every corner (see FC-8); ``margin_vccs_b_mv`` 14.0 mV (ss_cold_lowr) to 226.0 mV, under 50 mV at five corners of the table (CI's run of commit e7f9652), listed under ``sat_margin``.
+     - ``im3`` at every corner; B's devices in the headroom table (``margin_vccs_b_mv``). ``im3`` met at every corner (see FC-8); ``margin_vccs_b_mv`` 11.8 mV (ss_cold_lowr) to 243.6 mV, under 50 mV at five corners of the table (CI's run of commit 32b6ed4), listed under ``sat_margin``.
    * - PR-6
      - Smaller items: the pull-down's gate capacitance hangs on n6 through the coupling capacitor; the
        battery current must charge it; the 40.5 pF array's area; the f0 sigma budget of 1.3 % leaves little
@@ -282,7 +281,7 @@ had only the specification and the plan. Findings and where they stand:
      - low
      - Coupling capacitor sized against the gate; battery 10 uA; C5 as stacked m3_1/m3_2 pairs (half the
        area); followers matched (FC-3).
-     - ``pm_vccs_a`` (stability), the sigma rows of the matching run. ``pm_vccs_a`` 52.4 deg (ff_hot) or more (CI's run of commit e7f9652, extracted core); f0 sigma, see FC-2.
+     - ``pm_vccs_a`` (stability), the sigma rows of the matching run. ``pm_vccs_a`` 51.4 deg (ff_hot) or more (CI's run of commit 32b6ed4, extracted core); f0 sigma, see FC-2.
 
 Corners beyond the locked ones
 ------------------------------

@@ -11,7 +11,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_cold_lowr", "ff_hot_lowv", "ff_cold_highr")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_cold_lowr", "ff_hot_lowv", "ff_cold_highr", "ff_hot_highr")
 
 
 def rows(config):

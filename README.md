@@ -66,74 +66,78 @@ of every unit off.
 ## Results
 
 The table holds every row of `signoff/kalma_gyrator.toml` (the locked rows, then the project's own),
-`signoff/blocks.toml`, `signoff/headroom.toml` and `signoff/gic.toml`, at every corner that runs it. The
-figures come from one run of `make test` (`.ci/run` on a clean clone) on commit bfaa988, which runs
-`signoff run` whole on each configuration; it took 83 minutes on 8 cores, and both planted faults of the
-whole filter's configuration and the layout fault of the core's were caught. In that run the stability
-bench ran out of a run's 30 minutes at ff_cold, so its five rows were not judged there; their figures come
-from `signoff sim signoff/kalma_gyrator.toml stability` at the five corners on the same cells (extracted
-core), run after it. The bench now has 45 minutes a run (commit 46767ee, whose whole run is still to come).
+`signoff/blocks.toml`, `signoff/headroom.toml`, `signoff/gic.toml` and `signoff/crossings.toml`, at every
+corner that runs it. The figures come from one run of `make test` (`.ci/run` on a clean clone) on commit
+32b6ed4, which runs `signoff run` whole on each configuration; it took 41 minutes on 8 cores, the whole
+filter's configuration signed off (SIGNOFF PASS), and both planted faults of the whole filter's
+configuration and the layout fault of the core's were caught.
 
 - Netlist "extracted core": the gic core as drawn and C-extracted (`layout/gic.tcl`), with the cells
   around it (bias, Rq and its followers, the top cell) on the schematic. signoff prints these as
   "schematic", since not every cell is drawn. The block benches (dc_vccs, dc_mosres, dc_bias) and the
   headroom table run on the schematic, which has no wiring.
 - tt is 1.8 V, 27 C; ss_cold and ss_hot are 1.62 V at -20 and 85 C; ff_cold and ff_hot 1.98 V. The
-  headroom table adds three crossings (`doc/headroom.md`).
+  headroom table adds three crossings (`doc/headroom.md`). `signoff/crossings.toml` runs the tuning and q
+  rows at ff, 1.98 V with high resistors and capacitors, at -20 C (ff_cold_highr, as the headroom table's)
+  and 85 C (ff_hot_highr); its rows follow the locked rows of the same names.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_lowr | ff_hot_lowv | ff_cold_highr | ss_cold, mean of 30 samples | ss_cold, sigma of 30 samples | Netlist | Status |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tune_vc_1m | 0.3 to 1.5 V | 0.8762 | 1.031 | 1.323 | 0.6258 | 0.6888 |  |  |  |  |  | extracted core | met |
-| tune_f0_1m | -1 to 1 % | -0.06797 | -0.02524 | 0.01579 | -0.2496 | -0.1522 |  |  |  |  |  | extracted core | met |
-| tune_vc_2m | 0.3 to 1.5 V | 0.9201 | 1.097 | 1.455 | 0.6352 | 0.7146 |  |  |  |  |  | extracted core | met |
-| tune_f0_2m | -1 to 1 % | 0.05517 | 0.05974 | 0.08184 | 0.0285 | 0.07871 |  |  |  |  |  | extracted core | met |
-| q_1m | 3.6 to 4.4 | 4.046 | 4.161 | 4.055 | 4.084 | 3.904 |  |  |  |  |  | extracted core | met |
-| q_2m | 3.6 to 4.4 | 3.955 | 4.248 | 4.143 | 3.71 | 3.669 |  |  |  |  |  | extracted core | met |
-| q8_2m | 7.2 to 8.8 | 8.02 | 9.187 | 8.652 | 7.182 | 7 |  |  |  |  |  | extracted core | missed at ss_cold, ff_cold, ff_hot (stretch) |
-| centre_gain_2m | -1 to 1 dB | 0.1574 | 0.6698 | 0.4132 | -0.2621 | -0.3937 |  |  |  |  |  | extracted core | met |
-| noise_1m | ≤ 150 uV | 67.9 | 57.35 | 69.97 | 69.4 | 82.57 |  |  |  |  |  | extracted core | met |
-| noise_2m | ≤ 150 uV | 77.52 | 66.02 | 81.63 | 76.91 | 92.87 |  |  |  |  |  | extracted core | met |
-| im3 | ≤ -40 dBc | -55.75 | -42.74 | -40.25 | -47.69 | -65.76 |  |  |  |  |  | extracted core | met |
-| matching | ≥ 0.9333 |  |  |  |  |  |  |  |  | 1 |  | extracted core | met |
-| pm_vccs_a | ≥ 45 deg | 54.01 | 56.02 | 56.02 | 53.14 | 52.36 |  |  |  |  |  | extracted core | met |
-| pm_vccs_b | ≥ 45 deg | 58.84 | 61.29 | 60.89 | 57.03 | 55.88 |  |  |  |  |  | extracted core | met |
-| pm_follower | ≥ 45 deg | 88.59 | 86.72 | 89.43 | 86.51 | 90.11 |  |  |  |  |  | extracted core | met |
-| no_oscillation | ≥ 20 dB | 67.06 | 58.48 | 72.78 | 66.01 | 78.17 |  |  |  |  |  | extracted core | met |
-| startup | ≥ 1 uA | 5.051 | 3.684 | 4.894 | 5.442 | 7.307 |  |  |  |  |  | extracted core | met |
-| supply_current | ≤ 1.5 mA | 1.212 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| function_tt | ≥ 18 dB | 20.63 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| model_f0 | -2 to 2 % | 0.4388 | 0.4244 | 0.2464 | 0.5902 | 0.4295 |  |  |  |  |  | extracted core | met |
-| pm_lsfol | ≥ 45 deg | 60 | 62.35 | 62.43 | 59.64 | 57.53 |  |  |  |  |  | extracted core | met |
-| psrr_1m | ≥ 8 dB | 14.91 | 15.26 | 13.8 | 15.09 | 13.4 |  |  |  |  |  | extracted core | met |
-| psrr_2m | ≥ 5 dB | 13.5 | 13.76 | 13.06 | 13.02 | 12.65 |  |  |  |  |  | extracted core | met |
-| pm_servo | ≥ 45 deg | 89.06 | 93.46 | 111.6 | 87.14 | 87.75 |  |  |  |  |  | extracted core | met |
-| f0_sigma_1m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  | 0.8804 | extracted core | met |
-| f0_sigma_2m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  | 0.7616 | extracted core | met |
-| q_sigma_1m | ≤ 4 % |  |  |  |  |  |  |  |  |  | 2.393 | extracted core | met |
-| q_sigma_2m | ≤ 4 % |  |  |  |  |  |  |  |  |  | 2.013 | extracted core | met |
-| im2 | ≤ -30 dBc | -36.63 | -35.85 | -41.09 | -35.32 | -38.69 |  |  |  |  |  | extracted core | met |
-| hd2_unit | ≤ -50 dBc | -67.5 | -66.93 | -72.92 | -63.27 | -68.16 |  |  |  |  |  | schematic | met |
-| overload_ratio | ≥ 1.5 x | 1.816 | 1.307 | 1.035 | 2.551 | 1.811 |  |  |  |  |  | schematic | missed at ss_cold, ss_hot |
-| sat_margin | ≥ 50 mV |  | -8.622 | -83.34 | -5.007 | 12.26 | -54.62 | -124.2 | -90.81 |  |  | schematic | missed at ss_cold, ss_cold_lowr, ff_hot_lowv, ff_cold_highr, ff_hot, ss_hot, ff_cold |
-| gate_room | ≥ 150 mV |  | 106.7 | 127.9 | 441.3 | 443.2 | 122.3 | 314 | 334.7 |  |  | schematic | missed at ss_cold, ss_cold_lowr, ss_hot |
-| triode_mosres | ≥ 0 mV |  | 114.8 | 268 | 61.53 | 166 | 122.9 | 173.8 | 83.77 |  |  | schematic | met |
-| triode_switch | ≥ 0 mV |  | 125.9 | 207.5 | 540.7 | 570.3 | 131.7 | 238.3 | 276.3 |  |  | schematic | met |
-| bias_sat_margin | ≥ 50 mV |  | 127.1 | 180.1 | 286.7 | 127.6 | 98.5 | 178.7 | 287.9 |  |  | schematic | met |
-| gic_inv_q | -0.022 to 0.027 | -0.01591 | -0.02625 |  |  | -0.003671 |  |  |  |  |  | extracted core | missed at ss_cold |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_lowr | ff_hot_lowv | ff_cold_highr | ff_hot_highr | ss_cold, mean of 30 samples | ss_cold, sigma of 30 samples | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tune_vc_1m | 0.3 to 1.5 V | 0.8731 | 1.036 | 1.328 | 0.6112 | 0.6758 |  |  |  |  |  |  | extracted core | met |
+| tune_f0_1m | -1 to 1 % | -0.0007336 | -0.0457 | 0.05641 | -0.0436 | 0.01672 |  |  |  |  |  |  | extracted core | met |
+| tune_vc_2m | 0.3 to 1.5 V | 0.9176 | 1.094 | 1.448 | 0.6336 | 0.7117 |  |  |  |  |  |  | extracted core | met |
+| tune_f0_2m | -1 to 1 % | 0.06225 | 0.06586 | 0.08427 | 0.03651 | 0.08413 |  |  |  |  |  |  | extracted core | met |
+| q_1m | 3.6 to 4.4 | 4.092 | 4.176 | 4.12 | 3.945 | 3.8 |  |  |  |  |  |  | extracted core | met |
+| q_2m | 3.6 to 4.4 | 3.948 | 4.243 | 4.146 | 3.702 | 3.668 |  |  |  |  |  |  | extracted core | met |
+| q8_2m | 7.2 to 8.8 | 7.975 | 9.14 | 8.645 | 7.139 | 6.981 |  |  |  |  |  |  | extracted core | missed at ss_cold, ff_cold, ff_hot (stretch) |
+| centre_gain_2m | -1 to 1 dB | 0.1264 | 0.6419 | 0.401 | -0.2962 | -0.4154 |  |  |  |  |  |  | extracted core | met |
+| noise_1m | ≤ 150 uV | 81.09 | 66.77 | 79.84 | 87.54 | 103 |  |  |  |  |  |  | extracted core | met |
+| noise_2m | ≤ 150 uV | 77.62 | 66.09 | 81.68 | 76.96 | 92.96 |  |  |  |  |  |  | extracted core | met |
+| im3 | ≤ -40 dBc | -56.39 | -43.41 | -40.24 | -47.52 | -66.4 |  |  |  |  |  |  | extracted core | met |
+| matching | ≥ 0.9333 |  |  |  |  |  |  |  |  |  | 1 |  | extracted core | met |
+| pm_vccs_a | ≥ 45 deg | 54.24 | 56.47 | 56.59 | 51.91 | 51.38 |  |  |  |  |  |  | extracted core | met |
+| pm_vccs_b | ≥ 45 deg | 59.11 | 61.46 | 61.11 | 56.8 | 55.51 |  |  |  |  |  |  | extracted core | met |
+| pm_follower | ≥ 45 deg | 89.31 | 88.86 | 89.64 | 88.94 | 90.05 |  |  |  |  |  |  | extracted core | met |
+| no_oscillation | ≥ 20 dB | 67.85 | 58.82 | 73.56 | 66.86 | 75.44 |  |  |  |  |  |  | extracted core | met |
+| startup | ≥ 1 uA | 5.051 | 3.684 | 4.894 | 5.442 | 7.307 |  |  |  |  |  |  | extracted core | met |
+| supply_current | ≤ 1.5 mA | 1.217 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| function_tt | ≥ 18 dB | 20.58 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| model_f0 | -2 to 2 % | 0.4328 | 0.423 | 0.2419 | 0.5901 | 0.4259 |  |  |  |  |  |  | extracted core | met |
+| pm_lsfol | ≥ 45 deg | 60 | 62.35 | 62.44 | 59.64 | 57.53 |  |  |  |  |  |  | extracted core | met |
+| psrr_1m | ≥ 8 dB | 13.01 | 13.5 | 12.42 | 13.08 | 11.73 |  |  |  |  |  |  | extracted core | met |
+| psrr_2m | ≥ 5 dB | 13.18 | 13.24 | 12.69 | 12.66 | 12.43 |  |  |  |  |  |  | extracted core | met |
+| pm_servo | ≥ 45 deg | 89.18 | 96.14 | 110.8 | 87.25 | 87.82 |  |  |  |  |  |  | extracted core | met |
+| f0_sigma_1m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  |  | 0.6376 | extracted core | met |
+| f0_sigma_2m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  |  | 0.6869 | extracted core | met |
+| q_sigma_1m | ≤ 4 % |  |  |  |  |  |  |  |  |  |  | 1.929 | extracted core | met |
+| q_sigma_2m | ≤ 4 % |  |  |  |  |  |  |  |  |  |  | 1.569 | extracted core | met |
+| im2 | ≤ -30 dBc | -36.66 | -35.86 | -41.08 | -35.35 | -38.72 |  |  |  |  |  |  | extracted core | met |
+| hd2_unit | ≤ -50 dBc | -67.5 | -66.93 | -72.92 | -63.27 | -68.16 |  |  |  |  |  |  | schematic | met |
+| overload_ratio | ≥ 1.5 x | 1.816 | 1.312 | 1.035 | 2.549 | 1.812 |  |  |  |  |  |  | schematic | missed at ss_cold, ss_hot |
+| sat_margin | ≥ 50 mV |  | -8.849 | -84.22 | 1.801 | 12.25 | -55.1 | -128.2 | -90.16 |  |  |  | schematic | missed at ss_cold, ss_cold_lowr, ff_hot_lowv, ff_cold_highr, ff_hot, ss_hot, ff_cold |
+| gate_room | ≥ 150 mV |  | 108.5 | 128.1 | 442.2 | 443.8 | 126.3 | 312.2 | 335.4 |  |  |  | schematic | missed at ss_cold, ss_cold_lowr, ss_hot |
+| triode_mosres | ≥ 0 mV |  | 114.4 | 266.7 | 61.33 | 165.3 | 121.7 | 171.5 | 83.52 |  |  |  | schematic | met |
+| triode_switch | ≥ 0 mV |  | 385.1 | 665.6 | 675.2 | 885.1 | 412.1 | 734.8 | 632.3 |  |  |  | schematic | met |
+| bias_sat_margin | ≥ 50 mV |  | 127.1 | 180.1 | 286.7 | 127.6 | 98.5 | 178.7 | 287.9 |  |  |  | schematic | met |
+| gic_inv_q | -0.022 to 0.027 | -0.01494 | -0.02544 |  |  | -0.002907 |  |  |  |  |  |  | extracted core | missed at ss_cold |
+| tune_vc_1m | 0.3 to 1.5 V |  |  |  |  |  |  |  | 0.9434 | 1.22 |  |  | extracted core | met |
+| tune_f0_1m | -1 to 1 % |  |  |  |  |  |  |  | -0.06577 | -0.05247 |  |  | extracted core | met |
+| tune_vc_2m | 0.3 to 1.5 V |  |  |  |  |  |  |  | 0.997 | 1.325 |  |  | extracted core | met |
+| tune_f0_2m | -1 to 1 % |  |  |  |  |  |  |  | -0.02301 | -0.0299 |  |  | extracted core | met |
+| q_1m | 3.6 to 4.4 |  |  |  |  |  |  |  | 4.748 | 4.683 |  |  | extracted core | missed at ff_hot_highr, ff_cold_highr |
+| q_2m | 3.6 to 4.4 |  |  |  |  |  |  |  | 4.654 | 4.696 |  |  | extracted core | missed at ff_hot_highr, ff_cold_highr |
 
-The table is written by `doc/results_table.py` from that run's `spec/values.csv` files and the stability
-run's; overload_ratio comes from the dc_vccs block bench and hd2_unit from the dc_mosres block bench, both
+The table is written by `doc/results_table.py` from that run's `spec/values.csv` files; overload_ratio comes from the dc_vccs block bench and hd2_unit from the dc_mosres block bench, both
 on the schematic.
 
 Rows the table shows as missed stand in `signoff/pending` with their best figures and attempts. IM3 at
-ss_hot meets the locked -40 dBc by 0.25 dB on the extracted core, and at ss_cold reads -42.7 dBc, short of
-the -43 dBc that the project aims for; VCCS A's output stage sets it (overload_ratio,
+ss_hot meets the locked -40 dBc by 0.24 dB on the extracted core, and at ss_cold reads -43.4 dBc; VCCS A's output stage sets it (overload_ratio,
 `doc/design-notes.md`), and the bias cell's Rb sets Iref for it.
 
-At tt the filter draws 1.21 mA (vctl 1.5 V, the most over the control range), tunes to 1 MHz at
-vctl = 0.876 V and to 2 MHz at 0.920 V, and passes its centre at +0.16 dB (CI's run of commit bfaa988). The offset
-servo brings vout to -2.4 mV from vcm and within 2 mV of that 290 us after a 10 us supply ramp. Over the
-corners the offset runs from -4.7 to -1.5 mV and the settling from 215 to 327 us (startup bench, extracted
+At tt the filter draws 1.22 mA (vctl 1.5 V, the most over the control range), tunes to 1 MHz at
+vctl = 0.873 V and to 2 MHz at 0.918 V, and passes its centre at +0.13 dB (CI's run of commit 32b6ed4). The offset
+servo brings vout to -2.5 mV from vcm and within 2 mV of that 310 us after a 10 us supply ramp. Over the
+corners the offset runs from -4.7 to -1.8 mV and the settling from 230 to 350 us (startup bench, extracted
 core, the same run; vos_mv and settle_us, which no row bounds). The largest noise
 sources are VCCS A's fold units and both VCCS input pairs (`doc/noise-budget.md`).
 
@@ -168,13 +172,13 @@ tracks over it, metal3 spines between channels and as port stubs, metal4 and met
 `signoff run signoff/gic.toml` checks the core and its leaf cells: DRC (Magic's full rules and the kit's
 KLayout deck on one thread), LVS against `cells/gic.spice` with its cells, C-only extraction, the block
 row gic_inv_q and a planted layout fault (`tests/faults/fault_crossed_unit.patch`, one resistor unit with
-its terminals crossed, which LVS must refuse). The core is 4.45 x 0.35 mm (1.556 mm² with its gaps), most
+its terminals crossed, which LVS must refuse). The core is 4.44 x 0.35 mm (1.554 mm² with its gaps), most
 of its length the 28-unit resistor row (1.77 mm) and the 13 followers right of it. Extracted to vss: n5
-107 fF (4 Cp/C5 = 0.011 of 1/Q), n6 424 fF (2 Cp/C5 = 0.021), p 145 fF, n3 188 fF, n4 157 fF; the wiring
+107 fF (4 Cp/C5 = 0.011 of 1/Q), n6 423 fF (2 Cp/C5 = 0.021), p 145 fF, n3 188 fF, n4 157 fF; the wiring
 also adds 1.9 pF from n5 to n6, 4.7 % of C5, which the tuning absorbs. C3 is trimmed for the extracted
 core (`doc/design-notes.md`). The core's own 1/Q at its resonance with a 40.5 pF MIM (block bench
-`benches/gic_f0.sp`, vctl 0.965 V, 2 MHz range, extracted) reads -0.0149 at tt, -0.0248 at ss_cold and
--0.0032 at ff_hot; the row's -0.022 bound at ss_cold is missed and listed, since the trim serves the
+`benches/gic_f0.sp`, vctl 0.965 V, 2 MHz range, extracted) reads -0.0149 at tt, -0.0254 at ss_cold and
+-0.0029 at ff_hot (CI's run of commit 32b6ed4); the row's -0.022 bound at ss_cold is missed and listed, since the trim serves the
 whole filter's q rows.
 
 The whole filter's rows in `signoff/kalma_gyrator.toml` run on this extraction: the configuration names
@@ -209,10 +213,10 @@ row model_f0 against the transistor filter at vctl 0.9 V, and prints the sweep o
 vctl 0.3 and 1.5 V too; in `make test` the bench takes, at those two points, the follower of least margin
 in each range's tuned state, because all of them take about 40 minutes a corner on the extracted core.
 
-`make test` runs the unit tests and, beside them, the four configurations (the whole filter with eight
-jobs, VCCS A's block bench with two, the core and the headroom table with one each). CI's last whole run
-(`make test` on commit bfaa988) took 83 minutes on 8 cores, over the 30 minutes that CI aims for; the
-extracted core (1,640 devices, one a finger, and 5,200 capacitors) takes two to three times the
+`make test` runs the unit tests and, beside them, the five configurations (the whole filter with eight
+jobs, VCCS A's block bench with two, the core, the headroom table and the crossings with one each). CI's last whole run
+(`make test` on commit 32b6ed4) took 41 minutes on 8 cores, over the 30 minutes that CI aims for; the
+extracted core (1,640 devices, one a finger, and 5,100 capacitors) takes two to three times the
 schematic's time in every bench. `signoff/pending` lists it (ci_time) with what was tried.
 
 Planted faults, each a patch that signoff applies to a copy of the project (`tests/faults/`, whose first
@@ -221,7 +225,7 @@ resistor unit's Tsividis pairs with both gates on one terminal, drawn so too) mu
 resistor unit's second harmonic driven balanced (-18.6 to -12.1 dBc over the corners against -72.9 to
 -63.3 dBc), and fault_r2_one_unit (R2 built of one unit) must fail q_2m (2.79 at tt, 2.68 and 2.67 at the
 fast corners, out of the tuning range at ss_cold and ss_hot); in `signoff/gic.toml`, layout_crossed_unit
-must fail LVS. All three were caught in CI's run of commit bfaa988.
+must fail LVS. All three were caught in CI's run of commit 32b6ed4.
 
 `.ci/run` installs what it needs and runs `make test`. The last line of each `signoff run` is its
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in

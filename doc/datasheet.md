@@ -76,58 +76,61 @@ Every figure below is taken at these conditions unless its line says otherwise.
 ## Figures
 
 Every figure with its min, typical (tt) and max over the corners, its limit and its source, written by
-`doc/datasheet_table.py` from three runs on the same cells: CI's run of `make test` on commit bfaa988
+`doc/datasheet_table.py` from two runs on the same cells: CI's run of `make test` on commit 32b6ed4
 (`signoff run` of the whole filter's configuration, with the gic core drawn and C-extracted, and of
-`signoff/blocks.toml`), `signoff sim signoff/kalma_gyrator.toml stability` at the five corners (that CI
-run's stability bench ran out of its 30 minutes at ff_cold), and `signoff sim signoff/kalma_gyrator.toml
-tuning` at the five corners, as `make plots` runs it. A figure printed once a range at a corner counts both
-prints ("/" at typ). Limits marked "own" are the project's rows, which the specification does not set.
+`signoff/blocks.toml`) and `signoff sim signoff/kalma_gyrator.toml tuning` at the five corners, as `make
+plots` runs it. A figure printed once a range at a corner counts both prints ("/" at typ). Limits marked "own" are the project's rows, which the specification does not set.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| Control voltage for f0 = 1.000 MHz | 1 MHz range, Q 4; 5 corners | 0.6258 | 0.8762 | 1.323 | V | 0.3 to 1.5 | extracted core | CI's run of commit bfaa988 |
-| Control voltage for f0 = 2.000 MHz | 2 MHz range, Q 4; 5 corners | 0.6352 | 0.9201 | 1.455 | V | 0.3 to 1.5 | extracted core | CI's run of commit bfaa988 |
-| f0 error at that control voltage | 1 MHz range; 5 corners | -0.2496 | -0.06797 | 0.01579 | % | -1 to 1 | extracted core | CI's run of commit bfaa988 |
-| f0 error at that control voltage | 2 MHz range; 5 corners | 0.0285 | 0.05517 | 0.08184 | % | -1 to 1 | extracted core | CI's run of commit bfaa988 |
-| Tuning slope at the tuned point | 1 MHz range; 5 corners | 0.4576 | 0.8796 | 1.21 | MHz/V |  | extracted core | signoff sim tuning (as make plots), cells of commit bfaa988 |
-| Tuning slope at the tuned point | 2 MHz range; 5 corners | 0.754 | 1.575 | 2.364 | MHz/V |  | extracted core | signoff sim tuning (as make plots), cells of commit bfaa988 |
-| Pole Q | 1 MHz range, tuned; 5 corners | 3.904 | 4.046 | 4.161 |  | 3.6 to 4.4 | extracted core | CI's run of commit bfaa988 |
-| Pole Q | 2 MHz range, tuned; 5 corners | 3.669 | 3.955 | 4.248 |  | 3.6 to 4.4 | extracted core | CI's run of commit bfaa988 |
-| Pole Q, Q 8 mode (stretch) | 2 MHz range, qsel = 1, tuned; 5 corners | 7 | 8.02 | 9.187 |  | 7.2 to 8.8 | extracted core | CI's run of commit bfaa988 |
-| Gain at f0 | 2 MHz range, tuned; 5 corners | -0.3937 | 0.1574 | 0.6698 | dB | -1 to 1 | extracted core | CI's run of commit bfaa988 |
-| Selectivity, gain at f0 over gain at 3 f0 | 2 MHz range, from power-up, two tones; tt | 20.63 | 20.63 | 20.63 | dB | >= 18 (tt) | extracted core | CI's run of commit bfaa988 |
-| Input-referred noise over the -3 dB band | 1 MHz range, tuned; 5 corners | 57.35 | 67.9 | 82.57 | uVrms | <= 150 | extracted core | CI's run of commit bfaa988 |
-| Input-referred noise over the -3 dB band | 2 MHz range, tuned; 5 corners | 66.02 | 77.52 | 92.87 | uVrms | <= 150 | extracted core | CI's run of commit bfaa988 |
-| IM3, two 70 mV-peak tones at 1.95 and 2.05 MHz | 2 MHz range, tuned; 5 corners | -65.76 | -55.75 | -40.25 | dBc | <= -40 | extracted core | CI's run of commit bfaa988 |
-| Second-order products, same two tones | 2 MHz range, tuned; 5 corners | -41.09 | -36.63 | -35.32 | dBc | own row | extracted core | CI's run of commit bfaa988 |
-| Supply rejection at f0 (gain from vin over gain from vdd) | 1 MHz range, tuned; 5 corners | 13.4 | 14.91 | 15.26 | dB | >= 8 (own) | extracted core | CI's run of commit bfaa988 |
-| Supply rejection at f0 (gain from vin over gain from vdd) | 2 MHz range, tuned; 5 corners | 12.65 | 13.5 | 13.76 | dB | >= 5 (own) | extracted core | CI's run of commit bfaa988 |
-| Supply current, largest over vctl 0.3, 0.9, 1.5 V | both ranges; 5 corners | 0.8822 | 1.212 | 1.748 | mA | <= 1.5 (tt) | extracted core | CI's run of commit bfaa988 |
-| Supply current, largest over vctl | 1 MHz range; 5 corners | 0.8192 | 1.123 | 1.616 | mA |  | extracted core | CI's run of commit bfaa988 |
-| Supply current, largest over vctl | 2 MHz range; 5 corners | 0.8822 | 1.212 | 1.748 | mA |  | extracted core | CI's run of commit bfaa988 |
-| Bias core current after 1 us and 100 us supply ramps | lesser of the two; 5 corners | 3.684 | 5.051 | 7.307 | uA | >= 1 | extracted core | CI's run of commit bfaa988 |
-| Output offset, vout - vcm | 1 MHz range, vctl 0.9 V, after power-up; 5 corners | -4.667 | -2.36 | -1.47 | mV |  | extracted core | CI's run of commit bfaa988 |
-| Settling to within 2 mV of the final output after a 10 us supply ramp | 1 MHz range, vctl 0.9 V; 5 corners | 215 | 289.8 | 327.4 | us |  | extracted core | CI's run of commit bfaa988 |
-| Decay of the resonator's ringing after a step | vctl 0.3 and 1.5 V, both ranges, Q 4 and Q 8; 5 corners | 58.48 | 67.06 | 78.17 | dB | >= 20 | extracted core | CI's run of commit bfaa988 |
-| Phase margin, VCCS A's follower loop | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 52.36 | 54.01 | 56.02 | deg | >= 45 | extracted core | signoff sim stability, five corners, cells of commit bfaa988 |
-| Phase margin, VCCS B's follower loop | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 55.88 | 58.84 | 61.29 | deg | >= 45 | extracted core | signoff sim stability, five corners, cells of commit bfaa988 |
-| Phase margin, regulated-cascode current followers | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 86.51 | 88.59 | 90.11 | deg | >= 45 | extracted core | signoff sim stability, five corners, cells of commit bfaa988 |
-| Phase margin, level-shift followers | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 57.53 | 60 | 62.43 | deg | >= 45 (own) | extracted core | signoff sim stability, five corners, cells of commit bfaa988 |
-| Phase margin, offset servo | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 87.14 | 89.06 | 111.6 | deg | >= 45 (own) | extracted core | signoff sim stability, five corners, cells of commit bfaa988 |
-| Share of 30 mismatch samples within 3 % f0 and 10 % Q | ss_cold, control held; ss_cold, mean of 30 samples | 1 | 1 | 1 |  | >= 0.9333 | extracted core | CI's run of commit bfaa988 |
-| f0 deviation, sigma of 30 mismatch samples | ss_cold, 1 MHz range; ss_cold, sigma of 30 samples | 0.8804 | 0.8804 | 0.8804 | % | <= 1.25 (own) | extracted core | CI's run of commit bfaa988 |
-| f0 deviation, sigma of 30 mismatch samples | ss_cold, 2 MHz range; ss_cold, sigma of 30 samples | 0.7616 | 0.7616 | 0.7616 | % | <= 1.25 (own) | extracted core | CI's run of commit bfaa988 |
-| Q deviation, sigma of 30 mismatch samples | ss_cold, 1 MHz range; ss_cold, sigma of 30 samples | 2.393 | 2.393 | 2.393 | % | <= 4 (own) | extracted core | CI's run of commit bfaa988 |
-| Q deviation, sigma of 30 mismatch samples | ss_cold, 2 MHz range; ss_cold, sigma of 30 samples | 2.013 | 2.013 | 2.013 | % | <= 4 (own) | extracted core | CI's run of commit bfaa988 |
-| Model's f0 against the transistors' at one vctl | both ranges; 5 corners | -0.1822 | -0.0632 / 0.4388 | 0.5902 | % | -2 to 2 | model against extracted core | CI's run of commit bfaa988 |
-| VCCS A's overload ratio (1 % THD in z over the IM3 test's peak) | loaded as in the gic at 2 MHz; 5 corners | 1.035 | 1.816 | 2.551 | x | >= 1.5 (own) | schematic (block bench) | CI's run of commit bfaa988 |
-| Resistor unit's second harmonic, driven balanced | 140 mV peak across one unit, 2 MHz, tuned to X; 5 corners | -72.92 | -67.5 | -63.27 | dBc | <= -50 (own) | schematic (block bench) | CI's run of commit bfaa988 |
+| Control voltage for f0 = 1.000 MHz | 1 MHz range, Q 4; 5 corners | 0.6112 | 0.8731 | 1.328 | V | 0.3 to 1.5 | extracted core | CI's run of commit 32b6ed4 |
+| Control voltage for f0 = 2.000 MHz | 2 MHz range, Q 4; 5 corners | 0.6336 | 0.9176 | 1.448 | V | 0.3 to 1.5 | extracted core | CI's run of commit 32b6ed4 |
+| f0 error at that control voltage | 1 MHz range; 5 corners | -0.0457 | -0.0007336 | 0.05641 | % | -1 to 1 | extracted core | CI's run of commit 32b6ed4 |
+| f0 error at that control voltage | 2 MHz range; 5 corners | 0.03651 | 0.06225 | 0.08427 | % | -1 to 1 | extracted core | CI's run of commit 32b6ed4 |
+| Tuning slope at the tuned point | 1 MHz range; 5 corners | 0.4561 | 0.8854 | 1.195 | MHz/V |  | extracted core | signoff sim tuning (as make plots), cells of commit 32b6ed4 |
+| Tuning slope at the tuned point | 2 MHz range; 5 corners | 0.7585 | 1.581 | 2.362 | MHz/V |  | extracted core | signoff sim tuning (as make plots), cells of commit 32b6ed4 |
+| Pole Q | 1 MHz range, tuned; 5 corners | 3.8 | 4.092 | 4.176 |  | 3.6 to 4.4 | extracted core | CI's run of commit 32b6ed4 |
+| Pole Q | 2 MHz range, tuned; 5 corners | 3.668 | 3.948 | 4.243 |  | 3.6 to 4.4 | extracted core | CI's run of commit 32b6ed4 |
+| Pole Q, Q 8 mode (stretch) | 2 MHz range, qsel = 1, tuned; 5 corners | 6.981 | 7.975 | 9.14 |  | 7.2 to 8.8 | extracted core | CI's run of commit 32b6ed4 |
+| Gain at f0 | 2 MHz range, tuned; 5 corners | -0.4154 | 0.1264 | 0.6419 | dB | -1 to 1 | extracted core | CI's run of commit 32b6ed4 |
+| Selectivity, gain at f0 over gain at 3 f0 | 2 MHz range, from power-up, two tones; tt | 20.58 | 20.58 | 20.58 | dB | >= 18 (tt) | extracted core | CI's run of commit 32b6ed4 |
+| Input-referred noise over the -3 dB band | 1 MHz range, tuned; 5 corners | 66.77 | 81.09 | 103 | uVrms | <= 150 | extracted core | CI's run of commit 32b6ed4 |
+| Input-referred noise over the -3 dB band | 2 MHz range, tuned; 5 corners | 66.09 | 77.62 | 92.96 | uVrms | <= 150 | extracted core | CI's run of commit 32b6ed4 |
+| IM3, two 70 mV-peak tones at 1.95 and 2.05 MHz | 2 MHz range, tuned; 5 corners | -66.4 | -56.39 | -40.24 | dBc | <= -40 | extracted core | CI's run of commit 32b6ed4 |
+| Second-order products, same two tones | 2 MHz range, tuned; 5 corners | -41.08 | -36.66 | -35.35 | dBc | own row | extracted core | CI's run of commit 32b6ed4 |
+| Supply rejection at f0 (gain from vin over gain from vdd) | 1 MHz range, tuned; 5 corners | 11.73 | 13.01 | 13.5 | dB | >= 8 (own) | extracted core | CI's run of commit 32b6ed4 |
+| Supply rejection at f0 (gain from vin over gain from vdd) | 2 MHz range, tuned; 5 corners | 12.43 | 13.18 | 13.24 | dB | >= 5 (own) | extracted core | CI's run of commit 32b6ed4 |
+| Supply current, largest over vctl 0.3, 0.9, 1.5 V | both ranges; 5 corners | 0.8876 | 1.217 | 1.752 | mA | <= 1.5 (tt) | extracted core | CI's run of commit 32b6ed4 |
+| Supply current, largest over vctl | 1 MHz range; 5 corners | 0.8876 | 1.217 | 1.752 | mA |  | extracted core | CI's run of commit 32b6ed4 |
+| Supply current, largest over vctl | 2 MHz range; 5 corners | 0.8827 | 1.212 | 1.749 | mA |  | extracted core | CI's run of commit 32b6ed4 |
+| Bias core current after 1 us and 100 us supply ramps | lesser of the two; 5 corners | 3.684 | 5.051 | 7.307 | uA | >= 1 | extracted core | CI's run of commit 32b6ed4 |
+| Output offset, vout - vcm | 1 MHz range, vctl 0.9 V, after power-up; 5 corners | -4.697 | -2.492 | -1.83 | mV |  | extracted core | CI's run of commit 32b6ed4 |
+| Settling to within 2 mV of the final output after a 10 us supply ramp | 1 MHz range, vctl 0.9 V; 5 corners | 229.7 | 309.7 | 350.1 | us |  | extracted core | CI's run of commit 32b6ed4 |
+| Decay of the resonator's ringing after a step | vctl 0.3 and 1.5 V, both ranges, Q 4 and Q 8; 5 corners | 58.82 | 67.85 | 75.44 | dB | >= 20 | extracted core | CI's run of commit 32b6ed4 |
+| Phase margin, VCCS A's follower loop | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 51.38 | 54.24 | 56.59 | deg | >= 45 | extracted core | CI's run of commit 32b6ed4 |
+| Phase margin, VCCS B's follower loop | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 55.51 | 59.11 | 61.46 | deg | >= 45 | extracted core | CI's run of commit 32b6ed4 |
+| Phase margin, regulated-cascode current followers | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 88.86 | 89.31 | 90.05 | deg | >= 45 | extracted core | CI's run of commit 32b6ed4 |
+| Phase margin, level-shift followers | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 57.53 | 60 | 62.44 | deg | >= 45 (own) | extracted core | CI's run of commit 32b6ed4 |
+| Phase margin, offset servo | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 87.25 | 89.18 | 110.8 | deg | >= 45 (own) | extracted core | CI's run of commit 32b6ed4 |
+| Share of 30 mismatch samples within 3 % f0 and 10 % Q | ss_cold, control held; ss_cold, mean of 30 samples | 1 | 1 | 1 |  | >= 0.9333 | extracted core | CI's run of commit 32b6ed4 |
+| f0 deviation, sigma of 30 mismatch samples | ss_cold, 1 MHz range; ss_cold, sigma of 30 samples | 0.6376 | 0.6376 | 0.6376 | % | <= 1.25 (own) | extracted core | CI's run of commit 32b6ed4 |
+| f0 deviation, sigma of 30 mismatch samples | ss_cold, 2 MHz range; ss_cold, sigma of 30 samples | 0.6869 | 0.6869 | 0.6869 | % | <= 1.25 (own) | extracted core | CI's run of commit 32b6ed4 |
+| Q deviation, sigma of 30 mismatch samples | ss_cold, 1 MHz range; ss_cold, sigma of 30 samples | 1.929 | 1.929 | 1.929 | % | <= 4 (own) | extracted core | CI's run of commit 32b6ed4 |
+| Q deviation, sigma of 30 mismatch samples | ss_cold, 2 MHz range; ss_cold, sigma of 30 samples | 1.569 | 1.569 | 1.569 | % | <= 4 (own) | extracted core | CI's run of commit 32b6ed4 |
+| Model's f0 against the transistors' at one vctl | both ranges; 5 corners | -0.2323 | -0.069 / 0.4328 | 0.5901 | % | -2 to 2 | model against extracted core | CI's run of commit 32b6ed4 |
+| VCCS A's overload ratio (1 % THD in z over the IM3 test's peak) | loaded as in the gic at 2 MHz; 5 corners | 1.035 | 1.816 | 2.549 | x | >= 1.5 (own) | schematic (block bench) | CI's run of commit 32b6ed4 |
+| Resistor unit's second harmonic, driven balanced | 140 mV peak across one unit, 2 MHz, tuned to X; 5 corners | -72.92 | -67.5 | -63.27 | dBc | <= -50 (own) | schematic (block bench) | CI's run of commit 32b6ed4 |
+
+Beyond the five corners, `signoff/crossings.toml` runs the tuning and Q rows at ff, 1.98 V with high
+resistors and capacitors, at -20 and 85 C. Both ranges tune there (vctl 0.943 to 1.325 V, f0 within 0.07 %
+of its target), and Q reads 4.65 to 4.75 in both ranges, above the specification's 4.4 (CI's run of commit
+32b6ed4, extracted core; listed in `signoff/pending`).
 
 ## Curves
 
-All curves are from the extracted core and were written by `make plots` on the cells of commit 2670596,
-which are those of the figures' table (commit bfaa988 changed no cell), by `doc/plots.py` on the
-outputs of the response, ac, im3 and tuning benches.
+All curves are from the extracted core and were written by `make plots` on the cells of commit 32b6ed4,
+which are those of the figures' table, by `doc/plots.py` on the outputs of the response, ac, im3 and tuning
+benches.
 
 ![Tuned response](response.png)
 
@@ -139,30 +142,29 @@ band-pass does, so a 3 f0 blocker is about 20 dB down at Q 4 and 26 dB down at Q
 
 f0 and Q against vctl at the five corners (`benches/tuning.sp`). The 2 MHz range covers twice the 1 MHz
 range's frequencies at the same vctl. The curves flatten below about 0.5 V, where the tuning current's floor
-holds the resistors. The narrowest case is ss_hot in the 2 MHz range, which reaches 2.035 MHz at vctl = 1.5 V,
-1.8 % above its target, and tunes at 1.455 V. Q stays within 3.5 to 4.7 over the whole control range at every corner, because Rq and
+holds the resistors. The narrowest case is ss_hot in the 2 MHz range, which reaches 2.040 MHz at vctl = 1.5 V,
+2.0 % above its target, and tunes at 1.448 V. Q stays within 3.5 to 4.7 over the whole control range at every corner, because Rq and
 the converter's resistors are the same units.
 
 ![Output noise density](noise.png)
 
 Output and input-referred noise density at tt, tuned, both ranges (`.noise` of the ac bench). The output
-density peaks at f0, at 164 nV/rtHz in the 1 MHz range and 126 nV/rtHz in the 2 MHz range (155 and 124
-nV/rtHz at the input), and falls with the response above it. Below f0 it levels out near 45 and 29 nV/rtHz,
+density peaks at f0, at 198 nV/rtHz in the 1 MHz range and 125 nV/rtHz in the 2 MHz range (188 and 124
+nV/rtHz at the input), and falls with the response above it. Below f0 it levels out near 65 and 29 nV/rtHz,
 which the response's fall does not reduce, so the input-referred density rises there. The noise rows
 integrate the output over the -3 dB band only.
 
 ![Two-tone spectrum](spectrum.png)
 
 Output spectrum of the IM3 test at tt: two 70 mV-peak tones at 1.95 and 2.05 MHz, 2 MHz range, tuned
-(`benches/im3.sp` as it then stood, one DFT over two whole 20 us periods; the bench now takes one, which
-read the same IM3 and IM2 at tt to 0.001 dB). The third-order products at 1.85 and 2.15 MHz sit
+(`benches/im3.sp`, one DFT over a whole 20 us period). The third-order products at 1.85 and 2.15 MHz sit
 near -56 dBc. The second-order products are larger: the sum at 4.0 MHz is the largest of them at every
 corner, and the difference at 100 kHz the smallest, since the resonator shorts low frequencies to ground.
 
 ## Layout
 
 The GIC core is drawn by `layout/gic.tcl` from the kit's device generators (`make gds`). It is
-4.45 mm by 0.35 mm (1.556 mm² with its gaps), most of it the row of 28 MOS resistor units and the followers
+4.44 mm by 0.35 mm (1.554 mm² with its gaps), most of it the row of 28 MOS resistor units and the followers
 beside it. The resistor row is common-centroid with a dummy unit at each end, C5 is a 4 x 4 array of stacked
 MIM pairs inside a ring of dummies, and each VCCS pair is a cross-coupled quad in a guard ring. It passes
 Magic's and KLayout's DRC and LVS against `cells/gic.spice` (`signoff run signoff/gic.toml`). Every figure

@@ -587,11 +587,12 @@ its en pin. It then has one operating point in both ranges, the one that the 2 M
 whose cascodes carry 65.6 uA (ff, -20 C, high passives) to 206 uA (ss, 85 C, low passives) on the same
 schematic operating points. In the 1 MHz range the folds' noise power doubles: noise_1m reads 81.1 uV at
 tt and 103.0 uV at ff_hot, against 67.9 and 82.6 uV before (limit 150 uV), and the supply current rises by
-about 0.1 mA to the 2 MHz range's (startup bench, 1.217 mA at tt, largest over vctl). The cascodes' lower
-1/gm lags less, so the 1 MHz range's Q fell by 0.2 to 0.35 at the locked corners (3.55 at ff_hot, under
-3.6). C3b, switched across R3 in the 1 MHz range only, went from 12.2 to 19.5 um square (0.30 to 0.77 pF
+about 0.1 mA to the 2 MHz range's (1.217 mA at tt, largest over vctl). With the cascodes at four to
+eight times their current, the 1 MHz range's Q fell by 0.2 to 0.35 at the locked corners (3.55 at ff_hot,
+under 3.6; `signoff sim` ac runs of the extracted core with C3b as it was); which loss term moved was not
+traced. C3b, switched across R3 in the 1 MHz range only, went from 12.2 to 19.5 um square (0.30 to 0.77 pF
 at tt), which centres q_1m between 3.80 at ff_hot and 4.18 at ss_cold. At the two crossings the 1 MHz
 range now tunes (vctl 1.220 and 0.943 V) and reads Q 4.68 and 4.75, beside q_2m 4.70 and 4.65 there: Q
-follows the passives' corner in both ranges, and those rows stay listed in `signoff/pending`. Figures of
-the fix from `signoff sim` with the ac bench at the locked corners and the crossings, extracted core, and
-from the startup bench at tt, on the cells of this change.
+follows the passives' corner in both ranges, and those rows stay listed in `signoff/pending`. The fix's
+figures are from CI's run of commit 32b6ed4 (extracted core), its operating points from scratch operating
+points of the schematic on the same cells.

@@ -32,33 +32,33 @@ ranges allow.
 
 ## Results
 
-From CI's run of `make test` on commit e7f9652 (`signoff run signoff/headroom.toml`, schematic). Margins are in
+From CI's run of `make test` on commit 32b6ed4 (`signoff run signoff/headroom.toml`, schematic). Margins are in
 mV. Device names are below xgic, with A = xa and B = xb.
 
 | Figure | ss_cold | ss_cold_lowr | ss_hot | ff_cold | ff_hot | ff_hot_lowv | ff_cold_highr |
 |---|---|---|---|---|---|---|---|
-| tuned vctl, Q, centre gain | 1.047 V, 4.94, +1.78 dB | 0.886 V, 4.37, +0.87 dB | 1.360 V, 4.79, +1.47 dB | 0.598 V, 4.51, +1.15 dB | 0.657 V, 4.42, +0.95 dB | 0.665 V, 3.93, -0.03 dB | 0.949 V, 5.54, +2.76 dB |
-| vout swing, mV peak | 170 | 147 | 159 | 160 | 155 | 136 | 215 |
-| least saturation margin | **-8.6, A xmpa** | **-54.6, A xmpa** | **-83.3, A xbuf.xmup** | **-5.0, A xmtr** | **12.3, A xbuf.xmup** | **-124.2, A xbuf.xmup** | **-90.8, A xbuf.xmup** |
-| VCCS A / B | -8.6 / 42.2 | -54.6 / 14.0 | -83.3 / 49.6 | -5.0 / 243.6 | 12.3 / 42.4 | -124.2 / 40.5 | -90.8 / 226.0 |
-| level-shift followers / servo / bias | 64.4 / 22.2 / 234.5 | 85.5 / -14.6 / 250.0 | -7.3 / 13.6 / 245.6 | 311.3 / 246.6 / 300.4 | 242.9 / 138.9 / 154.1 | 148.2 / 64.4 / 220.3 | 235.6 / 316.5 / 353.3 |
-| least gate room | **106.7, A gp** | **122.3, A gp** | **127.9, g5** | 441.3, g3 | 443.2, g3 | 314.0, g5 | 334.7, g3 |
-| MOS resistor / switch triode margin | 114.8 / 125.9 | 122.9 / 131.7 | 268.0 / 207.5 | 61.5 / 540.7 | 166.0 / 570.3 | 173.8 / 238.3 | 83.8 / 276.3 |
+| tuned vctl, Q, centre gain | 1.044 V, 4.94, +1.76 dB | 0.882 V, 4.38, +0.87 dB | 1.354 V, 4.80, +1.47 dB | 0.596 V, 4.50, +1.12 dB | 0.655 V, 4.42, +0.94 dB | 0.660 V, 4.00, +0.08 dB | 0.948 V, 5.51, +2.72 dB |
+| vout swing, mV peak | 169 | 147 | 159 | 160 | 155 | 137 | 214 |
+| least saturation margin | **-8.8, A xmpa** | **-55.1, A xmpa** | **-84.2, A xbuf.xmup** | **1.8, A xmtr** | **12.2, A xbuf.xmup** | **-128.2, A xbuf.xmup** | **-90.2, A xbuf.xmup** |
+| VCCS A / B | -8.8 / 42.3 | -55.1 / 11.8 | -84.2 / 48.9 | 1.8 / 243.6 | 12.2 / 42.4 | -128.2 / 40.5 | -90.2 / 226.0 |
+| level-shift followers / servo / bias | 65.0 / 32.3 / 235.2 | 83.5 / -3.0 / 250.9 | -7.1 / 24.4 / 247.0 | 312.0 / 255.1 / 300.2 | 242.9 / 139.0 / 153.8 | 146.4 / 91.4 / 219.7 | 236.4 / 321.2 / 353.1 |
+| least gate room | **108.5, A gp** | **126.3, A gp** | **128.1, g5** | 442.2, g3 | 443.8, g3 | 312.2, g5 | 335.4, g3 |
+| MOS resistor / switch triode margin | 114.4 / 385.1 | 121.7 / 412.1 | 266.7 / 665.6 | 61.3 / 675.2 | 165.3 / 885.1 | 171.5 / 734.8 | 83.5 / 632.3 |
 
 Every corner misses the saturation budget, and the three slow ones the gate-room budget; all stand in
 `signoff/pending`. The schematic no longer stands for the drawn filter here. It has no wiring, and C3 is
 trimmed for the extracted core, so its Q runs 0.4 to 0.9 above the extracted filter's and its centre gain
-up to +2.8 dB: the 140 mV input drives vout to 136 to 215 mV peak, against 140 mV on the extracted core.
+up to +2.7 dB: the 140 mV input drives vout to 137 to 214 mV peak, against 140 mV on the extracted core.
 The table reads device quantities by name, which the extraction renumbers, so it cannot run on the drawn
 core as it stands.
 
 - **VCCS A's native pull-up at ss_hot, ff_hot, ff_hot_lowv and ff_cold_highr.** At x's positive peak dn
   leaves the pull-up too little drain room: the overload_ratio row's cause (`doc/design-notes.md`, three
-  attempts). At ff_cold_highr the schematic's swing is 215 mV peak.
+  attempts). At ff_cold_highr the schematic's swing is 214 mV peak.
 - **VCCS A's PMOS cascode amplifier pair xmpa at ss_cold and ss_cold_lowr**, and the trim source xmtr at
-  ff_cold (-5.0 mV), at the larger swings of the schematic (three attempts, `doc/design-notes.md`).
+  ff_cold (1.8 mV), at the larger swings of the schematic (three attempts, `doc/design-notes.md`).
 - **The bias cell** meets its own row, bias_sat_margin (dc_bias over vctl 0.3, 0.9 and 1.5 V): 98.5 mV
-  (ss_cold_lowr) or more at every corner of the table (CI's run of commit e7f9652).
+  (ss_cold_lowr) or more at every corner of the table (CI's run of commit 32b6ed4).
 
 ## Changes the tables caused
 
@@ -83,8 +83,8 @@ At the crossing corners (schematic, dc_mosres and dc_vccs through a scratch conf
 
 | Figure | ss_cold_lowr | ff_hot_lowv | ff_cold_highr |
 |---|---|---|---|
-| bias: least saturation margin (CI's run of commit e7f9652) | 98.5 mV | 178.7 mV | 287.9 mV |
-| bias: reference, Itune at vctl 0.3 / 0.9 / 1.5 V (CI's run of commit e7f9652) | 5.62 uA; 9.6 / 20.3 / 43.8 uA | 6.87 uA; 12.9 / 27.5 / 49.6 uA | 3.38 uA; 6.2 / 18.0 / 36.3 uA |
+| bias: least saturation margin (CI's run of commit 32b6ed4) | 98.5 mV | 178.7 mV | 287.9 mV |
+| bias: reference, Itune at vctl 0.3 / 0.9 / 1.5 V (CI's run of commit 32b6ed4) | 5.62 uA; 9.6 / 20.3 / 43.8 uA | 6.87 uA; 12.9 / 27.5 / 49.6 uA | 3.38 uA; 6.2 / 18.0 / 36.3 uA |
 | bias: start-up copy after a 1 us ramp; settling (startup_1us_ua, settle_1us_us; the same run) | 5.41 uA; 29.8 us | 6.55 uA; 27.2 us | 2.89 uA; 38.1 us |
 | resistor unit: Itune at X; half ratio | 15.8 uA; 2.000 | 14.5 uA; 2.000 | 15.1 uA; 2.000 |
 | resistor unit: HD3 / IM3 at 140 mV (real followers) | -51.2 / -53.5 dBc | -55.2 / -56.2 dBc | -48.2 / -50.6 dBc |
@@ -94,6 +94,6 @@ At the crossing corners (schematic, dc_mosres and dc_vccs through a scratch conf
 | VCCS A: follower loop DC gain, margin (A; B) | 41.8 dB, 73.1 deg; 40.3 dB, 69.7 deg | 39.5 dB, 67.5 deg; 38.7 dB, 64.9 deg | 43.5 dB, 75.9 deg; 41.8 dB, 72.8 deg |
 
 The bias margin is met at all three. VCCS A's overload margin misses at the slow corners and at these
-three, as `signoff/pending` lists (overload_ratio). The bias lines come from CI's run of commit e7f9652
+three, as `signoff/pending` lists (overload_ratio). The bias lines come from CI's run of commit 32b6ed4
 (dc_bias in `signoff/headroom.toml`); the resistor unit's and VCCS A's lines come from earlier runs of the
 block benches and were not rerun on the present bias cell, whose Iref is 1 to 9 % lower at these corners.

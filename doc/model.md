@@ -99,16 +99,16 @@ over the -3 dB band; swing is the largest of n3..n6 over p's; A's x current over
 
 ## Agreement with the transistors
 
-CI's run of `make test` on commit e7f9652 (the model bench of `signoff run signoff/kalma_gyrator.toml`, the
+CI's run of `make test` on commit 32b6ed4 (the model bench of `signoff run signoff/kalma_gyrator.toml`, the
 row model_f0) on the extracted gic core, vctl = 0.9 V, Q 4; noise input-referred over the -3 dB band.
 
 | Corner | f0_err 1 MHz, % | f0_err 2 MHz, % | Q model / transistors, 1 MHz | 2 MHz | noise err 1 MHz / 2 MHz, % |
 |---|---|---|---|---|---|
-| tt | -0.06 | +0.44 | 3.95 / 4.05 | 3.69 / 3.94 | +3.6 / +3.2 |
-| ss_cold | +0.08 | +0.42 | 4.01 / 4.12 | 3.86 / 4.05 | +3.5 / +2.9 |
-| ss_hot | -0.18 | +0.25 | 3.80 / 3.96 | 3.60 / 3.83 | +3.4 / +3.1 |
-| ff_cold | +0.10 | +0.59 | 4.34 / 4.14 | 3.73 / 3.92 | +1.1 / +2.5 |
-| ff_hot | -0.10 | +0.43 | 3.91 / 3.95 | 3.51 / 3.77 | +3.1 / +3.0 |
+| tt | -0.07 | +0.43 | 4.01 / 4.10 | 3.69 / 3.94 | +3.0 / +3.3 |
+| ss_cold | +0.44 | +0.42 | 4.15 / 4.15 | 3.86 / 4.05 | +1.1 / +3.0 |
+| ss_hot | -0.03 | +0.24 | 3.88 / 4.03 | 3.61 / 3.84 | +1.2 / +3.2 |
+| ff_cold | -0.07 | +0.59 | 4.05 / 4.00 | 3.72 / 3.91 | +4.3 / +2.6 |
+| ff_hot | -0.23 | +0.43 | 3.78 / 3.84 | 3.50 / 3.77 | +3.7 / +3.1 |
 
 The first cut (commit 6e83e76) read +0.53 and +2.02 % at tt, +0.37 and +1.71 % at ss_hot, +0.70 and +2.35 %
 at ff_cold, Q 3.56 and 3.18 at tt. What it lacked (scratch runs of the transistor filter with parts made
@@ -121,7 +121,7 @@ ideal or their wiring dropped, each term then measured by a block bench, `doc/de
   weighed as loss at n5 and n4; with the lines following, Q rose by 0.2 to 0.4.
 - z's and y's shares of y, folded into the x-current terms at the bench's 4 kOhm load.
 
-Q is within 5 % in the 1 MHz range and 5 to 7 % low in the 2 MHz range over the corners. In the filter a gate line drives two to four unit ends and
+Q is within 4 % in the 1 MHz range and 5 to 7 % low in the 2 MHz range over the corners. In the filter a gate line drives two to four unit ends and
 150 to 550 fF of wiring, in the block bench one end, so the lines lag more in the filter and their ends take
 more negative conductance. Interpolating each end's admittance to its line's load from a second unit with 1 pF
 more on its lines raised Q to 3.94 and 3.81 at tt but put f0 at -0.55 and -1.9 %: inside a chain a line's ends

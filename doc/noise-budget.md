@@ -2,19 +2,15 @@
 
 Where the filter's band noise comes from, source by source, and what each lever would bring. The shares are
 from the schematic (`make noise CORNER=tt` and `make noise CORNER=ff_hot`, which run
-`signoff sim signoff/kalma_gyrator.toml ac --corner C --schematic` on the cells of commit 0b7bc21, nominal
+`signoff sim signoff/kalma_gyrator.toml ac --corner C --schematic` on the cells of commit 32b6ed4, nominal
 devices, no mismatch): the gic core's schematic, which has no wiring, because the shares are read by device
 name and the extracted core renumbers its devices. The locked limit is 150 uV at the input.
 
-On the extracted core the same bench reads more (the README's results table gives the whole run), against
-64.4 / 74.1 uV at tt and 79.0 / 89.0 uV at ff_hot (1 MHz / 2 MHz range) on the schematic below. The core's wiring capacitance is retrimmed by C3 for
-the extracted Q, so the schematic's Q runs 0.4 to 0.9 above it (4.96 / 4.65 at tt here) and its band is
+On the extracted core the same bench reads more in the 1 MHz range and about the same in the 2 MHz range
+(the README's results table gives the whole run), against 76.6 / 74.2 uV at tt and 97.7 / 89.1 uV at ff_hot
+(1 MHz / 2 MHz range) on the schematic below. The core's wiring capacitance is retrimmed by C3 and C3b for
+the extracted Q, so the schematic's Q runs 0.7 to 1.1 above it (5.19 / 4.68 at tt here) and its band is
 narrower; the shares are taken as those of the extracted filter.
-
-The bias cell has changed since (commit 2670596: the beta-multiplier core on nine times the area, the lines
-copied into diodes of the units' size, Iref 4.9 instead of 5.1 uA at tt); its lines carried 0.1 % of the
-noise or less, and the shares below were not rerun. The totals of the README's table are of the present
-cells.
 
 ## Method
 
@@ -49,10 +45,10 @@ schematic.
 
 | Range | Corner | vctl | f0 | Band (-3 dB) | Noise at the input | Output, over the band |
 |---|---|---|---|---|---|---|
-| 1 MHz | tt, 1.8 V, 27 C | 0.8289 V | 0.9997 MHz | 0.904 to 1.106 MHz | 64.4 uV | 80.5 uV rms |
-| 1 MHz | ff_hot, 1.98 V, 85 C | 0.6236 V | 0.9993 MHz | 0.901 to 1.108 MHz | 79.0 uV | 96.6 uV rms |
-| 2 MHz | tt, 1.8 V, 27 C | 0.8667 V | 2.0013 MHz | 1.798 to 2.228 MHz | 74.1 uV | 86.2 uV rms |
-| 2 MHz | ff_hot, 1.98 V, 85 C | 0.6528 V | 2.0018 MHz | 1.786 to 2.243 MHz | 89.0 uV | 98.3 uV rms |
+| 1 MHz | tt, 1.8 V, 27 C | 0.8315 V | 1.0000 MHz | 0.908 to 1.101 MHz | 76.6 uV | 99.8 uV rms |
+| 1 MHz | ff_hot, 1.98 V, 85 C | 0.6232 V | 1.0000 MHz | 0.903 to 1.108 MHz | 97.7 uV | 120.8 uV rms |
+| 2 MHz | tt, 1.8 V, 27 C | 0.8687 V | 2.0012 MHz | 1.799 to 2.226 MHz | 74.2 uV | 86.9 uV rms |
+| 2 MHz | ff_hot, 1.98 V, 85 C | 0.6545 V | 2.0015 MHz | 1.788 to 2.240 MHz | 89.1 uV | 99.2 uV rms |
 
 The whole run's worst figure on the extracted core is in the README's results table; the limit is 150 uV.
 
@@ -62,43 +58,46 @@ Share of the output noise power over the band, %.
 
 | Block | 1 MHz, tt | 1 MHz, ff_hot | 2 MHz, tt | 2 MHz, ff_hot |
 |---|---|---|---|---|
-| VCCS A fold | 45.9 | 53.6 | 32.5 | 40.8 |
-| MOS resistors | 24.1 | 22.3 | 19.4 | 19.3 |
-| VCCS A pair | 13.5 | 9.9 | 21.2 | 16.7 |
-| VCCS B pair | 12.9 | 9.5 | 20.6 | 16.4 |
-| VCCS A regulated cascodes | 1.3 | 1.5 | 0.9 | 1.1 |
-| VCCS A buffer | 1.1 | 1.5 | 0.9 | 0.8 |
-| level-shift followers | 0.6 | 0.7 | 3.8 | 4.4 |
-| servo | 0.4 | 0.8 | 0.0 | 0.1 |
+| VCCS A fold | 59.9 | 66.8 | 32.0 | 40.5 |
+| MOS resistors | 16.2 | 14.2 | 19.2 | 19.1 |
+| VCCS A pair | 9.5 | 6.6 | 21.6 | 17.0 |
+| VCCS B pair | 9.0 | 6.3 | 21.0 | 16.7 |
+| VCCS A regulated cascodes | 4.0 | 4.4 | 0.8 | 1.0 |
+| VCCS A buffer | 0.6 | 0.7 | 1.0 | 0.9 |
+| level-shift followers | 0.4 | 0.4 | 3.8 | 4.4 |
+| servo | 0.2 | 0.5 | 0.0 | 0.1 |
 | bench | 0.1 | 0.1 | 0.2 | 0.1 |
-| VCCS B buffer | 0.1 | 0.0 | 0.3 | 0.2 |
-| bias lines | 0.0 | 0.1 | 0.0 | 0.0 |
+| VCCS B buffer | 0.1 | 0.0 | 0.4 | 0.2 |
+| bias lines | 0.0 | 0.0 | 0.0 | 0.0 |
 | decode | 0.0 | 0.0 | 0.0 | 0.0 |
 
-Flicker is 4.9 to 5.9 % of the power in the 1 MHz range and 2.2 to 2.8 % in the 2 MHz range, most of it in VCCS A's
-NMOS fold units (xmn). Gate-current noise is below 0.05 % everywhere.
+Flicker is 8.3 to 9.5 % of the power in the 1 MHz range and 3.4 to 3.9 % in the 2 MHz range, most of it in VCCS A's
+NMOS fold units (xmn). VCCS A's folds carry the same current in both ranges, while the 1 MHz range's signal
+current is half, so their share is the larger there. Gate-current noise is below 0.05 % everywhere.
 
 ## Levers
 
 In the order of their shares; the figures are the bench's with that part of the power removed, from the
 tables below (arithmetic on the shares, not a simulation of the changed circuit).
 
-1. **VCCS A's folds** (46 % at tt and 54 % at ff_hot in the 1 MHz range, 33 to 41 % in the 2 MHz range). The
-   units' own noise, not their gate lines: the NMOS units' degeneration resistors (xrn, 11 to 17 %) and
-   devices (xmn, 9 to 16 %, a third of it flicker), the PMOS units' resistors (xrp, 8 to 12 %) and devices.
+1. **VCCS A's folds** (60 % at tt and 67 % at ff_hot in the 1 MHz range, 32 to 41 % in the 2 MHz range). The
+   units' own noise, not their gate lines: the NMOS units' degeneration resistors (xrn, 11 to 20 %) and
+   devices (xmn, 9 to 20 %, a third of it flicker), the PMOS units' resistors (xrp, 8 to 14 %) and devices.
    A degenerated source's noise current falls as the drop across its resistor rises at the same current, so
-   twice the drop about halves the folds' power: 64.4 to about 57 uV at tt, 79.0 to about 68 uV at ff_hot
-   (1 MHz range). It takes 0.2 V from each fold node, which the headroom tables do not have
+   twice the drop about halves the folds' power: 76.6 to about 64 uV at tt, 97.7 to about 80 uV at ff_hot
+   (1 MHz range). Half of each fold switched off in the 1 MHz range would halve it as well, but the folds
+   feed the class-AB buffer's quiescent current first, and half of them starve the regulated cascodes at
+   fast transistors with high passives (`doc/design-notes.md`). It takes 0.2 V from each fold node, which the headroom tables do not have
    (`signoff/pending`, sat_margin).
-2. **The VCCS input pairs** (both pairs' input devices 18 % at tt, 1 MHz; 29 % at tt, 2 MHz, where the
+2. **The VCCS input pairs** (both pairs' input devices 13 % at tt, 1 MHz; 30 % at tt, 2 MHz, where the
    impedance level is half and the pairs' voltage noise weighs twice). Twice the pair current nearly halves
-   that power: 74.1 to about 69 uV in the 2 MHz range, at 320 uA more supply current, which the 1.5 mA
+   that power: 74.2 to about 69 uV in the 2 MHz range, at 320 uA more supply current, which the 1.5 mA
    limit does not leave.
-3. **The MOS resistors** (19 to 24 %): R2, R3, R4 and R6 carry 4 to 6 % each, Rq under 1 %. This is the floor
+3. **The MOS resistors** (14 to 19 %): R2, R3, R4 and R6 carry 3 to 5 % each, Rq under 1 %. This is the floor
    of the impedance level: halving every impedance (Ct and C5 twice as large) halves it, at twice the MIM
    area and twice the followers' signal current.
-4. **Everything else** together is 3 to 7 %: the level-shift followers (4 % in the 2 MHz range), the
-   regulated cascodes, both buffers, the servo, the bias lines, the decode and the bench's own resistors
+4. **Everything else** together is 5 to 7 %: the level-shift followers (4 % in the 2 MHz range), the
+   regulated cascodes (4 % in the 1 MHz range), both buffers, the servo, the bias lines, the decode and the bench's own resistors
    (100 Ohm source, 100 Ohm vcm feed). The tuning line nt carried 12 to 15 % of the 2 MHz band before its
    low-pass (`doc/design-notes.md`, supply rejection at 2 MHz); with it the bias lines carry 0.1 % or less.
 
@@ -112,22 +111,22 @@ vout at f0 over the gain from vdd to vout at f0, with a ripple on vdd alone (vcm
 bench). The specification sets no limit; the project's rows `psrr_1m` and `psrr_2m` take the least figure of
 the five corners less 3 dB (8 and 5 dB), so that a path that grows is caught.
 
-Figures of CI's run of `make test` on commit 2670596 (extracted core):
+Figures of CI's run of `make test` on commit 32b6ed4 (extracted core):
 
 | Corner | psrr_1m_db | psrr_2m_db |
 |---|---|---|
-| tt | 14.91 | 13.50 |
-| ss_cold | 15.26 | 13.76 |
-| ss_hot | 13.80 | 13.06 |
-| ff_cold | 15.09 | 13.02 |
-| ff_hot | 13.40 | 12.65 |
+| tt | 13.01 | 13.18 |
+| ss_cold | 13.50 | 13.24 |
+| ss_hot | 12.42 | 12.69 |
+| ff_cold | 13.08 | 12.66 |
+| ff_hot | 11.73 | 12.43 |
 
 The bars (8 and 5 dB) were set on an earlier cut of the cells, whose figures were 11.1 and 8.0 dB at
 ff_hot. The cells of commit e632ea8 then read 4.40 dB at ff_hot and 4.60 dB at ff_cold in the 2 MHz range:
 a trace (ff_hot, 2 MHz range) found the tuning mirror's ripple on nt, which moves every resistor gate
 together, as the largest path, and nt now has a low-pass in the bias cell; the trace, its table and the
 attempts are in `doc/design-notes.md` ("Supply rejection of 4.4 dB at 2 MHz"). A ripple at f0 now reaches
-vout at 0.23 of the signal's gain or less (12.65 dB at ff_hot).
+vout at 0.26 of the signal's gain or less (11.73 dB at ff_hot, 1 MHz range).
 
 Where the ripple enters, at tt, on that earlier cut (not rerun on the present cells): a scratch copy of the cells gave every block its own supply net (same DC,
 so the same operating point), and an AC run at f0 rippled one net at a time at the tuned vctl of the tt
@@ -151,10 +150,10 @@ against vdd, holds the units' Vsg and cancels 95 % of the ripple; the net 0.35 V
 error. The trim source and the servo's tr line cancel the same way (0.85 and 0.81 V/V to 0.03).
 
 **Noise sources at n4 that also carry the ripple.** The noise injected at n4 (VCCS A's z) is the folds', the
-references', the trim source's and the regulated cascodes' (48 % of the power at tt, 1 MHz). Those referred
-to vdd carry the ripple too: the PMOS fold units (xrp, xmp: 15.7 % of the noise) and their pf line (0.7 %), the
-trim source (1.7 %), the PMOS cascode amplifier with its r line (0.8 %), and the NMOS fold's nf line, fed from
-vdd by xmpc (0.7 %). The NMOS units (xrn, xmn: 28.5 % of the noise) carry ripple only through the nf line.
+references', the trim source's and the regulated cascodes' (64 % of the power at tt, 1 MHz). Those referred
+to vdd carry the ripple too: the PMOS fold units (xrp, xmp: 19.5 % of the noise) and their pf line (1.9 %), the
+trim source (1.1 %), the PMOS cascode amplifier with its r line (2.7 %), and the NMOS fold's nf line, fed from
+vdd by xmpc (1.9 %). The NMOS units (xrn, xmn: 35.5 % of the noise) carry ripple only through the nf line.
 
 **Is the fix the same?** Only in part. The noise at n4 is the units' own (xrp, xmp, xrn, xmn), while the ripple
 at n4 comes through the lines that bias them (pf, nf, r, and nb and pb from the bias cell) and the buffer's
@@ -172,205 +171,205 @@ at tt only, on an earlier cut of the cells, in a scratch deck, and was not split
 ## Tables
 
 Generated: `benches/noise_shares.py` on the ac bench's run folders of the runs above (what
-`make noise CORNER=tt` and `make noise CORNER=ff_hot` run on the cells of commit 0b7bc21), copied here for the four
+`make noise CORNER=tt` and `make noise CORNER=ff_hot` run on the cells of commit 32b6ed4), copied here for the four
 ranges named under Runs, with "Run:" added to each title.
 
-### Run: q4_1mhz: tt, 1.8 V, 27 C, vctl 0.8289 V, f0 0.9997 MHz, band 0.9042 to 1.1055 MHz
+### Run: q4_1mhz: tt, 1.8 V, 27 C, vctl 0.8315 V, f0 1.0000 MHz, band 0.9083 to 1.1010 MHz
 
-Bench: 6.479e-09 V^2 at the output (trapezoids), 64.4 uV at the input.
+Bench: 9.961e-09 V^2 at the output (trapezoids), 76.6 uV at the input.
 
-Output noise 8.049e-05 V rms over the band (ngspice's total; its devices add to 8.049e-05).
-Input-referred, as the ac bench prints it: 64.4 uV. 'Without' is that figure with the row's noise removed.
+Output noise 9.98e-05 V rms over the band (ngspice's total; its devices add to 9.98e-05).
+Input-referred, as the ac bench prints it: 76.6 uV. 'Without' is that figure with the row's noise removed.
 
 | Block | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A fold | 106 | 45.9 | 4.9 | 41.1 | 0.0 | 47.4 |
-| MOS resistors | 660 | 24.1 | 0.0 | 24.1 | 0.0 | 56.1 |
-| VCCS A pair | 49 | 13.5 | 0.3 | 13.2 | 0.0 | 59.9 |
-| VCCS B pair | 49 | 12.9 | 0.3 | 12.6 | 0.0 | 60.1 |
-| VCCS A regulated cascodes | 49 | 1.3 | 0.3 | 0.9 | 0.0 | 64.0 |
-| VCCS A buffer | 21 | 1.1 | 0.4 | 0.6 | 0.0 | 64.1 |
-| level-shift followers | 494 | 0.6 | 0.1 | 0.6 | 0.0 | 64.2 |
-| servo | 22 | 0.4 | 0.0 | 0.4 | 0.0 | 64.3 |
-| bench | 5 | 0.1 | 0.0 | 0.1 | 0.0 | 64.4 |
-| VCCS B buffer | 21 | 0.1 | 0.0 | 0.0 | 0.0 | 64.4 |
-| bias lines | 88 | 0.0 | 0.0 | 0.0 | 0.0 | 64.4 |
-| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 64.4 |
+| VCCS A fold | 102 | 59.9 | 6.6 | 53.3 | 0.0 | 48.5 |
+| MOS resistors | 660 | 16.2 | 0.0 | 16.2 | 0.0 | 70.1 |
+| VCCS A pair | 49 | 9.5 | 0.2 | 9.3 | 0.0 | 72.8 |
+| VCCS B pair | 49 | 9.0 | 0.2 | 8.8 | 0.0 | 73.0 |
+| VCCS A regulated cascodes | 49 | 4.0 | 1.0 | 3.0 | 0.0 | 75.0 |
+| VCCS A buffer | 21 | 0.6 | 0.3 | 0.4 | 0.0 | 76.3 |
+| level-shift followers | 494 | 0.4 | 0.0 | 0.4 | 0.0 | 76.4 |
+| servo | 22 | 0.2 | 0.0 | 0.2 | 0.0 | 76.5 |
+| bench | 5 | 0.1 | 0.0 | 0.1 | 0.0 | 76.5 |
+| VCCS B buffer | 21 | 0.1 | 0.0 | 0.0 | 0.0 | 76.5 |
+| bias lines | 92 | 0.0 | 0.0 | 0.0 | 0.0 | 76.5 |
+| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 76.6 |
 
 Largest 10 groups:
 
 | Block: group | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 14.9 | 0.0 | 14.9 | 0.0 | 59.4 |
-| VCCS A fold: NMOS units, MOS (xmn) | 19 | 12.9 | 4.6 | 8.3 | 0.0 | 60.1 |
-| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 10.7 | 0.0 | 10.7 | 0.0 | 60.9 |
-| VCCS A pair: input devices | 8 | 9.3 | 0.1 | 9.1 | 0.0 | 61.4 |
-| VCCS B pair: input devices | 8 | 8.9 | 0.1 | 8.7 | 0.0 | 61.5 |
-| MOS resistors: R4 | 176 | 6.1 | 0.0 | 6.1 | 0.0 | 62.4 |
-| MOS resistors: R2 | 44 | 5.9 | 0.0 | 5.9 | 0.0 | 62.5 |
-| MOS resistors: R3 | 176 | 5.8 | 0.0 | 5.8 | 0.0 | 62.5 |
-| MOS resistors: R6 | 176 | 5.5 | 0.0 | 5.5 | 0.0 | 62.6 |
-| VCCS A fold: PMOS units, MOS (xmp) | 18 | 4.4 | 0.1 | 4.3 | 0.0 | 63.0 |
-| the other 53 groups | 914 | 15.6 | 1.4 | 14.1 | 0.0 | 59.2 |
+| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 18.0 | 0.0 | 18.0 | 0.0 | 69.3 |
+| VCCS A fold: NMOS units, MOS (xmn) | 19 | 17.5 | 6.1 | 11.4 | 0.0 | 69.6 |
+| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 13.1 | 0.0 | 13.1 | 0.0 | 71.4 |
+| VCCS A pair: input devices | 8 | 6.5 | 0.1 | 6.4 | 0.0 | 74.0 |
+| VCCS A fold: PMOS units, MOS (xmp) | 18 | 6.4 | 0.2 | 6.2 | 0.0 | 74.1 |
+| VCCS B pair: input devices | 8 | 6.2 | 0.1 | 6.1 | 0.0 | 74.1 |
+| MOS resistors: R4 | 176 | 4.1 | 0.0 | 4.1 | 0.0 | 75.0 |
+| MOS resistors: R2 | 44 | 4.0 | 0.0 | 4.0 | 0.0 | 75.0 |
+| MOS resistors: R3 | 176 | 3.9 | 0.0 | 3.9 | 0.0 | 75.1 |
+| MOS resistors: R6 | 176 | 3.7 | 0.0 | 3.7 | 0.0 | 75.1 |
+| the other 52 groups | 914 | 16.6 | 2.0 | 14.6 | 0.0 | 69.9 |
 
 Largest 10 devices (matched units each count alone):
 
 | Device | Group | Share % | Flicker % | Thermal % |
 |---|---|---|---|---|
-| xdut.xgic.xa.xrn1 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
-| xdut.xgic.xa.xrn10 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
-| xdut.xgic.xa.xrn2 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
-| xdut.xgic.xa.xrn3 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
-| xdut.xgic.xa.xrn4 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
-| xdut.xgic.xa.xrn5 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
-| xdut.xgic.xa.xrn6 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
-| xdut.xgic.xa.xrn7 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
-| xdut.xgic.xa.xrn8 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
-| xdut.xgic.xa.xrn9 | VCCS A fold: NMOS units, degeneration (xrn) | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xa.xrnf | VCCS A fold: NMOS reference, nf line | 1.7 | 0.0 | 1.7 |
+| xdut.xgic.xa.xrpf | VCCS A fold: PMOS reference, pf line | 1.3 | 0.0 | 1.3 |
+| xdut.xgic.xa.xrn1 | VCCS A fold: NMOS units, degeneration (xrn) | 0.9 | 0.0 | 0.9 |
+| xdut.xgic.xa.xrn10 | VCCS A fold: NMOS units, degeneration (xrn) | 0.9 | 0.0 | 0.9 |
+| xdut.xgic.xa.xrn11 | VCCS A fold: NMOS units, degeneration (xrn) | 0.9 | 0.0 | 0.9 |
+| xdut.xgic.xa.xrn12 | VCCS A fold: NMOS units, degeneration (xrn) | 0.9 | 0.0 | 0.9 |
+| xdut.xgic.xa.xrn13 | VCCS A fold: NMOS units, degeneration (xrn) | 0.9 | 0.0 | 0.9 |
+| xdut.xgic.xa.xrn14 | VCCS A fold: NMOS units, degeneration (xrn) | 0.9 | 0.0 | 0.9 |
+| xdut.xgic.xa.xrn15 | VCCS A fold: NMOS units, degeneration (xrn) | 0.9 | 0.0 | 0.9 |
+| xdut.xgic.xa.xrn16 | VCCS A fold: NMOS units, degeneration (xrn) | 0.9 | 0.0 | 0.9 |
 
-### Run: q4_1mhz: ff, 1.98 V, 85 C, res low, cap low, vctl 0.6236 V, f0 0.9993 MHz, band 0.9013 to 1.1083 MHz
+### Run: q4_1mhz: ff, 1.98 V, 85 C, res low, cap low, vctl 0.6232 V, f0 1.0000 MHz, band 0.9031 to 1.1076 MHz
 
-Bench: 9.324e-09 V^2 at the output (trapezoids), 79.0 uV at the input.
+Bench: 1.46e-08 V^2 at the output (trapezoids), 97.7 uV at the input.
 
-Output noise 9.655e-05 V rms over the band (ngspice's total; its devices add to 9.655e-05).
-Input-referred, as the ac bench prints it: 79.0 uV. 'Without' is that figure with the row's noise removed.
+Output noise 0.0001208 V rms over the band (ngspice's total; its devices add to 0.0001208).
+Input-referred, as the ac bench prints it: 97.7 uV. 'Without' is that figure with the row's noise removed.
 
 | Block | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A fold | 106 | 53.6 | 5.9 | 47.7 | 0.0 | 53.8 |
-| MOS resistors | 660 | 22.3 | 0.0 | 22.3 | 0.0 | 69.6 |
-| VCCS A pair | 49 | 9.9 | 0.2 | 9.7 | 0.0 | 74.9 |
-| VCCS B pair | 49 | 9.5 | 0.2 | 9.3 | 0.0 | 75.1 |
-| VCCS A buffer | 21 | 1.5 | 0.6 | 0.9 | 0.0 | 78.4 |
-| VCCS A regulated cascodes | 49 | 1.5 | 0.4 | 1.1 | 0.0 | 78.4 |
-| servo | 22 | 0.8 | 0.0 | 0.7 | 0.0 | 78.7 |
-| level-shift followers | 494 | 0.7 | 0.1 | 0.6 | 0.0 | 78.7 |
-| bench | 5 | 0.1 | 0.0 | 0.1 | 0.0 | 78.9 |
-| bias lines | 88 | 0.1 | 0.0 | 0.1 | 0.0 | 78.9 |
-| VCCS B buffer | 21 | 0.0 | 0.0 | 0.0 | 0.0 | 78.9 |
-| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 79.0 |
+| VCCS A fold | 102 | 66.8 | 7.7 | 59.1 | 0.0 | 56.3 |
+| MOS resistors | 660 | 14.2 | 0.0 | 14.2 | 0.0 | 90.5 |
+| VCCS A pair | 49 | 6.6 | 0.2 | 6.4 | 0.0 | 94.4 |
+| VCCS B pair | 49 | 6.3 | 0.2 | 6.2 | 0.0 | 94.6 |
+| VCCS A regulated cascodes | 49 | 4.4 | 1.1 | 3.3 | 0.0 | 95.5 |
+| VCCS A buffer | 21 | 0.7 | 0.3 | 0.4 | 0.0 | 97.4 |
+| servo | 22 | 0.5 | 0.0 | 0.4 | 0.0 | 97.5 |
+| level-shift followers | 494 | 0.4 | 0.0 | 0.4 | 0.0 | 97.5 |
+| bench | 5 | 0.1 | 0.0 | 0.1 | 0.0 | 97.7 |
+| bias lines | 92 | 0.0 | 0.0 | 0.0 | 0.0 | 97.7 |
+| VCCS B buffer | 21 | 0.0 | 0.0 | 0.0 | 0.0 | 97.7 |
+| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 97.7 |
 
 Largest 10 groups:
 
 | Block: group | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 17.0 | 0.0 | 17.0 | 0.0 | 71.9 |
-| VCCS A fold: NMOS units, MOS (xmn) | 19 | 15.6 | 5.6 | 10.0 | 0.0 | 72.5 |
-| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 12.0 | 0.0 | 12.0 | 0.0 | 74.1 |
-| VCCS A pair: input devices | 8 | 6.9 | 0.1 | 6.8 | 0.0 | 76.2 |
-| VCCS B pair: input devices | 8 | 6.7 | 0.1 | 6.6 | 0.0 | 76.3 |
-| MOS resistors: R4 | 176 | 5.6 | 0.0 | 5.6 | 0.0 | 76.7 |
-| MOS resistors: R2 | 44 | 5.5 | 0.0 | 5.5 | 0.0 | 76.8 |
-| MOS resistors: R3 | 176 | 5.4 | 0.0 | 5.4 | 0.0 | 76.8 |
-| VCCS A fold: PMOS units, MOS (xmp) | 18 | 5.3 | 0.2 | 5.2 | 0.0 | 76.8 |
-| MOS resistors: R6 | 176 | 5.1 | 0.0 | 5.1 | 0.0 | 76.9 |
-| the other 53 groups | 914 | 14.9 | 1.6 | 13.3 | 0.0 | 72.8 |
+| VCCS A fold: NMOS units, MOS (xmn) | 19 | 20.0 | 7.0 | 12.9 | 0.0 | 87.4 |
+| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 19.5 | 0.0 | 19.5 | 0.0 | 87.7 |
+| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 13.8 | 0.0 | 13.8 | 0.0 | 90.7 |
+| VCCS A fold: PMOS units, MOS (xmp) | 18 | 7.4 | 0.2 | 7.2 | 0.0 | 94.0 |
+| VCCS A pair: input devices | 8 | 4.6 | 0.1 | 4.6 | 0.0 | 95.4 |
+| VCCS B pair: input devices | 8 | 4.4 | 0.1 | 4.4 | 0.0 | 95.5 |
+| MOS resistors: R4 | 176 | 3.6 | 0.0 | 3.6 | 0.0 | 95.9 |
+| MOS resistors: R2 | 44 | 3.5 | 0.0 | 3.5 | 0.0 | 96.0 |
+| MOS resistors: R3 | 176 | 3.4 | 0.0 | 3.4 | 0.0 | 96.0 |
+| MOS resistors: R6 | 176 | 3.2 | 0.0 | 3.2 | 0.0 | 96.1 |
+| the other 52 groups | 914 | 16.5 | 2.1 | 14.4 | 0.0 | 89.3 |
 
 Largest 10 devices (matched units each count alone):
 
 | Device | Group | Share % | Flicker % | Thermal % |
 |---|---|---|---|---|
-| xdut.xgic.xa.xrn1 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
-| xdut.xgic.xa.xrn10 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
-| xdut.xgic.xa.xrn2 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
-| xdut.xgic.xa.xrn3 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
-| xdut.xgic.xa.xrn4 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
-| xdut.xgic.xa.xrn5 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
-| xdut.xgic.xa.xrn6 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
-| xdut.xgic.xa.xrn7 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
-| xdut.xgic.xa.xrn8 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
-| xdut.xgic.xa.xrn9 | VCCS A fold: NMOS units, degeneration (xrn) | 1.7 | 0.0 | 1.7 |
+| xdut.xgic.xa.xrnf | VCCS A fold: NMOS reference, nf line | 2.2 | 0.0 | 2.2 |
+| xdut.xgic.xa.xrpf | VCCS A fold: PMOS reference, pf line | 1.6 | 0.0 | 1.6 |
+| xdut.xgic.xa.xmpb | VCCS A regulated cascodes: PMOS side amplifier and its reference | 1.1 | 0.4 | 0.7 |
+| xdut.xgic.xa.xmn1 | VCCS A fold: NMOS units, MOS (xmn) | 1.1 | 0.4 | 0.7 |
+| xdut.xgic.xa.xmn10 | VCCS A fold: NMOS units, MOS (xmn) | 1.1 | 0.4 | 0.7 |
+| xdut.xgic.xa.xmn11 | VCCS A fold: NMOS units, MOS (xmn) | 1.1 | 0.4 | 0.7 |
+| xdut.xgic.xa.xmn12 | VCCS A fold: NMOS units, MOS (xmn) | 1.1 | 0.4 | 0.7 |
+| xdut.xgic.xa.xmn13 | VCCS A fold: NMOS units, MOS (xmn) | 1.1 | 0.4 | 0.7 |
+| xdut.xgic.xa.xmn14 | VCCS A fold: NMOS units, MOS (xmn) | 1.1 | 0.4 | 0.7 |
+| xdut.xgic.xa.xmn15 | VCCS A fold: NMOS units, MOS (xmn) | 1.1 | 0.4 | 0.7 |
 
-### Run: q4_2mhz: tt, 1.8 V, 27 C, vctl 0.8667 V, f0 2.0013 MHz, band 1.7975 to 2.2282 MHz
+### Run: q4_2mhz: tt, 1.8 V, 27 C, vctl 0.8687 V, f0 2.0012 MHz, band 1.7988 to 2.2264 MHz
 
-Bench: 7.423e-09 V^2 at the output (trapezoids), 74.1 uV at the input.
+Bench: 7.547e-09 V^2 at the output (trapezoids), 74.2 uV at the input.
 
-Output noise 8.615e-05 V rms over the band (ngspice's total; its devices add to 8.615e-05).
-Input-referred, as the ac bench prints it: 74.1 uV. 'Without' is that figure with the row's noise removed.
+Output noise 8.687e-05 V rms over the band (ngspice's total; its devices add to 8.687e-05).
+Input-referred, as the ac bench prints it: 74.2 uV. 'Without' is that figure with the row's noise removed.
 
 | Block | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A fold | 106 | 32.5 | 2.2 | 30.4 | 0.0 | 60.8 |
-| VCCS A pair | 49 | 21.2 | 0.3 | 20.9 | 0.0 | 65.7 |
-| VCCS B pair | 49 | 20.6 | 0.3 | 20.4 | 0.0 | 66.0 |
-| MOS resistors | 660 | 19.4 | 0.0 | 19.4 | 0.0 | 66.5 |
-| level-shift followers | 494 | 3.8 | 0.2 | 3.5 | 0.0 | 72.6 |
-| VCCS A buffer | 21 | 0.9 | 0.3 | 0.7 | 0.0 | 73.7 |
-| VCCS A regulated cascodes | 49 | 0.9 | 0.2 | 0.8 | 0.0 | 73.7 |
-| VCCS B buffer | 21 | 0.3 | 0.1 | 0.3 | 0.0 | 73.9 |
-| bench | 5 | 0.2 | 0.0 | 0.2 | 0.0 | 74.0 |
-| servo | 22 | 0.0 | 0.0 | 0.0 | 0.0 | 74.0 |
-| bias lines | 88 | 0.0 | 0.0 | 0.0 | 0.0 | 74.0 |
-| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 74.1 |
+| VCCS A fold | 102 | 32.0 | 2.1 | 29.9 | 0.0 | 61.2 |
+| VCCS A pair | 49 | 21.6 | 0.3 | 21.3 | 0.0 | 65.7 |
+| VCCS B pair | 49 | 21.0 | 0.3 | 20.7 | 0.0 | 66.0 |
+| MOS resistors | 660 | 19.2 | 0.0 | 19.2 | 0.0 | 66.7 |
+| level-shift followers | 494 | 3.8 | 0.2 | 3.5 | 0.0 | 72.8 |
+| VCCS A buffer | 21 | 1.0 | 0.3 | 0.7 | 0.0 | 73.9 |
+| VCCS A regulated cascodes | 49 | 0.8 | 0.1 | 0.7 | 0.0 | 73.9 |
+| VCCS B buffer | 21 | 0.4 | 0.1 | 0.3 | 0.0 | 74.1 |
+| bench | 5 | 0.2 | 0.0 | 0.2 | 0.0 | 74.2 |
+| servo | 22 | 0.0 | 0.0 | 0.0 | 0.0 | 74.2 |
+| bias lines | 92 | 0.0 | 0.0 | 0.0 | 0.0 | 74.2 |
+| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 74.2 |
 
 Largest 10 groups:
 
 | Block: group | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A pair: input devices | 8 | 14.6 | 0.1 | 14.5 | 0.0 | 68.4 |
-| VCCS B pair: input devices | 8 | 14.3 | 0.1 | 14.2 | 0.0 | 68.6 |
-| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 10.9 | 0.0 | 10.9 | 0.0 | 69.9 |
-| VCCS A fold: NMOS units, MOS (xmn) | 19 | 8.7 | 2.1 | 6.7 | 0.0 | 70.7 |
-| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 7.9 | 0.0 | 7.9 | 0.0 | 71.1 |
-| MOS resistors: R4 | 176 | 5.0 | 0.0 | 5.0 | 0.0 | 72.2 |
-| MOS resistors: R3 | 176 | 4.8 | 0.0 | 4.8 | 0.0 | 72.2 |
-| MOS resistors: R2 | 44 | 4.6 | 0.0 | 4.6 | 0.0 | 72.3 |
-| MOS resistors: R6 | 176 | 4.4 | 0.0 | 4.4 | 0.0 | 72.4 |
-| VCCS A fold: PMOS units, MOS (xmp) | 18 | 3.7 | 0.1 | 3.7 | 0.0 | 72.7 |
-| the other 53 groups | 914 | 21.0 | 1.2 | 19.8 | 0.0 | 65.8 |
+| VCCS A pair: input devices | 8 | 14.9 | 0.1 | 14.8 | 0.0 | 68.5 |
+| VCCS B pair: input devices | 8 | 14.6 | 0.1 | 14.5 | 0.0 | 68.6 |
+| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 10.7 | 0.0 | 10.7 | 0.0 | 70.2 |
+| VCCS A fold: NMOS units, MOS (xmn) | 19 | 8.7 | 2.0 | 6.7 | 0.0 | 70.9 |
+| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 7.7 | 0.0 | 7.7 | 0.0 | 71.3 |
+| MOS resistors: R4 | 176 | 4.9 | 0.0 | 4.9 | 0.0 | 72.4 |
+| MOS resistors: R3 | 176 | 4.8 | 0.0 | 4.8 | 0.0 | 72.4 |
+| MOS resistors: R2 | 44 | 4.6 | 0.0 | 4.6 | 0.0 | 72.5 |
+| MOS resistors: R6 | 176 | 4.4 | 0.0 | 4.4 | 0.0 | 72.6 |
+| VCCS A fold: PMOS units, MOS (xmp) | 18 | 3.7 | 0.1 | 3.7 | 0.0 | 72.8 |
+| the other 52 groups | 914 | 21.1 | 1.1 | 19.9 | 0.0 | 66.0 |
 
 Largest 10 devices (matched units each count alone):
 
 | Device | Group | Share % | Flicker % | Thermal % |
 |---|---|---|---|---|
-| xdut.xgic.xa.xpair.xm1a | VCCS A pair: input devices | 1.8 | 0.0 | 1.8 |
-| xdut.xgic.xa.xpair.xm1b | VCCS A pair: input devices | 1.8 | 0.0 | 1.8 |
-| xdut.xgic.xa.xpair.xm1c | VCCS A pair: input devices | 1.8 | 0.0 | 1.8 |
-| xdut.xgic.xa.xpair.xm1d | VCCS A pair: input devices | 1.8 | 0.0 | 1.8 |
-| xdut.xgic.xa.xpair.xm2a | VCCS A pair: input devices | 1.8 | 0.0 | 1.8 |
-| xdut.xgic.xa.xpair.xm2b | VCCS A pair: input devices | 1.8 | 0.0 | 1.8 |
-| xdut.xgic.xa.xpair.xm2c | VCCS A pair: input devices | 1.8 | 0.0 | 1.8 |
-| xdut.xgic.xa.xpair.xm2d | VCCS A pair: input devices | 1.8 | 0.0 | 1.8 |
+| xdut.xgic.xa.xpair.xm1a | VCCS A pair: input devices | 1.9 | 0.0 | 1.9 |
+| xdut.xgic.xa.xpair.xm1b | VCCS A pair: input devices | 1.9 | 0.0 | 1.9 |
+| xdut.xgic.xa.xpair.xm1c | VCCS A pair: input devices | 1.9 | 0.0 | 1.9 |
+| xdut.xgic.xa.xpair.xm1d | VCCS A pair: input devices | 1.9 | 0.0 | 1.9 |
+| xdut.xgic.xa.xpair.xm2a | VCCS A pair: input devices | 1.9 | 0.0 | 1.8 |
+| xdut.xgic.xa.xpair.xm2b | VCCS A pair: input devices | 1.9 | 0.0 | 1.8 |
+| xdut.xgic.xa.xpair.xm2c | VCCS A pair: input devices | 1.9 | 0.0 | 1.8 |
+| xdut.xgic.xa.xpair.xm2d | VCCS A pair: input devices | 1.9 | 0.0 | 1.8 |
 | xdut.xgic.xb.xpair.xm1a | VCCS B pair: input devices | 1.8 | 0.0 | 1.8 |
 | xdut.xgic.xb.xpair.xm1b | VCCS B pair: input devices | 1.8 | 0.0 | 1.8 |
 
-### Run: q4_2mhz: ff, 1.98 V, 85 C, res low, cap low, vctl 0.6528 V, f0 2.0018 MHz, band 1.7864 to 2.2432 MHz
+### Run: q4_2mhz: ff, 1.98 V, 85 C, res low, cap low, vctl 0.6545 V, f0 2.0015 MHz, band 1.7881 to 2.2404 MHz
 
-Bench: 9.662e-09 V^2 at the output (trapezoids), 89.0 uV at the input.
+Bench: 9.843e-09 V^2 at the output (trapezoids), 89.1 uV at the input.
 
-Output noise 9.829e-05 V rms over the band (ngspice's total; its devices add to 9.829e-05).
-Input-referred, as the ac bench prints it: 89.0 uV. 'Without' is that figure with the row's noise removed.
+Output noise 9.921e-05 V rms over the band (ngspice's total; its devices add to 9.921e-05).
+Input-referred, as the ac bench prints it: 89.1 uV. 'Without' is that figure with the row's noise removed.
 
 | Block | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A fold | 106 | 40.8 | 2.8 | 38.0 | 0.0 | 68.5 |
-| MOS resistors | 660 | 19.3 | 0.0 | 19.3 | 0.0 | 80.0 |
-| VCCS A pair | 49 | 16.7 | 0.2 | 16.5 | 0.0 | 81.2 |
-| VCCS B pair | 49 | 16.4 | 0.2 | 16.2 | 0.0 | 81.4 |
-| level-shift followers | 494 | 4.4 | 0.2 | 4.2 | 0.0 | 87.0 |
-| VCCS A regulated cascodes | 49 | 1.1 | 0.2 | 0.9 | 0.0 | 88.5 |
-| VCCS A buffer | 21 | 0.8 | 0.2 | 0.6 | 0.0 | 88.6 |
-| VCCS B buffer | 21 | 0.2 | 0.0 | 0.1 | 0.0 | 88.9 |
-| bench | 5 | 0.1 | 0.0 | 0.1 | 0.0 | 88.9 |
+| VCCS A fold | 102 | 40.5 | 2.8 | 37.7 | 0.0 | 68.7 |
+| MOS resistors | 660 | 19.1 | 0.0 | 19.1 | 0.0 | 80.1 |
+| VCCS A pair | 49 | 17.0 | 0.2 | 16.7 | 0.0 | 81.2 |
+| VCCS B pair | 49 | 16.7 | 0.2 | 16.5 | 0.0 | 81.3 |
+| level-shift followers | 494 | 4.4 | 0.2 | 4.2 | 0.0 | 87.1 |
+| VCCS A regulated cascodes | 49 | 1.0 | 0.2 | 0.8 | 0.0 | 88.6 |
+| VCCS A buffer | 21 | 0.9 | 0.2 | 0.6 | 0.0 | 88.7 |
+| VCCS B buffer | 21 | 0.2 | 0.1 | 0.1 | 0.0 | 89.0 |
+| bench | 5 | 0.1 | 0.0 | 0.1 | 0.0 | 89.0 |
 | servo | 22 | 0.1 | 0.0 | 0.1 | 0.0 | 89.0 |
-| bias lines | 88 | 0.0 | 0.0 | 0.0 | 0.0 | 89.0 |
-| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 89.0 |
+| bias lines | 92 | 0.0 | 0.0 | 0.0 | 0.0 | 89.0 |
+| decode | 12 | 0.0 | 0.0 | 0.0 | 0.0 | 89.1 |
 
 Largest 10 groups:
 
 | Block: group | Devices | Share % | Flicker % | Thermal % | Gate % | Without, uV |
 |---|---|---|---|---|---|---|
-| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 13.4 | 0.0 | 13.4 | 0.0 | 82.8 |
-| VCCS A pair: input devices | 8 | 11.7 | 0.1 | 11.6 | 0.0 | 83.6 |
-| VCCS B pair: input devices | 8 | 11.6 | 0.1 | 11.5 | 0.0 | 83.7 |
-| VCCS A fold: NMOS units, MOS (xmn) | 19 | 11.3 | 2.7 | 8.6 | 0.0 | 83.8 |
-| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 9.6 | 0.0 | 9.6 | 0.0 | 84.7 |
-| MOS resistors: R4 | 176 | 5.0 | 0.0 | 5.0 | 0.0 | 86.8 |
-| VCCS A fold: PMOS units, MOS (xmp) | 18 | 4.9 | 0.1 | 4.8 | 0.0 | 86.8 |
+| VCCS A fold: NMOS units, degeneration (xrn) | 19 | 13.2 | 0.0 | 13.2 | 0.0 | 83.0 |
+| VCCS A pair: input devices | 8 | 11.9 | 0.1 | 11.9 | 0.0 | 83.6 |
+| VCCS B pair: input devices | 8 | 11.8 | 0.1 | 11.7 | 0.0 | 83.6 |
+| VCCS A fold: NMOS units, MOS (xmn) | 19 | 11.4 | 2.7 | 8.8 | 0.0 | 83.8 |
+| VCCS A fold: PMOS units, degeneration (xrp) | 18 | 9.3 | 0.0 | 9.3 | 0.0 | 84.8 |
+| VCCS A fold: PMOS units, MOS (xmp) | 18 | 4.9 | 0.1 | 4.9 | 0.0 | 86.8 |
+| MOS resistors: R4 | 176 | 4.9 | 0.0 | 4.9 | 0.0 | 86.8 |
 | MOS resistors: R3 | 176 | 4.7 | 0.0 | 4.7 | 0.0 | 86.9 |
-| MOS resistors: R2 | 44 | 4.7 | 0.0 | 4.7 | 0.0 | 86.9 |
-| MOS resistors: R6 | 176 | 4.4 | 0.0 | 4.4 | 0.0 | 87.0 |
-| the other 53 groups | 914 | 18.8 | 1.0 | 17.8 | 0.0 | 80.2 |
+| MOS resistors: R2 | 44 | 4.6 | 0.0 | 4.6 | 0.0 | 87.0 |
+| MOS resistors: R6 | 176 | 4.3 | 0.0 | 4.3 | 0.0 | 87.1 |
+| the other 52 groups | 914 | 18.8 | 1.0 | 17.8 | 0.0 | 80.3 |
 
 Largest 10 devices (matched units each count alone):
 
@@ -384,5 +383,5 @@ Largest 10 devices (matched units each count alone):
 | xdut.xgic.xb.xpair.xm1b | VCCS B pair: input devices | 1.5 | 0.0 | 1.5 |
 | xdut.xgic.xb.xpair.xm1c | VCCS B pair: input devices | 1.5 | 0.0 | 1.5 |
 | xdut.xgic.xb.xpair.xm1d | VCCS B pair: input devices | 1.5 | 0.0 | 1.5 |
-| xdut.xgic.xa.xpair.xm2a | VCCS A pair: input devices | 1.4 | 0.0 | 1.4 |
-| xdut.xgic.xa.xpair.xm2b | VCCS A pair: input devices | 1.4 | 0.0 | 1.4 |
+| xdut.xgic.xa.xpair.xm2a | VCCS A pair: input devices | 1.5 | 0.0 | 1.5 |
+| xdut.xgic.xa.xpair.xm2b | VCCS A pair: input devices | 1.5 | 0.0 | 1.5 |

@@ -10,11 +10,13 @@ xmdn2 dp gp x x sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 as=29 ad=29 ps=200.58 p
 xmdn3 dp gp x x sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 as=29 ad=29 ps=200.58 pd=200.58
 xmdn4 dp gp x x sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 as=29 ad=29 ps=200.58 pd=200.58
 
-* class-AB battery, replicas at one quarter: quiescent current 4 x Ir = 40 uA, so the buffer's output
-* conductance stays well above R2's (0.97 kOhm) and the loop keeps its gain
+* class-AB battery, replicas at one quarter, so the buffer's output conductance stays well above R2's
+* (0.97 kOhm) and the loop keeps its gain. The output pair's drains do not sit at the replicas': at tt the
+* quiescent current is 3.7 Ir (76 uA) in VCCS A and 5.9 Ir (123 uA) in VCCS B, and A's runs from 2.6 to
+* 4.6 Ir over the corners and the passives' crossings
 xmr1 vdd in s1 vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xmr2 gp gp s1 s1 sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 as=29 ad=29 ps=200.58 pd=200.58
-* Ir = 10 uA, two pb units through a wide diode
+* Ir = 21 uA at tt, four pb units through a wide diode
 xmlb1 vdd pb nlv vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xmlb2 vdd pb nlv vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xmlb3 vdd pb nlv vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -22,7 +24,7 @@ xmlb4 vdd pb nlv vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.5
 xmld nlv nlv vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
 xmls gp nlv vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
-* The battery's 5 uA cannot move the pull-down's 1.6 pF gate at signal speed: above a few MHz the gate
+* The battery's Ir cannot move the pull-down's 1.6 pF gate at signal speed: above a few MHz the gate
 * follows in through this 2.2 pF (native, gate on in, channel on gp, inverted by the battery's 0.6 V)
 xcf1 gp in gp vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 as=29 ad=29 ps=200.58 pd=200.58
 xcf2 gp in gp vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 as=29 ad=29 ps=200.58 pd=200.58

@@ -35,7 +35,9 @@ xc3c n3 n4 sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
 * C3b: the 1 MHz range carries more 1/Q_L than the 2 MHz range, so 0.77 pF (tt) more is switched across R3
 * while en is low; 19.5 um centres q_1m over the locked corners on the drawn core
 xc3b n3 c3s sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-* transmission gate: a few kOhm against 0.77 pF is a pole near 50 MHz
+* transmission gate: 3.9 kOhm on at tt puts a pole near 50 MHz with 0.77 pF, but its channels near vcm
+* are barely on at 1.62 V and -20 C (67 kOhm at ss_cold, a pole near 3 MHz): there C3b's branch lags and
+* counts less, which lowers q_1m at ss_cold. A gate 5 times wider read q_1m 0.16 higher there (schematic)
 xc3n c3s enb n4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xc3p c3s en n4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -130,7 +130,9 @@ configuration and the layout fault of the core's were caught.
 The table is written by `doc/results_table.py` from that run's `spec/values.csv` files; overload_ratio comes from the dc_vccs block bench and hd2_unit from the dc_mosres block bench, both
 on the schematic.
 
-Rows the table shows as missed stand in `signoff/pending` with their best figures and attempts. IM3 at
+Rows the table shows as missed stand in `signoff/pending` with their best figures and attempts; it also
+lists the q rows at three crossings with low passives at 1.62 V that no configuration runs yet (Q 2.99 to
+3.43, `signoff sim` of the ac bench on the same cells, extracted core). IM3 at
 ss_hot meets the locked -40 dBc by 0.24 dB on the extracted core, and at ss_cold reads -43.4 dBc; VCCS A's output stage sets it (overload_ratio,
 `doc/design-notes.md`), and the bias cell's Rb sets Iref for it.
 

@@ -124,7 +124,9 @@ plots` runs it. A figure printed once a range at a corner counts both prints ("/
 Beyond the five corners, `signoff/crossings.toml` runs the tuning and Q rows at ff, 1.98 V with high
 resistors and capacitors, at -20 and 85 C. Both ranges tune there (vctl 0.943 to 1.325 V, f0 within 0.07 %
 of its target), and Q reads 4.65 to 4.75 in both ranges, above the specification's 4.4 (CI's run of commit
-32b6ed4, extracted core; listed in `signoff/pending`).
+32b6ed4, extracted core). The other way round, at 1.62 V with low resistors and capacitors (ss at -20 and
+85 C, ff at 85 C), Q reads 2.99 to 3.43, below 3.6 (`signoff sim` of the ac bench on a scratch configuration
+of those corners, the same cells, extracted core). Both are listed in `signoff/pending`.
 
 ## Curves
 

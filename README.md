@@ -57,7 +57,7 @@ of every unit off.
 |---|---|---|---|---|
 | vin | in | analog | filter input, at the vcm level | vcm ± 0.15 V |
 | vout | out | analog | band-pass output, drives up to 0.5 pF | vcm ± 0.15 V |
-| vcm | in | analog | mid-supply reference from the system | vdd/2 |
+| vcm | in | analog | mid-supply reference, driven through 100 Ohm | vdd/2 |
 | vctl | in | analog | tuning control voltage | 0.3 to 1.5 V |
 | rng | in | digital | 1: 2 MHz range, 0: 1 MHz range | CMOS |
 | qsel | in | digital | 1: Q 8 in the 2 MHz range | CMOS |

@@ -52,7 +52,7 @@ The order is that of the subcircuit and of the symbol `cells/kalma_gyrator.sym`.
 |---|---|---|---|---|---|
 | vin | input | analog | filter input, biased at vcm by the source | vcm - 0.15 V | vcm + 0.15 V |
 | vout | output | analog | band-pass output (the resonator node), up to 0.5 pF of load | vcm - 0.15 V | vcm + 0.15 V |
-| vcm | input | analog | mid-supply reference, from a source of 100 Ohm or less | vdd/2 | vdd/2 |
+| vcm | input | analog | mid-supply reference, driven through 100 Ohm as the figures were taken (see Integration) | vdd/2 | vdd/2 |
 | vctl | input | analog | tuning control voltage, 500 kOhm to vss | 0.3 V | 1.5 V |
 | rng | input | digital | 1: 2 MHz range, 0: 1 MHz range (static) | 0 | vdd |
 | qsel | input | digital | 1: Q 8 in the 2 MHz range (static) | 0 | vdd |
@@ -71,6 +71,7 @@ Every figure below is taken at these conditions unless its line says otherwise.
 | Input | vin at vcm through 100 Ohm; vcm = vdd/2 through 100 Ohm |
 | Control | vctl through 10 kOhm; rng and qsel at CMOS levels through 1 kOhm |
 | Load | 0.5 pF on vout |
+| Measured on | f0, Q and gain are those of vout over the vin pin, v(vout)/v(vin), not over the source's EMF |
 | Tuning | vctl is searched per corner so that f0 is 1.000 or 2.000 MHz (`benches/tune.inc`) |
 
 ## Figures
@@ -180,9 +181,9 @@ alone is 32 MIM units of 25 x 25 um.
 
 The symbol `cells/kalma_gyrator.sym` places the IP in xschem, and `benches/kalma_gyrator_tb.sch` shows it
 with the sources of the operating conditions. vout is the resonator node itself and has no buffer, so a
-load beyond 0.5 pF or a resistive load changes f0 and Q. R6 returns its signal current into vcm, so vcm's source resistance adds to R6 and
-to the inductance: the 100 Ohm of the operating conditions lowers f0 by about 0.75 % in the 2 MHz range, which
-the tuning absorbs (`doc/model.md`). Drive vcm from 100 Ohm or less, with a bypass capacitor if it is shared.
+load beyond 0.5 pF or a resistive load changes f0 and Q. R6 returns its signal current into vcm, so vcm's source resistance adds to R6
+and moves f0 and Q: the figures hold for vcm driven through 100 Ohm, as they were taken. A stiffer vcm source, a bypass capacitor on vcm included, raises Q above the specification's 4.4
+at ss_cold, which fails the Q rows.
 vctl comes from the system's tuning loop (a
 master-slave loop is later work); the tuned voltages of the table show the range it must cover.
 

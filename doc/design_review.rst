@@ -301,3 +301,9 @@ Corners beyond the locked ones
      - high
      - Every fold unit on in both ranges; C3b 19.5 um.
      - ``signoff/crossings.toml``: both ranges tune; Q listed.
+   * - CR-2
+     - ff, 1.62 V, 85 C, low passives: Q 3.33 / 3.39; VCCS A's PMOS cascode in triode at rest, both pairs
+       short of supply.
+     - high
+     - Open: a 300 um cascode (+0.14, +0.08) worsened sat_margin; not kept.
+     - ``signoff/crossings.toml`` ff_hot_lowv; ``signoff/pending``.

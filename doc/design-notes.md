@@ -607,3 +607,43 @@ q_crossed_low_passives). C3b's transmission gate was found weaker than sized: it
 and the operating point reads 3.9 kOhm on at tt but 67 kOhm at ss_cold, a pole near 3 MHz with 0.77 pF, so
 C3b counts less at ss_cold. A gate five times wider read q_1m 0.16 higher at ss_cold and 0.01 to 0.02 lower
 at tt and ff_hot (schematic, scratch cells), which would spread the 1 MHz range's Q further; it was not kept.
+
+## Q of 3.33 at ff, 1.62 V, 85 C: VCCS A's PMOS cascode in triode (three attempts, none kept)
+
+Failure. At ff, 1.62 V, 85 C with low resistors and capacitors (the locked ff_hot at the low supply,
+ff_hot_lowv of `signoff/crossings.toml`) the whole filter reads q_1m 3.33 and q_2m 3.39 (`signoff run
+signoff/crossings.toml` on commit 700f14f's cells, extracted core), below 3.6. The same run reads q_1m
+4.47 at ss, 1.98 V, -20 C with high passives (ss_cold_highv), above 4.4: Q spreads over the supply and
+the passives by more than the window, so a repair must raise Q at the hot, low-supply corners without
+raising it at the cold, high-supply one.
+
+Cause. The cascode references r and rn are an nb unit's current through poly, so vdd - dn grows with the
+reference current (0.62 V at ff_hot_lowv against 0.49 V at tt) while z sits at vcm, 0.81 V at 1.62 V.
+VCCS A's PMOS cascode xmcp (100 um) then has 0.21 V across it at 162 uA and sits 13 mV in triode at rest,
+gm/gds 3.8 against 14 at ff_hot; at ss, 1.62 V, 85 C with low passives it sits 41 mV in triode, and the
+PMOS cascode amplifier's tail xmpt 95 mV in triode at ff_hot_lowv (schematic operating points). Scratch
+runs with one block at a time on a 1.98 V supply, its bias lines shifted with it (schematic, ff_hot_lowv,
+with the 300 um cascode of attempt 1), split the low supply's loss: VCCS A on 1.98 V raised q_1m / q_2m by
+0.35 / 0.18, of which its pair's mirror supply 0.12 / 0.11; VCCS B by 0.15 / 0.13, all of it its pair's
+mirror supply; the level-shift followers by nothing. The cascode is one part; both pairs lose as much
+again at the low supply.
+
+Attempts (scratch copies of the cells). 1. xmcp 300 um as three 100 um devices (twelve fingers in the
+core's layout, DRC clean): 68 mV beyond Vdsat at ff_hot_lowv and 31 mV at ss, 1.62 V, 85 C with low
+passives, and the amplifier pair xmpa 80 mV beyond Vdsat at ss_cold against 10 (schematic operating
+points). Extracted core (`signoff sim` of the ac bench): q_1m / q_2m 3.47 / 3.47 at ff_hot_lowv (+0.14 /
++0.08), 3.11 / 3.06 at ss, 1.62 V, 85 C, low passives, within 0.035 of before at the locked corners and at
+ss_cold_highv (4.46 / 4.32); overload ratio 1.051 at ss_hot and 1.283 at ss_cold against 1.035 and 1.312
+(dc_vccs, schematic). The headroom table (`signoff run signoff/headroom.toml`, schematic) read the
+sat_margin row's xmpa cases met (35.4 mV at ss_cold against -8.8, 0.7 mV at ss_cold_lowr against -55.1),
+but the pull-up xmup at x's peak at ff_cold_highr -109.3 mV against -90.2, a listed miss worse by a fifth:
+the schematic's Q there rose from 5.51 to 5.56 and vout's peak from 214 to 223 mV. Not kept. 2. xmcp 400
+um: q_1m / q_2m +0.03 / +0.02 over 300 um at ff_hot_lowv, and q_2m +0.02 at ss_cold_highv, the spread's
+top (schematic ac). 3. The cascode references and fold moved (schematic ac, with attempt 1): r lower or
+higher (xrr 80 or 105 um instead of 95) lowered Q at ff_hot_lowv by 0.02 to 0.12, since the PMOS fold
+units and the cascode share the same 0.81 V; rn higher (xrrn 100 um) gained 0.01 / 0.02; the NMOS cascode
+320 um wide lowered Q by 0.04 at every corner; the PMOS fold resistors 12 um instead of 17.3 with r raised
+to match (the folds' margin kept, the cascode 140 mV beyond Vdsat) gained q_1m 0.09 and q_2m 0.02, at 3 %
+more noise and with the trim source 22 mV nearer triode at ff_cold. A wider cascode amplifier pair (xmpa,
+xmpb 2/4) raised Q by 0.05 to 0.1 at every corner alike. None brings ff_hot_lowv to 3.6; the rows stay
+listed in `signoff/pending` (crossings rows), with the pairs' low-supply loss and the passives' spread.

@@ -603,7 +603,7 @@ sat in triode at rest, and the 1 MHz range's now does too (13 mV into triode at 
 3.33 (ff, 85 C) and from 3.14 to 2.99 (ss, 85 C); at ss, -20 C with low passives it rose from 3.40 to 3.43
 (`signoff sim` of the ac bench at those corners, extracted core, cells of commits 26ba528 and 32b6ed4).
 Those corners were below 3.6 before the change too and stay listed (`signoff/pending`,
-q_crossed_low_passives). C3b's transmission gate was found weaker than sized: its channels sit near vcm,
+the crossings rows, whose configuration now runs them). C3b's transmission gate was found weaker than sized: its channels sit near vcm,
 and the operating point reads 3.9 kOhm on at tt but 67 kOhm at ss_cold, a pole near 3 MHz with 0.77 pF, so
 C3b counts less at ss_cold. A gate five times wider read q_1m 0.16 higher at ss_cold and 0.01 to 0.02 lower
 at tt and ff_hot (schematic, scratch cells), which would spread the 1 MHz range's Q further; it was not kept.

@@ -90,14 +90,16 @@ unit: $(VENV)/ready
 
 # every configuration runs; the target fails if any of them fails (signoff/gic.toml reads the core's GDS)
 # They run side by side, each into its own log, printed in turn: the whole filter with eight jobs, VCCS A's
-# block bench (signoff/blocks.toml) with two and the others with one each. That is up to five jobs more than
-# the eight cores hold while the crossings', the core's, the block bench's and the headroom table's runs last
-# (about 11, 13, 14 and 30 minutes of 41 in CI's run of commit 32b6ed4), and leaves no core idle after them.
+# block bench (signoff/blocks.toml) and the crossings (six corners of the extracted core's ac bench) with two
+# each, the others with one each. That is up to six jobs more than the eight cores hold while the shorter
+# runs last (the core's, the block bench's and the headroom table's took about 13, 14 and 30 minutes of 41 in
+# CI's run of commit 32b6ed4), and leaves no core idle after them.
 signoff: $(VENV)/ready gds
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    cores=1; [ $$config = $(CONFIG) ] && cores=8; [ $$config = signoff/blocks.toml ] && cores=2; \
+	    [ $$config = signoff/crossings.toml ] && cores=2; \
 	    ( $(SIGNOFF) run $$config -j $$cores > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \

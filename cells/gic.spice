@@ -28,6 +28,8 @@ xr34a m3b n4 gm3b g4 en vdd vss mosres
 xr34b m3b n4 gm3b g4 en vdd vss mosres
 * C3 across R3: adds -a C3 / C5 to 1/Q_L, cancelling the followers' loss (mostly VCCS B's gain error,
 * which enters as (a + 1/a) times it); a capacitance ratio, so it holds whatever the tuning and the range
+* As a MIM plate it follows C5's corner, not that of the fixed capacitances whose loss it cancels, so Q
+* follows the passives' corner by about +-12 % (signoff/pending, crossings rows)
 * 3.1 pF in two plates: the four-stage resistors' gate-channel capacitance adds about 0.034 to 1/Q, and
 * the drawn core's wiring about 0.02 (2 MHz) to 0.03 (1 MHz range), both cancelled here (extracted core)
 xc3 n3 n4 sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6

@@ -307,3 +307,9 @@ Corners beyond the locked ones
      - high
      - Open: a 300 um cascode (+0.14, +0.08) worsened sat_margin; not kept.
      - ``signoff/crossings.toml`` ff_hot_lowv; ``signoff/pending``.
+   * - CR-3
+     - Passives crossed against transistors: Q 2.99 to 4.75. A MIM C3 follows C5, not the fixed
+       capacitances it cancels; tail currents follow 1/Rb.
+     - high
+     - Open: nt-biased tails, MOS C3 tried; the transistors' corner then spreads the locked rows.
+     - ``signoff/crossings.toml``; ``signoff/pending``.

@@ -11,7 +11,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_cold_lowr", "ff_hot_lowv", "ff_cold_highr", "ff_hot_highr")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_cold_lowr", "ff_hot_lowv", "ff_cold_highr", "ff_hot_highr",
+           "ss_cold_highv", "ss_hot_lowrc", "ss_cold_lowrc")
 
 
 def rows(config):

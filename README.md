@@ -70,7 +70,10 @@ The table holds every row of `signoff/kalma_gyrator.toml` (the locked rows, then
 corner that runs it. The figures come from one run of `make test` (`.ci/run` on a clean clone) on commit
 32b6ed4, which runs `signoff run` whole on each configuration; it took 41 minutes on 8 cores, the whole
 filter's configuration signed off (SIGNOFF PASS), and both planted faults of the whole filter's
-configuration and the layout fault of the core's were caught.
+configuration and the layout fault of the core's were caught. The crossings' columns ss_cold_highv,
+ss_hot_lowrc, ss_cold_lowrc and the crossings' rows at ff_hot_lowv come from `signoff run
+signoff/crossings.toml` on commit 28e355b, whose cells are those of commit 32b6ed4 (its other two corners
+read as in that run).
 
 - Netlist "extracted core": the gic core as drawn and C-extracted (`layout/gic.tcl`), with the cells
   around it (bias, Rq and its followers, the top cell) on the schematic. signoff prints these as
@@ -78,61 +81,63 @@ configuration and the layout fault of the core's were caught.
   headroom table run on the schematic, which has no wiring.
 - tt is 1.8 V, 27 C; ss_cold and ss_hot are 1.62 V at -20 and 85 C; ff_cold and ff_hot 1.98 V. The
   headroom table adds three crossings (`doc/headroom.md`). `signoff/crossings.toml` runs the tuning and q
-  rows at ff, 1.98 V with high resistors and capacitors, at -20 C (ff_cold_highr, as the headroom table's)
-  and 85 C (ff_hot_highr); its rows follow the locked rows of the same names.
+  rows at six crossings: ff, 1.98 V with high resistors and capacitors at -20 and 85 C (ff_cold_highr, as the
+  headroom table's, and ff_hot_highr), ss, 1.62 V with low ones at -20 and 85 C (ss_cold_lowrc,
+  ss_hot_lowrc), ff, 1.62 V, 85 C with low ones (ff_hot_lowv, as the headroom table's) and ss, 1.98 V,
+  -20 C with high ones (ss_cold_highv); its rows follow the locked rows of the same names.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_lowr | ff_hot_lowv | ff_cold_highr | ff_hot_highr | ss_cold, mean of 30 samples | ss_cold, sigma of 30 samples | Netlist | Status |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tune_vc_1m | 0.3 to 1.5 V | 0.8731 | 1.036 | 1.328 | 0.6112 | 0.6758 |  |  |  |  |  |  | extracted core | met |
-| tune_f0_1m | -1 to 1 % | -0.0007336 | -0.0457 | 0.05641 | -0.0436 | 0.01672 |  |  |  |  |  |  | extracted core | met |
-| tune_vc_2m | 0.3 to 1.5 V | 0.9176 | 1.094 | 1.448 | 0.6336 | 0.7117 |  |  |  |  |  |  | extracted core | met |
-| tune_f0_2m | -1 to 1 % | 0.06225 | 0.06586 | 0.08427 | 0.03651 | 0.08413 |  |  |  |  |  |  | extracted core | met |
-| q_1m | 3.6 to 4.4 | 4.092 | 4.176 | 4.12 | 3.945 | 3.8 |  |  |  |  |  |  | extracted core | met |
-| q_2m | 3.6 to 4.4 | 3.948 | 4.243 | 4.146 | 3.702 | 3.668 |  |  |  |  |  |  | extracted core | met |
-| q8_2m | 7.2 to 8.8 | 7.975 | 9.14 | 8.645 | 7.139 | 6.981 |  |  |  |  |  |  | extracted core | missed at ss_cold, ff_cold, ff_hot (stretch) |
-| centre_gain_2m | -1 to 1 dB | 0.1264 | 0.6419 | 0.401 | -0.2962 | -0.4154 |  |  |  |  |  |  | extracted core | met |
-| noise_1m | ≤ 150 uV | 81.09 | 66.77 | 79.84 | 87.54 | 103 |  |  |  |  |  |  | extracted core | met |
-| noise_2m | ≤ 150 uV | 77.62 | 66.09 | 81.68 | 76.96 | 92.96 |  |  |  |  |  |  | extracted core | met |
-| im3 | ≤ -40 dBc | -56.39 | -43.41 | -40.24 | -47.52 | -66.4 |  |  |  |  |  |  | extracted core | met |
-| matching | ≥ 0.9333 |  |  |  |  |  |  |  |  |  | 1 |  | extracted core | met |
-| pm_vccs_a | ≥ 45 deg | 54.24 | 56.47 | 56.59 | 51.91 | 51.38 |  |  |  |  |  |  | extracted core | met |
-| pm_vccs_b | ≥ 45 deg | 59.11 | 61.46 | 61.11 | 56.8 | 55.51 |  |  |  |  |  |  | extracted core | met |
-| pm_follower | ≥ 45 deg | 89.31 | 88.86 | 89.64 | 88.94 | 90.05 |  |  |  |  |  |  | extracted core | met |
-| no_oscillation | ≥ 20 dB | 67.85 | 58.82 | 73.56 | 66.86 | 75.44 |  |  |  |  |  |  | extracted core | met |
-| startup | ≥ 1 uA | 5.051 | 3.684 | 4.894 | 5.442 | 7.307 |  |  |  |  |  |  | extracted core | met |
-| supply_current | ≤ 1.5 mA | 1.217 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| function_tt | ≥ 18 dB | 20.58 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| model_f0 | -2 to 2 % | 0.4328 | 0.423 | 0.2419 | 0.5901 | 0.4259 |  |  |  |  |  |  | extracted core | met |
-| pm_lsfol | ≥ 45 deg | 60 | 62.35 | 62.44 | 59.64 | 57.53 |  |  |  |  |  |  | extracted core | met |
-| psrr_1m | ≥ 8 dB | 13.01 | 13.5 | 12.42 | 13.08 | 11.73 |  |  |  |  |  |  | extracted core | met |
-| psrr_2m | ≥ 5 dB | 13.18 | 13.24 | 12.69 | 12.66 | 12.43 |  |  |  |  |  |  | extracted core | met |
-| pm_servo | ≥ 45 deg | 89.18 | 96.14 | 110.8 | 87.25 | 87.82 |  |  |  |  |  |  | extracted core | met |
-| f0_sigma_1m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  |  | 0.6376 | extracted core | met |
-| f0_sigma_2m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  |  | 0.6869 | extracted core | met |
-| q_sigma_1m | ≤ 4 % |  |  |  |  |  |  |  |  |  |  | 1.929 | extracted core | met |
-| q_sigma_2m | ≤ 4 % |  |  |  |  |  |  |  |  |  |  | 1.569 | extracted core | met |
-| im2 | ≤ -30 dBc | -36.66 | -35.86 | -41.08 | -35.35 | -38.72 |  |  |  |  |  |  | extracted core | met |
-| hd2_unit | ≤ -50 dBc | -67.5 | -66.93 | -72.92 | -63.27 | -68.16 |  |  |  |  |  |  | schematic | met |
-| overload_ratio | ≥ 1.5 x | 1.816 | 1.312 | 1.035 | 2.549 | 1.812 |  |  |  |  |  |  | schematic | missed at ss_cold, ss_hot |
-| sat_margin | ≥ 50 mV |  | -8.849 | -84.22 | 1.801 | 12.25 | -55.1 | -128.2 | -90.16 |  |  |  | schematic | missed at ss_cold, ss_cold_lowr, ff_hot_lowv, ff_cold_highr, ff_hot, ss_hot, ff_cold |
-| gate_room | ≥ 150 mV |  | 108.5 | 128.1 | 442.2 | 443.8 | 126.3 | 312.2 | 335.4 |  |  |  | schematic | missed at ss_cold, ss_cold_lowr, ss_hot |
-| triode_mosres | ≥ 0 mV |  | 114.4 | 266.7 | 61.33 | 165.3 | 121.7 | 171.5 | 83.52 |  |  |  | schematic | met |
-| triode_switch | ≥ 0 mV |  | 385.1 | 665.6 | 675.2 | 885.1 | 412.1 | 734.8 | 632.3 |  |  |  | schematic | met |
-| bias_sat_margin | ≥ 50 mV |  | 127.1 | 180.1 | 286.7 | 127.6 | 98.5 | 178.7 | 287.9 |  |  |  | schematic | met |
-| gic_inv_q | -0.022 to 0.027 | -0.01494 | -0.02544 |  |  | -0.002907 |  |  |  |  |  |  | extracted core | missed at ss_cold |
-| tune_vc_1m | 0.3 to 1.5 V |  |  |  |  |  |  |  | 0.9434 | 1.22 |  |  | extracted core | met |
-| tune_f0_1m | -1 to 1 % |  |  |  |  |  |  |  | -0.06577 | -0.05247 |  |  | extracted core | met |
-| tune_vc_2m | 0.3 to 1.5 V |  |  |  |  |  |  |  | 0.997 | 1.325 |  |  | extracted core | met |
-| tune_f0_2m | -1 to 1 % |  |  |  |  |  |  |  | -0.02301 | -0.0299 |  |  | extracted core | met |
-| q_1m | 3.6 to 4.4 |  |  |  |  |  |  |  | 4.748 | 4.683 |  |  | extracted core | missed at ff_hot_highr, ff_cold_highr |
-| q_2m | 3.6 to 4.4 |  |  |  |  |  |  |  | 4.654 | 4.696 |  |  | extracted core | missed at ff_hot_highr, ff_cold_highr |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_lowr | ff_hot_lowv | ff_cold_highr | ff_hot_highr | ss_cold_highv | ss_hot_lowrc | ss_cold_lowrc | ss_cold, mean of 30 samples | ss_cold, sigma of 30 samples | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tune_vc_1m | 0.3 to 1.5 V | 0.8731 | 1.036 | 1.328 | 0.6112 | 0.6758 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| tune_f0_1m | -1 to 1 % | -0.0007336 | -0.0457 | 0.05641 | -0.0436 | 0.01672 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| tune_vc_2m | 0.3 to 1.5 V | 0.9176 | 1.094 | 1.448 | 0.6336 | 0.7117 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| tune_f0_2m | -1 to 1 % | 0.06225 | 0.06586 | 0.08427 | 0.03651 | 0.08413 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| q_1m | 3.6 to 4.4 | 4.092 | 4.176 | 4.12 | 3.945 | 3.8 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| q_2m | 3.6 to 4.4 | 3.948 | 4.243 | 4.146 | 3.702 | 3.668 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| q8_2m | 7.2 to 8.8 | 7.975 | 9.14 | 8.645 | 7.139 | 6.981 |  |  |  |  |  |  |  |  |  | extracted core | missed at ss_cold, ff_cold, ff_hot (stretch) |
+| centre_gain_2m | -1 to 1 dB | 0.1264 | 0.6419 | 0.401 | -0.2962 | -0.4154 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| noise_1m | ≤ 150 uV | 81.09 | 66.77 | 79.84 | 87.54 | 103 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| noise_2m | ≤ 150 uV | 77.62 | 66.09 | 81.68 | 76.96 | 92.96 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| im3 | ≤ -40 dBc | -56.39 | -43.41 | -40.24 | -47.52 | -66.4 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| matching | ≥ 0.9333 |  |  |  |  |  |  |  |  |  |  |  |  | 1 |  | extracted core | met |
+| pm_vccs_a | ≥ 45 deg | 54.24 | 56.47 | 56.59 | 51.91 | 51.38 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| pm_vccs_b | ≥ 45 deg | 59.11 | 61.46 | 61.11 | 56.8 | 55.51 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| pm_follower | ≥ 45 deg | 89.31 | 88.86 | 89.64 | 88.94 | 90.05 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| no_oscillation | ≥ 20 dB | 67.85 | 58.82 | 73.56 | 66.86 | 75.44 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| startup | ≥ 1 uA | 5.051 | 3.684 | 4.894 | 5.442 | 7.307 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| supply_current | ≤ 1.5 mA | 1.217 |  |  |  |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| function_tt | ≥ 18 dB | 20.58 |  |  |  |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| model_f0 | -2 to 2 % | 0.4328 | 0.423 | 0.2419 | 0.5901 | 0.4259 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| pm_lsfol | ≥ 45 deg | 60 | 62.35 | 62.44 | 59.64 | 57.53 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| psrr_1m | ≥ 8 dB | 13.01 | 13.5 | 12.42 | 13.08 | 11.73 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| psrr_2m | ≥ 5 dB | 13.18 | 13.24 | 12.69 | 12.66 | 12.43 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| pm_servo | ≥ 45 deg | 89.18 | 96.14 | 110.8 | 87.25 | 87.82 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| f0_sigma_1m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.6376 | extracted core | met |
+| f0_sigma_2m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.6869 | extracted core | met |
+| q_sigma_1m | ≤ 4 % |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.929 | extracted core | met |
+| q_sigma_2m | ≤ 4 % |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.569 | extracted core | met |
+| im2 | ≤ -30 dBc | -36.66 | -35.86 | -41.08 | -35.35 | -38.72 |  |  |  |  |  |  |  |  |  | extracted core | met |
+| hd2_unit | ≤ -50 dBc | -67.5 | -66.93 | -72.92 | -63.27 | -68.16 |  |  |  |  |  |  |  |  |  | schematic | met |
+| overload_ratio | ≥ 1.5 x | 1.816 | 1.312 | 1.035 | 2.549 | 1.812 |  |  |  |  |  |  |  |  |  | schematic | missed at ss_cold, ss_hot |
+| sat_margin | ≥ 50 mV |  | -8.849 | -84.22 | 1.801 | 12.25 | -55.1 | -128.2 | -90.16 |  |  |  |  |  |  | schematic | missed at ss_cold, ss_cold_lowr, ff_hot_lowv, ff_cold_highr, ff_hot, ss_hot, ff_cold |
+| gate_room | ≥ 150 mV |  | 108.5 | 128.1 | 442.2 | 443.8 | 126.3 | 312.2 | 335.4 |  |  |  |  |  |  | schematic | missed at ss_cold, ss_cold_lowr, ss_hot |
+| triode_mosres | ≥ 0 mV |  | 114.4 | 266.7 | 61.33 | 165.3 | 121.7 | 171.5 | 83.52 |  |  |  |  |  |  | schematic | met |
+| triode_switch | ≥ 0 mV |  | 385.1 | 665.6 | 675.2 | 885.1 | 412.1 | 734.8 | 632.3 |  |  |  |  |  |  | schematic | met |
+| bias_sat_margin | ≥ 50 mV |  | 127.1 | 180.1 | 286.7 | 127.6 | 98.5 | 178.7 | 287.9 |  |  |  |  |  |  | schematic | met |
+| gic_inv_q | -0.022 to 0.027 | -0.01494 | -0.02544 |  |  | -0.002907 |  |  |  |  |  |  |  |  |  | extracted core | missed at ss_cold |
+| tune_vc_1m | 0.3 to 1.5 V |  |  |  |  |  |  | 0.6804 | 0.9434 | 1.22 | 1.029 | 0.7691 | 0.6967 |  |  | extracted core | met |
+| tune_f0_1m | -1 to 1 % |  |  |  |  |  |  | 0.2961 | -0.06577 | -0.05247 | -0.002614 | 0.5352 | 0.04735 |  |  | extracted core | met |
+| tune_vc_2m | 0.3 to 1.5 V |  |  |  |  |  |  | 0.7161 | 0.997 | 1.325 | 1.085 | 0.8102 | 0.7192 |  |  | extracted core | met |
+| tune_f0_2m | -1 to 1 % |  |  |  |  |  |  | 0.2656 | -0.02301 | -0.0299 | 0.05267 | 0.4646 | 0.1873 |  |  | extracted core | met |
+| q_1m | 3.6 to 4.4 |  |  |  |  |  |  | 3.33 | 4.748 | 4.683 | 4.467 | 2.992 | 3.432 |  |  | extracted core | missed at ff_hot_highr, ff_cold_highr, ff_hot_lowv, ss_cold_highv, ss_hot_lowrc, ss_cold_lowrc |
+| q_2m | 3.6 to 4.4 |  |  |  |  |  |  | 3.388 | 4.654 | 4.696 | 4.306 | 2.988 | 3.263 |  |  | extracted core | missed at ff_hot_highr, ff_cold_highr, ff_hot_lowv, ss_hot_lowrc, ss_cold_lowrc |
 
 The table is written by `doc/results_table.py` from that run's `spec/values.csv` files; overload_ratio comes from the dc_vccs block bench and hd2_unit from the dc_mosres block bench, both
 on the schematic.
 
-Rows the table shows as missed stand in `signoff/pending` with their best figures and attempts; it also
-lists the q rows at three crossings with low passives at 1.62 V that no configuration runs yet (Q 2.99 to
-3.43, `signoff sim` of the ac bench on the same cells, extracted core). IM3 at
+Rows the table shows as missed stand in `signoff/pending` with their best figures and attempts: at the
+crossings Q follows the passives' corner (2.99 to 4.75 in the two ranges), which the locked corners, pairing
+slow transistors with high passives and fast ones with low, partly cancel. IM3 at
 ss_hot meets the locked -40 dBc by 0.24 dB on the extracted core, and at ss_cold reads -43.4 dBc; VCCS A's output stage sets it (overload_ratio,
 `doc/design-notes.md`), and the bias cell's Rb sets Iref for it.
 
@@ -216,7 +221,7 @@ vctl 0.3 and 1.5 V too; in `make test` the bench takes, at those two points, the
 in each range's tuned state, because all of them take about 40 minutes a corner on the extracted core.
 
 `make test` runs the unit tests and, beside them, the five configurations (the whole filter with eight
-jobs, VCCS A's block bench with two, the core, the headroom table and the crossings with one each). CI's last whole run
+jobs, VCCS A's block bench and the crossings with two each, the core and the headroom table with one each). CI's last whole run
 (`make test` on commit 32b6ed4) took 41 minutes on 8 cores, over the 30 minutes that CI aims for; the
 extracted core (1,640 devices, one a finger, and 5,100 capacitors) takes two to three times the
 schematic's time in every bench. `signoff/pending` lists it (ci_time) with what was tried.

@@ -122,12 +122,14 @@ plots` runs it. A figure printed once a range at a corner counts both prints ("/
 | VCCS A's overload ratio (1 % THD in z over the IM3 test's peak) | loaded as in the gic at 2 MHz; 5 corners | 1.035 | 1.816 | 2.549 | x | >= 1.5 (own) | schematic (block bench) | CI's run of commit 32b6ed4 |
 | Resistor unit's second harmonic, driven balanced | 140 mV peak across one unit, 2 MHz, tuned to X; 5 corners | -72.92 | -67.5 | -63.27 | dBc | <= -50 (own) | schematic (block bench) | CI's run of commit 32b6ed4 |
 
-Beyond the five corners, `signoff/crossings.toml` runs the tuning and Q rows at ff, 1.98 V with high
-resistors and capacitors, at -20 and 85 C. Both ranges tune there (vctl 0.943 to 1.325 V, f0 within 0.07 %
-of its target), and Q reads 4.65 to 4.75 in both ranges, above the specification's 4.4 (CI's run of commit
-32b6ed4, extracted core). The other way round, at 1.62 V with low resistors and capacitors (ss at -20 and
-85 C, ff at 85 C), Q reads 2.99 to 3.43, below 3.6 (`signoff sim` of the ac bench on a scratch configuration
-of those corners, the same cells, extracted core). Both are listed in `signoff/pending`.
+Beyond the five corners, `signoff/crossings.toml` runs the tuning and Q rows at six crossings of the
+specification's ranges (`signoff run signoff/crossings.toml` on commit 28e355b, the cells of the table
+above, extracted core). Both ranges tune at all six (vctl 0.680 to 1.325 V, f0 within 0.54 % of its
+target). Q follows the passives' corner, which the five corners, pairing slow transistors with high
+passives and fast ones with low, partly cancel: with high resistors and capacitors it reads 4.65 to 4.75 at
+ff, 1.98 V (-20 and 85 C) and q_1m 4.47 at ss, 1.98 V, -20 C, above the specification's 4.4; at 1.62 V with
+low ones it reads 2.99 to 3.43 at ss (85 and -20 C) and 3.33 / 3.39 at ff, 85 C, below 3.6. Every one is
+listed in `signoff/pending`.
 
 ## Curves
 

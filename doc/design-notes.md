@@ -640,10 +640,46 @@ but the pull-up xmup at x's peak at ff_cold_highr -109.3 mV against -90.2, a lis
 the schematic's Q there rose from 5.51 to 5.56 and vout's peak from 214 to 223 mV. Not kept. 2. xmcp 400
 um: q_1m / q_2m +0.03 / +0.02 over 300 um at ff_hot_lowv, and q_2m +0.02 at ss_cold_highv, the spread's
 top (schematic ac). 3. The cascode references and fold moved (schematic ac, with attempt 1): r lower or
-higher (xrr 80 or 105 um instead of 95) lowered Q at ff_hot_lowv by 0.02 to 0.12, since the PMOS fold
+higher (xrr 80 or 105 um instead of 95) lowered Q at ff_hot_lowv by up to 0.12, since the PMOS fold
 units and the cascode share the same 0.81 V; rn higher (xrrn 100 um) gained 0.01 / 0.02; the NMOS cascode
 320 um wide lowered Q by 0.04 at every corner; the PMOS fold resistors 12 um instead of 17.3 with r raised
 to match (the folds' margin kept, the cascode 140 mV beyond Vdsat) gained q_1m 0.09 and q_2m 0.02, at 3 %
 more noise and with the trim source 22 mV nearer triode at ff_cold. A wider cascode amplifier pair (xmpa,
 xmpb 2/4) raised Q by 0.05 to 0.1 at every corner alike. None brings ff_hot_lowv to 3.6; the rows stay
 listed in `signoff/pending` (crossings rows), with the pairs' low-supply loss and the passives' spread.
+
+## Q follows the passives' corner: 2.99 to 4.75 at the crossings (three attempts, none kept)
+
+Failure. `signoff run signoff/crossings.toml` (extracted core, the cells of commit 32b6ed4) reads q_1m /
+q_2m 4.68 / 4.70 and 4.75 / 4.65 at ff, 1.98 V with high resistors and capacitors (85 and -20 C), and
+2.99 / 2.99 and 3.43 / 3.26 at ss, 1.62 V with low ones (85 and -20 C), against 3.6 to 4.4. The locked
+corners pair slow transistors with high passives and fast ones with low; there the two corners' effects on
+Q partly cancel (q_1m 3.80 to 4.18), and the crossings add them.
+
+Cause, by scratch copies of the cells with one kind of element made ideal (schematic ac bench, tuned; the
+passives' effect is Q at ss, 1.62 V, -20 C with high passives less Q with low ones, 0.87 / 1.08 on the
+cells as they are). The capacitors alone (resistors high, capacitors low against both high) move Q by 0.61
+/ 0.67, the resistors alone by 0.32 / 0.55. C3 and C3b as ideal capacitors at their tt values cut the
+passives' effect to 0.12 / 0.52: C3 cancels losses that non-MIM capacitances set (VCCS B's input and the
+wiring, against C5), but as a MIM plate it follows C5 rather than them. The bias cell's Rb as an ideal
+resistor cuts it to 0.60 / 0.73, most of that through the VCCS pairs' tails (an ideal 160 uA: 0.68 /
+0.79), whose current follows 1/Rb; the class-AB buffers' bias (0.87 / 0.97), the level-shift followers'
+sinks (0.86 / 1.04), their compensation MIM (0.86 / 1.07) and the pairs' compensation (0.83 / 1.01) count
+little. The kit's spread behind it: a 20 um MIM square reads 0.72 pF at ss, -20 C with low passives, 0.81
+pF at tt and 0.91 pF at ss, -20 C with high ones, and Rb 14.5, 17.9 and 19.3 kOhm (scratch operating point
+and ac runs).
+
+Attempts (scratch copies, schematic ac bench at the locked corners and the six crossings; the schematic's
+Q runs 0.4 to 0.9 above the drawn core's). 1. The VCCS pairs' tails on the tuning line nt (32 units, 169
+uA at tt, tuned), so that their gm would follow the tuned MOS resistors: the span of Q over the eleven
+corners fell from 2.47 / 2.07 to 2.16 / 1.61, but q_2m at ss_hot fell by 0.72, where the tuning current is
+largest, which would cost the locked row there. 2. C3 and C3b as native MOS capacitors in series
+(nfet_03v3_nvt 100/0.9 um, 24 and 6 pairs, the middle node to vdd through 1 MOhm; the pair's capacitance
+moves 1.5 % over 0.66 to 0.96 V and 1.7 % over the transistors' corners): the passives' effect fell to
+0.30 / 0.57 (ss, -20 C) and 0.21 / 0.46 (ff, 85 C), but the channels' junctions put about 1.3 pF on n4, and Q
+at tt fell from 5.19 / 4.68 to 4.46 / 4.24. 3. The same with 33 and 9 pairs and C3b's transmission gate
+five times wider, which brings tt back (5.28 / 4.84): over the eleven corners the span stays 2.37 / 2.00,
+and over the five locked corners it grows from 0.30 / 0.51 to 1.47 / 0.69 (q_1m 6.09 at ff_cold, 4.62 at
+ss_hot). With the passives' part gone the transistors' corner shows alone, and the locked rows would be
+lost. None kept. What is left: a term that follows the transistors' corner as the MIM term does, or a C3
+that follows both; neither was traced here. The rows stay listed in `signoff/pending`.

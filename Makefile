@@ -92,8 +92,8 @@ unit: $(VENV)/ready
 # They run side by side, each into its own log, printed in turn: the whole filter with eight jobs, VCCS A's
 # block bench (signoff/blocks.toml) and the crossings (six corners of the extracted core's ac bench) with two
 # each, the others with one each. That is up to six jobs more than the eight cores hold while the shorter
-# runs last (the core's, the block bench's and the headroom table's took about 13, 14 and 30 minutes of 41 in
-# CI's run of commit 32b6ed4), and leaves no core idle after them.
+# runs last (the core's, the crossings', the block bench's and the headroom table's took about 16, 20, 20 and
+# 43 minutes of 54 in CI's run of commit 98c48db), and leaves no core idle after them.
 signoff: $(VENV)/ready gds
 	@mkdir -p build
 	@for config in $(CONFIGS); do \

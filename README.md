@@ -222,7 +222,8 @@ in each range's tuned state, because all of them take about 40 minutes a corner 
 
 `make test` runs the unit tests and, beside them, the five configurations (the whole filter with eight
 jobs, VCCS A's block bench and the crossings with two each, the core and the headroom table with one each). CI's last whole run
-(`make test` on commit 32b6ed4) took 41 minutes on 8 cores, over the 30 minutes that CI aims for; the
+(`make test` on commit 98c48db) took 54 minutes on 8 cores (41 on commit 32b6ed4, with two crossings),
+over the 30 minutes that CI aims for; the
 extracted core (1,640 devices, one a finger, and 5,100 capacitors) takes two to three times the
 schematic's time in every bench. `signoff/pending` lists it (ci_time) with what was tried.
 

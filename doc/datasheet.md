@@ -183,11 +183,11 @@ alone is 32 MIM units of 25 x 25 um.
 
 The symbol `cells/kalma_gyrator.sym` places the IP in xschem, and `benches/kalma_gyrator_tb.sch` shows it
 with the sources of the operating conditions. vout is the resonator node itself and has no buffer, so a
-load beyond 0.5 pF or a resistive load changes f0 and Q. R6 returns its signal current into vcm, so vcm's source resistance adds to R6
-and moves f0 and Q: the figures hold for vcm driven through 100 Ohm, as they were taken. A stiffer vcm source, a bypass capacitor on vcm included, raises Q above the specification's 4.4
-at ss_cold, which fails the Q rows.
-vctl comes from the system's tuning loop (a
-master-slave loop is later work); the tuned voltages of the table show the range it must cover.
+load beyond 0.5 pF or a resistive load changes f0 and Q. R6 returns its signal current into vcm, so vcm's
+source resistance adds to R6 and moves f0 and Q: the figures hold for vcm driven through 100 Ohm, as they
+were taken. A stiffer vcm source, a bypass capacitor on vcm included, raises Q above the specification's 4.4
+at ss_cold, which fails the Q rows. vctl comes from the system's tuning loop (a master-slave loop is later
+work); the tuned voltages of the table show the range it must cover.
 
 ## Open items
 

@@ -89,17 +89,18 @@ unit: $(VENV)/ready
 	$(PYTHON) -m unittest discover -s tests -v
 
 # every configuration runs; the target fails if any of them fails (signoff/gic.toml reads the core's GDS)
-# They run side by side, each into its own log, printed in turn: the whole filter with eight jobs, VCCS A's
-# block bench (signoff/blocks.toml) and the crossings (six corners of the extracted core's ac bench) with two
-# each, the others with one each. That is up to six jobs more than the eight cores hold while the shorter
-# runs last (the core's, the crossings', the block bench's and the headroom table's took about 16, 20, 20 and
-# 43 minutes of 54 in CI's run of commit 98c48db), and leaves no core idle after them.
+# They run side by side, each into its own log, printed in turn: the whole filter with eight jobs, the
+# crossings (seven corners of the extracted core's ac and im3 benches) with three, VCCS A's block bench
+# (signoff/blocks.toml) with two, the others with one each. That is up to seven jobs more than the eight
+# cores hold while the shorter runs last (the core's, the crossings' six ac corners, the block bench's and
+# the headroom table's took about 16, 20, 20 and 43 minutes of 54 in CI's run of commit 98c48db), and
+# leaves no core idle after them.
 signoff: $(VENV)/ready gds
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    cores=1; [ $$config = $(CONFIG) ] && cores=8; [ $$config = signoff/blocks.toml ] && cores=2; \
-	    [ $$config = signoff/crossings.toml ] && cores=2; \
+	    [ $$config = signoff/crossings.toml ] && cores=3; \
 	    ( $(SIGNOFF) run $$config -j $$cores > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \

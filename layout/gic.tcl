@@ -477,7 +477,7 @@ proc c5_cell {} {
 }
 
 #################################################################################################
-# c3: C3 across R3 as two plates (29.6 and 26.2 um squares, C3 and C3c), and C3b (19.5 um) switched
+# c3: C3 across R3 as two plates (29.6 and 27.5 um squares, C3 and C3c), and C3b (16 um) switched
 # across it in the 1 MHz range by a transmission gate, with its enable inverter. One m3_1 unit each;
 # C3b is mirrored so the two bottom plates' contact bars face away from the metal4 strap that joins
 # the top plates of C3b and C3 (n3). C3c, right of C3, is mirrored too: its bar faces C3's (both n4),
@@ -497,7 +497,7 @@ proc c3_cell {} {
     }
     # capacitors over the gate tracks
     # a unit's metal3 plate reaches w/2 + 0.93 um from its centre (h: half that, internal units)
-    set w3 29.6; set wb 19.5; set wc 26.2
+    set w3 29.6; set wb 16.0; set wc 27.5
     foreach v {w3 wb wc} { set h($v) [expr {round([set $v]*100) + 186}] }
     # C3b, then C3 with 3 um between their metal3 plates
     set cy 4400; set xb 4000; set x3 [expr {$xb + $h(wb) + 600 + $h(w3)}]
@@ -579,14 +579,14 @@ proc vccs_pair_cell {} {
     link 25600 $C0(vss)
     r m4 21000 [expr {$R1-100}] 22000 [expr {$R1+100}]; v3 21000 $R1
     drop 21000 $R1 $C1(oz)
-    # mirror row: lvt 32/1 units as 2 x 16 um fingers, A B B A, each with its 1 x 1 um source resistor
-    # (the kit's 1.41 um resistor generator, drawn at the schematic's 1 um width)
+    # mirror row: lvt 32/1 units as 2 x 16 um fingers, A B B A, each with its 2 x 1 um source resistor
+    # (the kit's 1.41 um resistor generator, drawn at the schematic's 2 um width)
     foreach {n x sn dr} {xm3a 0 m3 d1  xm4a 1400 m4 o  xm4b 2800 m4 o  xm3b 4200 m3 d1} {
         mos $n pfet_01v8_lvt 16 1 2 $x $R3
         sd $n 0 $C3($sn); sd $n 2 $C3($sn); sd $n 1 $C3($dr); gate $n $C4(d1); body $n $C3(vdd)
     }
-    res xrm3 res_high_po_1p41 1 1 5800 $R3; rend xrm3 lo $C3(m3); rend xrm3 hi $C4(vdd)
-    res xrm4 res_high_po_1p41 1 1 7000 $R3; rend xrm4 lo $C3(m4); rend xrm4 hi $C4(vdd)
+    res xrm3 res_high_po_1p41 2 1 5800 $R3; rend xrm3 lo $C3(m3); rend xrm3 hi $C4(vdd)
+    res xrm4 res_high_po_1p41 2 1 7000 $R3; rend xrm4 lo $C3(m4); rend xrm4 hi $C4(vdd)
     # spines right of the ring
     link 7800 $C1(s1) $C2(s1)
     link 8000 $C1(s2) $C2(s2)

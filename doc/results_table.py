@@ -12,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_cold_lowr", "ff_hot_lowv", "ff_cold_highr", "ff_hot_highr",
-           "ss_cold_highv", "ss_hot_lowrc", "ss_cold_lowrc")
+           "ss_cold_highv", "ss_hot_highv", "ss_hot_lowrc", "ss_cold_lowrc")
 
 
 def rows(config):

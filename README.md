@@ -68,83 +68,85 @@ of every unit off.
 The table holds every row of `signoff/kalma_gyrator.toml` (the locked rows, then the project's own),
 `signoff/blocks.toml`, `signoff/headroom.toml`, `signoff/gic.toml` and `signoff/crossings.toml`, at every
 corner that runs it. The figures come from one run of `make test` (`.ci/run` on a clean clone) on commit
-32b6ed4, which runs `signoff run` whole on each configuration; it took 41 minutes on 8 cores, the whole
-filter's configuration signed off (SIGNOFF PASS), and both planted faults of the whole filter's
-configuration and the layout fault of the core's were caught. The crossings' columns ss_cold_highv,
-ss_hot_lowrc, ss_cold_lowrc and the crossings' rows at ff_hot_lowv come from `signoff run
-signoff/crossings.toml` on commit 28e355b, whose cells are those of commit 32b6ed4 (its other two corners
-read as in that run).
+402a9de, which runs `signoff run` whole on each configuration; it took 98 minutes on 8 cores (with `make
+plots` and two `make noise` runs beside it for part of that time), the whole filter's configuration signed
+off (SIGNOFF PASS), and both planted faults of the whole filter's configuration and the layout fault of the
+core's were caught.
 
 - Netlist "extracted core": the gic core as drawn and C-extracted (`layout/gic.tcl`), with the cells
   around it (bias, Rq and its followers, the top cell) on the schematic. signoff prints these as
   "schematic", since not every cell is drawn. The block benches (dc_vccs, dc_mosres, dc_bias) and the
   headroom table run on the schematic, which has no wiring.
 - tt is 1.8 V, 27 C; ss_cold and ss_hot are 1.62 V at -20 and 85 C; ff_cold and ff_hot 1.98 V. The
-  headroom table adds three crossings (`doc/headroom.md`). `signoff/crossings.toml` runs the tuning and q
-  rows at six crossings: ff, 1.98 V with high resistors and capacitors at -20 and 85 C (ff_cold_highr, as the
-  headroom table's, and ff_hot_highr), ss, 1.62 V with low ones at -20 and 85 C (ss_cold_lowrc,
-  ss_hot_lowrc), ff, 1.62 V, 85 C with low ones (ff_hot_lowv, as the headroom table's) and ss, 1.98 V,
-  -20 C with high ones (ss_cold_highv); its rows follow the locked rows of the same names.
+  headroom table adds three crossings (`doc/headroom.md`). `signoff/crossings.toml` runs the tuning, q and
+  im3 rows at seven crossings: ff, 1.98 V with high resistors and capacitors at -20 and 85 C (ff_cold_highr,
+  as the headroom table's, and ff_hot_highr), ss, 1.62 V with low ones at -20 and 85 C (ss_cold_lowrc,
+  ss_hot_lowrc), ff, 1.62 V, 85 C with low ones (ff_hot_lowv, as the headroom table's) and ss, 1.98 V with
+  high ones at -20 and 85 C (ss_cold_highv, ss_hot_highv); its rows follow the locked rows of the same
+  names.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_lowr | ff_hot_lowv | ff_cold_highr | ff_hot_highr | ss_cold_highv | ss_hot_lowrc | ss_cold_lowrc | ss_cold, mean of 30 samples | ss_cold, sigma of 30 samples | Netlist | Status |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tune_vc_1m | 0.3 to 1.5 V | 0.8731 | 1.036 | 1.328 | 0.6112 | 0.6758 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| tune_f0_1m | -1 to 1 % | -0.0007336 | -0.0457 | 0.05641 | -0.0436 | 0.01672 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| tune_vc_2m | 0.3 to 1.5 V | 0.9176 | 1.094 | 1.448 | 0.6336 | 0.7117 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| tune_f0_2m | -1 to 1 % | 0.06225 | 0.06586 | 0.08427 | 0.03651 | 0.08413 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| q_1m | 3.6 to 4.4 | 4.092 | 4.176 | 4.12 | 3.945 | 3.8 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| q_2m | 3.6 to 4.4 | 3.948 | 4.243 | 4.146 | 3.702 | 3.668 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| q8_2m | 7.2 to 8.8 | 7.975 | 9.14 | 8.645 | 7.139 | 6.981 |  |  |  |  |  |  |  |  |  | extracted core | missed at ss_cold, ff_cold, ff_hot (stretch) |
-| centre_gain_2m | -1 to 1 dB | 0.1264 | 0.6419 | 0.401 | -0.2962 | -0.4154 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| noise_1m | ≤ 150 uV | 81.09 | 66.77 | 79.84 | 87.54 | 103 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| noise_2m | ≤ 150 uV | 77.62 | 66.09 | 81.68 | 76.96 | 92.96 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| im3 | ≤ -40 dBc | -56.39 | -43.41 | -40.24 | -47.52 | -66.4 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| matching | ≥ 0.9333 |  |  |  |  |  |  |  |  |  |  |  |  | 1 |  | extracted core | met |
-| pm_vccs_a | ≥ 45 deg | 54.24 | 56.47 | 56.59 | 51.91 | 51.38 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| pm_vccs_b | ≥ 45 deg | 59.11 | 61.46 | 61.11 | 56.8 | 55.51 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| pm_follower | ≥ 45 deg | 89.31 | 88.86 | 89.64 | 88.94 | 90.05 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| no_oscillation | ≥ 20 dB | 67.85 | 58.82 | 73.56 | 66.86 | 75.44 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| startup | ≥ 1 uA | 5.051 | 3.684 | 4.894 | 5.442 | 7.307 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| supply_current | ≤ 1.5 mA | 1.217 |  |  |  |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| function_tt | ≥ 18 dB | 20.58 |  |  |  |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| model_f0 | -2 to 2 % | 0.4328 | 0.423 | 0.2419 | 0.5901 | 0.4259 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| pm_lsfol | ≥ 45 deg | 60 | 62.35 | 62.44 | 59.64 | 57.53 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| psrr_1m | ≥ 8 dB | 13.01 | 13.5 | 12.42 | 13.08 | 11.73 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| psrr_2m | ≥ 5 dB | 13.18 | 13.24 | 12.69 | 12.66 | 12.43 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| pm_servo | ≥ 45 deg | 89.18 | 96.14 | 110.8 | 87.25 | 87.82 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| f0_sigma_1m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.6376 | extracted core | met |
-| f0_sigma_2m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.6869 | extracted core | met |
-| q_sigma_1m | ≤ 4 % |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.929 | extracted core | met |
-| q_sigma_2m | ≤ 4 % |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.569 | extracted core | met |
-| im2 | ≤ -30 dBc | -36.66 | -35.86 | -41.08 | -35.35 | -38.72 |  |  |  |  |  |  |  |  |  | extracted core | met |
-| hd2_unit | ≤ -50 dBc | -67.5 | -66.93 | -72.92 | -63.27 | -68.16 |  |  |  |  |  |  |  |  |  | schematic | met |
-| overload_ratio | ≥ 1.5 x | 1.816 | 1.312 | 1.035 | 2.549 | 1.812 |  |  |  |  |  |  |  |  |  | schematic | missed at ss_cold, ss_hot |
-| sat_margin | ≥ 50 mV |  | -8.849 | -84.22 | 1.801 | 12.25 | -55.1 | -128.2 | -90.16 |  |  |  |  |  |  | schematic | missed at ss_cold, ss_cold_lowr, ff_hot_lowv, ff_cold_highr, ff_hot, ss_hot, ff_cold |
-| gate_room | ≥ 150 mV |  | 108.5 | 128.1 | 442.2 | 443.8 | 126.3 | 312.2 | 335.4 |  |  |  |  |  |  | schematic | missed at ss_cold, ss_cold_lowr, ss_hot |
-| triode_mosres | ≥ 0 mV |  | 114.4 | 266.7 | 61.33 | 165.3 | 121.7 | 171.5 | 83.52 |  |  |  |  |  |  | schematic | met |
-| triode_switch | ≥ 0 mV |  | 385.1 | 665.6 | 675.2 | 885.1 | 412.1 | 734.8 | 632.3 |  |  |  |  |  |  | schematic | met |
-| bias_sat_margin | ≥ 50 mV |  | 127.1 | 180.1 | 286.7 | 127.6 | 98.5 | 178.7 | 287.9 |  |  |  |  |  |  | schematic | met |
-| gic_inv_q | -0.022 to 0.027 | -0.01494 | -0.02544 |  |  | -0.002907 |  |  |  |  |  |  |  |  |  | extracted core | missed at ss_cold |
-| tune_vc_1m | 0.3 to 1.5 V |  |  |  |  |  |  | 0.6804 | 0.9434 | 1.22 | 1.029 | 0.7691 | 0.6967 |  |  | extracted core | met |
-| tune_f0_1m | -1 to 1 % |  |  |  |  |  |  | 0.2961 | -0.06577 | -0.05247 | -0.002614 | 0.5352 | 0.04735 |  |  | extracted core | met |
-| tune_vc_2m | 0.3 to 1.5 V |  |  |  |  |  |  | 0.7161 | 0.997 | 1.325 | 1.085 | 0.8102 | 0.7192 |  |  | extracted core | met |
-| tune_f0_2m | -1 to 1 % |  |  |  |  |  |  | 0.2656 | -0.02301 | -0.0299 | 0.05267 | 0.4646 | 0.1873 |  |  | extracted core | met |
-| q_1m | 3.6 to 4.4 |  |  |  |  |  |  | 3.33 | 4.748 | 4.683 | 4.467 | 2.992 | 3.432 |  |  | extracted core | missed at ff_hot_highr, ff_cold_highr, ff_hot_lowv, ss_cold_highv, ss_hot_lowrc, ss_cold_lowrc |
-| q_2m | 3.6 to 4.4 |  |  |  |  |  |  | 3.388 | 4.654 | 4.696 | 4.306 | 2.988 | 3.263 |  |  | extracted core | missed at ff_hot_highr, ff_cold_highr, ff_hot_lowv, ss_hot_lowrc, ss_cold_lowrc |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_lowr | ff_hot_lowv | ff_cold_highr | ff_hot_highr | ss_cold_highv | ss_hot_highv | ss_hot_lowrc | ss_cold_lowrc | ss_cold, mean of 30 samples | ss_cold, sigma of 30 samples | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tune_vc_1m | 0.3 to 1.5 V | 0.8726 | 1.033 | 1.326 | 0.6109 | 0.6754 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| tune_f0_1m | -1 to 1 % | 0.01276 | 0.002132 | 0.07517 | -0.0344 | 0.02927 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| tune_vc_2m | 0.3 to 1.5 V | 0.9192 | 1.096 | 1.452 | 0.6346 | 0.7132 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| tune_f0_2m | -1 to 1 % | 0.06421 | 0.068 | 0.08579 | 0.03814 | 0.08574 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| q_1m | 3.6 to 4.4 | 3.94 | 4.08 | 3.976 | 3.811 | 3.674 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| q_2m | 3.6 to 4.4 | 3.943 | 4.225 | 4.139 | 3.708 | 3.672 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| q8_2m | 7.2 to 8.8 | 7.952 | 9.06 | 8.616 | 7.163 | 6.995 |  |  |  |  |  |  |  |  |  |  | extracted core | missed at ss_cold, ff_cold, ff_hot (stretch) |
+| centre_gain_2m | -1 to 1 dB | 0.1143 | 0.607 | 0.3873 | -0.2813 | -0.4065 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| noise_1m | ≤ 150 uV | 82.88 | 67.99 | 81.7 | 89.21 | 104.9 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| noise_2m | ≤ 150 uV | 78.12 | 66.71 | 82.46 | 77.15 | 93.29 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| im3 | ≤ -40 dBc | -56.55 | -43.46 | -40.94 | -47.56 | -67.55 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| matching | ≥ 0.9333 |  |  |  |  |  |  |  |  |  |  |  |  |  | 1 |  | extracted core | met |
+| pm_vccs_a | ≥ 45 deg | 55.39 | 57.93 | 57.84 | 52.88 | 52.28 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| pm_vccs_b | ≥ 45 deg | 60.25 | 63.06 | 62.4 | 57.77 | 56.32 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| pm_follower | ≥ 45 deg | 89.32 | 88.86 | 89.66 | 88.95 | 90.06 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| no_oscillation | ≥ 20 dB | 68.36 | 59.94 | 73.4 | 67.23 | 78.84 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| startup | ≥ 1 uA | 5.051 | 3.684 | 4.894 | 5.442 | 7.307 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| supply_current | ≤ 1.5 mA | 1.217 |  |  |  |  |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| function_tt | ≥ 18 dB | 20.64 |  |  |  |  |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| model_f0 | -2 to 2 % | 0.4353 | 0.4296 | 0.2499 | 0.5867 | 0.4241 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| pm_lsfol | ≥ 45 deg | 60 | 62.35 | 62.44 | 59.64 | 57.53 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| psrr_1m | ≥ 8 dB | 12.53 | 13 | 12.05 | 12.65 | 11.33 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| psrr_2m | ≥ 5 dB | 12.69 | 12.77 | 12.33 | 12.23 | 12.01 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| pm_servo | ≥ 45 deg | 89.17 | 96.21 | 110.4 | 87.25 | 87.82 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| f0_sigma_1m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.8835 | extracted core | met |
+| f0_sigma_2m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.9041 | extracted core | met |
+| q_sigma_1m | ≤ 4 % |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.685 | extracted core | met |
+| q_sigma_2m | ≤ 4 % |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.707 | extracted core | met |
+| im2 | ≤ -30 dBc | -36.65 | -35.72 | -40.59 | -35.35 | -38.67 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| hd2_unit | ≤ -50 dBc | -67.5 | -66.93 | -72.92 | -63.27 | -68.16 |  |  |  |  |  |  |  |  |  |  | schematic | met |
+| overload_ratio | ≥ 1.5 x | 1.832 | 1.334 | 1.05 | 2.581 | 1.83 |  |  |  |  |  |  |  |  |  |  | schematic | missed at ss_cold, ss_hot |
+| sat_margin | ≥ 50 mV |  | -8.839 | -87.56 | 2.995 | 11.76 | -55.36 | -130.7 | -86.65 |  |  |  |  |  |  |  | schematic | missed at ss_cold, ss_cold_lowr, ff_hot_lowv, ff_cold_highr, ff_hot, ss_hot, ff_cold |
+| gate_room | ≥ 150 mV |  | 108.2 | 126.4 | 441.6 | 443.6 | 121.3 | 311.1 | 337.3 |  |  |  |  |  |  |  | schematic | missed at ss_cold, ss_cold_lowr, ss_hot |
+| triode_mosres | ≥ 0 mV |  | 114.8 | 266.8 | 61.4 | 165.5 | 120.2 | 171.3 | 84.7 |  |  |  |  |  |  |  | schematic | met |
+| triode_switch | ≥ 0 mV |  | 385 | 663.9 | 673.9 | 883.3 | 406.2 | 731.9 | 634.3 |  |  |  |  |  |  |  | schematic | met |
+| bias_sat_margin | ≥ 50 mV |  | 127.1 | 180.1 | 286.7 | 127.6 | 98.5 | 178.7 | 287.9 |  |  |  |  |  |  |  | schematic | met |
+| gic_inv_q | -0.022 to 0.027 | -0.01451 | -0.02449 |  |  | -0.003048 |  |  |  |  |  |  |  |  |  |  | extracted core | missed at ss_cold |
+| tune_vc_1m | 0.3 to 1.5 V |  |  |  |  |  |  | 0.68 | 0.943 | 1.219 | 1.029 | 1.329 | 0.7674 | 0.695 |  |  | extracted core | met |
+| tune_f0_1m | -1 to 1 % |  |  |  |  |  |  | 0.3128 | -0.05719 | -0.04277 | 0.01023 | 0.03021 | 0.542 | 0.09049 |  |  | extracted core | met |
+| tune_vc_2m | 0.3 to 1.5 V |  |  |  |  |  |  | 0.7174 | 0.9986 | 1.328 | 1.087 | 1.444 | 0.8106 | 0.7201 |  |  | extracted core | met |
+| tune_f0_2m | -1 to 1 % |  |  |  |  |  |  | 0.2637 | -0.02098 | -0.02769 | 0.05502 | 0.05343 | 0.4437 | 0.1866 |  |  | extracted core | met |
+| q_1m | 3.6 to 4.4 |  |  |  |  |  |  | 3.246 | 4.541 | 4.477 | 4.275 | 4.213 | 2.978 | 3.371 |  |  | extracted core | missed at ff_hot_highr, ff_cold_highr, ff_hot_lowv, ss_hot_lowrc, ss_cold_lowrc |
+| q_2m | 3.6 to 4.4 |  |  |  |  |  |  | 3.401 | 4.642 | 4.677 | 4.287 | 4.301 | 3.053 | 3.279 |  |  | extracted core | missed at ff_hot_highr, ff_cold_highr, ff_hot_lowv, ss_hot_lowrc, ss_cold_lowrc |
+| im3 | ≤ -40 dBc |  |  |  |  |  |  | -50.57 | -27 | -37.53 | -44.04 | -47.24 | -44.98 | -51.11 |  |  | extracted core | missed at ff_hot_highr, ff_cold_highr |
 
 The table is written by `doc/results_table.py` from that run's `spec/values.csv` files; overload_ratio comes from the dc_vccs block bench and hd2_unit from the dc_mosres block bench, both
 on the schematic.
 
 Rows the table shows as missed stand in `signoff/pending` with their best figures and attempts: at the
-crossings Q follows the passives' corner (2.99 to 4.75 in the two ranges), which the locked corners, pairing
-slow transistors with high passives and fast ones with low, partly cancel. IM3 at
-ss_hot meets the locked -40 dBc by 0.24 dB on the extracted core, and at ss_cold reads -43.4 dBc; VCCS A's output stage sets it (overload_ratio,
+crossings Q follows the passives' corner (2.98 to 4.68 in the two ranges), which the locked corners, pairing
+slow transistors with high passives and fast ones with low, partly cancel; IM3 misses at ff, 1.98 V with
+high passives (-27.0 dBc at -20 C, -37.5 dBc at 85 C), where VCCS A's fold runs short of current at Q 4.5
+to 4.7. IM3 at ss_hot meets the locked -40 dBc by 0.94 dB on the extracted core, and at ss_cold reads
+-43.5 dBc; VCCS A's output stage and both VCCS pairs' drain room set it (overload_ratio,
 `doc/design-notes.md`), and the bias cell's Rb sets Iref for it.
 
 At tt the filter draws 1.22 mA (vctl 1.5 V, the most over the control range), tunes to 1 MHz at
-vctl = 0.873 V and to 2 MHz at 0.918 V, and passes its centre at +0.13 dB (CI's run of commit 32b6ed4). The offset
-servo brings vout to -2.5 mV from vcm and within 2 mV of that 310 us after a 10 us supply ramp. Over the
-corners the offset runs from -4.7 to -1.8 mV and the settling from 230 to 350 us (startup bench, extracted
+vctl = 0.873 V and to 2 MHz at 0.919 V, and passes its centre at +0.11 dB (CI's run of commit 402a9de). The offset
+servo brings vout to -2.7 mV from vcm and within 2 mV of that 310 us after a 10 us supply ramp. Over the
+corners the offset runs from -5.0 to -1.8 mV and the settling from 230 to 351 us (startup bench, extracted
 core, the same run; vos_mv and settle_us, which no row bounds). The largest noise
 sources are VCCS A's fold units and both VCCS input pairs (`doc/noise-budget.md`).
 
@@ -184,8 +186,8 @@ of its length the 28-unit resistor row (1.77 mm) and the 13 followers right of i
 107 fF (4 Cp/C5 = 0.011 of 1/Q), n6 423 fF (2 Cp/C5 = 0.021), p 145 fF, n3 188 fF, n4 157 fF; the wiring
 also adds 1.9 pF from n5 to n6, 4.7 % of C5, which the tuning absorbs. C3 is trimmed for the extracted
 core (`doc/design-notes.md`). The core's own 1/Q at its resonance with a 40.5 pF MIM (block bench
-`benches/gic_f0.sp`, vctl 0.965 V, 2 MHz range, extracted) reads -0.0149 at tt, -0.0254 at ss_cold and
--0.0029 at ff_hot (CI's run of commit 32b6ed4); the row's -0.022 bound at ss_cold is missed and listed, since the trim serves the
+`benches/gic_f0.sp`, vctl 0.965 V, 2 MHz range, extracted) reads -0.0145 at tt, -0.0245 at ss_cold and
+-0.0030 at ff_hot (CI's run of commit 402a9de); the row's -0.022 bound at ss_cold is missed and listed, since the trim serves the
 whole filter's q rows.
 
 The whole filter's rows in `signoff/kalma_gyrator.toml` run on this extraction: the configuration names
@@ -221,9 +223,10 @@ vctl 0.3 and 1.5 V too; in `make test` the bench takes, at those two points, the
 in each range's tuned state, because all of them take about 40 minutes a corner on the extracted core.
 
 `make test` runs the unit tests and, beside them, the five configurations (the whole filter with eight
-jobs, VCCS A's block bench and the crossings with two each, the core and the headroom table with one each). CI's last whole run
-(`make test` on commit 98c48db) took 54 minutes on 8 cores (41 on commit 32b6ed4, with two crossings),
-over the 30 minutes that CI aims for; the
+jobs, the crossings with three, VCCS A's block bench with two, the core and the headroom table with one each). CI's last whole run
+(`make test` on commit 402a9de, with the crossings' im3 bench at seven corners) took 98 minutes on 8 cores,
+with other runs beside it for part of that time (54 minutes on commit 98c48db, with the crossings' ac bench
+alone at six corners), over the 30 minutes that CI aims for; the
 extracted core (1,640 devices, one a finger, and 5,100 capacitors) takes two to three times the
 schematic's time in every bench. `signoff/pending` lists it (ci_time) with what was tried.
 
@@ -231,9 +234,9 @@ Planted faults, each a patch that signoff applies to a copy of the project (`tes
 lines say it is a deliberate test bug): in `signoff/kalma_gyrator.toml`, fault_tsividis_gate (every
 resistor unit's Tsividis pairs with both gates on one terminal, drawn so too) must fail hd2_unit, the
 resistor unit's second harmonic driven balanced (-18.6 to -12.1 dBc over the corners against -72.9 to
--63.3 dBc), and fault_r2_one_unit (R2 built of one unit) must fail q_2m (2.79 at tt, 2.68 and 2.67 at the
+-63.3 dBc), and fault_r2_one_unit (R2 built of one unit) must fail q_2m (2.78 at tt, 2.67 and 2.66 at the
 fast corners, out of the tuning range at ss_cold and ss_hot); in `signoff/gic.toml`, layout_crossed_unit
-must fail LVS. All three were caught in CI's run of commit 32b6ed4.
+must fail LVS. All three were caught in CI's run of commit 402a9de.
 
 `.ci/run` installs what it needs and runs `make test`. The last line of each `signoff run` is its
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in

@@ -77,63 +77,64 @@ Every figure below is taken at these conditions unless its line says otherwise.
 ## Figures
 
 Every figure with its min, typical (tt) and max over the corners, its limit and its source, written by
-`doc/datasheet_table.py` from two runs on the same cells: CI's run of `make test` on commit 32b6ed4
+`doc/datasheet_table.py` from two runs on the same cells: CI's run of `make test` on commit 402a9de
 (`signoff run` of the whole filter's configuration, with the gic core drawn and C-extracted, and of
 `signoff/blocks.toml`) and `signoff sim signoff/kalma_gyrator.toml tuning` at the five corners, as `make
 plots` runs it. A figure printed once a range at a corner counts both prints ("/" at typ). Limits marked "own" are the project's rows, which the specification does not set.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| Control voltage for f0 = 1.000 MHz | 1 MHz range, Q 4; 5 corners | 0.6112 | 0.8731 | 1.328 | V | 0.3 to 1.5 | extracted core | CI's run of commit 32b6ed4 |
-| Control voltage for f0 = 2.000 MHz | 2 MHz range, Q 4; 5 corners | 0.6336 | 0.9176 | 1.448 | V | 0.3 to 1.5 | extracted core | CI's run of commit 32b6ed4 |
-| f0 error at that control voltage | 1 MHz range; 5 corners | -0.0457 | -0.0007336 | 0.05641 | % | -1 to 1 | extracted core | CI's run of commit 32b6ed4 |
-| f0 error at that control voltage | 2 MHz range; 5 corners | 0.03651 | 0.06225 | 0.08427 | % | -1 to 1 | extracted core | CI's run of commit 32b6ed4 |
-| Tuning slope at the tuned point | 1 MHz range; 5 corners | 0.4561 | 0.8854 | 1.195 | MHz/V |  | extracted core | signoff sim tuning (as make plots), cells of commit 32b6ed4 |
-| Tuning slope at the tuned point | 2 MHz range; 5 corners | 0.7585 | 1.581 | 2.362 | MHz/V |  | extracted core | signoff sim tuning (as make plots), cells of commit 32b6ed4 |
-| Pole Q | 1 MHz range, tuned; 5 corners | 3.8 | 4.092 | 4.176 |  | 3.6 to 4.4 | extracted core | CI's run of commit 32b6ed4 |
-| Pole Q | 2 MHz range, tuned; 5 corners | 3.668 | 3.948 | 4.243 |  | 3.6 to 4.4 | extracted core | CI's run of commit 32b6ed4 |
-| Pole Q, Q 8 mode (stretch) | 2 MHz range, qsel = 1, tuned; 5 corners | 6.981 | 7.975 | 9.14 |  | 7.2 to 8.8 | extracted core | CI's run of commit 32b6ed4 |
-| Gain at f0 | 2 MHz range, tuned; 5 corners | -0.4154 | 0.1264 | 0.6419 | dB | -1 to 1 | extracted core | CI's run of commit 32b6ed4 |
-| Selectivity, gain at f0 over gain at 3 f0 | 2 MHz range, from power-up, two tones; tt | 20.58 | 20.58 | 20.58 | dB | >= 18 (tt) | extracted core | CI's run of commit 32b6ed4 |
-| Input-referred noise over the -3 dB band | 1 MHz range, tuned; 5 corners | 66.77 | 81.09 | 103 | uVrms | <= 150 | extracted core | CI's run of commit 32b6ed4 |
-| Input-referred noise over the -3 dB band | 2 MHz range, tuned; 5 corners | 66.09 | 77.62 | 92.96 | uVrms | <= 150 | extracted core | CI's run of commit 32b6ed4 |
-| IM3, two 70 mV-peak tones at 1.95 and 2.05 MHz | 2 MHz range, tuned; 5 corners | -66.4 | -56.39 | -40.24 | dBc | <= -40 | extracted core | CI's run of commit 32b6ed4 |
-| Second-order products, same two tones | 2 MHz range, tuned; 5 corners | -41.08 | -36.66 | -35.35 | dBc | own row | extracted core | CI's run of commit 32b6ed4 |
-| Supply rejection at f0 (gain from vin over gain from vdd) | 1 MHz range, tuned; 5 corners | 11.73 | 13.01 | 13.5 | dB | >= 8 (own) | extracted core | CI's run of commit 32b6ed4 |
-| Supply rejection at f0 (gain from vin over gain from vdd) | 2 MHz range, tuned; 5 corners | 12.43 | 13.18 | 13.24 | dB | >= 5 (own) | extracted core | CI's run of commit 32b6ed4 |
-| Supply current, largest over vctl 0.3, 0.9, 1.5 V | both ranges; 5 corners | 0.8876 | 1.217 | 1.752 | mA | <= 1.5 (tt) | extracted core | CI's run of commit 32b6ed4 |
-| Supply current, largest over vctl | 1 MHz range; 5 corners | 0.8876 | 1.217 | 1.752 | mA |  | extracted core | CI's run of commit 32b6ed4 |
-| Supply current, largest over vctl | 2 MHz range; 5 corners | 0.8827 | 1.212 | 1.749 | mA |  | extracted core | CI's run of commit 32b6ed4 |
-| Bias core current after 1 us and 100 us supply ramps | lesser of the two; 5 corners | 3.684 | 5.051 | 7.307 | uA | >= 1 | extracted core | CI's run of commit 32b6ed4 |
-| Output offset, vout - vcm | 1 MHz range, vctl 0.9 V, after power-up; 5 corners | -4.697 | -2.492 | -1.83 | mV |  | extracted core | CI's run of commit 32b6ed4 |
-| Settling to within 2 mV of the final output after a 10 us supply ramp | 1 MHz range, vctl 0.9 V; 5 corners | 229.7 | 309.7 | 350.1 | us |  | extracted core | CI's run of commit 32b6ed4 |
-| Decay of the resonator's ringing after a step | vctl 0.3 and 1.5 V, both ranges, Q 4 and Q 8; 5 corners | 58.82 | 67.85 | 75.44 | dB | >= 20 | extracted core | CI's run of commit 32b6ed4 |
-| Phase margin, VCCS A's follower loop | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 51.38 | 54.24 | 56.59 | deg | >= 45 | extracted core | CI's run of commit 32b6ed4 |
-| Phase margin, VCCS B's follower loop | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 55.51 | 59.11 | 61.46 | deg | >= 45 | extracted core | CI's run of commit 32b6ed4 |
-| Phase margin, regulated-cascode current followers | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 88.86 | 89.31 | 90.05 | deg | >= 45 | extracted core | CI's run of commit 32b6ed4 |
-| Phase margin, level-shift followers | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 57.53 | 60 | 62.44 | deg | >= 45 (own) | extracted core | CI's run of commit 32b6ed4 |
-| Phase margin, offset servo | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 87.25 | 89.18 | 110.8 | deg | >= 45 (own) | extracted core | CI's run of commit 32b6ed4 |
-| Share of 30 mismatch samples within 3 % f0 and 10 % Q | ss_cold, control held; ss_cold, mean of 30 samples | 1 | 1 | 1 |  | >= 0.9333 | extracted core | CI's run of commit 32b6ed4 |
-| f0 deviation, sigma of 30 mismatch samples | ss_cold, 1 MHz range; ss_cold, sigma of 30 samples | 0.6376 | 0.6376 | 0.6376 | % | <= 1.25 (own) | extracted core | CI's run of commit 32b6ed4 |
-| f0 deviation, sigma of 30 mismatch samples | ss_cold, 2 MHz range; ss_cold, sigma of 30 samples | 0.6869 | 0.6869 | 0.6869 | % | <= 1.25 (own) | extracted core | CI's run of commit 32b6ed4 |
-| Q deviation, sigma of 30 mismatch samples | ss_cold, 1 MHz range; ss_cold, sigma of 30 samples | 1.929 | 1.929 | 1.929 | % | <= 4 (own) | extracted core | CI's run of commit 32b6ed4 |
-| Q deviation, sigma of 30 mismatch samples | ss_cold, 2 MHz range; ss_cold, sigma of 30 samples | 1.569 | 1.569 | 1.569 | % | <= 4 (own) | extracted core | CI's run of commit 32b6ed4 |
-| Model's f0 against the transistors' at one vctl | both ranges; 5 corners | -0.2323 | -0.069 / 0.4328 | 0.5901 | % | -2 to 2 | model against extracted core | CI's run of commit 32b6ed4 |
-| VCCS A's overload ratio (1 % THD in z over the IM3 test's peak) | loaded as in the gic at 2 MHz; 5 corners | 1.035 | 1.816 | 2.549 | x | >= 1.5 (own) | schematic (block bench) | CI's run of commit 32b6ed4 |
-| Resistor unit's second harmonic, driven balanced | 140 mV peak across one unit, 2 MHz, tuned to X; 5 corners | -72.92 | -67.5 | -63.27 | dBc | <= -50 (own) | schematic (block bench) | CI's run of commit 32b6ed4 |
+| Control voltage for f0 = 1.000 MHz | 1 MHz range, Q 4; 5 corners | 0.6109 | 0.8726 | 1.326 | V | 0.3 to 1.5 | extracted core | CI's run of commit 402a9de |
+| Control voltage for f0 = 2.000 MHz | 2 MHz range, Q 4; 5 corners | 0.6346 | 0.9192 | 1.452 | V | 0.3 to 1.5 | extracted core | CI's run of commit 402a9de |
+| f0 error at that control voltage | 1 MHz range; 5 corners | -0.0344 | 0.01276 | 0.07517 | % | -1 to 1 | extracted core | CI's run of commit 402a9de |
+| f0 error at that control voltage | 2 MHz range; 5 corners | 0.03814 | 0.06421 | 0.08579 | % | -1 to 1 | extracted core | CI's run of commit 402a9de |
+| Tuning slope at the tuned point | 1 MHz range; 5 corners | 0.4571 | 0.8861 | 1.195 | MHz/V |  | extracted core | signoff sim tuning (as make plots), cells of commit 402a9de |
+| Tuning slope at the tuned point | 2 MHz range; 5 corners | 0.7561 | 1.577 | 2.363 | MHz/V |  | extracted core | signoff sim tuning (as make plots), cells of commit 402a9de |
+| Pole Q | 1 MHz range, tuned; 5 corners | 3.674 | 3.94 | 4.08 |  | 3.6 to 4.4 | extracted core | CI's run of commit 402a9de |
+| Pole Q | 2 MHz range, tuned; 5 corners | 3.672 | 3.943 | 4.225 |  | 3.6 to 4.4 | extracted core | CI's run of commit 402a9de |
+| Pole Q, Q 8 mode (stretch) | 2 MHz range, qsel = 1, tuned; 5 corners | 6.995 | 7.952 | 9.06 |  | 7.2 to 8.8 | extracted core | CI's run of commit 402a9de |
+| Gain at f0 | 2 MHz range, tuned; 5 corners | -0.4065 | 0.1143 | 0.607 | dB | -1 to 1 | extracted core | CI's run of commit 402a9de |
+| Selectivity, gain at f0 over gain at 3 f0 | 2 MHz range, from power-up, two tones; tt | 20.64 | 20.64 | 20.64 | dB | >= 18 (tt) | extracted core | CI's run of commit 402a9de |
+| Input-referred noise over the -3 dB band | 1 MHz range, tuned; 5 corners | 67.99 | 82.88 | 104.9 | uVrms | <= 150 | extracted core | CI's run of commit 402a9de |
+| Input-referred noise over the -3 dB band | 2 MHz range, tuned; 5 corners | 66.71 | 78.12 | 93.29 | uVrms | <= 150 | extracted core | CI's run of commit 402a9de |
+| IM3, two 70 mV-peak tones at 1.95 and 2.05 MHz | 2 MHz range, tuned; 5 corners | -67.55 | -56.55 | -40.94 | dBc | <= -40 | extracted core | CI's run of commit 402a9de |
+| Second-order products, same two tones | 2 MHz range, tuned; 5 corners | -40.59 | -36.65 | -35.35 | dBc | own row | extracted core | CI's run of commit 402a9de |
+| Supply rejection at f0 (gain from vin over gain from vdd) | 1 MHz range, tuned; 5 corners | 11.33 | 12.53 | 13 | dB | >= 8 (own) | extracted core | CI's run of commit 402a9de |
+| Supply rejection at f0 (gain from vin over gain from vdd) | 2 MHz range, tuned; 5 corners | 12.01 | 12.69 | 12.77 | dB | >= 5 (own) | extracted core | CI's run of commit 402a9de |
+| Supply current, largest over vctl 0.3, 0.9, 1.5 V | both ranges; 5 corners | 0.8875 | 1.217 | 1.752 | mA | <= 1.5 (tt) | extracted core | CI's run of commit 402a9de |
+| Supply current, largest over vctl | 1 MHz range; 5 corners | 0.8875 | 1.217 | 1.752 | mA |  | extracted core | CI's run of commit 402a9de |
+| Supply current, largest over vctl | 2 MHz range; 5 corners | 0.8827 | 1.212 | 1.749 | mA |  | extracted core | CI's run of commit 402a9de |
+| Bias core current after 1 us and 100 us supply ramps | lesser of the two; 5 corners | 3.684 | 5.051 | 7.307 | uA | >= 1 | extracted core | CI's run of commit 402a9de |
+| Output offset, vout - vcm | 1 MHz range, vctl 0.9 V, after power-up; 5 corners | -4.983 | -2.676 | -1.776 | mV |  | extracted core | CI's run of commit 402a9de |
+| Settling to within 2 mV of the final output after a 10 us supply ramp | 1 MHz range, vctl 0.9 V; 5 corners | 229.8 | 309.8 | 351.1 | us |  | extracted core | CI's run of commit 402a9de |
+| Decay of the resonator's ringing after a step | vctl 0.3 and 1.5 V, both ranges, Q 4 and Q 8; 5 corners | 59.94 | 68.36 | 78.84 | dB | >= 20 | extracted core | CI's run of commit 402a9de |
+| Phase margin, VCCS A's follower loop | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 52.28 | 55.39 | 57.93 | deg | >= 45 | extracted core | CI's run of commit 402a9de |
+| Phase margin, VCCS B's follower loop | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 56.32 | 60.25 | 63.06 | deg | >= 45 | extracted core | CI's run of commit 402a9de |
+| Phase margin, regulated-cascode current followers | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 88.86 | 89.32 | 90.06 | deg | >= 45 | extracted core | CI's run of commit 402a9de |
+| Phase margin, level-shift followers | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 57.53 | 60 | 62.44 | deg | >= 45 (own) | extracted core | CI's run of commit 402a9de |
+| Phase margin, offset servo | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 87.25 | 89.17 | 110.4 | deg | >= 45 (own) | extracted core | CI's run of commit 402a9de |
+| Share of 30 mismatch samples within 3 % f0 and 10 % Q | ss_cold, control held; ss_cold, mean of 30 samples | 1 | 1 | 1 |  | >= 0.9333 | extracted core | CI's run of commit 402a9de |
+| f0 deviation, sigma of 30 mismatch samples | ss_cold, 1 MHz range; ss_cold, sigma of 30 samples | 0.8835 | 0.8835 | 0.8835 | % | <= 1.25 (own) | extracted core | CI's run of commit 402a9de |
+| f0 deviation, sigma of 30 mismatch samples | ss_cold, 2 MHz range; ss_cold, sigma of 30 samples | 0.9041 | 0.9041 | 0.9041 | % | <= 1.25 (own) | extracted core | CI's run of commit 402a9de |
+| Q deviation, sigma of 30 mismatch samples | ss_cold, 1 MHz range; ss_cold, sigma of 30 samples | 1.685 | 1.685 | 1.685 | % | <= 4 (own) | extracted core | CI's run of commit 402a9de |
+| Q deviation, sigma of 30 mismatch samples | ss_cold, 2 MHz range; ss_cold, sigma of 30 samples | 1.707 | 1.707 | 1.707 | % | <= 4 (own) | extracted core | CI's run of commit 402a9de |
+| Model's f0 against the transistors' at one vctl | both ranges; 5 corners | -0.2391 | -0.0866 / 0.4353 | 0.5867 | % | -2 to 2 | model against extracted core | CI's run of commit 402a9de |
+| VCCS A's overload ratio (1 % THD in z over the IM3 test's peak) | loaded as in the gic at 2 MHz; 5 corners | 1.05 | 1.832 | 2.581 | x | >= 1.5 (own) | schematic (block bench) | CI's run of commit 402a9de |
+| Resistor unit's second harmonic, driven balanced | 140 mV peak across one unit, 2 MHz, tuned to X; 5 corners | -72.92 | -67.5 | -63.27 | dBc | <= -50 (own) | schematic (block bench) | CI's run of commit 402a9de |
 
-Beyond the five corners, `signoff/crossings.toml` runs the tuning and Q rows at six crossings of the
-specification's ranges (`signoff run signoff/crossings.toml` on commit 28e355b, the cells of the table
-above, extracted core). Both ranges tune at all six (vctl 0.680 to 1.325 V, f0 within 0.54 % of its
-target). Q follows the passives' corner, which the five corners, pairing slow transistors with high
-passives and fast ones with low, partly cancel: with high resistors and capacitors it reads 4.65 to 4.75 at
-ff, 1.98 V (-20 and 85 C) and q_1m 4.47 at ss, 1.98 V, -20 C, above the specification's 4.4; at 1.62 V with
-low ones it reads 2.99 to 3.43 at ss (85 and -20 C) and 3.33 / 3.39 at ff, 85 C, below 3.6. Every one is
-listed in `signoff/pending`.
+Beyond the five corners, `signoff/crossings.toml` runs the tuning, Q and IM3 rows at seven crossings of
+the specification's ranges (CI's run of `make test` on commit 402a9de, the cells of the table above,
+extracted core). Both ranges tune at all seven (vctl 0.680 to 1.444 V, f0 within 0.54 % of its target). Q
+follows the passives' corner, which the five corners, pairing slow transistors with high passives and fast
+ones with low, partly cancel: with high resistors and capacitors it reads 4.48 to 4.68 at ff, 1.98 V (-20
+and 85 C), above the specification's 4.4, and 4.21 to 4.30 at ss, 1.98 V; at 1.62 V with low ones it reads
+2.98 to 3.37 at ss (85 and -20 C) and 3.25 / 3.40 at ff, 85 C, below 3.6. IM3 reads -27.0 dBc at ff, 1.98
+V, -20 C and -37.5 dBc at 85 C with high passives, where VCCS A's fold runs short of current at Q 4.5 to
+4.7, and -44.0 dBc or less at the other five. Every miss is listed in `signoff/pending`.
 
 ## Curves
 
-All curves are from the extracted core and were written by `make plots` on the cells of commit 32b6ed4,
+All curves are from the extracted core and were written by `make plots` on the cells of commit 402a9de,
 which are those of the figures' table, by `doc/plots.py` on the outputs of the response, ac, im3 and tuning
 benches.
 
@@ -147,14 +148,14 @@ band-pass does, so a 3 f0 blocker is about 20 dB down at Q 4 and 26 dB down at Q
 
 f0 and Q against vctl at the five corners (`benches/tuning.sp`). The 2 MHz range covers twice the 1 MHz
 range's frequencies at the same vctl. The curves flatten below about 0.5 V, where the tuning current's floor
-holds the resistors. The narrowest case is ss_hot in the 2 MHz range, which reaches 2.040 MHz at vctl = 1.5 V,
-2.0 % above its target, and tunes at 1.448 V. Q stays within 3.5 to 4.7 over the whole control range at every corner, because Rq and
+holds the resistors. The narrowest case is ss_hot in the 2 MHz range, which reaches 2.038 MHz at vctl = 1.5 V,
+1.9 % above its target, and tunes at 1.452 V. Q stays within 3.5 to 4.6 over the whole control range at every corner, because Rq and
 the converter's resistors are the same units.
 
 ![Output noise density](noise.png)
 
 Output and input-referred noise density at tt, tuned, both ranges (`.noise` of the ac bench). The output
-density peaks at f0, at 198 nV/rtHz in the 1 MHz range and 125 nV/rtHz in the 2 MHz range (188 and 124
+density peaks at f0, at 192 nV/rtHz in the 1 MHz range and 126 nV/rtHz in the 2 MHz range (189 and 125
 nV/rtHz at the input), and falls with the response above it. Below f0 it levels out near 65 and 29 nV/rtHz,
 which the response's fall does not reduce, so the input-referred density rises there. The noise rows
 integrate the output over the -3 dB band only.
@@ -163,7 +164,7 @@ integrate the output over the -3 dB band only.
 
 Output spectrum of the IM3 test at tt: two 70 mV-peak tones at 1.95 and 2.05 MHz, 2 MHz range, tuned
 (`benches/im3.sp`, one DFT over a whole 20 us period). The third-order products at 1.85 and 2.15 MHz sit
-near -56 dBc. The second-order products are larger: the sum at 4.0 MHz is the largest of them at every
+near -57 dBc. The second-order products are larger: the sum at 4.0 MHz is the largest of them at every
 corner, and the difference at 100 kHz the smallest, since the resonator shorts low frequencies to ground.
 
 ## Layout

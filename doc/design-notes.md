@@ -683,3 +683,52 @@ and over the five locked corners it grows from 0.30 / 0.51 to 1.47 / 0.69 (q_1m 
 ss_hot). With the passives' part gone the transistors' corner shows alone, and the locked rows would be
 lost. None kept. What is left: a term that follows the transistors' corner as the MIM term does, or a C3
 that follows both; neither was traced here. The rows stay listed in `signoff/pending`.
+
+## IM3 of -40.0 dBc at ss, 1.62 V, 85 C with low passives, and q_1m above 4.4 at ss, 1.98 V
+
+Failure. `signoff/crossings.toml` (the whole filter, extracted core, the cells of commit 32b6ed4; `signoff
+sim` of its im3 and ac benches) read IM3 -39.97 dBc at ss, 1.62 V, 85 C with low resistors and capacitors
+(ss_hot_lowrc: tones 52 mV peak at vout, Q 2.99), above the specification's -40 dBc, and q_1m 4.467 at ss,
+1.98 V, -20 C and 4.3997 at ss, 1.98 V, 85 C with high passives (ss_cold_highv, ss_hot_highv), at or above
+4.4. The locked ss_hot read IM3 -40.24 dBc. No configuration had run IM3 at a crossing or ss at 1.98 V and 85 C;
+both now are rows of that configuration.
+
+Cause of the IM3. On the schematic at ss_hot_lowrc the same test reads -36.51 dBc (Q 3.46; the schematic
+has no wiring and a C3 trimmed for the drawn core). Scratch copies with one VCCS on a 1.98 V supply, its
+pb line shifted with it, read -37.88 dBc with VCCS A (and its servo) raised and -38.66 dBc with VCCS B (Q
+3.79 and 3.65), so both converters' room at the low supply counts. The headroom table's deck at that
+crossing (140 mV-peak tone, schematic) put VCCS B's input pair 7.2 mV beyond Vdsat at the peak, and in VCCS
+A the cascode amplifier's tail, the PMOS cascode, the pull-up and the amplifier pair 167, 106, 99 and 75 mV
+into triode. Levers tried there (scratch cells, schematic im3): dn 5 % nearer vdd (xrr 90 um), -36.68 dBc;
+the cascode amplifier pair 2/4 um, -36.21; the pull-up and its replica doubled, -37.57; the pairs' mirror
+degeneration from 1.8 to 1.2 kOhm, -40.75, and to 0.9 kOhm, -42.36 (Q +0.02 to +0.03). The mirror's
+degeneration drop comes out of both pairs' drain room, and at this crossing, with the most pair current, it
+is the term that costs the linearity.
+
+Fix. The mirror resistors xrm3 and xrm4 are 2 um wide (0.9 kOhm) in both VCCS. On the extracted core, with
+C3 as it was: IM3 -45.53 dBc at ss_hot_lowrc, -41.56 at ss_hot, -44.23 at ss_cold, -57.33 at tt, -47.81 at
+ff_cold, -68.44 at ff_hot. The mirror's lower gain lowered Q by 0.07 to 0.11 at the locked corners (q_2m
+3.600 at ff_hot), so C3c went from 26.2 to 27.5 um (28.4 um read q_2m 4.372 at ss_hot_highv and IM3 -40.49
+dBc at ss_hot).
+
+Cause of q_1m. In the 1 MHz range Q rises with the supply at slow transistors (+0.29 at -20 C and +0.28 at
+85 C from 1.62 to 1.98 V, against +0.06 and +0.18 for q_2m), and C3b had been set to centre q_1m over the
+five locked corners only. C3b's transmission gate accounts for little of it: an ideal 100 Ohm switch in its
+place read q_1m 0.08 higher at ss_cold and 0.01 at ss_hot, and under 0.01 at both 1.98 V corners
+(schematic ac, scratch cells). Fix: C3b from 19.5 to 16 um, which centres q_1m over the locked corners and
+both slow corners at 1.98 V. At ff, 1.62 V, 85 C with low passives, a listed miss, q_1m moves from 3.330 to
+3.246 with the whole change (2.5 % lower).
+
+Result (CI's run of `make test` on commit 402a9de, extracted core): IM3 -44.98 dBc at ss_hot_lowrc and
+-40.94 dBc at ss_hot, the locked corners' worst (-40.24 before); q_1m 3.674 (ff_hot) to 4.275
+(ss_cold_highv) and q_2m 3.672 (ff_hot) to 4.301 (ss_hot_highv) over the locked corners and both slow
+corners at 1.98 V; gic_inv_q -0.0245 at ss_cold (-0.0254 before); overload_ratio 1.050 and 1.334 at ss_hot
+and ss_cold (1.035 and 1.312). The README's table has the rest.
+
+Found by the same row and not mended here: IM3 at ff, 1.98 V with high passives, -26.76 dBc at -20 C and
+-37.42 dBc at 85 C on the cells before (-27.00 and -37.53 on these cells, CI's run of this change). The headroom table at ff,
+1.98 V, -20 C with high passives (CI's run of this change, schematic, 212 mV-peak swing at Q 5.50) puts VCCS
+A's pull-up 87 mV into triode at x's positive peak and its trim source and PMOS fold units 79 and 45 mV into
+triode at the negative peak: the fold runs short of current where the constant-gm bias gives the least reference current and the
+high capacitors the most signal current, at Q 4.5 to 4.7. No attempt was made; the row is listed in
+`signoff/pending`.

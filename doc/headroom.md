@@ -32,33 +32,33 @@ ranges allow.
 
 ## Results
 
-From CI's run of `make test` on commit 32b6ed4 (`signoff run signoff/headroom.toml`, schematic). Margins are in
+From CI's run of `make test` on commit 402a9de (`signoff run signoff/headroom.toml`, schematic). Margins are in
 mV. Device names are below xgic, with A = xa and B = xb.
 
 | Figure | ss_cold | ss_cold_lowr | ss_hot | ff_cold | ff_hot | ff_hot_lowv | ff_cold_highr |
 |---|---|---|---|---|---|---|---|
-| tuned vctl, Q, centre gain | 1.044 V, 4.94, +1.76 dB | 0.882 V, 4.38, +0.87 dB | 1.354 V, 4.80, +1.47 dB | 0.596 V, 4.50, +1.12 dB | 0.655 V, 4.42, +0.94 dB | 0.660 V, 4.00, +0.08 dB | 0.948 V, 5.51, +2.72 dB |
-| vout swing, mV peak | 169 | 147 | 159 | 160 | 155 | 137 | 214 |
-| least saturation margin | **-8.8, A xmpa** | **-55.1, A xmpa** | **-84.2, A xbuf.xmup** | **1.8, A xmtr** | **12.2, A xbuf.xmup** | **-128.2, A xbuf.xmup** | **-90.2, A xbuf.xmup** |
-| VCCS A / B | -8.8 / 42.3 | -55.1 / 11.8 | -84.2 / 48.9 | 1.8 / 243.6 | 12.2 / 42.4 | -128.2 / 40.5 | -90.2 / 226.0 |
-| level-shift followers / servo / bias | 65.0 / 32.3 / 235.2 | 83.5 / -3.0 / 250.9 | -7.1 / 24.4 / 247.0 | 312.0 / 255.1 / 300.2 | 242.9 / 139.0 / 153.8 | 146.4 / 91.4 / 219.7 | 236.4 / 321.2 / 353.1 |
-| least gate room | **108.5, A gp** | **126.3, A gp** | **128.1, g5** | 442.2, g3 | 443.8, g3 | 312.2, g5 | 335.4, g3 |
-| MOS resistor / switch triode margin | 114.4 / 385.1 | 121.7 / 412.1 | 266.7 / 665.6 | 61.3 / 675.2 | 165.3 / 885.1 | 171.5 / 734.8 | 83.5 / 632.3 |
+| tuned vctl, Q, centre gain | 1.046 V, 4.92, +1.72 dB | 0.883 V, 4.41, +0.92 dB | 1.357 V, 4.79, +1.46 dB | 0.597 V, 4.52, +1.14 dB | 0.656 V, 4.43, +0.95 dB | 0.662 V, 4.02, +0.12 dB | 0.949 V, 5.50, +2.70 dB |
+| vout swing, mV peak | 170 | 151 | 160 | 160 | 155 | 139 | 212 |
+| least saturation margin | **-8.8, A xmpa** | **-55.4, A xmpa** | **-87.6, A xbuf.xmup** | **3.0, A xmtr** | **11.8, A xbuf.xmup** | **-130.7, A xbuf.xmup** | **-86.7, A xbuf.xmup** |
+| VCCS A / B | -8.8 / 62.5 | -55.4 / 39.8 | -87.6 / 85.5 | 3.0 / 243.6 | 11.8 / 42.4 | -130.7 / 40.5 | -86.7 / 226.1 |
+| level-shift followers / servo / bias | 63.8 / 31.7 / 234.7 | 77.6 / -3.3 / 250.6 | -8.9 / 26.1 / 246.3 | 311.0 / 256.6 / 300.3 | 242.9 / 139.0 / 154.0 | 145.2 / 94.3 / 219.9 | 238.3 / 324.6 / 353.3 |
+| least gate room | **108.2, A gp** | **121.3, A gp** | **126.4, g5** | 441.6, g3 | 443.6, g3 | 311.1, g5 | 337.3, g3 |
+| MOS resistor / switch triode margin | 114.8 / 385.0 | 120.2 / 406.2 | 266.8 / 663.9 | 61.4 / 673.9 | 165.5 / 883.3 | 171.3 / 731.9 | 84.7 / 634.3 |
 
 Every corner misses the saturation budget, and the three slow ones the gate-room budget; all stand in
 `signoff/pending`. The schematic no longer stands for the drawn filter here. It has no wiring, and C3 is
-trimmed for the extracted core, so its Q runs 0.4 to 0.9 above the extracted filter's and its centre gain
-up to +2.7 dB: the 140 mV input drives vout to 137 to 214 mV peak, against 140 mV on the extracted core.
+trimmed for the extracted core, so its Q runs 0.6 to 0.9 above the extracted filter's and its centre gain
+up to +2.7 dB: the 140 mV input drives vout to 139 to 212 mV peak, against 140 mV on the extracted core.
 The table reads device quantities by name, which the extraction renumbers, so it cannot run on the drawn
 core as it stands.
 
 - **VCCS A's native pull-up at ss_hot, ff_hot, ff_hot_lowv and ff_cold_highr.** At x's positive peak dn
   leaves the pull-up too little drain room: the overload_ratio row's cause (`doc/design-notes.md`, three
-  attempts). At ff_cold_highr the schematic's swing is 214 mV peak.
+  attempts). At ff_cold_highr the schematic's swing is 212 mV peak.
 - **VCCS A's PMOS cascode amplifier pair xmpa at ss_cold and ss_cold_lowr**, and the trim source xmtr at
-  ff_cold (1.8 mV), at the larger swings of the schematic (three attempts, `doc/design-notes.md`).
+  ff_cold (3.0 mV), at the larger swings of the schematic (three attempts, `doc/design-notes.md`).
 - **The bias cell** meets its own row, bias_sat_margin (dc_bias over vctl 0.3, 0.9 and 1.5 V): 98.5 mV
-  (ss_cold_lowr) or more at every corner of the table (CI's run of commit 32b6ed4).
+  (ss_cold_lowr) or more at every corner of the table (CI's run of commit 402a9de).
 
 ## Changes the tables caused
 
@@ -83,8 +83,8 @@ At the crossing corners (schematic, dc_mosres and dc_vccs through a scratch conf
 
 | Figure | ss_cold_lowr | ff_hot_lowv | ff_cold_highr |
 |---|---|---|---|
-| bias: least saturation margin (CI's run of commit 32b6ed4) | 98.5 mV | 178.7 mV | 287.9 mV |
-| bias: reference, Itune at vctl 0.3 / 0.9 / 1.5 V (CI's run of commit 32b6ed4) | 5.62 uA; 9.6 / 20.3 / 43.8 uA | 6.87 uA; 12.9 / 27.5 / 49.6 uA | 3.38 uA; 6.2 / 18.0 / 36.3 uA |
+| bias: least saturation margin (CI's run of commit 402a9de) | 98.5 mV | 178.7 mV | 287.9 mV |
+| bias: reference, Itune at vctl 0.3 / 0.9 / 1.5 V (CI's run of commit 402a9de) | 5.62 uA; 9.6 / 20.3 / 43.8 uA | 6.87 uA; 12.9 / 27.5 / 49.6 uA | 3.38 uA; 6.2 / 18.0 / 36.3 uA |
 | bias: start-up copy after a 1 us ramp; settling (startup_1us_ua, settle_1us_us; the same run) | 5.41 uA; 29.8 us | 6.55 uA; 27.2 us | 2.89 uA; 38.1 us |
 | resistor unit: Itune at X; half ratio | 15.8 uA; 2.000 | 14.5 uA; 2.000 | 15.1 uA; 2.000 |
 | resistor unit: HD3 / IM3 at 140 mV (real followers) | -51.2 / -53.5 dBc | -55.2 / -56.2 dBc | -48.2 / -50.6 dBc |
@@ -94,6 +94,6 @@ At the crossing corners (schematic, dc_mosres and dc_vccs through a scratch conf
 | VCCS A: follower loop DC gain, margin (A; B) | 41.8 dB, 73.1 deg; 40.3 dB, 69.7 deg | 39.5 dB, 67.5 deg; 38.7 dB, 64.9 deg | 43.5 dB, 75.9 deg; 41.8 dB, 72.8 deg |
 
 The bias margin is met at all three. VCCS A's overload margin misses at the slow corners and at these
-three, as `signoff/pending` lists (overload_ratio). The bias lines come from CI's run of commit 32b6ed4
+three, as `signoff/pending` lists (overload_ratio). The bias lines come from CI's run of commit 402a9de
 (dc_bias in `signoff/headroom.toml`); the resistor unit's and VCCS A's lines come from earlier runs of the
 block benches and were not rerun on the present bias cell, whose Iref is 1 to 9 % lower at these corners.

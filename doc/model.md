@@ -99,16 +99,16 @@ over the -3 dB band; swing is the largest of n3..n6 over p's; A's x current over
 
 ## Agreement with the transistors
 
-CI's run of `make test` on commit 32b6ed4 (the model bench of `signoff run signoff/kalma_gyrator.toml`, the
+CI's run of `make test` on commit 402a9de (the model bench of `signoff run signoff/kalma_gyrator.toml`, the
 row model_f0) on the extracted gic core, vctl = 0.9 V, Q 4; noise input-referred over the -3 dB band.
 
 | Corner | f0_err 1 MHz, % | f0_err 2 MHz, % | Q model / transistors, 1 MHz | 2 MHz | noise err 1 MHz / 2 MHz, % |
 |---|---|---|---|---|---|
-| tt | -0.07 | +0.43 | 4.01 / 4.10 | 3.69 / 3.94 | +3.0 / +3.3 |
-| ss_cold | +0.44 | +0.42 | 4.15 / 4.15 | 3.86 / 4.05 | +1.1 / +3.0 |
-| ss_hot | -0.03 | +0.24 | 3.88 / 4.03 | 3.61 / 3.84 | +1.2 / +3.2 |
-| ff_cold | -0.07 | +0.59 | 4.05 / 4.00 | 3.72 / 3.91 | +4.3 / +2.6 |
-| ff_hot | -0.23 | +0.43 | 3.78 / 3.84 | 3.50 / 3.77 | +3.7 / +3.1 |
+| tt | -0.09 | +0.44 | 3.86 / 3.95 | 3.68 / 3.93 | +2.9 / +3.3 |
+| ss_cold | +0.22 | +0.43 | 3.99 / 4.05 | 3.85 / 4.03 | +1.6 / +3.0 |
+| ss_hot | -0.07 | +0.25 | 3.75 / 3.89 | 3.61 / 3.84 | +1.2 / +3.1 |
+| ff_cold | -0.08 | +0.59 | 3.91 / 3.86 | 3.72 / 3.91 | +4.3 / +2.6 |
+| ff_hot | -0.24 | +0.42 | 3.66 / 3.71 | 3.51 / 3.77 | +3.7 / +3.1 |
 
 The first cut (commit 6e83e76) read +0.53 and +2.02 % at tt, +0.37 and +1.71 % at ss_hot, +0.70 and +2.35 %
 at ff_cold, Q 3.56 and 3.18 at tt. What it lacked (scratch runs of the transistor filter with parts made

@@ -690,8 +690,8 @@ Failure. `signoff/crossings.toml` (the whole filter, extracted core, the cells o
 sim` of its im3 and ac benches) read IM3 -39.97 dBc at ss, 1.62 V, 85 C with low resistors and capacitors
 (ss_hot_lowrc: tones 52 mV peak at vout, Q 2.99), above the specification's -40 dBc, and q_1m 4.467 at ss,
 1.98 V, -20 C and 4.3997 at ss, 1.98 V, 85 C with high passives (ss_cold_highv, ss_hot_highv), at or above
-4.4. The locked ss_hot read IM3 -40.24 dBc. No configuration had run IM3 at a crossing or ss at 1.98 V and 85 C;
-both now are rows of that configuration.
+4.4. The locked ss_hot read IM3 -40.24 dBc. No configuration had run IM3 at a crossing or ss at 1.98 V
+and 85 C; both now are rows of that configuration.
 
 Cause of the IM3. On the schematic at ss_hot_lowrc the same test reads -36.51 dBc (Q 3.46; the schematic
 has no wiring and a C3 trimmed for the drawn core). Scratch copies with one VCCS on a 1.98 V supply, its
@@ -699,7 +699,7 @@ pb line shifted with it, read -37.88 dBc with VCCS A (and its servo) raised and 
 3.79 and 3.65), so both converters' room at the low supply counts. The headroom table's deck at that
 crossing (140 mV-peak tone, schematic) put VCCS B's input pair 7.2 mV beyond Vdsat at the peak, and in VCCS
 A the cascode amplifier's tail, the PMOS cascode, the pull-up and the amplifier pair 167, 106, 99 and 75 mV
-into triode. Levers tried there (scratch cells, schematic im3): dn 5 % nearer vdd (xrr 90 um), -36.68 dBc;
+into triode. Levers tried there (scratch cells, schematic im3): vdd - dn 5 % smaller (xrr 90 um), -36.68 dBc;
 the cascode amplifier pair 2/4 um, -36.21; the pull-up and its replica doubled, -37.57; the pairs' mirror
 degeneration from 1.8 to 1.2 kOhm, -40.75, and to 0.9 kOhm, -42.36 (Q +0.02 to +0.03). The mirror's
 degeneration drop comes out of both pairs' drain room, and at this crossing, with the most pair current, it
@@ -726,9 +726,9 @@ corners at 1.98 V; gic_inv_q -0.0245 at ss_cold (-0.0254 before); overload_ratio
 and ss_cold (1.035 and 1.312). The README's table has the rest.
 
 Found by the same row and not mended here: IM3 at ff, 1.98 V with high passives, -26.76 dBc at -20 C and
--37.42 dBc at 85 C on the cells before (-27.00 and -37.53 on these cells, CI's run of this change). The headroom table at ff,
-1.98 V, -20 C with high passives (CI's run of this change, schematic, 212 mV-peak swing at Q 5.50) puts VCCS
-A's pull-up 87 mV into triode at x's positive peak and its trim source and PMOS fold units 79 and 45 mV into
-triode at the negative peak: the fold runs short of current where the constant-gm bias gives the least reference current and the
-high capacitors the most signal current, at Q 4.5 to 4.7. No attempt was made; the row is listed in
-`signoff/pending`.
+-37.42 dBc at 85 C on the cells before (-27.00 and -37.53 on these cells, CI's run of this change). The
+headroom table at ff, 1.98 V, -20 C with high passives (the same run, schematic, 212 mV-peak swing at Q
+5.50) puts VCCS A's pull-up 87 mV into triode at x's positive peak and its trim source and PMOS fold units
+79 and 45 mV into triode at the negative peak: the fold runs short of current where the constant-gm bias
+gives the least reference current and the high capacitors the most signal current, at Q 4.5 to 4.7. No
+attempt was made; the row is listed in `signoff/pending`.

@@ -182,7 +182,7 @@ tracks over it, metal3 spines between channels and as port stubs, metal4 and met
 KLayout deck on one thread), LVS against `cells/gic.spice` with its cells, C-only extraction, the block
 row gic_inv_q and a planted layout fault (`tests/faults/fault_crossed_unit.patch`, one resistor unit with
 its terminals crossed, which LVS must refuse). The core is 4.44 x 0.35 mm (1.554 mm² with its gaps), most
-of its length the 28-unit resistor row (1.77 mm) and the 13 followers right of it. Extracted to vss: n5
+of its length the 28-unit resistor row (1.77 mm) and the 13 followers right of it. Extracted to vss (the core of commit 71783cc, not read again since): n5
 107 fF (4 Cp/C5 = 0.011 of 1/Q), n6 423 fF (2 Cp/C5 = 0.021), p 145 fF, n3 188 fF, n4 157 fF; the wiring
 also adds 1.9 pF from n5 to n6, 4.7 % of C5, which the tuning absorbs. C3 is trimmed for the extracted
 core (`doc/design-notes.md`). The core's own 1/Q at its resonance with a 40.5 pF MIM (block bench

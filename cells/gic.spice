@@ -32,16 +32,16 @@ xr34b m3b n4 gm3b g4 en vdd vss mosres
 * follows the passives' corner by about +-12 % (signoff/pending, crossings rows)
 * 3.3 pF in two plates: the four-stage resistors' gate-channel capacitance adds about 0.034 to 1/Q, the
 * drawn core's wiring about 0.02 (2 MHz) to 0.03 (1 MHz range), and the VCCS pairs' mirror loads, whose
-* 0.9 kOhm degeneration lowers the follower loops' gain, about 0.006; all cancelled here (extracted core)
+* 0.36 kOhm degeneration lowers the follower loops' gain, about 0.006; all cancelled here (extracted core)
 xc3 n3 n4 sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
 xc3c n3 n4 sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 * C3b: the 1 MHz range carries more 1/Q_L than the 2 MHz range, so 0.52 pF (tt) more is switched across R3
-* while en is low. In that range Q rises with the supply at slow transistors (by 0.2 to 0.3 from 1.62 to
+* while en is low. In that range Q rises with the supply at slow transistors (by about 0.2 from 1.62 to
 * 1.98 V), so 16 um centres q_1m over the locked corners and the slow ones at 1.98 V on the drawn core
 xc3b n3 c3s sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * transmission gate: 3.9 kOhm on at tt puts a pole near 80 MHz with 0.52 pF, but its channels near vcm
 * are barely on at 1.62 V and -20 C (67 kOhm at ss_cold, a pole near 5 MHz): there C3b's branch lags and
-* counts less, which lowers q_1m at ss_cold by 0.08 against an ideal switch (none at ss_hot; schematic)
+* counts less, which lowers q_1m at ss_cold by 0.08 against an ideal switch (0.01 at ss_hot; schematic)
 xc3n c3s enb n4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xc3p c3s en n4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -317,5 +317,5 @@ Corners beyond the locked ones
      - ss, 1.62 V, 85 C, low passives: IM3 -40.0 dBc, pairs' mirror drop; ss, 1.98 V, high passives: q_1m
        4.47 / 4.40.
      - medium
-     - Mirror degeneration 0.9 kOhm; C3c 27.5, C3b 16 um.
+     - Mirror degeneration 0.36 kOhm; C3c 27.5, C3b 16 um.
      - ``signoff/crossings.toml`` im3 row, ss_hot_highv.

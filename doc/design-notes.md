@@ -701,11 +701,13 @@ crossing (140 mV-peak tone, schematic) put VCCS B's input pair 7.2 mV beyond Vds
 A the cascode amplifier's tail, the PMOS cascode, the pull-up and the amplifier pair 167, 106, 99 and 75 mV
 into triode. Levers tried there (scratch cells, schematic im3): vdd - dn 5 % smaller (xrr 90 um), -36.68 dBc;
 the cascode amplifier pair 2/4 um, -36.21; the pull-up and its replica doubled, -37.57; the pairs' mirror
-degeneration from 1.8 to 1.2 kOhm, -40.75, and to 0.9 kOhm, -42.36 (Q +0.02 to +0.03). The mirror's
+degeneration from 1.8 to 0.47 kOhm, -40.75, and to 0.36 kOhm, -42.36 (Q +0.02 to +0.03). The mirror's
 degeneration drop comes out of both pairs' drain room, and at this crossing, with the most pair current, it
 is the term that costs the linearity.
 
-Fix. The mirror resistors xrm3 and xrm4 are 2 um wide (0.9 kOhm) in both VCCS. On the extracted core, with
+Fix. The mirror resistors xrm3 and xrm4 are 2 um wide (0.36 kOhm) in both VCCS. The resistances here are
+the kit model's at tt and 80 uA (an ngspice operating point); the cell's comment had given the 1 um
+resistor as 1.8 kOhm, which the model does not bear out. On the extracted core, with
 C3 as it was: IM3 -45.53 dBc at ss_hot_lowrc, -41.56 at ss_hot, -44.23 at ss_cold, -57.33 at tt, -47.81 at
 ff_cold, -68.44 at ff_hot. The mirror's lower gain lowered Q by 0.07 to 0.11 at the locked corners (q_2m
 3.600 at ff_hot), so C3c went from 26.2 to 27.5 um (28.4 um read q_2m 4.372 at ss_hot_highv and IM3 -40.49

@@ -326,11 +326,11 @@ let vc_dnv = v(xa.dn)
 let vc_dpv = v(xa.dp)
 * the folds' DC currents of copy Ao: PMOS units and trim source into dn, NMOS units out of dp
 let vc_fp = abs(@m.xo.xmtr.msky130_fd_pr__pfet_01v8_lvt[id])
-foreach vc_u 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+foreach vc_u 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
   let vc_fp = vc_fp + abs(@m.xo.xmp{$vc_u}.msky130_fd_pr__pfet_01v8_lvt[id])
 end
 let vc_fn = 0
-foreach vc_u 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
+foreach vc_u 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let vc_fn = vc_fn + abs(@m.xo.xmn{$vc_u}.msky130_fd_pr__nfet_01v8[id])
 end
 let ov_h = 1e6*vc_fp
@@ -456,7 +456,7 @@ delete all
 * same z THD at 140 mV within 0.001 dB, tt, in 1.45 times the time). The ratio is bisected in log between
 * 1/4 and 4, six steps; the first step is the test level itself, whose figures are kept. ov_glo and ov_ghi
 * hold THD + 40 dB at the bracket's ends once each has been simulated.
-save x xo6 vzo#branch @m.xo.xbuf.xmup.msky130_fd_pr__nfet_03v3_nvt[id] @m.xo.xbuf.xmdn1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xbuf.xmdn2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xbuf.xmdn3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xbuf.xmdn4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xmcp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xmcn1.msky130_fd_pr__nfet_03v3_nvt[id] @m.xo.xmcn2.msky130_fd_pr__nfet_03v3_nvt[id] vlx#branch
+save x xo6 vzo#branch @m.xo.xbuf.xmup.msky130_fd_pr__nfet_03v3_nvt[id] @m.xo.xbuf.xmdn1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xbuf.xmdn2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xbuf.xmdn3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xbuf.xmdn4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xmcp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo.xmcn1.msky130_fd_pr__nfet_03v3_nvt[id] @m.xo.xmcn2.msky130_fd_pr__nfet_03v3_nvt[id] @m.xo.xmcn3.msky130_fd_pr__nfet_03v3_nvt[id] vlx#branch
 let ov_lo = ln(0.25)
 let ov_hi = ln(4)
 let ov_k = 0
@@ -493,7 +493,7 @@ while ov_k < 6
   let iup = @m.xo.xbuf.xmup.msky130_fd_pr__nfet_03v3_nvt[id]
   let idn = abs(@m.xo.xbuf.xmdn1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xo.xbuf.xmdn2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xo.xbuf.xmdn3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xo.xbuf.xmdn4.msky130_fd_pr__pfet_01v8_lvt[id])
   let icp = abs(@m.xo.xmcp.msky130_fd_pr__pfet_01v8_lvt[id])
-  let icn = abs(@m.xo.xmcn1.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xo.xmcn2.msky130_fd_pr__nfet_03v3_nvt[id])
+  let icn = abs(@m.xo.xmcn1.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xo.xmcn2.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xo.xmcn3.msky130_fd_pr__nfet_03v3_nvt[id])
   let ov_cp = vecmin(w*icp + (1 - w)*1)*1e6
   let ov_cn = vecmin(w*icn + (1 - w)*1)*1e6
   let ov_up = vecmax(w*iup)*1e6

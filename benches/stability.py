@@ -86,7 +86,7 @@ RANGES = (("1m", 1e6, 0), ("2m", 2e6, 1))    # name, target, rng high
 # Devices of one cut share the gate net and so the probe.
 CUTS = (
     ("vccs_pair", tuple((f"xm2{k}", ("o", "x", "s2", "vss")) for k in "abcd"), 1, "xs", "lg"),
-    ("vccs", (("xmcn1", ("z", "yn", "dp", "vss")), ("xmcn2", ("z", "yn", "dp", "vss"))), 1, "yns", "lgn"),
+    ("vccs", tuple((f"xmcn{k}", ("z", "yn", "dp", "vss")) for k in (1, 2, 3)), 1, "yns", "lgn"),
     ("vccs", (("xmcp", ("z", "yp", "dn", "dn")),), 1, "yps", "lgp"),
     ("lsfol", (("xm2", ("g", "s", "t", "vss")), ("xm2b", ("g", "s", "t", "vss"))), 1, "ss", "lg"),
     ("zservo", (("xm1", ("d1", "sf", "t", "vss")),), 1, "sfs", "lgs"),

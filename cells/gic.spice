@@ -30,16 +30,18 @@ xr34b m3b n4 gm3b g4 en vdd vss mosres
 * which enters as (a + 1/a) times it); a capacitance ratio, so it holds whatever the tuning and the range
 * As a MIM plate it follows C5's corner, not that of the fixed capacitances whose loss it cancels, so Q
 * follows the passives' corner by about +-12 % (signoff/pending, crossings rows)
-* 3.3 pF in two plates: the four-stage resistors' gate-channel capacitance adds about 0.034 to 1/Q, the
-* drawn core's wiring about 0.02 (2 MHz) to 0.03 (1 MHz range), and the VCCS pairs' mirror loads, whose
-* 0.36 kOhm degeneration lowers the follower loops' gain, about 0.006; all cancelled here (extracted core)
+* 3.47 pF (tt) in two plates: the four-stage resistors' gate-channel capacitance adds about 0.034 to 1/Q, the
+* drawn core's wiring about 0.02 (2 MHz) to 0.03 (1 MHz range), the VCCS pairs' mirror loads, whose
+* 0.36 kOhm degeneration lowers the follower loops' gain, about 0.006, and VCCS A's 24-unit folds with their
+* wider cascodes about 0.004 (ss_cold) to 0.006 (ff_hot; from two trims of C3c); all cancelled here (extracted
+* core). C3c 29.0 um puts q_2m 0.08 above 3.6 at ff_hot and 0.06 below 4.4 at ss, 1.98 V, 85 C
 xc3 n3 n4 sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
-xc3c n3 n4 sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
-* C3b: the 1 MHz range carries more 1/Q_L than the 2 MHz range, so 0.52 pF (tt) more is switched across R3
+xc3c n3 n4 sky130_fd_pr__cap_mim_m3_1 w=29.0 l=29.0
+* C3b: the 1 MHz range carries more 1/Q_L than the 2 MHz range, so 0.54 pF (tt) more is switched across R3
 * while en is low. In that range Q rises with the supply at slow transistors (by about 0.2 from 1.62 to
-* 1.98 V), so 16 um centres q_1m over the locked corners and the slow ones at 1.98 V on the drawn core
-xc3b n3 c3s sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* transmission gate: 3.9 kOhm on at tt puts a pole near 80 MHz with 0.52 pF, but its channels near vcm
+* 1.98 V), so 16.3 um centres q_1m over the locked corners and the slow ones at 1.98 V on the drawn core
+xc3b n3 c3s sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+* transmission gate: 3.9 kOhm on at tt puts a pole near 80 MHz with 0.54 pF, but its channels near vcm
 * are barely on at 1.62 V and -20 C (67 kOhm at ss_cold, a pole near 5 MHz): there C3b's branch lags and
 * counts less, which lowers q_1m at ss_cold by 0.08 against an ideal switch (0.01 at ss_hot; schematic)
 xc3n c3s enb n4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -477,7 +477,7 @@ proc c5_cell {} {
 }
 
 #################################################################################################
-# c3: C3 across R3 as two plates (29.6 and 27.5 um squares, C3 and C3c), and C3b (16 um) switched
+# c3: C3 across R3 as two plates (29.6 and 29.0 um squares, C3 and C3c), and C3b (16.3 um) switched
 # across it in the 1 MHz range by a transmission gate, with its enable inverter. One m3_1 unit each;
 # C3b is mirrored so the two bottom plates' contact bars face away from the metal4 strap that joins
 # the top plates of C3b and C3 (n3). C3c, right of C3, is mirrored too: its bar faces C3's (both n4),
@@ -497,7 +497,7 @@ proc c3_cell {} {
     }
     # capacitors over the gate tracks
     # a unit's metal3 plate reaches w/2 + 0.93 um from its centre (h: half that, internal units)
-    set w3 29.6; set wb 16.0; set wc 27.5
+    set w3 29.6; set wb 16.3; set wc 29.0
     foreach v {w3 wb wc} { set h($v) [expr {round([set $v]*100) + 186}] }
     # C3b, then C3 with 3 um between their metal3 plates
     set cy 4400; set xb 4000; set x3 [expr {$xb + $h(wb) + 600 + $h(w3)}]
@@ -810,22 +810,25 @@ proc vccs_cell {} {
     set chGl [part 49500 {pf yp ypa pb dp rnf}]
     set chGu [part 50460 {pfr pf nfr nf r rf rn rnf vdd vss}]
     set ySN 54640
-    # NMOS fold: units xmn1-19 on dp, xmnd the reference diode;
+    # NMOS fold: units xmn1-25 on dp, xmnd the reference diode;
     # each over its 19.5 um source resistor, at the units' pitch; sources on one track in pieces
+    # (NN and NP: the NMOS and PMOS folds' unit counts, as cells/vccs.spice has them)
     set P 686
-    for {set k 1} {$k <= 20} {incr k} {
+    set NN 25; set NP 24
+    set kd [expr {$NN + 1}]
+    for {set k 1} {$k <= $kd} {incr k} {
         set x [expr {($k-1)*$P}]
-        set n [expr {$k == 20 ? "xmnd" : "xmn$k"}]; set rn [expr {$k == 20 ? "xrnd" : "xrn$k"}]
+        set n [expr {$k == $kd ? "xmnd" : "xmn$k"}]; set rn [expr {$k == $kd ? "xrnd" : "xrn$k"}]
         res $rn res_high_po_0p35 0.35 19.5 $x $yRN; rend $rn lo [dict get $chA vss]; rend $rn hi [dict get $chB sn]
-        set dr [expr {$k == 20 ? "nfr" : "dp"}]
-        dev $n nfet_01v8 8 2 1 $x $yN $chB $chCl sn $dr [expr {$k == 20 ? "nfr" : "nf"}] vss
+        set dr [expr {$k == $kd ? "nfr" : "dp"}]
+        dev $n nfet_01v8 8 2 1 $x $yN $chB $chCl sn $dr [expr {$k == $kd ? "nfr" : "nf"}] vss
         trk [dict get $chB sn] [sx $n 0] [lindex $::TR([dict get $chB sn]) end-1]
     }
     unset ::TR([dict get $chB sn])
-    # PMOS fold: xmp1-18 on dn, xmpd the reference diode, xmpc the NMOS fold's
+    # PMOS fold: xmp1-24 on dn, xmpd the reference diode, xmpc the NMOS fold's
     # reference copy, xmtr the trim source; each over its 17.3 um source resistor
     set units {}
-    for {set k 1} {$k <= 18} {incr k} { lappend units xmp$k xrp$k dn pf }
+    for {set k 1} {$k <= $NP} {incr k} { lappend units xmp$k xrp$k dn pf }
     lappend units xmpd xrpd pfr pfr xmpc xrpc nfr pf xmtr xrtr dn tr
     set k 0
     foreach {n rn dr g} $units {
@@ -842,7 +845,7 @@ proc vccs_cell {} {
     dev xcn nfet_01v8 10 8 8 + $yM $chEu $chFl vss vss yn vss
     # the native cascode 2 um clear of its thin-oxide neighbours on both sides, as xcrf and xcrnf
     set ::RX [expr {$::RX + 400}]
-    dev xmcn nfet_03v3_nvt 20 0.5 8 + $yM $chEu $chFl dp z yn vss
+    dev xmcn nfet_03v3_nvt 20 0.5 12 + $yM $chEu $chFl dp z yn vss
     set ::RX [expr {$::RX + 400}]
     dev xmpr nfet_01v8 2 2 2 + $yM $chEu $chFl vss pfr nb vss
     dev xmrs nfet_01v8 2 2 1 + $yM $chEu $chFl vss r nb vss
@@ -861,7 +864,7 @@ proc vccs_cell {} {
     set ::RX [expr {$::RX + 200}]
     dev xcp pfet_01v8_lvt 10 8 8 + $yQ $chFu $chGl vdd vdd yp vdd
     set ::RX [expr {$::RX + 300}]
-    dev xmcp pfet_01v8_lvt 25 0.5 4 + $yQ $chFu $chGl dn z yp dn
+    dev xmcp pfet_01v8_lvt 25 0.5 6 + $yQ $chFu $chGl dn z yp dn
     set ::RX [expr {$::RX + 300}]
     dev xmpl1 pfet_01v8_lvt 4 1 1 + $yQ $chFu $chGl vdd ypa ypa vdd
     dev xmpl2 pfet_01v8_lvt 4 1 1 + $yQ $chFu $chGl vdd yp ypa vdd

@@ -54,7 +54,7 @@ class Classification(unittest.TestCase):
         # both current followers' pairs and buffers, and A's folds and regulated cascodes
         saturated = {device.label for device in devices if device.kind == SAT}
         for label in ("xgic.xa.xpair.xm1a", "xgic.xb.xpair.xm2d", "xgic.xa.xbuf.xmdn4", "xgic.xb.xbuf.xmup",
-                      "xgic.xa.xmcp", "xgic.xa.xmcn2", "xgic.xa.xmp18", "xgic.xa.xmn19", "xgic.xa.xmtr",
+                      "xgic.xa.xmcp", "xgic.xa.xmcn2", "xgic.xa.xmp24", "xgic.xa.xmn25", "xgic.xa.xmtr",
                       "xgic.xf5.xr1", "xbias.xm6d", "xbias.xmt8a", "xgic.xsv.xmt1"):
             self.assertIn(label, saturated)
         blocks = {device.label: device.block for device in devices}

@@ -94,7 +94,7 @@ class Overload(unittest.TestCase):
 class Clip(unittest.TestCase):
     @staticmethod
     def expected(vup, kup, vdn, kdn):
-        fold = 19 * 10e-6 * (1 + 0.01 * VDD)                            # 18 units and the trim, or 19 units
+        fold = 25 * 10e-6 * (1 + 0.01 * VDD)                            # 24 units and the trim, or 25 units
         up = 50e-6 * (vup + kup * TEST - 0.1) ** 2 * (1 + 0.01 * 1.1)     # native W/L = 1, 1.1 V across
         down = 4 * 25e-6 * (vdn + kdn * TEST - 0.4) ** 2 * (1 + 0.01 * 1.1)
         return fold / up, fold / down

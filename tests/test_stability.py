@@ -309,6 +309,7 @@ xm2b g s t vss sky130_fd_pr__nfet_05v0_nvt w=10 l=2
 xpair y x o vdd vss nb vccs_pair
 xmcn1 z yn dp vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5
 xmcn2 z yn dp vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5
+xmcn3 z yn dp vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5
 xmcp z yp dn dn sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5
 .ends
 .subckt zservo s r tr vdd vss nb
@@ -355,6 +356,7 @@ class Patch(unittest.TestCase):
         self.assertIn("vlg x xs dc 0 ac 0", text)
         self.assertIn("xmcn1 z yns dp vss", text)
         self.assertIn("xmcn2 z yns dp vss", text)
+        self.assertIn("xmcn3 z yns dp vss", text)
         self.assertIn("xm2b g ss t vss", text)
         self.assertEqual(text.count("vlg s ss dc 0 ac 0"), 1)
 
@@ -421,7 +423,7 @@ class FlatGic(unittest.TestCase):
 
     netlist = FLAT_GIC + SCHEMATIC
     gates = {"xa_xpair_xs": ("X1", "X2", "X3", "X4"), "xb_xpair_xs": ("X7", "X8"),
-             "xa_yns": ("X9", "X10", "X11", "X12"), "xa_yps": ("X13", "X14"), "xsv_sfs": ("X17", "X18"),
+             "xa_yns": ("X9", "X10", "X11", "X12", "X33", "X34"), "xa_yps": ("X13", "X14"), "xsv_sfs": ("X17", "X18"),
              "xf3_ss": ("X22", "X23", "X24", "X25"), "xf6_ss": ("X29", "X30")}
     untouched = {"X0": "p", "X5": "nb", "X6": "n5", "X15": "xa_dn", "X19": "vcm", "X20": "n3", "X21": "n3",
                  "X27": "n6", "X28": "n6", "X26": "nt", "X31": "nt"}

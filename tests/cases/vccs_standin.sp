@@ -4,8 +4,8 @@
 * ix - K3 ix^3 + GTR (vdd - tr - 0.5 V), in parallel with RZ to vss, so the trim nulls z at vcm with tr =
 * vdd - 0.5 V + vcm / (RZ GTR), z's output resistance is RZ and the z current's third harmonic has a closed
 * form. dn and dp sit 0.3 V below vdd and 0.4 V above vss. The bench's named devices:
-* xmtr, the PMOS fold units xmp1..18 and the NMOS fold units xmn1..19 each carry a stand-in's current at
-* 0.2 V of overdrive (IFP each, from W/L = 2 IFP / (KP 0.04 V^2)), and xmcp, xmcn1, xmcn2 carry fixed
+* xmtr, the PMOS fold units xmp1..24 and the NMOS fold units xmn1..25 each carry a stand-in's current at
+* 0.2 V of overdrive (IFP each, from W/L = 2 IFP / (KP 0.04 V^2)), and xmcp, xmcn1..3 carry fixed
 * currents as well; xbuf is the cabuf stand-in.
 * cabuf: x follows in through 100 Ohm; its pull-up xmup (native, W/L = 1) has its gate at
 * VUP + KUP (in - vdd/2) over dp, so its peak drain current over a tone of peak A at in is
@@ -49,6 +49,12 @@ xmp15 vss gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={IFP / (25u * 0.04)} l=1
 xmp16 vss gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={IFP / (25u * 0.04)} l=1
 xmp17 vss gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={IFP / (25u * 0.04)} l=1
 xmp18 vss gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={IFP / (25u * 0.04)} l=1
+xmp19 vss gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={IFP / (25u * 0.04)} l=1
+xmp20 vss gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={IFP / (25u * 0.04)} l=1
+xmp21 vss gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={IFP / (25u * 0.04)} l=1
+xmp22 vss gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={IFP / (25u * 0.04)} l=1
+xmp23 vss gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={IFP / (25u * 0.04)} l=1
+xmp24 vss gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={IFP / (25u * 0.04)} l=1
 xmn1 vdd gn vss vss sky130_fd_pr__nfet_01v8 w={IFP / (50u * 0.04)} l=1
 xmn2 vdd gn vss vss sky130_fd_pr__nfet_01v8 w={IFP / (50u * 0.04)} l=1
 xmn3 vdd gn vss vss sky130_fd_pr__nfet_01v8 w={IFP / (50u * 0.04)} l=1
@@ -68,9 +74,16 @@ xmn16 vdd gn vss vss sky130_fd_pr__nfet_01v8 w={IFP / (50u * 0.04)} l=1
 xmn17 vdd gn vss vss sky130_fd_pr__nfet_01v8 w={IFP / (50u * 0.04)} l=1
 xmn18 vdd gn vss vss sky130_fd_pr__nfet_01v8 w={IFP / (50u * 0.04)} l=1
 xmn19 vdd gn vss vss sky130_fd_pr__nfet_01v8 w={IFP / (50u * 0.04)} l=1
+xmn20 vdd gn vss vss sky130_fd_pr__nfet_01v8 w={IFP / (50u * 0.04)} l=1
+xmn21 vdd gn vss vss sky130_fd_pr__nfet_01v8 w={IFP / (50u * 0.04)} l=1
+xmn22 vdd gn vss vss sky130_fd_pr__nfet_01v8 w={IFP / (50u * 0.04)} l=1
+xmn23 vdd gn vss vss sky130_fd_pr__nfet_01v8 w={IFP / (50u * 0.04)} l=1
+xmn24 vdd gn vss vss sky130_fd_pr__nfet_01v8 w={IFP / (50u * 0.04)} l=1
+xmn25 vdd gn vss vss sky130_fd_pr__nfet_01v8 w={IFP / (50u * 0.04)} l=1
 xmcp vss gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 xmcn1 vdd gn vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=1
 xmcn2 vdd gn vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=1
+xmcn3 vdd gn vss vss sky130_fd_pr__nfet_03v3_nvt w=1 l=1
 .ends vccs
 .subckt cabuf in x dn dp vdd vss nb pb
 bx xi vss v = v(in)

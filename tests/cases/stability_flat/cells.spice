@@ -16,6 +16,7 @@ xpair y x o vdd vss nb vccs_pair
 xpair y x o vdd vss nb vccs_pair
 xmcn1 z yn dp vss sky130_fd_pr__nfet_03v3_nvt w=80 l=0.5
 xmcn2 z yn dp vss sky130_fd_pr__nfet_03v3_nvt w=80 l=0.5
+xmcn3 z yn dp vss sky130_fd_pr__nfet_03v3_nvt w=80 l=0.5
 xmcp z yp dn dn sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5
 xmpa yp dn tpa vss sky130_fd_pr__nfet_01v8 w=1 l=4
 .ends vccs

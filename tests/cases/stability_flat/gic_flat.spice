@@ -17,6 +17,8 @@ X9 n4 xa_yn xa_dp vss sky130_fd_pr__nfet_03v3_nvt ad=5.8 pd=40.58 as=5.8 ps=40.5
 X10 xa_dp xa_yn n4 vss sky130_fd_pr__nfet_03v3_nvt ad=5.8 pd=40.58 as=5.8 ps=40.58 w=40 l=0.5
 X11 n4 xa_yn xa_dp vss sky130_fd_pr__nfet_03v3_nvt ad=5.8 pd=40.58 as=5.8 ps=40.58 w=40 l=0.5
 X12 xa_dp xa_yn n4 vss sky130_fd_pr__nfet_03v3_nvt ad=5.8 pd=40.58 as=5.8 ps=40.58 w=40 l=0.5
+X33 n4 xa_yn xa_dp vss sky130_fd_pr__nfet_03v3_nvt ad=5.8 pd=40.58 as=5.8 ps=40.58 w=40 l=0.5
+X34 xa_dp xa_yn n4 vss sky130_fd_pr__nfet_03v3_nvt ad=5.8 pd=40.58 as=5.8 ps=40.58 w=40 l=0.5
 X13 n4 xa_yp xa_dn xa_dn sky130_fd_pr__pfet_01v8_lvt ad=7.25 pd=50.58 as=7.25 ps=50.58 w=50 l=0.5
 X14 xa_dn xa_yp n4 xa_dn sky130_fd_pr__pfet_01v8_lvt ad=7.25 pd=50.58 as=7.25 ps=50.58 w=50 l=0.5
 X15 xa_yp xa_dn xa_tpa vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=4

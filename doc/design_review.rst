@@ -186,7 +186,7 @@ fresh reviewer. Each finding names the run that now covers it. Figures are from 
      - VCCS A's PMOS fold is nearly used up at the test level: 9.2 uA of 83 uA left at 140 mV peak, cut
        off at 196 mV; dc_vccs loaded x with half the real current.
      - high
-     - Folds of 18 and 19 units of 10 uA in both ranges, a class-AB output stage; dc_vccs loads A as the
+     - Folds of 18 and 19 units of 10 uA (24 and 25 since CR-5) in both ranges, a class-AB output stage; dc_vccs loads A as the
        circuit does at 2 MHz.
      - Own row ``overload_ratio`` in ``signoff/blocks.toml`` (dc_vccs, VCCS A loaded as in the gic at 2 MHz, schematic): 1.816 at tt, 2.549 at ff_cold, 1.812 at ff_hot; 1.035 at ss_hot and 1.312 at ss_cold miss 1.5 (CI's run of commit 32b6ed4) and are listed with three attempts (``doc/design-notes.md``).
    * - FC-5
@@ -317,5 +317,11 @@ Corners beyond the locked ones
      - ss, 1.62 V, 85 C, low passives: IM3 -40.0 dBc, pairs' mirror drop; ss, 1.98 V, high passives: q_1m
        4.47 / 4.40.
      - medium
-     - Mirror degeneration 0.36 kOhm; C3c 27.5, C3b 16 um.
+     - Mirror degeneration 0.36 kOhm; C3c 27.5, C3b 16 um (29.0 and 16.3 since CR-5).
      - ``signoff/crossings.toml`` im3 row, ss_hot_highv.
+   * - CR-5
+     - ff, 1.98 V, high passives: IM3 -27.0 / -37.5 dBc. The PMOS fold, at the least Iref, met the pull-up's
+       peak at the most signal current; the cascode turned off.
+     - high
+     - Folds of 24 and 25 units, cascodes scaled with them; C3c 29.0, C3b 16.3 um.
+     - ``signoff/crossings.toml`` im3 row at ff_cold_highr, ff_hot_highr.

@@ -67,11 +67,12 @@ of every unit off.
 
 The table holds every row of `signoff/kalma_gyrator.toml` (the locked rows, then the project's own),
 `signoff/blocks.toml`, `signoff/headroom.toml`, `signoff/gic.toml` and `signoff/crossings.toml`, at every
-corner that runs it. The figures come from one run of `make test` (`.ci/run` on a clean clone) on commit
-402a9de, which runs `signoff run` whole on each configuration; it took 98 minutes on 8 cores (with `make
-plots` and two `make noise` runs beside it for part of that time), the whole filter's configuration signed
-off (SIGNOFF PASS), and both planted faults of the whole filter's configuration and the layout fault of the
-core's were caught.
+corner that runs it. The figures come from one run of `make test` (`.ci/run` on a clean clone, empty HOME) on
+commit 1682aaa, which runs `signoff run` whole on each configuration; it took 60 minutes on 8 cores (with
+`make plots` beside it for most of that time), the whole filter's configuration signed off (SIGNOFF PASS),
+and both planted faults of the whole filter's configuration and the layout fault of the core's were
+caught. That run ended with exit 2 only because the crossings' IM3 row, met at every crossing, still stood
+in `signoff/pending`, which signoff refuses; the row is gone from the list since.
 
 - Netlist "extracted core": the gic core as drawn and C-extracted (`layout/gic.tcl`), with the cells
   around it (bias, Rq and its followers, the top cell) on the schematic. signoff prints these as
@@ -87,66 +88,67 @@ core's were caught.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_lowr | ff_hot_lowv | ff_cold_highr | ff_hot_highr | ss_cold_highv | ss_hot_highv | ss_hot_lowrc | ss_cold_lowrc | ss_cold, mean of 30 samples | ss_cold, sigma of 30 samples | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tune_vc_1m | 0.3 to 1.5 V | 0.8726 | 1.033 | 1.326 | 0.6109 | 0.6754 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| tune_f0_1m | -1 to 1 % | 0.01276 | 0.002132 | 0.07517 | -0.0344 | 0.02927 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| tune_vc_2m | 0.3 to 1.5 V | 0.9192 | 1.096 | 1.452 | 0.6346 | 0.7132 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| tune_f0_2m | -1 to 1 % | 0.06421 | 0.068 | 0.08579 | 0.03814 | 0.08574 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| q_1m | 3.6 to 4.4 | 3.94 | 4.08 | 3.976 | 3.811 | 3.674 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| q_2m | 3.6 to 4.4 | 3.943 | 4.225 | 4.139 | 3.708 | 3.672 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| q8_2m | 7.2 to 8.8 | 7.952 | 9.06 | 8.616 | 7.163 | 6.995 |  |  |  |  |  |  |  |  |  |  | extracted core | missed at ss_cold, ff_cold, ff_hot (stretch) |
-| centre_gain_2m | -1 to 1 dB | 0.1143 | 0.607 | 0.3873 | -0.2813 | -0.4065 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| noise_1m | ≤ 150 uV | 82.88 | 67.99 | 81.7 | 89.21 | 104.9 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| noise_2m | ≤ 150 uV | 78.12 | 66.71 | 82.46 | 77.15 | 93.29 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| im3 | ≤ -40 dBc | -56.55 | -43.46 | -40.94 | -47.56 | -67.55 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| tune_vc_1m | 0.3 to 1.5 V | 0.8742 | 1.035 | 1.33 | 0.6117 | 0.677 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| tune_f0_1m | -1 to 1 % | 0.03986 | 0.01448 | 0.1056 | 0.002891 | 0.08353 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| tune_vc_2m | 0.3 to 1.5 V | 0.92 | 1.097 | 1.454 | 0.6348 | 0.7137 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| tune_f0_2m | -1 to 1 % | 0.08439 | 0.07916 | 0.1062 | 0.0654 | 0.1257 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| q_1m | 3.6 to 4.4 | 3.963 | 4.123 | 3.992 | 3.822 | 3.656 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| q_2m | 3.6 to 4.4 | 3.972 | 4.27 | 4.166 | 3.73 | 3.678 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| q8_2m | 7.2 to 8.8 | 8.071 | 9.265 | 8.731 | 7.243 | 7.015 |  |  |  |  |  |  |  |  |  |  | extracted core | missed at ss_cold, ff_hot (stretch) |
+| centre_gain_2m | -1 to 1 dB | 0.1773 | 0.6974 | 0.4433 | -0.2326 | -0.392 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| noise_1m | ≤ 150 uV | 91.17 | 73.85 | 88.07 | 100.4 | 117 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| noise_2m | ≤ 150 uV | 81.52 | 68.86 | 84.87 | 82.04 | 98.67 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| im3 | ≤ -40 dBc | -61.5 | -47.86 | -41.55 | -46.27 | -64.95 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
 | matching | ≥ 0.9333 |  |  |  |  |  |  |  |  |  |  |  |  |  | 1 |  | extracted core | met |
-| pm_vccs_a | ≥ 45 deg | 55.39 | 57.93 | 57.84 | 52.88 | 52.28 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| pm_vccs_b | ≥ 45 deg | 60.25 | 63.06 | 62.4 | 57.77 | 56.32 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| pm_follower | ≥ 45 deg | 89.32 | 88.86 | 89.66 | 88.95 | 90.06 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| no_oscillation | ≥ 20 dB | 68.36 | 59.94 | 73.4 | 67.23 | 78.84 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| startup | ≥ 1 uA | 5.051 | 3.684 | 4.894 | 5.442 | 7.307 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| supply_current | ≤ 1.5 mA | 1.217 |  |  |  |  |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| function_tt | ≥ 18 dB | 20.64 |  |  |  |  |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| model_f0 | -2 to 2 % | 0.4353 | 0.4296 | 0.2499 | 0.5867 | 0.4241 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| pm_vccs_a | ≥ 45 deg | 55.51 | 58.02 | 57.96 | 53 | 52.41 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| pm_vccs_b | ≥ 45 deg | 60.05 | 62.82 | 62.18 | 57.57 | 56.14 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| pm_follower | ≥ 45 deg | 89.33 | 88.8 | 89.57 | 89.13 | 89.97 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| no_oscillation | ≥ 20 dB | 67.27 | 58.52 | 72.26 | 66.48 | 78.42 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| startup | ≥ 1 uA | 5.05 | 3.683 | 4.893 | 5.441 | 7.306 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| supply_current | ≤ 1.5 mA | 1.282 |  |  |  |  |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| function_tt | ≥ 18 dB | 19.12 |  |  |  |  |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| model_f0 | -2 to 2 % | 0.4406 | 0.4429 | 0.2848 | 0.5654 | 0.4153 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
 | pm_lsfol | ≥ 45 deg | 60 | 62.35 | 62.44 | 59.64 | 57.53 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| psrr_1m | ≥ 8 dB | 12.53 | 13 | 12.05 | 12.65 | 11.33 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| psrr_2m | ≥ 5 dB | 12.69 | 12.77 | 12.33 | 12.23 | 12.01 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| pm_servo | ≥ 45 deg | 89.17 | 96.21 | 110.4 | 87.25 | 87.82 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
-| f0_sigma_1m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.8835 | extracted core | met |
-| f0_sigma_2m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.9041 | extracted core | met |
-| q_sigma_1m | ≤ 4 % |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.685 | extracted core | met |
-| q_sigma_2m | ≤ 4 % |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.707 | extracted core | met |
-| im2 | ≤ -30 dBc | -36.65 | -35.72 | -40.59 | -35.35 | -38.67 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| psrr_1m | ≥ 8 dB | 11.03 | 11.43 | 11.02 | 10.52 | 9.982 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| psrr_2m | ≥ 5 dB | 11.98 | 12.04 | 11.94 | 11.16 | 11.33 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| pm_servo | ≥ 45 deg | 89.27 | 98.42 | 109 | 87.34 | 87.88 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
+| f0_sigma_1m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.8065 | extracted core | met |
+| f0_sigma_2m | ≤ 1.25 % |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.8068 | extracted core | met |
+| q_sigma_1m | ≤ 4 % |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.81 | extracted core | met |
+| q_sigma_2m | ≤ 4 % |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.93 | extracted core | met |
+| im2 | ≤ -30 dBc | -36.61 | -35.73 | -40.74 | -35.28 | -38.68 |  |  |  |  |  |  |  |  |  |  | extracted core | met |
 | hd2_unit | ≤ -50 dBc | -67.5 | -66.93 | -72.92 | -63.27 | -68.16 |  |  |  |  |  |  |  |  |  |  | schematic | met |
-| overload_ratio | ≥ 1.5 x | 1.832 | 1.334 | 1.05 | 2.581 | 1.83 |  |  |  |  |  |  |  |  |  |  | schematic | missed at ss_cold, ss_hot |
-| sat_margin | ≥ 50 mV |  | -8.839 | -87.56 | 2.995 | 11.76 | -55.36 | -130.7 | -86.65 |  |  |  |  |  |  |  | schematic | missed at ss_cold, ss_cold_lowr, ff_hot_lowv, ff_cold_highr, ff_hot, ss_hot, ff_cold |
-| gate_room | ≥ 150 mV |  | 108.2 | 126.4 | 441.6 | 443.6 | 121.3 | 311.1 | 337.3 |  |  |  |  |  |  |  | schematic | missed at ss_cold, ss_cold_lowr, ss_hot |
-| triode_mosres | ≥ 0 mV |  | 114.8 | 266.8 | 61.4 | 165.5 | 120.2 | 171.3 | 84.7 |  |  |  |  |  |  |  | schematic | met |
-| triode_switch | ≥ 0 mV |  | 385 | 663.9 | 673.9 | 883.3 | 406.2 | 731.9 | 634.3 |  |  |  |  |  |  |  | schematic | met |
+| overload_ratio | ≥ 1.5 x | 1.989 | 1.433 | 1.129 | 2.774 | 1.872 |  |  |  |  |  |  |  |  |  |  | schematic | missed at ss_cold, ss_hot |
+| sat_margin | ≥ 50 mV |  | -3.501 | -66.43 | -1.841 | 25.32 | -48.08 | -119.3 | -22.29 |  |  |  |  |  |  |  | schematic | missed at ss_cold, ss_cold_lowr, ff_hot_lowv, ff_cold_highr, ff_hot, ss_hot, ff_cold |
+| gate_room | ≥ 150 mV |  | 108.9 | 124.3 | 439.7 | 442.6 | 119.7 | 313.3 | 346 |  |  |  |  |  |  |  | schematic | missed at ss_cold, ss_cold_lowr, ss_hot |
+| triode_mosres | ≥ 0 mV |  | 114.3 | 266.7 | 60.76 | 165.4 | 119.7 | 172.5 | 87.11 |  |  |  |  |  |  |  | schematic | met |
+| triode_switch | ≥ 0 mV |  | 384.5 | 663 | 672.3 | 882.6 | 404.2 | 735.3 | 667.2 |  |  |  |  |  |  |  | schematic | met |
 | bias_sat_margin | ≥ 50 mV |  | 127.1 | 180.1 | 286.7 | 127.6 | 98.5 | 178.7 | 287.9 |  |  |  |  |  |  |  | schematic | met |
-| gic_inv_q | -0.022 to 0.027 | -0.01451 | -0.02449 |  |  | -0.003048 |  |  |  |  |  |  |  |  |  |  | extracted core | missed at ss_cold |
-| tune_vc_1m | 0.3 to 1.5 V |  |  |  |  |  |  | 0.68 | 0.943 | 1.219 | 1.029 | 1.329 | 0.7674 | 0.695 |  |  | extracted core | met |
-| tune_f0_1m | -1 to 1 % |  |  |  |  |  |  | 0.3128 | -0.05719 | -0.04277 | 0.01023 | 0.03021 | 0.542 | 0.09049 |  |  | extracted core | met |
-| tune_vc_2m | 0.3 to 1.5 V |  |  |  |  |  |  | 0.7174 | 0.9986 | 1.328 | 1.087 | 1.444 | 0.8106 | 0.7201 |  |  | extracted core | met |
-| tune_f0_2m | -1 to 1 % |  |  |  |  |  |  | 0.2637 | -0.02098 | -0.02769 | 0.05502 | 0.05343 | 0.4437 | 0.1866 |  |  | extracted core | met |
-| q_1m | 3.6 to 4.4 |  |  |  |  |  |  | 3.246 | 4.541 | 4.477 | 4.275 | 4.213 | 2.978 | 3.371 |  |  | extracted core | missed at ff_hot_highr, ff_cold_highr, ff_hot_lowv, ss_hot_lowrc, ss_cold_lowrc |
-| q_2m | 3.6 to 4.4 |  |  |  |  |  |  | 3.401 | 4.642 | 4.677 | 4.287 | 4.301 | 3.053 | 3.279 |  |  | extracted core | missed at ff_hot_highr, ff_cold_highr, ff_hot_lowv, ss_hot_lowrc, ss_cold_lowrc |
-| im3 | ≤ -40 dBc |  |  |  |  |  |  | -50.57 | -27 | -37.53 | -44.04 | -47.24 | -44.98 | -51.11 |  |  | extracted core | missed at ff_hot_highr, ff_cold_highr |
+| gic_inv_q | -0.022 to 0.027 | -0.0168 | -0.02792 |  |  | -0.003915 |  |  |  |  |  |  |  |  |  |  | extracted core | missed at ss_cold |
+| tune_vc_1m | 0.3 to 1.5 V |  |  |  |  |  |  | 0.6817 | 0.9432 | 1.219 | 1.03 | 1.332 | 0.7697 | 0.6966 |  |  | extracted core | met |
+| tune_f0_1m | -1 to 1 % |  |  |  |  |  |  | 0.4809 | -0.0335 | -0.01326 | 0.02262 | 0.04736 | 0.735 | 0.1248 |  |  | extracted core | met |
+| tune_vc_2m | 0.3 to 1.5 V |  |  |  |  |  |  | 0.7179 | 0.9979 | 1.326 | 1.088 | 1.446 | 0.812 | 0.721 |  |  | extracted core | met |
+| tune_f0_2m | -1 to 1 % |  |  |  |  |  |  | 0.3638 | -0.005647 | -0.007269 | 0.06347 | 0.06579 | 0.5531 | 0.2162 |  |  | extracted core | met |
+| q_1m | 3.6 to 4.4 |  |  |  |  |  |  | 3.155 | 4.586 | 4.501 | 4.338 | 4.259 | 2.903 | 3.378 |  |  | extracted core | missed at ff_hot_highr, ff_cold_highr, ff_hot_lowv, ss_hot_lowrc, ss_cold_lowrc |
+| q_2m | 3.6 to 4.4 |  |  |  |  |  |  | 3.361 | 4.678 | 4.694 | 4.339 | 4.344 | 3.025 | 3.298 |  |  | extracted core | missed at ff_hot_highr, ff_cold_highr, ff_hot_lowv, ss_hot_lowrc, ss_cold_lowrc |
+| im3 | ≤ -40 dBc |  |  |  |  |  |  | -50.7 | -45.07 | -46.32 | -52.47 | -49.9 | -45.07 | -50.4 |  |  | extracted core | met |
 
 The table is written by `doc/results_table.py` from that run's `spec/values.csv` files; overload_ratio comes from the dc_vccs block bench and hd2_unit from the dc_mosres block bench, both
 on the schematic.
 
 Rows the table shows as missed stand in `signoff/pending` with their best figures and attempts: at the
-crossings Q follows the passives' corner (2.98 to 4.68 in the two ranges), which the locked corners, pairing
-slow transistors with high passives and fast ones with low, partly cancel; IM3 misses at ff, 1.98 V with
-high passives (-27.0 dBc at -20 C, -37.5 dBc at 85 C), where VCCS A's fold runs short of current at Q 4.5
-to 4.7. IM3 at ss_hot meets the locked -40 dBc by 0.94 dB on the extracted core, and at ss_cold reads
--43.5 dBc; VCCS A's output stage and both VCCS pairs' drain room set it (overload_ratio,
-`doc/design-notes.md`), and the bias cell's Rb sets Iref for it.
+crossings Q follows the passives' corner (2.90 to 4.69 in the two ranges), which the locked corners, pairing
+slow transistors with high passives and fast ones with low, partly cancel. IM3 meets -40 dBc at all twelve
+corners: -41.55 dBc at ss_hot is the locked corners' worst, -45.07 dBc at ff, 1.98 V, -20 C with high
+passives and at ss, 1.62 V, 85 C with low ones the crossings' worst. VCCS A's PMOS fold has 24 units so
+that it carries the class-AB pull-up's peak where the constant-gm bias gives the least current and the high
+capacitors ask the most signal current (`doc/design-notes.md`); VCCS A's output stage and both VCCS pairs'
+drain room set IM3 at ss_hot (overload_ratio), and the bias cell's Rb sets Iref for it.
 
-At tt the filter draws 1.22 mA (vctl 1.5 V, the most over the control range), tunes to 1 MHz at
-vctl = 0.873 V and to 2 MHz at 0.919 V, and passes its centre at +0.11 dB (CI's run of commit 402a9de). The offset
-servo brings vout to -2.7 mV from vcm and within 2 mV of that 310 us after a 10 us supply ramp. Over the
-corners the offset runs from -5.0 to -1.8 mV and the settling from 230 to 351 us (startup bench, extracted
+At tt the filter draws 1.28 mA (vctl 1.5 V, the most over the control range), tunes to 1 MHz at
+vctl = 0.874 V and to 2 MHz at 0.920 V, and passes its centre at +0.18 dB (CI's run of commit 1682aaa). The offset
+servo brings vout to -2.8 mV from vcm and within 2 mV of that 324 us after a 10 us supply ramp. Over the
+corners the offset runs from -5.0 to -2.0 mV and the settling from 242 to 368 us (startup bench, extracted
 core, the same run; vos_mv and settle_us, which no row bounds). The largest noise
 sources are VCCS A's fold units and both VCCS input pairs (`doc/noise-budget.md`).
 
@@ -181,13 +183,13 @@ tracks over it, metal3 spines between channels and as port stubs, metal4 and met
 `signoff run signoff/gic.toml` checks the core and its leaf cells: DRC (Magic's full rules and the kit's
 KLayout deck on one thread), LVS against `cells/gic.spice` with its cells, C-only extraction, the block
 row gic_inv_q and a planted layout fault (`tests/faults/fault_crossed_unit.patch`, one resistor unit with
-its terminals crossed, which LVS must refuse). The core is 4.44 x 0.35 mm (1.554 mm² with its gaps), most
+its terminals crossed, which LVS must refuse). The core is 4.45 x 0.35 mm (1.555 mm² with its gaps), most
 of its length the 28-unit resistor row (1.77 mm) and the 13 followers right of it. Extracted to vss (the core of commit 71783cc, not read again since): n5
 107 fF (4 Cp/C5 = 0.011 of 1/Q), n6 423 fF (2 Cp/C5 = 0.021), p 145 fF, n3 188 fF, n4 157 fF; the wiring
 also adds 1.9 pF from n5 to n6, 4.7 % of C5, which the tuning absorbs. C3 is trimmed for the extracted
 core (`doc/design-notes.md`). The core's own 1/Q at its resonance with a 40.5 pF MIM (block bench
-`benches/gic_f0.sp`, vctl 0.965 V, 2 MHz range, extracted) reads -0.0145 at tt, -0.0245 at ss_cold and
--0.0030 at ff_hot (CI's run of commit 402a9de); the row's -0.022 bound at ss_cold is missed and listed, since the trim serves the
+`benches/gic_f0.sp`, vctl 0.965 V, 2 MHz range, extracted) reads -0.0168 at tt, -0.0279 at ss_cold and
+-0.0039 at ff_hot (CI's run of commit 1682aaa); the row's -0.022 bound at ss_cold is missed and listed, since the trim serves the
 whole filter's q rows.
 
 The whole filter's rows in `signoff/kalma_gyrator.toml` run on this extraction: the configuration names
@@ -224,9 +226,9 @@ in each range's tuned state, because all of them take about 40 minutes a corner 
 
 `make test` runs the unit tests and, beside them, the five configurations (the whole filter with eight
 jobs, the crossings with three, VCCS A's block bench with two, the core and the headroom table with one each). CI's last whole run
-(`make test` on commit 402a9de, with the crossings' im3 bench at seven corners) took 98 minutes on 8 cores,
-with other runs beside it for part of that time (54 minutes on commit 98c48db, with the crossings' ac bench
-alone at six corners), over the 30 minutes that CI aims for; the
+(`make test` on commit 1682aaa, with the crossings' im3 bench at seven corners) took 60 minutes on 8 cores,
+with `make plots` beside it for most of that time (98 minutes on commit 402a9de with more runs beside it),
+over the 30 minutes that CI aims for; the
 extracted core (1,640 devices, one a finger, and 5,100 capacitors) takes two to three times the
 schematic's time in every bench. `signoff/pending` lists it (ci_time) with what was tried.
 
@@ -236,7 +238,7 @@ resistor unit's Tsividis pairs with both gates on one terminal, drawn so too) mu
 resistor unit's second harmonic driven balanced (-18.6 to -12.1 dBc over the corners against -72.9 to
 -63.3 dBc), and fault_r2_one_unit (R2 built of one unit) must fail q_2m (2.78 at tt, 2.67 and 2.66 at the
 fast corners, out of the tuning range at ss_cold and ss_hot); in `signoff/gic.toml`, layout_crossed_unit
-must fail LVS. All three were caught in CI's run of commit 402a9de.
+must fail LVS. All three were caught in CI's run of commit 1682aaa.
 
 `.ci/run` installs what it needs and runs `make test`. The last line of each `signoff run` is its
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in

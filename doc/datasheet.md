@@ -2,7 +2,7 @@
 
 Kalma-gyrator is a tunable second-order band-pass filter for the channel filter of a low-IF receiver, on
 SkyWater SKY130 at transistor level. It centres at 1 MHz or 2 MHz with a pole Q of 4, tunes with one control
-voltage, and draws about 1.2 mA from 1.8 V. A Q 8 mode in the 2 MHz range is a stretch goal.
+voltage, and draws about 1.3 mA from 1.8 V. A Q 8 mode in the 2 MHz range is a stretch goal.
 
 The section is a parallel resonator. A series resistor Rq = 4 X drives the output node, which carries a MIM
 capacitor Ct and a grounded simulated inductor, so the centre gain is unity and Q = Rq/X. The inductor is a
@@ -77,64 +77,65 @@ Every figure below is taken at these conditions unless its line says otherwise.
 ## Figures
 
 Every figure with its min, typical (tt) and max over the corners, its limit and its source, written by
-`doc/datasheet_table.py` from two runs on the same cells: CI's run of `make test` on commit 402a9de
+`doc/datasheet_table.py` from two runs on the same cells: CI's run of `make test` on commit 1682aaa
 (`signoff run` of the whole filter's configuration, with the gic core drawn and C-extracted, and of
 `signoff/blocks.toml`) and `signoff sim signoff/kalma_gyrator.toml tuning` at the five corners, as `make
 plots` runs it. A figure printed once a range at a corner counts both prints ("/" at typ). Limits marked "own" are the project's rows, which the specification does not set.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| Control voltage for f0 = 1.000 MHz | 1 MHz range, Q 4; 5 corners | 0.6109 | 0.8726 | 1.326 | V | 0.3 to 1.5 | extracted core | CI's run of commit 402a9de |
-| Control voltage for f0 = 2.000 MHz | 2 MHz range, Q 4; 5 corners | 0.6346 | 0.9192 | 1.452 | V | 0.3 to 1.5 | extracted core | CI's run of commit 402a9de |
-| f0 error at that control voltage | 1 MHz range; 5 corners | -0.0344 | 0.01276 | 0.07517 | % | -1 to 1 | extracted core | CI's run of commit 402a9de |
-| f0 error at that control voltage | 2 MHz range; 5 corners | 0.03814 | 0.06421 | 0.08579 | % | -1 to 1 | extracted core | CI's run of commit 402a9de |
-| Tuning slope at the tuned point | 1 MHz range; 5 corners | 0.4571 | 0.8861 | 1.195 | MHz/V |  | extracted core | signoff sim tuning (as make plots), cells of commit 402a9de |
-| Tuning slope at the tuned point | 2 MHz range; 5 corners | 0.7561 | 1.577 | 2.363 | MHz/V |  | extracted core | signoff sim tuning (as make plots), cells of commit 402a9de |
-| Pole Q | 1 MHz range, tuned; 5 corners | 3.674 | 3.94 | 4.08 |  | 3.6 to 4.4 | extracted core | CI's run of commit 402a9de |
-| Pole Q | 2 MHz range, tuned; 5 corners | 3.672 | 3.943 | 4.225 |  | 3.6 to 4.4 | extracted core | CI's run of commit 402a9de |
-| Pole Q, Q 8 mode (stretch) | 2 MHz range, qsel = 1, tuned; 5 corners | 6.995 | 7.952 | 9.06 |  | 7.2 to 8.8 | extracted core | CI's run of commit 402a9de |
-| Gain at f0 | 2 MHz range, tuned; 5 corners | -0.4065 | 0.1143 | 0.607 | dB | -1 to 1 | extracted core | CI's run of commit 402a9de |
-| Selectivity, gain at f0 over gain at 3 f0 | 2 MHz range, from power-up, two tones; tt | 20.64 | 20.64 | 20.64 | dB | >= 18 (tt) | extracted core | CI's run of commit 402a9de |
-| Input-referred noise over the -3 dB band | 1 MHz range, tuned; 5 corners | 67.99 | 82.88 | 104.9 | uVrms | <= 150 | extracted core | CI's run of commit 402a9de |
-| Input-referred noise over the -3 dB band | 2 MHz range, tuned; 5 corners | 66.71 | 78.12 | 93.29 | uVrms | <= 150 | extracted core | CI's run of commit 402a9de |
-| IM3, two 70 mV-peak tones at 1.95 and 2.05 MHz | 2 MHz range, tuned; 5 corners | -67.55 | -56.55 | -40.94 | dBc | <= -40 | extracted core | CI's run of commit 402a9de |
-| Second-order products, same two tones | 2 MHz range, tuned; 5 corners | -40.59 | -36.65 | -35.35 | dBc | own row | extracted core | CI's run of commit 402a9de |
-| Supply rejection at f0 (gain from vin over gain from vdd) | 1 MHz range, tuned; 5 corners | 11.33 | 12.53 | 13 | dB | >= 8 (own) | extracted core | CI's run of commit 402a9de |
-| Supply rejection at f0 (gain from vin over gain from vdd) | 2 MHz range, tuned; 5 corners | 12.01 | 12.69 | 12.77 | dB | >= 5 (own) | extracted core | CI's run of commit 402a9de |
-| Supply current, largest over vctl 0.3, 0.9, 1.5 V | both ranges; 5 corners | 0.8875 | 1.217 | 1.752 | mA | <= 1.5 (tt) | extracted core | CI's run of commit 402a9de |
-| Supply current, largest over vctl | 1 MHz range; 5 corners | 0.8875 | 1.217 | 1.752 | mA |  | extracted core | CI's run of commit 402a9de |
-| Supply current, largest over vctl | 2 MHz range; 5 corners | 0.8827 | 1.212 | 1.749 | mA |  | extracted core | CI's run of commit 402a9de |
-| Bias core current after 1 us and 100 us supply ramps | lesser of the two; 5 corners | 3.684 | 5.051 | 7.307 | uA | >= 1 | extracted core | CI's run of commit 402a9de |
-| Output offset, vout - vcm | 1 MHz range, vctl 0.9 V, after power-up; 5 corners | -4.983 | -2.676 | -1.776 | mV |  | extracted core | CI's run of commit 402a9de |
-| Settling to within 2 mV of the final output after a 10 us supply ramp | 1 MHz range, vctl 0.9 V; 5 corners | 229.8 | 309.8 | 351.1 | us |  | extracted core | CI's run of commit 402a9de |
-| Decay of the resonator's ringing after a step | vctl 0.3 and 1.5 V, both ranges, Q 4 and Q 8; 5 corners | 59.94 | 68.36 | 78.84 | dB | >= 20 | extracted core | CI's run of commit 402a9de |
-| Phase margin, VCCS A's follower loop | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 52.28 | 55.39 | 57.93 | deg | >= 45 | extracted core | CI's run of commit 402a9de |
-| Phase margin, VCCS B's follower loop | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 56.32 | 60.25 | 63.06 | deg | >= 45 | extracted core | CI's run of commit 402a9de |
-| Phase margin, regulated-cascode current followers | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 88.86 | 89.32 | 90.06 | deg | >= 45 | extracted core | CI's run of commit 402a9de |
-| Phase margin, level-shift followers | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 57.53 | 60 | 62.44 | deg | >= 45 (own) | extracted core | CI's run of commit 402a9de |
-| Phase margin, offset servo | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 87.25 | 89.17 | 110.4 | deg | >= 45 (own) | extracted core | CI's run of commit 402a9de |
-| Share of 30 mismatch samples within 3 % f0 and 10 % Q | ss_cold, control held; ss_cold, mean of 30 samples | 1 | 1 | 1 |  | >= 0.9333 | extracted core | CI's run of commit 402a9de |
-| f0 deviation, sigma of 30 mismatch samples | ss_cold, 1 MHz range; ss_cold, sigma of 30 samples | 0.8835 | 0.8835 | 0.8835 | % | <= 1.25 (own) | extracted core | CI's run of commit 402a9de |
-| f0 deviation, sigma of 30 mismatch samples | ss_cold, 2 MHz range; ss_cold, sigma of 30 samples | 0.9041 | 0.9041 | 0.9041 | % | <= 1.25 (own) | extracted core | CI's run of commit 402a9de |
-| Q deviation, sigma of 30 mismatch samples | ss_cold, 1 MHz range; ss_cold, sigma of 30 samples | 1.685 | 1.685 | 1.685 | % | <= 4 (own) | extracted core | CI's run of commit 402a9de |
-| Q deviation, sigma of 30 mismatch samples | ss_cold, 2 MHz range; ss_cold, sigma of 30 samples | 1.707 | 1.707 | 1.707 | % | <= 4 (own) | extracted core | CI's run of commit 402a9de |
-| Model's f0 against the transistors' at one vctl | both ranges; 5 corners | -0.2391 | -0.0866 / 0.4353 | 0.5867 | % | -2 to 2 | model against extracted core | CI's run of commit 402a9de |
-| VCCS A's overload ratio (1 % THD in z over the IM3 test's peak) | loaded as in the gic at 2 MHz; 5 corners | 1.05 | 1.832 | 2.581 | x | >= 1.5 (own) | schematic (block bench) | CI's run of commit 402a9de |
-| Resistor unit's second harmonic, driven balanced | 140 mV peak across one unit, 2 MHz, tuned to X; 5 corners | -72.92 | -67.5 | -63.27 | dBc | <= -50 (own) | schematic (block bench) | CI's run of commit 402a9de |
+| Control voltage for f0 = 1.000 MHz | 1 MHz range, Q 4; 5 corners | 0.6117 | 0.8742 | 1.33 | V | 0.3 to 1.5 | extracted core | CI's run of commit 1682aaa |
+| Control voltage for f0 = 2.000 MHz | 2 MHz range, Q 4; 5 corners | 0.6348 | 0.92 | 1.454 | V | 0.3 to 1.5 | extracted core | CI's run of commit 1682aaa |
+| f0 error at that control voltage | 1 MHz range; 5 corners | 0.002891 | 0.03986 | 0.1056 | % | -1 to 1 | extracted core | CI's run of commit 1682aaa |
+| f0 error at that control voltage | 2 MHz range; 5 corners | 0.0654 | 0.08439 | 0.1257 | % | -1 to 1 | extracted core | CI's run of commit 1682aaa |
+| Tuning slope at the tuned point | 1 MHz range; 5 corners | 0.4559 | 0.8849 | 1.197 | MHz/V |  | extracted core | signoff sim tuning (as make plots), cells of commit 1682aaa |
+| Tuning slope at the tuned point | 2 MHz range; 5 corners | 0.755 | 1.576 | 2.365 | MHz/V |  | extracted core | signoff sim tuning (as make plots), cells of commit 1682aaa |
+| Pole Q | 1 MHz range, tuned; 5 corners | 3.656 | 3.963 | 4.123 |  | 3.6 to 4.4 | extracted core | CI's run of commit 1682aaa |
+| Pole Q | 2 MHz range, tuned; 5 corners | 3.678 | 3.972 | 4.27 |  | 3.6 to 4.4 | extracted core | CI's run of commit 1682aaa |
+| Pole Q, Q 8 mode (stretch) | 2 MHz range, qsel = 1, tuned; 5 corners | 7.015 | 8.071 | 9.265 |  | 7.2 to 8.8 | extracted core | CI's run of commit 1682aaa |
+| Gain at f0 | 2 MHz range, tuned; 5 corners | -0.392 | 0.1773 | 0.6974 | dB | -1 to 1 | extracted core | CI's run of commit 1682aaa |
+| Selectivity, gain at f0 over gain at 3 f0 | 2 MHz range, from power-up, two tones; tt | 19.12 | 19.12 | 19.12 | dB | >= 18 (tt) | extracted core | CI's run of commit 1682aaa |
+| Input-referred noise over the -3 dB band | 1 MHz range, tuned; 5 corners | 73.85 | 91.17 | 117 | uVrms | <= 150 | extracted core | CI's run of commit 1682aaa |
+| Input-referred noise over the -3 dB band | 2 MHz range, tuned; 5 corners | 68.86 | 81.52 | 98.67 | uVrms | <= 150 | extracted core | CI's run of commit 1682aaa |
+| IM3, two 70 mV-peak tones at 1.95 and 2.05 MHz | 2 MHz range, tuned; 5 corners | -64.95 | -61.5 | -41.55 | dBc | <= -40 | extracted core | CI's run of commit 1682aaa |
+| Second-order products, same two tones | 2 MHz range, tuned; 5 corners | -40.74 | -36.61 | -35.28 | dBc | own row | extracted core | CI's run of commit 1682aaa |
+| Supply rejection at f0 (gain from vin over gain from vdd) | 1 MHz range, tuned; 5 corners | 9.982 | 11.03 | 11.43 | dB | >= 8 (own) | extracted core | CI's run of commit 1682aaa |
+| Supply rejection at f0 (gain from vin over gain from vdd) | 2 MHz range, tuned; 5 corners | 11.16 | 11.98 | 12.04 | dB | >= 5 (own) | extracted core | CI's run of commit 1682aaa |
+| Supply current, largest over vctl 0.3, 0.9, 1.5 V | both ranges; 5 corners | 0.9352 | 1.282 | 1.848 | mA | <= 1.5 (tt) | extracted core | CI's run of commit 1682aaa |
+| Supply current, largest over vctl | 1 MHz range; 5 corners | 0.9352 | 1.282 | 1.848 | mA |  | extracted core | CI's run of commit 1682aaa |
+| Supply current, largest over vctl | 2 MHz range; 5 corners | 0.9273 | 1.273 | 1.838 | mA |  | extracted core | CI's run of commit 1682aaa |
+| Bias core current after 1 us and 100 us supply ramps | lesser of the two; 5 corners | 3.683 | 5.05 | 7.306 | uA | >= 1 | extracted core | CI's run of commit 1682aaa |
+| Output offset, vout - vcm | 1 MHz range, vctl 0.9 V, after power-up; 5 corners | -5.042 | -2.773 | -2.038 | mV |  | extracted core | CI's run of commit 1682aaa |
+| Settling to within 2 mV of the final output after a 10 us supply ramp | 1 MHz range, vctl 0.9 V; 5 corners | 241.8 | 324.3 | 368.4 | us |  | extracted core | CI's run of commit 1682aaa |
+| Decay of the resonator's ringing after a step | vctl 0.3 and 1.5 V, both ranges, Q 4 and Q 8; 5 corners | 58.52 | 67.27 | 78.42 | dB | >= 20 | extracted core | CI's run of commit 1682aaa |
+| Phase margin, VCCS A's follower loop | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 52.41 | 55.51 | 58.02 | deg | >= 45 | extracted core | CI's run of commit 1682aaa |
+| Phase margin, VCCS B's follower loop | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 56.14 | 60.05 | 62.82 | deg | >= 45 | extracted core | CI's run of commit 1682aaa |
+| Phase margin, regulated-cascode current followers | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 88.8 | 89.33 | 89.97 | deg | >= 45 | extracted core | CI's run of commit 1682aaa |
+| Phase margin, level-shift followers | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 57.53 | 60 | 62.44 | deg | >= 45 (own) | extracted core | CI's run of commit 1682aaa |
+| Phase margin, offset servo | both ranges, tuned and vctl 0.3, 1.5 V; 5 corners | 87.34 | 89.27 | 109 | deg | >= 45 (own) | extracted core | CI's run of commit 1682aaa |
+| Share of 30 mismatch samples within 3 % f0 and 10 % Q | ss_cold, control held; ss_cold, mean of 30 samples | 1 | 1 | 1 |  | >= 0.9333 | extracted core | CI's run of commit 1682aaa |
+| f0 deviation, sigma of 30 mismatch samples | ss_cold, 1 MHz range; ss_cold, sigma of 30 samples | 0.8065 | 0.8065 | 0.8065 | % | <= 1.25 (own) | extracted core | CI's run of commit 1682aaa |
+| f0 deviation, sigma of 30 mismatch samples | ss_cold, 2 MHz range; ss_cold, sigma of 30 samples | 0.8068 | 0.8068 | 0.8068 | % | <= 1.25 (own) | extracted core | CI's run of commit 1682aaa |
+| Q deviation, sigma of 30 mismatch samples | ss_cold, 1 MHz range; ss_cold, sigma of 30 samples | 1.81 | 1.81 | 1.81 | % | <= 4 (own) | extracted core | CI's run of commit 1682aaa |
+| Q deviation, sigma of 30 mismatch samples | ss_cold, 2 MHz range; ss_cold, sigma of 30 samples | 1.93 | 1.93 | 1.93 | % | <= 4 (own) | extracted core | CI's run of commit 1682aaa |
+| Model's f0 against the transistors' at one vctl | both ranges; 5 corners | -0.2773 | -0.0871 / 0.4406 | 0.5654 | % | -2 to 2 | model against extracted core | CI's run of commit 1682aaa |
+| VCCS A's overload ratio (1 % THD in z over the IM3 test's peak) | loaded as in the gic at 2 MHz; 5 corners | 1.129 | 1.989 | 2.774 | x | >= 1.5 (own) | schematic (block bench) | CI's run of commit 1682aaa |
+| Resistor unit's second harmonic, driven balanced | 140 mV peak across one unit, 2 MHz, tuned to X; 5 corners | -72.92 | -67.5 | -63.27 | dBc | <= -50 (own) | schematic (block bench) | CI's run of commit 1682aaa |
 
 Beyond the five corners, `signoff/crossings.toml` runs the tuning, Q and IM3 rows at seven crossings of
-the specification's ranges (CI's run of `make test` on commit 402a9de, the cells of the table above,
-extracted core). Both ranges tune at all seven (vctl 0.680 to 1.444 V, f0 within 0.54 % of its target). Q
+the specification's ranges (CI's run of `make test` on commit 1682aaa, the cells of the table above,
+extracted core). Both ranges tune at all seven (vctl 0.682 to 1.446 V, f0 within 0.74 % of its target). Q
 follows the passives' corner, which the five corners, pairing slow transistors with high passives and fast
-ones with low, partly cancel: with high resistors and capacitors it reads 4.48 to 4.68 at ff, 1.98 V (-20
-and 85 C), above the specification's 4.4, and 4.21 to 4.30 at ss, 1.98 V; at 1.62 V with low ones it reads
-2.98 to 3.37 at ss (85 and -20 C) and 3.25 / 3.40 at ff, 85 C, below 3.6. IM3 reads -27.0 dBc at ff, 1.98
-V, -20 C and -37.5 dBc at 85 C with high passives, where VCCS A's fold runs short of current at Q 4.5 to
-4.7, and -44.0 dBc or less at the other five. Every miss is listed in `signoff/pending`.
+ones with low, partly cancel: with high resistors and capacitors it reads 4.50 to 4.69 at ff, 1.98 V (-20
+and 85 C), above the specification's 4.4, and 4.26 to 4.34 at ss, 1.98 V; at 1.62 V with low ones it reads
+2.90 to 3.38 at ss (85 and -20 C) and 3.15 / 3.36 at ff, 85 C, below 3.6. IM3 meets -40 dBc at all seven:
+-45.07 dBc at ff, 1.98 V, -20 C with high passives and at ss, 1.62 V, 85 C with low ones, -46.3 dBc at ff,
+1.98 V, 85 C with high passives, and -49.9 dBc or less at the other four. Every miss is listed in
+`signoff/pending`.
 
 ## Curves
 
-All curves are from the extracted core and were written by `make plots` on the cells of commit 402a9de,
+All curves are from the extracted core and were written by `make plots` on the cells of commit 1682aaa,
 which are those of the figures' table, by `doc/plots.py` on the outputs of the response, ac, im3 and tuning
 benches.
 
@@ -148,29 +149,30 @@ band-pass does, so a 3 f0 blocker is about 20 dB down at Q 4 and 26 dB down at Q
 
 f0 and Q against vctl at the five corners (`benches/tuning.sp`). The 2 MHz range covers twice the 1 MHz
 range's frequencies at the same vctl. The curves flatten below about 0.5 V, where the tuning current's floor
-holds the resistors. The narrowest case is ss_hot in the 2 MHz range, which reaches 2.038 MHz at vctl = 1.5 V,
-1.9 % above its target, and tunes at 1.452 V. Q stays within 3.5 to 4.6 over the whole control range at every corner, because Rq and
+holds the resistors. The narrowest case is ss_hot in the 2 MHz range, which reaches 2.036 MHz at vctl = 1.5 V,
+1.8 % above its target, and tunes at 1.454 V. Q stays within 3.5 to 4.7 over the whole control range at every corner, because Rq and
 the converter's resistors are the same units.
 
 ![Output noise density](noise.png)
 
 Output and input-referred noise density at tt, tuned, both ranges (`.noise` of the ac bench). The output
-density peaks at f0, at 192 nV/rtHz in the 1 MHz range and 126 nV/rtHz in the 2 MHz range (189 and 125
-nV/rtHz at the input), and falls with the response above it. Below f0 it levels out near 65 and 29 nV/rtHz,
-which the response's fall does not reduce, so the input-referred density rises there. The noise rows
+density peaks at f0, at 213 nV/rtHz in the 1 MHz range and 133 nV/rtHz in the 2 MHz range (208 and 131
+nV/rtHz at the input), and falls with the response above it. Below f0 it falls only to about 86 and 33
+nV/rtHz at a quarter of f0, which the response's fall does not reduce, so the input-referred density rises
+there. The noise rows
 integrate the output over the -3 dB band only.
 
 ![Two-tone spectrum](spectrum.png)
 
 Output spectrum of the IM3 test at tt: two 70 mV-peak tones at 1.95 and 2.05 MHz, 2 MHz range, tuned
 (`benches/im3.sp`, one DFT over a whole 20 us period). The third-order products at 1.85 and 2.15 MHz sit
-near -57 dBc. The second-order products are larger: the sum at 4.0 MHz is the largest of them at every
+near -61.5 dBc. The second-order products are larger: the sum at 4.0 MHz is the largest of them at every
 corner, and the difference at 100 kHz the smallest, since the resonator shorts low frequencies to ground.
 
 ## Layout
 
 The GIC core is drawn by `layout/gic.tcl` from the kit's device generators (`make gds`). It is
-4.44 mm by 0.35 mm (1.554 mm² with its gaps), most of it the row of 28 MOS resistor units and the followers
+4.45 mm by 0.35 mm (1.555 mm² with its gaps), most of it the row of 28 MOS resistor units and the followers
 beside it. The resistor row is common-centroid with a dummy unit at each end, C5 is a 4 x 4 array of stacked
 MIM pairs inside a ring of dummies, and each VCCS pair is a cross-coupled quad in a guard ring. It passes
 Magic's and KLayout's DRC and LVS against `cells/gic.spice` (`signoff run signoff/gic.toml`). Every figure

@@ -734,3 +734,66 @@ headroom table at ff, 1.98 V, -20 C with high passives (the same run, schematic,
 79 and 45 mV into triode at the negative peak: the fold runs short of current where the constant-gm bias
 gives the least reference current and the high capacitors the most signal current, at Q 4.5 to 4.7. No
 attempt was made; the row is listed in `signoff/pending`.
+
+## IM3 of -27.0 dBc at ff, 1.98 V, -20 C with high passives
+
+Failure. `signoff/crossings.toml` (the whole filter, extracted core, the cells of commit 402a9de) read IM3
+-27.00 dBc at ff, 1.98 V, -20 C with high resistors and capacitors (ff_cold_highr: tones 85.2 and 81.0 mV
+peak at vout, Q 4.64) and -37.53 dBc at 85 C (ff_hot_highr), against the specification's -40 dBc; the row
+stood in `signoff/pending` with no attempt.
+
+Cause. A scratch copy of the im3 deck on the schematic at ff_cold_highr, vctl held at the schematic's tuned
+0.949 V and the tones lowered to 59 mV so that vout carries 81 and 78 mV as the drawn filter does at 70 mV,
+read -31.41 dBc. Its operating point: Iref 3.48 uA (4.9 uA at tt), a fold unit 7.0 uA, so the PMOS fold gave
+134 uA with the trim source, while the pull-up's quiescent current was 68.5 uA, 4.9 times its battery's
+reference (3.7 times at tt). Over the test the pull-up reached 134 uA: the PMOS cascode's current fell to
+1.8 uA and dn fell 163 mV below its rest, so x's positive peaks were clipped (the NMOS cascode kept 18 uA).
+The fold follows Iref, which the constant-gm bias makes least at fast transistors with high resistors; the
+signal current follows the capacitors (X = 1/(w0 Ct) is least with high capacitors); the quiescent current
+follows the transistors. This crossing takes all three at their worst, which the locked corners never pair.
+
+Levers, in the same scratch deck (schematic, tones at 59 mV):
+
+| Change in VCCS A | vout tones, mV peak | IM3 | PMOS cascode's least current |
+|---|---|---|---|
+| none (commit 402a9de) | 81.1 / 78.3 | -31.41 dBc | 1.8 uA |
+| the class-AB battery from three pb units instead of four (quiescent 57 uA) | 79.0 / 78.9 | -40.40 dBc | 12.5 uA |
+| three more units in each fold | 78.0 / 77.7 | -42.93 dBc | 20.7 uA |
+| six more units in each fold | 76.9 / 77.1 | -49.41 dBc | 41.9 uA |
+
+Six more units a fold (24 PMOS, 25 NMOS, the trim source still carrying the difference) read, on the
+extracted core with C3 as it was, -45.51 dBc at ff_cold_highr and -46.45 dBc at ff_hot_highr, -42.35 dBc at
+ss_hot and -48.91 dBc at ss_cold. The cascodes then carry half as much again at rest, since the buffer's
+quiescent current takes a fixed part of the fold: in schematic operating points the PMOS cascode sat 57 mV
+into triode at ff, 1.62 V, 85 C with low passives (12 mV before) and the cascode amplifier's pair xmpa 20 mV
+into triode at ss_cold (10 mV beyond Vdsat before), both listed misses that this would have worsened. The
+PMOS cascode is now 150 um wide and the native NMOS cascode three 80 um devices (the native's bins stop near
+100 um), the same current density as before: yp, yn and both depths are back within 4 mV of the old cells'
+at tt, ss_cold, ss_cold_lowr, ff_hot_lowv and ss_hot_lowrc (schematic operating points). A lower quiescent
+current was not kept: it gains less, and the buffer cell is shared with VCCS B.
+
+Q. The folds' current lowered Q by 0.004 (ss_cold) to 0.006 (ff_hot) in 1/Q (q_1m 3.551 and q_2m 3.587 at
+ff_hot against 3.674 and 3.672, with C3 as it was and the old cascodes). Trims on the extracted core with
+the final cascodes: C3c 28.8 um read q_1m 3.635 at ff_hot and q_2m 4.328 at ss, 1.98 V, 85 C; 29.2 um read
+3.659 and 4.361. C3c is 29.0 um and C3b 16.3 um (16 um before): q_1m 3.657 at ff_hot and 4.338 at ss,
+1.98 V, -20 C, q_2m 3.678 at ff_hot and 4.344 at ss, 1.98 V, 85 C (scratch runs of these cells).
+
+Cost. The folds' noise grows with their current: the schematic's band noise at tt went from 78.6 to 86.6 uV
+(1 MHz range) and at ff_hot from 100.0 to 111.7 uV (`doc/noise-budget.md`), and the supply current at tt
+from 1.101 to 1.161 mA at vctl 0.9 V (schematic operating points).
+
+Result (CI's run of `make test` on commit 1682aaa, extracted core): IM3 -45.07 dBc at ff_cold_highr and
+-46.32 dBc at ff_hot_highr, -45.07 dBc at ss_hot_lowrc (-44.98 before) and -49.9 dBc or less at the other
+crossings; at the locked corners -41.55 dBc at ss_hot (-40.94 before), -47.86 at ss_cold, -46.27 at ff_cold.
+q_1m 3.656 (ff_hot) to 4.338 (ss_cold_highv), q_2m 3.678 (ff_hot) to 4.344 (ss_hot_highv) over the locked
+corners and both slow corners at 1.98 V. The supply current at tt is 1.282 mA (1.217 before), the band noise
+117.0 uV at ff_hot in the 1 MHz range (104.9 before), the supply rejection 9.98 dB at ff_hot in that range
+(11.33 before). Listed rows: overload_ratio 1.129 and 1.433 at ss_hot and ss_cold (1.050 and 1.334 before);
+the headroom table's least margins rise at six of its seven corners (the pull-up at ff_cold_highr from
+-86.7 to +213.5 mV) and fall at ff_cold, from 3.0 to -1.8 mV in the trim source; gic_inv_q -0.0279 at
+ss_cold (-0.0245 before), since C3 now also cancels the folds' loss at ff_hot; q_1m at ff, 1.62 V, 85 C
+with low passives 3.155 (3.246 before). All stand in `signoff/pending`. The locked selectivity row
+function_tt reads 19.12 dB (20.64 before, at least 18): its record, 40 to 50 us after power-up, is not yet
+settled on these cells (the gain at f0 -0.64 dB, its two halves 2.07 dB apart, against +0.67 dB and 0.37 dB
+on the cells of commit 402a9de, `signoff sim ... function --corner tt`); the same deck with its record at 80
+to 90 us reads 20.53 dB, halves within 0.04 dB (scratch run). What settles more slowly was not traced.

@@ -32,33 +32,36 @@ ranges allow.
 
 ## Results
 
-From CI's run of `make test` on commit 402a9de (`signoff run signoff/headroom.toml`, schematic). Margins are in
+From CI's run of `make test` on commit 1682aaa (`signoff run signoff/headroom.toml`, schematic). Margins are in
 mV. Device names are below xgic, with A = xa and B = xb.
 
 | Figure | ss_cold | ss_cold_lowr | ss_hot | ff_cold | ff_hot | ff_hot_lowv | ff_cold_highr |
 |---|---|---|---|---|---|---|---|
-| tuned vctl, Q, centre gain | 1.046 V, 4.92, +1.72 dB | 0.883 V, 4.41, +0.92 dB | 1.357 V, 4.79, +1.46 dB | 0.597 V, 4.52, +1.14 dB | 0.656 V, 4.43, +0.95 dB | 0.662 V, 4.02, +0.12 dB | 0.949 V, 5.50, +2.70 dB |
-| vout swing, mV peak | 170 | 151 | 160 | 160 | 155 | 139 | 212 |
-| least saturation margin | **-8.8, A xmpa** | **-55.4, A xmpa** | **-87.6, A xbuf.xmup** | **3.0, A xmtr** | **11.8, A xbuf.xmup** | **-130.7, A xbuf.xmup** | **-86.7, A xbuf.xmup** |
-| VCCS A / B | -8.8 / 62.5 | -55.4 / 39.8 | -87.6 / 85.5 | 3.0 / 243.6 | 11.8 / 42.4 | -130.7 / 40.5 | -86.7 / 226.1 |
-| level-shift followers / servo / bias | 63.8 / 31.7 / 234.7 | 77.6 / -3.3 / 250.6 | -8.9 / 26.1 / 246.3 | 311.0 / 256.6 / 300.3 | 242.9 / 139.0 / 154.0 | 145.2 / 94.3 / 219.9 | 238.3 / 324.6 / 353.3 |
-| least gate room | **108.2, A gp** | **121.3, A gp** | **126.4, g5** | 441.6, g3 | 443.6, g3 | 311.1, g5 | 337.3, g3 |
-| MOS resistor / switch triode margin | 114.8 / 385.0 | 120.2 / 406.2 | 266.8 / 663.9 | 61.4 / 673.9 | 165.5 / 883.3 | 171.3 / 731.9 | 84.7 / 634.3 |
+| tuned vctl, Q, centre gain | 1.047 V, 4.99, +1.85 dB | 0.884 V, 4.47, +1.03 dB | 1.359 V, 4.84, +1.55 dB | 0.597 V, 4.56, +1.23 dB | 0.657 V, 4.45, +1.00 dB | 0.662 V, 3.97, +0.01 dB | 0.949 V, 5.59, +2.82 dB |
+| vout swing, mV peak | 171 | 152 | 161 | 161 | 156 | 137 | 198 |
+| least saturation margin | **-3.5, A xmpa** | **-48.1, A xmpa** | **-66.4, A xbuf.xmup** | **-1.8, A xmtr** | **25.3, A xbuf.xmup** | **-119.3, A xbuf.xmup** | **-22.3, A xmtr** |
+| VCCS A / B | -3.5 / 61.6 | -48.1 / 38.1 | -66.4 / 83.9 | -1.8 / 243.5 | 25.3 / 42.4 | -119.3 / 40.5 | -22.3 / 226.4 |
+| level-shift followers / servo / bias | 61.8 / 27.1 / 234.4 | 75.2 / -3.7 / 250.4 | -11.1 / 27.4 / 245.7 | 310.0 / 236.7 / 300.4 | 242.9 / 139.0 / 154.1 | 147.5 / 107.2 / 220.0 | 247.0 / 302.8 / 353.2 |
+| least gate room | **108.9, A gp** | **119.7, A gp** | **124.3, g5** | 439.7, g3 | 442.6, g3 | 313.3, g5 | 346.0, g3 |
+| MOS resistor / switch triode margin | 114.3 / 384.5 | 119.7 / 404.2 | 266.7 / 663.0 | 60.8 / 672.3 | 165.4 / 882.6 | 172.5 / 735.3 | 87.1 / 667.2 |
 
 Every corner misses the saturation budget, and the three slow ones the gate-room budget; all stand in
 `signoff/pending`. The schematic no longer stands for the drawn filter here. It has no wiring, and C3 is
 trimmed for the extracted core, so its Q runs 0.6 to 0.9 above the extracted filter's and its centre gain
-up to +2.7 dB: the 140 mV input drives vout to 139 to 212 mV peak, against 140 mV on the extracted core.
+up to +2.8 dB: the 140 mV input drives vout to 137 to 198 mV peak, against 140 mV on the extracted core.
 The table reads device quantities by name, which the extraction renumbers, so it cannot run on the drawn
 core as it stands.
 
-- **VCCS A's native pull-up at ss_hot, ff_hot, ff_hot_lowv and ff_cold_highr.** At x's positive peak dn
-  leaves the pull-up too little drain room: the overload_ratio row's cause (`doc/design-notes.md`, three
-  attempts). At ff_cold_highr the schematic's swing is 212 mV peak.
+- **VCCS A's native pull-up at ss_hot, ff_hot and ff_hot_lowv.** At x's positive peak dn leaves the
+  pull-up too little drain room: the overload_ratio row's cause (`doc/design-notes.md`, three attempts).
+  At ff_cold_highr it keeps 213.5 mV since VCCS A's PMOS fold has 24 units (-86.7 mV with 18, where the
+  fold met the pull-up's peak and the PMOS cascode turned off: `doc/design-notes.md`, "IM3 of -27.0 dBc at
+  ff, 1.98 V, -20 C with high passives").
 - **VCCS A's PMOS cascode amplifier pair xmpa at ss_cold and ss_cold_lowr**, and the trim source xmtr at
-  ff_cold (3.0 mV), at the larger swings of the schematic (three attempts, `doc/design-notes.md`).
+  ff_cold (-1.8 mV; 3.0 mV on the 18-unit folds) and ff_cold_highr (-22.3 mV at the schematic's 198 mV
+  peak), at the larger swings of the schematic (three attempts, `doc/design-notes.md`).
 - **The bias cell** meets its own row, bias_sat_margin (dc_bias over vctl 0.3, 0.9 and 1.5 V): 98.5 mV
-  (ss_cold_lowr) or more at every corner of the table (CI's run of commit 402a9de).
+  (ss_cold_lowr) or more at every corner of the table (CI's run of commit 1682aaa).
 
 ## Changes the tables caused
 
@@ -83,8 +86,8 @@ At the crossing corners (schematic, dc_mosres and dc_vccs through a scratch conf
 
 | Figure | ss_cold_lowr | ff_hot_lowv | ff_cold_highr |
 |---|---|---|---|
-| bias: least saturation margin (CI's run of commit 402a9de) | 98.5 mV | 178.7 mV | 287.9 mV |
-| bias: reference, Itune at vctl 0.3 / 0.9 / 1.5 V (CI's run of commit 402a9de) | 5.62 uA; 9.6 / 20.3 / 43.8 uA | 6.87 uA; 12.9 / 27.5 / 49.6 uA | 3.38 uA; 6.2 / 18.0 / 36.3 uA |
+| bias: least saturation margin (CI's run of commit 1682aaa) | 98.5 mV | 178.7 mV | 287.9 mV |
+| bias: reference, Itune at vctl 0.3 / 0.9 / 1.5 V (CI's run of commit 1682aaa) | 5.62 uA; 9.6 / 20.3 / 43.8 uA | 6.87 uA; 12.9 / 27.5 / 49.6 uA | 3.38 uA; 6.2 / 18.0 / 36.3 uA |
 | bias: start-up copy after a 1 us ramp; settling (startup_1us_ua, settle_1us_us; the same run) | 5.41 uA; 29.8 us | 6.55 uA; 27.2 us | 2.89 uA; 38.1 us |
 | resistor unit: Itune at X; half ratio | 15.8 uA; 2.000 | 14.5 uA; 2.000 | 15.1 uA; 2.000 |
 | resistor unit: HD3 / IM3 at 140 mV (real followers) | -51.2 / -53.5 dBc | -55.2 / -56.2 dBc | -48.2 / -50.6 dBc |
@@ -94,6 +97,7 @@ At the crossing corners (schematic, dc_mosres and dc_vccs through a scratch conf
 | VCCS A: follower loop DC gain, margin (A; B) | 41.8 dB, 73.1 deg; 40.3 dB, 69.7 deg | 39.5 dB, 67.5 deg; 38.7 dB, 64.9 deg | 43.5 dB, 75.9 deg; 41.8 dB, 72.8 deg |
 
 The bias margin is met at all three. VCCS A's overload margin misses at the slow corners and at these
-three, as `signoff/pending` lists (overload_ratio). The bias lines come from CI's run of commit 402a9de
+three, as `signoff/pending` lists (overload_ratio). The bias lines come from CI's run of commit 1682aaa
 (dc_bias in `signoff/headroom.toml`); the resistor unit's and VCCS A's lines come from earlier runs of the
-block benches and were not rerun on the present bias cell, whose Iref is 1 to 9 % lower at these corners.
+block benches and were not rerun on the present bias cell, whose Iref is 1 to 9 % lower at these corners, nor
+on VCCS A's present 24- and 25-unit folds (18 and 19 then), which raise the fold's ratios by about a third.

@@ -86,8 +86,8 @@ over the -3 dB band; swing is the largest of n3..n6 over p's; A's x current over
 
 - Loss: B's gain error enters as (a + 1/a): 2 at a = 1, 2.5 at a = 2, 3.3 at a = 3, 4.25 at a = 4; the
   model's 1/Q_L rises with a on every term that scales so.
-- C3's cancellation a C3 / C5: with C3 fixed it grows with a; at a = 2 a 3.3 pF C3 cancels the resistors'
-  gate-channel and the wiring's loss; at higher a the same cancellation needs less C3 but the loss it
+- C3's cancellation a C3 / C5: with C3 fixed it grows with a; at a = 2 a 3.5 pF C3 cancels the resistors'
+  gate-channel, the wiring's and VCCS A's folds' loss; at higher a the same cancellation needs less C3 but the loss it
   cancels grows too.
 - Current and swing: A's x current falls as 1/a (2.0 of p / X at a = 1, 1.05 at a = 2, 0.55 at a = 4), and
   with it the current the class-AB buffer and the folds must carry, which sets IM3 (`overload_ratio`); the
@@ -99,16 +99,16 @@ over the -3 dB band; swing is the largest of n3..n6 over p's; A's x current over
 
 ## Agreement with the transistors
 
-CI's run of `make test` on commit 402a9de (the model bench of `signoff run signoff/kalma_gyrator.toml`, the
+CI's run of `make test` on commit 1682aaa (the model bench of `signoff run signoff/kalma_gyrator.toml`, the
 row model_f0) on the extracted gic core, vctl = 0.9 V, Q 4; noise input-referred over the -3 dB band.
 
 | Corner | f0_err 1 MHz, % | f0_err 2 MHz, % | Q model / transistors, 1 MHz | 2 MHz | noise err 1 MHz / 2 MHz, % |
 |---|---|---|---|---|---|
-| tt | -0.09 | +0.44 | 3.86 / 3.95 | 3.68 / 3.93 | +2.9 / +3.3 |
-| ss_cold | +0.22 | +0.43 | 3.99 / 4.05 | 3.85 / 4.03 | +1.6 / +3.0 |
-| ss_hot | -0.07 | +0.25 | 3.75 / 3.89 | 3.61 / 3.84 | +1.2 / +3.1 |
-| ff_cold | -0.08 | +0.59 | 3.91 / 3.86 | 3.72 / 3.91 | +4.3 / +2.6 |
-| ff_hot | -0.24 | +0.42 | 3.66 / 3.71 | 3.51 / 3.77 | +3.7 / +3.1 |
+| tt | -0.09 | +0.44 | 3.89 / 3.97 | 3.71 / 3.96 | +2.6 / +3.2 |
+| ss_cold | +0.25 | +0.44 | 4.03 / 4.09 | 3.89 / 4.08 | +0.8 / +2.7 |
+| ss_hot | +0.00 | +0.28 | 3.77 / 3.90 | 3.63 / 3.86 | -0.0 / +2.7 |
+| ff_cold | -0.14 | +0.57 | 3.92 / 3.88 | 3.74 / 3.93 | +5.2 / +3.0 |
+| ff_hot | -0.28 | +0.42 | 3.65 / 3.70 | 3.52 / 3.78 | +3.9 / +3.2 |
 
 The first cut (commit 6e83e76) read +0.53 and +2.02 % at tt, +0.37 and +1.71 % at ss_hot, +0.70 and +2.35 %
 at ff_cold, Q 3.56 and 3.18 at tt. What it lacked (scratch runs of the transistor filter with parts made

@@ -226,9 +226,9 @@ in each range's tuned state, because all of them take about 40 minutes a corner 
 
 `make test` runs the unit tests and, beside them, the five configurations (the whole filter with eight
 jobs, the crossings with three, VCCS A's block bench with two, the core and the headroom table with one each). CI's last whole run
-(`make test` on commit 1682aaa, with the crossings' im3 bench at seven corners) took 60 minutes on 8 cores,
-with `make plots` beside it for most of that time (98 minutes on commit 402a9de with more runs beside it),
-over the 30 minutes that CI aims for; the
+(`make test` on commit 005a5cc, the cells of commit 1682aaa, with the crossings' im3 bench at seven corners)
+took 49 minutes on 8 cores with nothing beside it (60 minutes on commit 1682aaa with `make plots` beside
+it), over the 30 minutes that CI aims for; the
 extracted core (1,640 devices, one a finger, and 5,100 capacitors) takes two to three times the
 schematic's time in every bench. `signoff/pending` lists it (ci_time) with what was tried.
 
